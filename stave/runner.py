@@ -1,0 +1,171 @@
+import hashlib
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from stave import kit as kitmod
+from stave.raw import RawError, read_raw
+
+RAW_DIR = "@RAW_DIR@"
+LOG = "ngspice.log"
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    kind: str
+    cell: str
+    label: str
+    deck: str
+    netlist: str
+    raw_files: int = 0
+    checks: dict = field(default_factory=dict)
+
+    @property
+    def title(self) -> str:
+        return f"{self.cell} {self.kind} {self.label}"
+
+
+# CACHE
+
+def cache_root() -> Path:
+    configured = os.environ.get("STAVE_CACHE")
+    root = Path(configured) if configured else Path.home() / ".cache" / "stave"
+    return root.expanduser().resolve()
+
+
+def job_key(job: Job, kit: kitmod.Kit) -> str:
+    digest = hashlib.sha256()
+    for part in (job.kind, job.deck, job.netlist, kit.spiceinit.read_text(), kitmod.kit_digest(kit)):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def entry_path(key: str) -> Path:
+    return cache_root() / key[:2] / key
+
+
+def cached(job: Job, kit: kitmod.Kit) -> Path | None:
+    entry = entry_path(job_key(job, kit))
+    return entry if entry.is_dir() else None
+
+
+# ONE DECK
+
+def _validate(job: Job, folder: Path) -> None:
+    for index in range(job.raw_files):
+        path = folder / f"point_{index}.raw"
+        raw = read_raw(path)
+        time = raw.time
+        stop = job.checks["stops"][index]
+        if time[-1] < stop * (1 - 1e-6):
+            raise RunError(f"{job.title}: point {index} ends at {time[-1]:.4g} s before {stop:.4g} s")
+        pin = raw.vector(job.checks["input"])
+        vdd = job.checks["vdd"]
+        if abs(pin.min()) > 1e-3 * vdd or abs(pin.max() - vdd) > 1e-3 * vdd:
+            raise RunError(f"{job.title}: point {index} input does not reach both rails")
+
+
+def run_job(job: Job, kit: kitmod.Kit, workdir: Path) -> Path:
+    key = job_key(job, kit)
+    entry = entry_path(key)
+    if entry.is_dir():
+        return entry
+
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    staging = entry.parent / f".{key}.{os.getpid()}"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir()
+    try:
+        workdir.mkdir(parents=True, exist_ok=True)
+        for stale in workdir.iterdir():
+            if stale.is_file():
+                stale.unlink()
+        shutil.copy(kit.spiceinit, workdir / ".spiceinit")
+        (workdir / "netlist.sp").write_text(job.netlist)
+        (workdir / "deck.sp").write_text(job.deck.replace(RAW_DIR, str(staging)))
+        done = subprocess.run(
+            ["ngspice", "-b", "deck.sp"], cwd=workdir, env=kit.environment(),
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        )
+        (workdir / LOG).write_text(done.stdout)
+        if done.returncode != 0:
+            raise RunError(f"{job.title}: ngspice exited {done.returncode}; {_failure(done.stdout)}"
+                           f" (log in {workdir / LOG})")
+        (staging / LOG).write_text(done.stdout)
+        (staging / "deck.sp").write_text(job.deck)
+        _validate(job, staging)
+        staging.rename(entry)
+    except (RawError, OSError) as error:
+        raise RunError(f"{job.title}: {error}") from error
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return entry
+
+
+def _failure(log: str) -> str:
+    failed = re.findall(r"STAVE failed .*", log)
+    if failed:
+        return failed[-1].replace("STAVE failed ", "failed at ")
+    points = re.findall(r"STAVE point (\d+)", log)
+    errors = [line.strip() for line in log.splitlines() if line.lower().startswith("error")]
+    where = f"last point started {points[-1]}" if points else "before the first point"
+    return f"{where}; {errors[0] if errors else 'no error line'}"
+
+
+# POOL
+
+_worker_folder: Path | None = None
+
+
+def _start_worker(slots, run_root: str) -> None:
+    global _worker_folder
+    _worker_folder = Path(run_root) / f"worker{slots.get()}"
+
+
+def _work(item):
+    index, job, kit = item
+    try:
+        return index, run_job(job, kit, _worker_folder), None
+    except RunError as error:
+        return index, None, str(error)
+
+
+def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, progress: bool = True):
+    """Run every job that is not cached yet; returns (entries, errors) in job order."""
+    entries: list[Path | None] = [None] * len(jobs)
+    errors: list[str | None] = [None] * len(jobs)
+    todo = []
+    for index, job in enumerate(jobs):
+        entry = cached(job, kit)
+        if entry:
+            entries[index] = entry
+        else:
+            todo.append((index, job, kit))
+    if not todo:
+        return entries, errors
+
+    from tqdm import tqdm
+
+    bar = tqdm(total=len(todo), desc="ngspice decks", unit="deck", disable=not progress)
+    workers = max(1, min(workers, len(todo)))
+    context = multiprocessing.get_context("fork")
+    slots = context.Queue()
+    for slot in range(workers):
+        slots.put(slot)
+    with context.Pool(workers, initializer=_start_worker, initargs=(slots, str(run_root))) as pool:
+        for index, entry, error in pool.imap_unordered(_work, todo):
+            entries[index], errors[index] = entry, error
+            bar.update()
+            if error:
+                bar.write(f"error: {error}")
+    bar.close()
+    return entries, errors

@@ -1,0 +1,225 @@
+import json
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from stave import kit as kitmod
+from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
+from stave.kit_liberty import KitLiberty, kit_liberty_path, read_kit_liberty
+from stave.liberty import cell_fragment, fresh_tables, library_header
+from stave.measure import MeasureError
+from stave.netlist import parse_subcircuit, shifted_netlist
+from stave.raw import RawError
+from stave.runner import run_jobs
+from stave.states import arcs as find_arcs
+from stave.states import function, parse_states, states_job
+
+PROJECT = Path(__file__).resolve().parent.parent
+CELL_NAME = re.compile(r"^sg13g2_[a-z0-9_]+$")
+
+
+class SimError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Setup:
+    kit: kitmod.Kit
+    corner: kitmod.Corner
+    liberty: KitLiberty
+    cells: list[str]
+    build: Path
+
+
+# INPUTS
+
+def read_cells(path: Path, kit: kitmod.Kit) -> list[str]:
+    if not path.is_file():
+        raise SimError(f"cells file {path} does not exist")
+    cells = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        if not CELL_NAME.match(text):
+            raise SimError(f"{path}:{number}: '{line.strip()}' is not a cell name")
+        if text in cells:
+            raise SimError(f"{path}:{number}: {text} is listed twice")
+        cells.append(text)
+    if not cells:
+        raise SimError(f"cells file {path} names no cell")
+    known = kitmod.cell_names(kit)
+    unknown = [cell for cell in cells if cell not in known]
+    if unknown:
+        raise SimError(f"{path}: not in the kit's sg13g2_stdcell netlist: {', '.join(unknown)}")
+    return cells
+
+
+def library_name(corner: kitmod.Corner) -> str:
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    temperature = f"{corner.temperature:g}".replace("-", "m")
+    return f"stave_sg13g2_{corner.name}_{volts}V_{temperature}C"
+
+
+def grid(setup: Setup, cell: str, related_pin: str, pin: str) -> tuple[list[float], list[float]]:
+    override = PROJECT / "grids" / f"{cell}.toml"
+    kit_cell = setup.liberty.cells.get(cell)
+    if kit_cell is None:
+        raise SimError(f"{cell} has no cell group in the kit's Liberty {setup.liberty.name}")
+    if (related_pin, pin) not in kit_cell.grids:
+        raise SimError(f"{cell}: the kit's Liberty has no {related_pin} to {pin} timing group")
+    index_1, index_2 = (list(values) for values in kit_cell.grids[(related_pin, pin)])
+    if override.is_file():
+        try:
+            refined = tomllib.loads(override.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise SimError(f"grids/{cell}.toml: {error}") from error
+        index_1 = [value * setup.liberty.time_unit_s for value in refined.get("index_1_ns", [])] or index_1
+        index_2 = [value * setup.liberty.capacitance_unit_f for value in refined.get("index_2_pf", [])] or index_2
+        for axis in (index_1, index_2):
+            if sorted(axis) != axis or len(set(axis)) != len(axis):
+                raise SimError(f"grids/{cell}.toml: index lists must rise strictly")
+    return index_1, index_2
+
+
+# SIMULATION
+
+def prepare(kit_name: str, corner_name: str, cells_file: Path, build: Path) -> Setup:
+    kit = kitmod.open_kit(kit_name)
+    corner = kitmod.corner(corner_name)
+    cells = read_cells(cells_file, kit)
+    liberty = read_kit_liberty(kit_liberty_path(kit.root, corner.name))
+    return Setup(kit, corner, liberty, cells, build)
+
+
+def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool = True) -> list[Path]:
+    corner = setup.corner
+    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
+    run_root = setup.build / "run"
+
+    # NETLISTS AND LOGIC STATES
+    subcircuits = {}
+    netlists = {}
+    for cell in setup.cells:
+        text = kitmod.subcircuit(setup.kit, cell)
+        subcircuits[cell] = parse_subcircuit(text)
+        netlists[cell] = shifted_netlist(text)
+    entries, errors = run_jobs(
+        [states_job(subcircuits[c], netlists[c], corner, corner.models) for c in setup.cells],
+        setup.kit, run_root, workers, progress,
+    )
+    _raise(errors)
+    states = {
+        cell: parse_states(subcircuits[cell], (entry / "ngspice.log").read_text(), corner.vdd)
+        for cell, entry in zip(setup.cells, entries)
+    }
+
+    # ARC DECKS
+    plan = []
+    for cell in setup.cells:
+        for arc in find_arcs(states[cell]):
+            index_1, index_2 = grid(setup, cell, arc.related_pin, arc.pin)
+            for shift in shifts_mv:
+                uniform = {device.name: shift * 1e-3 for device in subcircuits[cell].pmos}
+                job = arc_job(subcircuits[cell], netlists[cell], arc, corner, corner.models,
+                              index_1, index_2, uniform)
+                plan.append((cell, arc, shift, index_1, index_2, job))
+    entries, errors = run_jobs([item[-1] for item in plan], setup.kit, run_root, workers, progress)
+    _raise(errors)
+
+    # MEASUREMENT
+    records = {}
+    for (cell, arc, shift, index_1, index_2, _), entry in zip(plan, entries):
+        record = records.setdefault(cell, _record(setup, cell, subcircuits[cell], states[cell]))
+        try:
+            measured = measure_arc(entry, arc, index_1, index_2, corner.vdd, thresholds, Timing())
+        except (MeasureError, RawError) as error:
+            raise SimError(f"{cell}: {error}") from error
+        arc_record = _arc_record(record, arc, index_1, index_2)
+        arc_record["shifts"][f"{shift:g}"] = {name: measured["tables"][name].tolist() for name in TABLES}
+        if shift == 0:
+            arc_record["capacitance"] = measured["capacitance"]
+
+    written = []
+    for cell in setup.cells:
+        record = records.get(cell)
+        if record is None:
+            raise SimError(f"{cell}: the truth table gives no arc")
+        _pin_capacitance(record)
+        written.append(_write(setup, record))
+    return written
+
+
+def _raise(errors) -> None:
+    failed = [error for error in errors if error]
+    if failed:
+        raise SimError(f"{len(failed)} deck(s) failed:\n  " + "\n  ".join(failed))
+
+
+def _record(setup: Setup, cell: str, subcircuit, states) -> dict:
+    return {
+        "cell": cell,
+        "corner": setup.corner.name,
+        "vdd": setup.corner.vdd,
+        "temperature": setup.corner.temperature,
+        "area": kitmod.area(setup.kit, cell),
+        "inputs": list(states.inputs),
+        "outputs": [states.output],
+        "functions": {states.output: function(states)},
+        "pmos": [device.name for device in subcircuit.pmos],
+        "truth_table": {"".join(map(str, vector)): value for vector, value in states.table.items()},
+        "gate_states": {"".join(map(str, vector)): gates for vector, gates in states.gates.items()},
+        "arcs": [],
+    }
+
+
+def _arc_record(record: dict, arc, index_1, index_2) -> dict:
+    for existing in record["arcs"]:
+        if existing["id"] == arc.id:
+            return existing
+    entry = {
+        "id": arc.id, "pin": arc.pin, "related_pin": arc.related_pin, "side": dict(arc.side),
+        "when": arc.when, "sdf_cond": arc.sdf_cond, "timing_sense": arc.timing_sense,
+        "timing_type": "combinational", "index_1": list(index_1), "index_2": list(index_2),
+        "shifts": {},
+    }
+    record["arcs"].append(entry)
+    return entry
+
+
+def _pin_capacitance(record: dict) -> None:
+    capacitance = {}
+    for pin in record["inputs"]:
+        measured = [arc["capacitance"] for arc in record["arcs"] if arc["related_pin"] == pin and "capacitance" in arc]
+        if not measured:
+            raise SimError(f"{record['cell']}: pin {pin} has no 0 mV arc to measure its capacitance")
+        capacitance[pin] = {edge: float(np.mean([m[edge] for m in measured])) for edge in ("rise", "fall")}
+    record["capacitance"] = capacitance
+
+
+def _write(setup: Setup, record: dict) -> Path:
+    corner = setup.corner.name
+    sim_path = setup.build / "sim" / corner / f"{record['cell']}.json"
+    netlist_path = setup.build / "netlist" / corner / f"{record['cell']}.sp"
+    name = library_name(setup.corner)
+    library = setup.build / "lib" / name
+    fragment = library / "cells" / f"{record['cell']}.lib"
+    for folder in (sim_path.parent, netlist_path.parent, fragment.parent):
+        folder.mkdir(parents=True, exist_ok=True)
+
+    _atomic(sim_path, json.dumps(record, indent=1) + "\n")
+    _atomic(netlist_path, shifted_netlist(kitmod.subcircuit(setup.kit, record["cell"])))
+    if "0" in record["arcs"][0]["shifts"]:
+        _atomic(fragment, cell_fragment(record, fresh_tables(record), setup.liberty))
+        _atomic(library / "header.lib", library_header(setup.liberty, name))
+    return sim_path
+
+
+def _atomic(path: Path, text: str) -> None:
+    partial = path.with_name(f".{path.name}.{os.getpid()}")
+    partial.write_text(text)
+    partial.replace(path)
