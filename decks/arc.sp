@@ -25,13 +25,14 @@ compose slews values ${slews}
 compose loads values ${loads}
 compose periods values ${periods}
 compose steps values ${steps}
+compose stops values ${stops}
 let k = 0
 while k < length(slews)
   let slew_k = slews[k]
   let load_k = loads[k]
   let period_k = periods[k]
   let step_k = steps[k]
-  let stop_k = ${edge_start} + 2 * period_k
+  let stop_k = stops[k]
   alterparam slew = $$&slew_k
   alterparam load = $$&load_k
   alterparam period = $$&period_k

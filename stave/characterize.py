@@ -15,20 +15,28 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGE_START = 50e-12
 
 
+# Each edge gets its ramp plus 200 ps and 12 kohm times the load to settle. The
+# reader refuses a point whose output is not within 1% of its rail by the next edge.
+# The largest step is a fixed share of the shorter of the two times.
 @dataclass(frozen=True)
 class Timing:
-    """Time window and largest step of one (slew, load) point."""
-
     settle_ohms: float = 12e3
     settle_floor: float = 200e-12
     step_fraction: float = 1 / 200
     step_floor: float = 0.5e-12
 
     def period(self, slew: float, load: float) -> float:
-        return slew / 0.6 + self.settle_floor + self.settle_ohms * load
+        return six_digits(slew / 0.6 + self.settle_floor + self.settle_ohms * load)
 
     def step(self, slew: float, load: float) -> float:
-        return max(self.step_floor, self.step_fraction * min(slew / 0.6 + self.settle_floor, self.settle_ohms * load + self.settle_floor))
+        shortest = min(slew / 0.6, self.settle_ohms * load) + self.settle_floor
+        return max(self.step_floor, self.step_fraction * shortest)
+
+
+# ngspice substitutes a vector into a command with six digits, so every per-point
+# time is rounded to six digits before both the deck and the measurement use it.
+def six_digits(value: float) -> float:
+    return float(f"{value:.6g}")
 
 
 def grid_points(index_1, index_2) -> list[tuple[int, int, float, float]]:
@@ -40,6 +48,7 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
     points = grid_points(index_1, index_2)
     periods = [timing.period(slew, load) for _, _, slew, load in points]
     steps = [timing.step(slew, load) for _, _, slew, load in points]
+    stops = [six_digits(EDGE_START + 2 * period) for period in periods]
     side = "\n".join(
         f"V_{name} {name} 0 {spice_number(corner.vdd * value)}" for name, value in arc.side.items()
     )
@@ -57,9 +66,9 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
         loads=" ".join(spice_number(p[3]) for p in points),
         periods=" ".join(spice_number(value) for value in periods),
         steps=" ".join(spice_number(value) for value in steps),
+        stops=" ".join(spice_number(value) for value in stops),
         raw_dir=RAW_DIR,
     )
-    stops = [EDGE_START + 2 * period for period in periods]
     label = arc.id + "".join(f" {name}={value * 1e3:g}mV" for name, value in sorted(shifts.items()) if value)
     return Job("arc", cell.name, label, deck, netlist, raw_files=len(points),
                checks={"stops": stops, "input": f"v({arc.related_pin.lower()})", "vdd": corner.vdd})

@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from stave import study
+from stave.characterize import Timing
 from stave.kit import KIT_NAME, KitError
 from stave.kit_liberty import KitLibertyError
 from stave.sim import SimError, prepare, simulate
@@ -27,6 +29,23 @@ def _jobs(text: str) -> int:
     return value
 
 
+def _fraction(text: str) -> float:
+    try:
+        value = float(text.split("/")[0]) / float(text.split("/")[1]) if "/" in text else float(text)
+    except (ValueError, ZeroDivisionError, IndexError):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a step fraction such as 1/200") from None
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError("the step fraction must lie between 0 and 1")
+    return value
+
+
+def _count(text: str) -> int:
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError("the count must be at least 1")
+    return value
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="stave", description="NBTI-aged Liberty for sg13g2_stdcell")
     commands = top.add_subparsers(dest="command", required=True)
@@ -39,6 +58,23 @@ def parser() -> argparse.ArgumentParser:
     sim.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="parallel ngspice runs")
     sim.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
     sim.add_argument("--quiet", action="store_true", help="no progress bar")
+
+    studies = commands.add_parser("study", help="time-step and between-point studies")
+    kinds = studies.add_subparsers(dest="study", required=True)
+    timestep = kinds.add_parser("timestep", help="d(1 mV) - d(0) at the step fraction and at half of it")
+    grid = kinds.add_parser("grid", help="bilinear error at the midpoints of the grid, with refinement")
+    for kind in (timestep, grid):
+        kind.add_argument("--cells", type=Path, required=True, help="file with one cell name a line")
+        kind.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
+        kind.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
+        kind.add_argument("--fraction", type=_fraction, default=Timing().step_fraction,
+                          help="largest step as a share of the point's window (default the current Timing)")
+        kind.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="parallel ngspice runs")
+        kind.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
+        kind.add_argument("--quiet", action="store_true", help="no progress bar")
+    timestep.add_argument("--attempts", type=_count, default=3, help="halvings of the fraction to try (default 3)")
+    grid.add_argument("--rounds", type=_count, default=4, help="lattice rounds at most (default 4)")
+    grid.add_argument("--write", action="store_true", help="write grids/<cell>.toml for each refined cell")
     return top
 
 
@@ -50,8 +86,53 @@ def main(argv=None) -> int:
             written = simulate(setup, arguments.dvt, arguments.jobs, progress=not arguments.quiet)
             for path in written:
                 print(f"wrote {path}")
-    except (KitError, KitLibertyError, SimError) as error:
+        elif arguments.command == "study":
+            return _study(arguments)
+    except (KitError, KitLibertyError, SimError, study.StudyError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _study_command(arguments) -> str:
+    # Folders and job counts stay out, as the command is written into committed files
+    words = ["stave", "study", arguments.study, "--cells", str(arguments.cells)]
+    if arguments.corner != "tt":
+        words += ["--corner", arguments.corner]
+    if arguments.fraction != Timing().step_fraction:
+        words += ["--fraction", f"1/{1 / arguments.fraction:g}"]
+    if arguments.study == "grid" and arguments.write:
+        words.append("--write")
+    return " ".join(words)
+
+
+def _study(arguments) -> int:
+    setup = prepare(arguments.kit, arguments.corner, arguments.cells, arguments.build)
+    progress = not arguments.quiet
+    cells = study.cell_arcs(setup, arguments.jobs, progress)
+    command = _study_command(arguments)
+    print(f"{command}\n")
+
+    if arguments.study == "timestep":
+        fixed, tried = study.fix_step(setup, cells, arguments.fraction, arguments.attempts, arguments.jobs, progress)
+        for fraction, rows in tried:
+            print(study.step_report(fraction, rows) + "\n")
+        if fixed is None:
+            print(f"no step fraction down to 1/{1 / tried[-1][0]:g} holds the rule")
+            return 1
+        print(f"step fraction 1/{1 / fixed:g} holds the rule")
+        return 0
+
+    results = study.grid_study(setup, cells, Timing(step_fraction=arguments.fraction), arguments.rounds,
+                               arguments.jobs, progress)
+    for result in results:
+        print(study.grid_report(result) + "\n")
+    if arguments.write:
+        for line in study.write_grids(results, command):
+            print(line)
+    missed = [result.cell for result in results if not result.done]
+    if missed:
+        print(f"still outside the target after {arguments.rounds} round(s): {', '.join(missed)}")
         return 1
     return 0
 

@@ -1,9 +1,3 @@
-"""Waveform measurements: threshold crossings, delay, transition, charge.
-
-All inputs are NumPy arrays in SI units. Nothing here ever returns a default
-value: a missing crossing or an out-of-range window raises MeasureError.
-"""
-
 from __future__ import annotations
 
 import numpy as np
@@ -13,7 +7,7 @@ __all__ = ["MeasureError", "crossing", "delay", "transition", "charge",
 
 
 class MeasureError(Exception):
-    """A measurement cannot be made on the given waveform."""
+    pass
 
 
 def _waveform(t, v, what: str = "v") -> tuple[np.ndarray, np.ndarray]:
@@ -66,12 +60,6 @@ def _crossing(t: np.ndarray, v: np.ndarray, level: float, direction: str,
 
 
 def crossing(t, v, level, direction, after=0.0) -> float:
-    """Time of the first `direction` crossing of `level` at or after `after`.
-
-    A rising crossing is a sample below the level followed by one at or above
-    it (falling: above, then at or below); its time is the linear
-    interpolation between those two samples.
-    """
     t, v = _waveform(t, v)
     return _crossing(t, v, level, direction, after)
 
@@ -93,11 +81,6 @@ def _check_pct(name: str, pct) -> float:
 
 def delay(t, vin, vout, vdd, in_dir, out_dir, after, in_pct=50.0,
           out_pct=50.0) -> float:
-    """Output crossing of out_pct% of vdd minus input crossing of in_pct%.
-
-    Both crossings are the first ones at or after `after`; the output one is
-    not searched from the input one, so a negative delay is returned as is.
-    """
     vdd = _check_vdd(vdd)
     in_pct = _check_pct("in_pct", in_pct)
     out_pct = _check_pct("out_pct", out_pct)
@@ -110,11 +93,6 @@ def delay(t, vin, vout, vdd, in_dir, out_dir, after, in_pct=50.0,
 
 def transition(t, v, vdd, direction, after, lower_pct=20.0,
                upper_pct=80.0) -> float:
-    """Time between the lower and upper threshold crossings of one edge.
-
-    For a rising edge the lower crossing is searched from `after` and the
-    upper one from it; for a falling edge the upper one comes first.
-    """
     vdd = _check_vdd(vdd)
     lower_pct = _check_pct("lower_pct", lower_pct)
     upper_pct = _check_pct("upper_pct", upper_pct)
@@ -137,11 +115,6 @@ def transition(t, v, vdd, direction, after, lower_pct=20.0,
 
 
 def charge(t, i, start, stop) -> float:
-    """Trapezoidal integral of i over [start, stop].
-
-    The end values are linearly interpolated at start and stop, which need
-    not be sample times.
-    """
     t, i = _waveform(t, i, "i")
     start = float(start)
     stop = float(stop)
@@ -162,8 +135,6 @@ def charge(t, i, start, stop) -> float:
 
 
 def settled(t, v, vdd, level, at, tolerance_pct=1.0) -> None:
-    """Raise MeasureError unless v(at) is within tolerance_pct% of vdd of
-    level (the output finished its edge before the next input edge)."""
     vdd = _check_vdd(vdd)
     t, v = _waveform(t, v)
     at = float(at)

@@ -67,13 +67,9 @@ def shift_parameter(device: str) -> str:
     return f"dvt_{device}"
 
 
+# Each pMOS gate node sits dvt above its driving net, so Vgs is less negative by dvt,
+# which is |Vt| grown by dvt. nMOS devices are never touched.
 def shifted_netlist(text: str, shifts: dict[str, float] | None = None) -> str:
-    """Subcircuit with every pMOS gate behind its own series source.
-
-    The source puts the device's gate node dvt above the driving net, so Vgs is
-    less negative by dvt, which is |Vt| grown by dvt. `shifts` gives the default
-    of each parameter in volts; a missing device gets 0.
-    """
     cell = parse_subcircuit(text)
     shifts = dict(shifts or {})
     pmos = {device.name for device in cell.pmos}

@@ -1,29 +1,3 @@
-"""Reader of ngspice binary raw files.
-
-Only the first plot of a file is read. The layout is the one ngspice's
-``write`` produces with ``set filetype=binary``:
-
-    Title: ...
-    Date: ...
-    Command: ...          (any number of times, anywhere in the header)
-    Plotname: ...
-    Flags: real | complex [padded | unpadded]
-    No. Variables: N
-    No. Points: P
-    Dimensions: ...       (optional)
-    Option: ...           (optional, any number)
-    Variables:
-    \t0\tname\ttype [key=value ...]
-    ...
-    Binary:
-    <P x N float64, point-major>          for real
-    <P x N x (re, im) float64>            for complex (every vector, the
-                                           scale included, is complex)
-
-Values are little-endian doubles, as ngspice writes them on the hosts we run.
-ASCII files (``Values:``) are refused: the project only writes binary ones.
-"""
-
 from __future__ import annotations
 
 import os
@@ -35,7 +9,7 @@ __all__ = ["RawError", "Raw", "read_raw"]
 
 
 class RawError(Exception):
-    """A raw file is missing, unreadable, malformed or lacks a vector."""
+    pass
 
 
 _KNOWN_FLAGS = {"real", "complex", "padded", "unpadded"}
@@ -63,7 +37,6 @@ class Raw:
         return None
 
     def vector(self, name: str) -> np.ndarray:
-        """The named vector (case-insensitive); raises RawError if absent."""
         k = self._index(name)
         if k is None:
             have = ", ".join(v for v, _ in self.variables)
@@ -78,7 +51,6 @@ class Raw:
 
     @property
     def time(self) -> np.ndarray:
-        """The "time" vector; raises RawError if the plot has none."""
         k = self._index("time")
         if k is None:
             raise RawError(
@@ -99,7 +71,6 @@ def _int_field(path: str, lineno: int, key: str, value: str) -> int:
 
 
 def read_raw(path) -> Raw:
-    """Read the first plot of an ngspice binary raw file."""
     spath = os.fspath(path)
     try:
         f = open(spath, "rb")

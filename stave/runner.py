@@ -140,7 +140,6 @@ def _work(item):
 
 
 def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, progress: bool = True):
-    """Run every job that is not cached yet; returns (entries, errors) in job order."""
     entries: list[Path | None] = [None] * len(jobs)
     errors: list[str | None] = [None] * len(jobs)
     todo = []

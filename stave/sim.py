@@ -81,8 +81,8 @@ def grid(setup: Setup, cell: str, related_pin: str, pin: str) -> tuple[list[floa
         index_1 = [value * setup.liberty.time_unit_s for value in refined.get("index_1_ns", [])] or index_1
         index_2 = [value * setup.liberty.capacitance_unit_f for value in refined.get("index_2_pf", [])] or index_2
         for axis in (index_1, index_2):
-            if sorted(axis) != axis or len(set(axis)) != len(axis):
-                raise SimError(f"grids/{cell}.toml: index lists must rise strictly")
+            if sorted(axis) != axis or len(set(axis)) != len(axis) or axis[0] <= 0:
+                raise SimError(f"grids/{cell}.toml: index lists must be positive and rise strictly")
     return index_1, index_2
 
 

@@ -101,7 +101,10 @@ def parse_states(cell: Subcircuit, log: str, vdd: float) -> States:
         match = re.match(r"STAVE vector (\d+) (.*)$", line.strip())
         if not match:
             continue
-        values = [float(word) for word in match.group(2).split()]
+        try:
+            values = [float(word) for word in match.group(2).split()]
+        except ValueError:
+            raise StateError(f"{cell.name}: vector line '{line.strip()}' holds a value that is not a number") from None
         if len(values) != len(nets):
             raise StateError(f"{cell.name}: vector line '{line.strip()}' has {len(values)} values, expected {len(nets)}")
         found[int(float(match.group(1)))] = values

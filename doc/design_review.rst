@@ -1,0 +1,177 @@
+Design review table
+===================
+
+This is the project's own table of the design review of STAVE. The first
+review found twelve faults in the plan, each with a failing case. A second
+review of the plan and the specification added three cases. For each we give
+the case in short, its severity, what the design does about it, and the test
+or run that now covers it. A row whose part is not built yet says so, and its
+test comes with that part. Every such part also stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 27
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The default condition needs 38.1 mV and 40.2 mV, twice the largest
+       fit shift of 20 mV, and the alpha-power law alone cannot follow the
+       near-linear growth of slow-ramp delays (nand2_2 rise at 2.5 ns and
+       1 fF grows by 61% at 20 mV).
+     - high
+     - The model gains the signed input-slope term, the shift grid is 0, 5,
+       20, 35 and 50 mV, and ``stave age`` refuses any shift past the grid.
+     - Not built yet. ``stave sim`` already takes ``--dvt`` and gives each
+       pMOS its own shift parameter, so the fit and the refusal test arrive
+       with ``stave fit`` and ``stave age``.
+   * - 2
+     - A derate factor taken over the whole table is set by the 2.5 ns,
+       1 fF entry (about 1.6 for nand2_2) and makes mapped paths 35% to 90%
+       too slow.
+     - high
+     - The factor is the largest ratio inside a derate window, which the
+       SDC states, with the whole-table ratio reported beside it.
+     - Not built yet. The test of the largest ratio in both orders comes
+       with the derate SDC.
+   * - 3
+     - One aged netlist folder for every condition lets a library be signed
+       off against the netlists of another condition.
+     - high
+     - Each aged library is a corner named after its condition with its own
+       ``build/netlist/<corner>/`` folder.
+     - Partly built. Netlists are written per corner under
+       ``build/netlist/<corner>/`` and signoff reads them through
+       ``{corner}``. The test of two conditions comes with ``stave age``.
+   * - 4
+     - A point that fails inside a deck's loop while the last point succeeds
+       was cached for good.
+     - medium
+     - The deck tests ``$sim_status`` and the final time after each ``tran``
+       and quits 1. The runner renames the staging folder into the cache
+       only after the reader has parsed every raw file, found its time axis
+       complete and its input on both rails.
+     - ``tests/test_cache.py``: a deck whose second point fails leaves no
+       entry and no staging folder, and the error names that point.
+   * - 5
+     - The cache key did not hold the model files, so edited models or
+       another PDK_ROOT reused stale raw files.
+     - medium
+     - The key hashes the rendered deck, the netlist, the ``.spiceinit``,
+       the resolved PDK_ROOT, cornerMOSlv.lib and every file it includes,
+       the OSDI binaries that ``.spiceinit`` loads and the ngspice version.
+     - ``tests/test_cache.py``: an edited model file and another PDK_ROOT
+       with equal content each change the key.
+   * - 6
+     - Counting stress from the gate alone gives xnor2_1 XP3 0.42 instead of
+       0.176 and overstates a221oi_1 XP2 by 15%.
+     - medium
+     - A pMOS is stressed when its gate is 0 and conducting pMOS join its
+       source to VDD. Shift parameters are per transistor.
+     - Partly built. The DC deck already records the logic value of every
+       pMOS gate node for every vector (``tests/test_states.py``). The
+       stress tests of buf_8, mux2_1, xnor2_1 XP3 and a221oi_1 XP2 come with
+       ``stave age``.
+   * - 7
+     - One missed point of one cell made ``make`` stop before any library
+       was written, and the adder could not be linked.
+     - medium
+     - The merge runs whatever the check returned and leaves out only the
+       cells whose verdict failed. The adder maps with every missing cell
+       marked dont_use.
+     - Not built yet. The merge already writes to a temporary file and
+       renames it, so a crash leaves no half library
+       (``tests/test_liberty.py``). Verdicts come with ``stave check``.
+   * - 8
+     - A step rule on the delay allowed 1 ps of noise on a shift whose bound
+       is 0.5 ps.
+     - medium
+     - Every shift of a point runs with the same fixed largest step and
+       reltol 1e-4, and a study shows that d(1 mV) - d(0) repeats within
+       0.05 ps when the step is halved.
+     - ``doc/timestep_study.md``, run by ``stave study timestep``.
+   * - 9
+     - Along an inverting path rise and fall ageing nearly cancel, so a
+       library with no ageing or a flipped sign still lands within 10% of
+       the path delay.
+     - medium
+     - The aged-minus-fresh path delay is compared with ngspice's on the
+       same vector within 10% or 0.5 ps, and the flipped-sign patch has a
+       fault entry on that comparison.
+     - Not built yet. Comes with the path check. The second review's cases
+       2 and 3 below tighten it.
+   * - 10
+     - The kit's first load interval is too coarse for 5% between points
+       (nand2_2 rise at 1.78 ns and 6.84 fF misses by 10%).
+     - medium
+     - The between-point study runs on the fresh tables before any aged
+       run, and the refined index lists are committed in ``grids/`` with
+       the error behind every added point.
+     - ``doc/grid_study.md`` and ``grids/``, run by ``stave study grid``,
+       and signoff's between-point items of the arcs check.
+   * - 11
+     - Three corners take about 7 core-hours, more than one issue on two
+       cores.
+     - medium
+     - The full build is planned on 8 cores, one corner per issue, with
+       sensitivity runs skipped where a group stays off.
+     - Planning only. The ss and ff corners stand in ``signoff/pending``.
+   * - 12
+     - Raw files under ``build/`` were copied into every fault copy, 14 GB
+       for four faults.
+     - medium
+     - The cache lives in ``$STAVE_CACHE`` outside the tree, which CI sets
+       and exports, and decks save only the vectors that are measured.
+     - ``tests/test_cache.py``: no raw file appears in the project tree
+       after a run, and the raw files are in the cache entry.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing.
+We ran the shortest simulation that could show case 1. Cases 2 and 3 concern
+the path check, which is not built, so their rules are set here for it and
+each case stands in ``signoff/pending`` until its test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 28
+
+   * - #
+     - Case
+     - What we found
+     - Rule for the part
+   * - 1
+     - In sg13g2_buf_8 cell_rise the input pMOS group advances the output
+       and the output pMOS group delays it. Scaling each group's 35 mV
+       response by one shared shape S(v) taken from the uniform response
+       goes wrong where the two nearly cancel.
+     - The case held. At the locked condition the shared shape missed the
+       direct run at 3 of 49 cell_rise points, worst by 2.1 ps against a
+       1.0 ps bound, while a shape of each group's own passed at every
+       point (``doc/shared_shape_study.md``).
+     - Ageing gives every active stress group its own response curve, from
+       runs of that group alone at 20 and 50 mV and a quadratic through
+       zero, instead of one shape for all groups.
+   * - 2
+     - The path reference instantiates the aged netlists that STAVE's own
+       writer made, so a flipped shift sign moves the reference and the
+       tables alike and the path-shift gate still passes.
+     - Not built yet. The case holds for the plan as written, since both
+       sides read the same writer.
+     - The aged path reference places its shift sources independently of
+       the netlist writer, with values calculated by hand in the test, as
+       the named-arc deck does. The bound stays 10% or 0.5 ps.
+   * - 3
+     - STA reports the worst path of each library, and nothing makes the
+       aged and the fresh worst path the same path, so their difference can
+       subtract two different paths.
+     - Not built yet. The case holds for the plan as written.
+     - The path shift is the aged worst path minus the same pins and edges
+       timed in the fresh library.

@@ -1,0 +1,463 @@
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from stave import kit as kitmod
+from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
+from stave.interpolate import bilinear
+from stave.measure import MeasureError
+from stave.netlist import parse_subcircuit, shifted_netlist
+from stave.raw import RawError
+from stave.runner import run_jobs
+from stave.sim import PROJECT, Setup
+from stave.states import Arc, parse_states, states_job
+from stave.states import arcs as find_arcs
+
+# TIME-STEP RULE
+SHIFT = 1e-3
+STEP_RULE = 0.05e-12
+
+# BETWEEN-POINT BOUND
+LIMIT_SHARE = 0.05
+LIMIT_FLOOR = 2e-12
+# Refinement stops only when every midpoint is within this share of the bound
+TARGET = 0.5
+
+AXES = ("index_1", "index_2")
+UNITS = {"index_1": "ns", "index_2": "pf"}
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class CellArcs:
+    name: str
+    subcircuit: object
+    netlist: str
+    arcs: tuple[Arc, ...]
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+
+
+def arc_label(arc: Arc) -> str:
+    side = " ".join(f"{name}={value}" for name, value in arc.side.items())
+    return f"{arc.related_pin} to {arc.pin}" + (f" ({side})" if side else "")
+
+
+def cell_arcs(setup: Setup, workers: int, progress: bool = True) -> list[CellArcs]:
+    corner = setup.corner
+    subcircuits = {}
+    netlists = {}
+    for cell in setup.cells:
+        text = kitmod.subcircuit(setup.kit, cell)
+        subcircuits[cell] = parse_subcircuit(text)
+        netlists[cell] = shifted_netlist(text)
+    jobs = [states_job(subcircuits[cell], netlists[cell], corner, corner.models) for cell in setup.cells]
+    entries, errors = run_jobs(jobs, setup.kit, setup.build / "run", workers, progress)
+    _raise(errors)
+
+    found = []
+    for cell, entry in zip(setup.cells, entries):
+        states = parse_states(subcircuits[cell], (entry / "ngspice.log").read_text(), corner.vdd)
+        arcs = tuple(find_arcs(states))
+        if not arcs:
+            raise StudyError(f"{cell}: the truth table gives no arc")
+        kit_cell = setup.liberty.cells.get(cell)
+        if kit_cell is None:
+            raise StudyError(f"{cell} has no cell group in the kit's Liberty {setup.liberty.name}")
+        grids = set()
+        for arc in arcs:
+            if (arc.related_pin, arc.pin) not in kit_cell.grids:
+                raise StudyError(f"{cell}: the kit's Liberty has no {arc.related_pin} to {arc.pin} timing group")
+            grids.add(kit_cell.grids[(arc.related_pin, arc.pin)])
+        # One refined grid serves every arc of a cell, so the arcs must start from one grid
+        if len(grids) != 1:
+            raise StudyError(f"{cell}: the kit gives its arcs {len(grids)} different grids")
+        index_1, index_2 = grids.pop()
+        found.append(CellArcs(cell, subcircuits[cell], netlists[cell], arcs, index_1, index_2))
+    return found
+
+
+def _raise(errors) -> None:
+    failed = [error for error in errors if error]
+    if failed:
+        raise StudyError(f"{len(failed)} deck(s) failed:\n  " + "\n  ".join(failed))
+
+
+def _uniform(cell: CellArcs, shift: float) -> dict[str, float]:
+    return {device.name: shift for device in cell.subcircuit.pmos}
+
+
+def _measure(entry, arc: Arc, index_1, index_2, setup: Setup, timing: Timing) -> dict:
+    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
+    try:
+        return measure_arc(entry, arc, index_1, index_2, setup.corner.vdd, thresholds, timing)["tables"]
+    except (MeasureError, RawError) as error:
+        raise StudyError(f"{arc.id}: {error}") from error
+
+
+# TIME-STEP STUDY
+
+@dataclass(frozen=True)
+class StepRow:
+    cell: str
+    arc: str
+    entry: str
+    slew: float
+    load: float
+    table: str
+    shift: float
+    shift_half: float
+
+    @property
+    def difference(self) -> float:
+        return self.shift_half - self.shift
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.difference) <= STEP_RULE
+
+
+def halved(timing: Timing) -> Timing:
+    # The floor is halved too, so that the step really halves where the floor holds it
+    return replace(timing, step_fraction=timing.step_fraction / 2, step_floor=timing.step_floor / 2)
+
+
+# Entries by their position on both axes
+STUDY_ENTRIES = (("slowest", -1, -1), ("fastest", 0, 0))
+
+
+def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers: int,
+                   progress: bool = True) -> list[StepRow]:
+    corner = setup.corner
+    timings = (timing, halved(timing))
+    plan = []
+    for cell in cells:
+        # The deck's compose makes a scalar of a single value, so a one-point
+        # deck cannot run. We take the four corners of the grid in one deck.
+        slews = [cell.index_1[0], cell.index_1[-1]]
+        loads = [cell.index_2[0], cell.index_2[-1]]
+        for arc in cell.arcs:
+            for number, step_timing in enumerate(timings):
+                for shift in (0.0, SHIFT):
+                    job = arc_job(cell.subcircuit, cell.netlist, arc, corner, corner.models,
+                                  slews, loads, _uniform(cell, shift), step_timing)
+                    plan.append(((cell.name, arc, slews, loads, number, shift), job))
+    entries, errors = run_jobs([job for _, job in plan], setup.kit, setup.build / "run", workers, progress)
+    _raise(errors)
+
+    values = {}
+    for ((name, arc, slews, loads, number, shift), _), path in zip(plan, entries):
+        values[(name, arc.id, number, shift)] = _measure(path, arc, slews, loads, setup, timings[number])
+
+    rows = []
+    for cell in cells:
+        for arc in cell.arcs:
+            for entry, i, j in STUDY_ENTRIES:
+                shifts = [
+                    {table: float(values[(cell.name, arc.id, number, SHIFT)][table][i, j]
+                                  - values[(cell.name, arc.id, number, 0.0)][table][i, j]) for table in TABLES}
+                    for number in (0, 1)
+                ]
+                for table in TABLES:
+                    rows.append(StepRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
+                                        shifts[0][table], shifts[1][table]))
+    return rows
+
+
+def fix_step(setup: Setup, cells: list[CellArcs], fraction: float, attempts: int, workers: int,
+             progress: bool = True) -> tuple[float | None, list[tuple[float, list[StepRow]]]]:
+    tried = []
+    for _ in range(attempts):
+        rows = timestep_study(setup, cells, Timing(step_fraction=fraction), workers, progress)
+        tried.append((fraction, rows))
+        if all(row.passed for row in rows):
+            return fraction, tried
+        fraction /= 2
+    return None, tried
+
+
+def step_report(fraction: float, rows: list[StepRow]) -> str:
+    timing = Timing(step_fraction=fraction)
+    lines = []
+    for cell in dict.fromkeys(row.cell for row in rows):
+        lines += [f"#### {cell}, step fraction 1/{1 / fraction:g}", ""]
+        lines.append("| Arc | Entry | Step f, f/2 (ps) | Table | Shift at f (ps) | Shift at f/2 (ps) | Difference (ps) |")
+        lines.append("|---|---|---|---|---|---|---|")
+        for row in rows:
+            if row.cell != cell:
+                continue
+            step = timing.step(row.slew, row.load)
+            where = f"{row.entry} ({row.slew * 1e12:.4g} ps, {row.load * 1e15:.4g} fF)"
+            lines.append(
+                f"| {row.arc} | {where} | {step * 1e12:.3g}, {halved(timing).step(row.slew, row.load) * 1e12:.3g} "
+                f"| {row.table} | {row.shift * 1e12:.4f} | {row.shift_half * 1e12:.4f} "
+                f"| {row.difference * 1e12:+.4f}{'' if row.passed else ' (misses)'} |"
+            )
+        lines.append("")
+    worst = max(rows, key=lambda row: abs(row.difference))
+    lines.append(
+        f"Largest difference {worst.difference * 1e12:+.4f} ps ({worst.cell} {worst.arc} {worst.entry} "
+        f"{worst.table}), rule {STEP_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}."
+    )
+    return "\n".join(lines)
+
+
+# BETWEEN-POINT STUDY
+
+def bound(simulated: float) -> float:
+    return max(LIMIT_SHARE * abs(simulated), LIMIT_FLOOR)
+
+
+@dataclass(frozen=True)
+class PointError:
+    arc: str
+    table: str
+    slew: float
+    load: float
+    simulated: float
+    interpolated: float
+    axis: str
+    interval: tuple[float, float]
+
+    @property
+    def error(self) -> float:
+        return self.interpolated - self.simulated
+
+    @property
+    def percent(self) -> float:
+        return 100 * self.error / abs(self.simulated)
+
+    @property
+    def ratio(self) -> float:
+        return abs(self.error) / bound(self.simulated)
+
+
+def lattice(index) -> list[float]:
+    values = list(index)
+    points = [values[0]]
+    for lower, upper in zip(values, values[1:]):
+        points += [_midpoint(lower, upper), upper]
+    return points
+
+
+def _midpoint(lower: float, upper: float) -> float:
+    # Rounded so that the refined lists read back from TOML render the same decks
+    return round((lower + upper) / 2, 12)
+
+
+def between_point_errors(arc: str, table: str, index_1, index_2, values) -> list[PointError]:
+    values = np.asarray(values, dtype=float)
+    lattice_1, lattice_2 = lattice(index_1), lattice(index_2)
+    if values.shape != (len(lattice_1), len(lattice_2)):
+        raise StudyError(f"{arc} {table}: lattice values have shape {values.shape}, "
+                         f"expected ({len(lattice_1)}, {len(lattice_2)})")
+    grid_values = values[::2, ::2]
+
+    errors = []
+    for i, slew in enumerate(lattice_1):
+        for j, load in enumerate(lattice_2):
+            if i % 2 == 0 and j % 2 == 0:
+                continue
+            simulated = values[i, j]
+
+            # Curvature along each axis on which the point is a midpoint, from
+            # simulated values only; the larger one names the axis to refine
+            bends = {}
+            if i % 2:
+                bends["index_1"] = abs(simulated - (values[i - 1, j] + values[i + 1, j]) / 2)
+            if j % 2:
+                bends["index_2"] = abs(simulated - (values[i, j - 1] + values[i, j + 1]) / 2)
+            axis = max(bends, key=lambda name: (bends[name], name == "index_1"))
+            position = i if axis == "index_1" else j
+            index = index_1 if axis == "index_1" else index_2
+            interval = (index[position // 2], index[position // 2 + 1])
+
+            interpolated = bilinear(index_1, index_2, grid_values, slew, load)
+            errors.append(PointError(arc, table, slew, load, float(simulated), interpolated, axis, interval))
+    return errors
+
+
+def worst(errors: list[PointError]) -> PointError:
+    if not errors:
+        raise StudyError("no between-point error to rank")
+    return max(errors, key=lambda error: (error.ratio, abs(error.error)))
+
+
+def refinement(errors: list[PointError], share: float = TARGET) -> dict[tuple[str, tuple[float, float]], PointError]:
+    chosen = {}
+    for error in errors:
+        if error.ratio <= share:
+            continue
+        key = (error.axis, error.interval)
+        if key not in chosen or worst([chosen[key], error]) is error:
+            chosen[key] = error
+    return dict(sorted(chosen.items()))
+
+
+@dataclass(frozen=True)
+class Added:
+    axis: str
+    value: float
+    round: int
+    cause: PointError
+
+
+@dataclass
+class GridStudy:
+    cell: str
+    index_1: list[float]
+    index_2: list[float]
+    kit_index_1: list[float]
+    kit_index_2: list[float]
+    rounds: list[list[PointError]] = field(default_factory=list)
+    added: list[Added] = field(default_factory=list)
+    done: bool = False
+
+
+def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int, workers: int,
+               progress: bool = True) -> list[GridStudy]:
+    time_unit = setup.liberty.time_unit_s
+    load_unit = setup.liberty.capacitance_unit_f
+    studies = {}
+    for cell in cells:
+        index_1 = [round(value / time_unit, 12) for value in cell.index_1]
+        index_2 = [round(value / load_unit, 12) for value in cell.index_2]
+        studies[cell.name] = GridStudy(cell.name, index_1, index_2, list(index_1), list(index_2))
+
+    for number in range(1, rounds + 1):
+        active = [cell for cell in cells if not studies[cell.name].done]
+        if not active:
+            break
+        plan = []
+        for cell in active:
+            study = studies[cell.name]
+            slews = [value * time_unit for value in lattice(study.index_1)]
+            loads = [value * load_unit for value in lattice(study.index_2)]
+            for arc in cell.arcs:
+                job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
+                              slews, loads, _uniform(cell, 0.0), timing)
+                plan.append((cell, arc, slews, loads, job))
+        entries, errors = run_jobs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, progress)
+        _raise(errors)
+
+        found = {cell.name: [] for cell in active}
+        for (cell, arc, slews, loads, _), entry in zip(plan, entries):
+            study = studies[cell.name]
+            tables = _measure(entry, arc, slews, loads, setup, timing)
+            for table in TABLES:
+                found[cell.name] += between_point_errors(arc_label(arc), table, study.index_1, study.index_2,
+                                                         tables[table])
+        for cell in active:
+            study = studies[cell.name]
+            study.rounds.append(found[cell.name])
+            additions = refinement(found[cell.name])
+            if not additions:
+                study.done = True
+                continue
+            if number == rounds:
+                continue
+            for (axis, (lower, upper)), cause in additions.items():
+                value = _midpoint(lower, upper)
+                study.added.append(Added(axis, value, number, cause))
+                index = study.index_1 if axis == "index_1" else study.index_2
+                index.append(value)
+                index.sort()
+    return list(studies.values())
+
+
+def worst_by_table(errors: list[PointError]) -> dict[tuple[str, str], PointError]:
+    grouped = {}
+    for error in errors:
+        grouped.setdefault((error.arc, error.table), []).append(error)
+    return {key: worst(group) for key, group in grouped.items()}
+
+
+def _where(error: PointError) -> str:
+    return f"{error.slew * 1e3:.4g} ps, {error.load * 1e3:.4g} fF"
+
+
+def _error_text(error: PointError) -> str:
+    return f"{error.percent:+.2f} | {error.error * 1e12:+.2f} | {error.ratio:.2f}"
+
+
+def grid_report(study: GridStudy) -> str:
+    lines = [f"#### {study.cell}", ""]
+    first, last = worst_by_table(study.rounds[0]), worst_by_table(study.rounds[-1])
+    lines.append("| Arc | Table | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |")
+    lines.append("|---|---|---|---|---|---|---|---|---|---|")
+    for key, before in first.items():
+        after = last[key]
+        lines.append(f"| {key[0]} | {key[1]} | {_where(before)} | {_error_text(before)} "
+                     f"| {_where(after)} | {_error_text(after)} |")
+    lines.append("")
+    if study.added:
+        lines.append("| Round | Axis | Added | Interval | Called for by | At | % | ps |")
+        lines.append("|---|---|---|---|---|---|---|---|")
+        for added in study.added:
+            cause = added.cause
+            unit = "ns" if added.axis == "index_1" else "pF"
+            lines.append(
+                f"| {added.round} | {added.axis} | {added.value:g} {unit} | {cause.interval[0]:g} to {cause.interval[1]:g} "
+                f"| {cause.arc} {cause.table} | {_where(cause)} | {cause.percent:+.2f} | {cause.error * 1e12:+.2f} |"
+            )
+    else:
+        lines.append("No point added.")
+    lines.append("")
+    rounds = len(study.rounds)
+    state = "every midpoint within the target" if study.done else "midpoints still outside the target"
+    lines.append(f"{rounds} lattice round(s), {len(study.index_1)} x {len(study.index_2)} grid, {state}.")
+    return "\n".join(lines)
+
+
+def grid_toml(study: GridStudy, command: str) -> str:
+    lines = [
+        f"# Generated by `stave study grid` ({command}); rerun it to change this file.",
+        f"index_1_ns = [{', '.join(_number(value) for value in study.index_1)}]",
+        f"index_2_pf = [{', '.join(_number(value) for value in study.index_2)}]",
+    ]
+    for added in study.added:
+        cause = added.cause
+        lines += [
+            "",
+            "[[added]]",
+            f'axis = "{added.axis}_{UNITS[added.axis]}"',
+            f"value = {_number(added.value)}",
+            f"interval = [{_number(cause.interval[0])}, {_number(cause.interval[1])}]",
+            f"round = {added.round}",
+            f'arc = "{cause.arc}"',
+            f'table = "{cause.table}"',
+            f"slew_ns = {_number(cause.slew)}",
+            f"load_pf = {_number(cause.load)}",
+            f"percent = {cause.percent:.2f}",
+            f"ps = {cause.error * 1e12:.2f}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def _number(value: float) -> str:
+    text = f"{value:.12g}"
+    return text if any(mark in text for mark in ".e") else f"{text}.0"
+
+
+def write_grids(studies: list[GridStudy], command: str, folder: Path = PROJECT / "grids") -> list[str]:
+    done = []
+    for study in studies:
+        path = folder / f"{study.cell}.toml"
+        if study.added:
+            path.write_text(grid_toml(study, command))
+            done.append(f"wrote grids/{path.name}")
+        elif path.is_file():
+            path.unlink()
+            done.append(f"removed grids/{path.name}: the kit grid holds the bound")
+    return done
+
+
+if __name__ == "__main__":
+    from stave.cli import main
+
+    sys.exit(main(["study", *sys.argv[1:]]))

@@ -1,0 +1,145 @@
+import dataclasses
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import stave
+import stave.kit
+from stave import runner
+from stave.characterize import arc_job
+from stave.netlist import parse_subcircuit, shifted_netlist
+from stave.states import Arc
+
+JOB = runner.Job("states", "sg13g2_inv_1", "states", "* deck\n", "* netlist\n")
+INVERTER_ARC = Arc("Y", "A", {}, "negative_unate")
+SLEWS = [18.6e-12, 0.1e-9]
+LOADS = [1e-15, 5e-15]
+
+
+def fake_kit(real: stave.kit.Kit, root: Path, copied: str = "") -> stave.kit.Kit:
+    # Symlinks to the real kit, except one model file copied for editing
+    kit_folder = root / real.name
+    models = kit_folder / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (kit_folder / "libs.ref").symlink_to(real.root / real.name / "libs.ref")
+    (models.parent / ".spiceinit").symlink_to(real.spiceinit)
+    (models.parent / "osdi").symlink_to(real.ngspice_dir / "osdi")
+    for path in real.models_dir.iterdir():
+        if path.name == copied:
+            shutil.copy(path, models / path.name)
+        else:
+            (models / path.name).symlink_to(path)
+    return stave.kit.open_kit(environ={"PDK_ROOT": str(root)})
+
+
+def key(kit: stave.kit.Kit) -> str:
+    stave.kit.kit_digest.cache_clear()
+    return runner.job_key(JOB, kit)
+
+
+def inverter_job(kit, index_1, index_2, shift=0.0) -> runner.Job:
+    text = stave.kit.subcircuit(kit, "sg13g2_inv_1")
+    corner = stave.kit.corner("tt")
+    return arc_job(parse_subcircuit(text), shifted_netlist(text), INVERTER_ARC, corner, corner.models,
+                   index_1, index_2, {"XP0": shift})
+
+
+# CACHE KEY
+
+@pytest.mark.parametrize("copied", ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"])
+def test_key_follows_model_file_content(kit, tmp_path, copied):
+    fake = fake_kit(kit, tmp_path / "pdk", copied)
+    assert fake.models_dir / copied in stave.kit.model_files(fake)
+    before = key(fake)
+    assert key(fake) == before
+
+    edited = fake.models_dir / copied
+    edited.write_text(edited.read_text() + "* one more comment line\n")
+    assert key(fake) != before
+
+
+def test_key_follows_pdk_root(kit, tmp_path):
+    first = fake_kit(kit, tmp_path / "first")
+    second = fake_kit(kit, tmp_path / "second")
+    assert len({key(kit), key(first), key(second)}) == 3
+
+
+# FAILED POINT
+
+@pytest.mark.ngspice
+def test_point_with_a_long_stop_time_completes(kit, cache, tmp_path):
+    # Slew 0.1 ns at 20 fF stops at 1.2633333 ns, which needs more than six digits
+    job = inverter_job(kit, [18.6e-12, 0.1e-9], [1e-15, 20e-15])
+    entry = runner.run_job(job, kit, tmp_path / "run")
+    assert len(list(entry.glob("point_*.raw"))) == 4
+
+
+@pytest.mark.ngspice
+def test_failed_point_leaves_nothing(kit, cache, tmp_path):
+    job = inverter_job(kit, [18.6e-12, 0.1e-9, 0.2e-9], [1e-15])
+    # A zero time step makes ngspice refuse the second tran only
+    deck = re.sub(r"(compose steps values \S+) \S+", r"\1 0", job.deck)
+    assert deck != job.deck
+    broken = dataclasses.replace(job, deck=deck)
+
+    with pytest.raises(runner.RunError, match="point 1"):
+        runner.run_job(broken, kit, tmp_path / "run")
+
+    assert not runner.entry_path(runner.job_key(broken, kit)).exists()
+    assert not [path for path in cache.rglob("*") if path.is_file() or path.name.startswith(".")]
+
+
+# RESUME
+
+def count_ngspice(monkeypatch, tally: Path) -> None:
+    real_run = subprocess.run
+
+    # The pool forks after the patch, so workers count through a file
+    def counting(command, *arguments, **options):
+        if isinstance(command, list) and command[:2] == ["ngspice", "-b"]:
+            with tally.open("a") as out:
+                out.write(" ".join(command) + "\n")
+        return real_run(command, *arguments, **options)
+
+    monkeypatch.setattr(runner.subprocess, "run", counting)
+
+
+def runs(tally: Path) -> int:
+    return len(tally.read_text().splitlines()) if tally.exists() else 0
+
+
+@pytest.mark.ngspice
+def test_rerun_redoes_only_the_missing_entry(kit, cache, tmp_path, monkeypatch):
+    jobs = [inverter_job(kit, SLEWS, LOADS, shift) for shift in (0.0, 0.02)]
+    tally = tmp_path / "ngspice_runs"
+    count_ngspice(monkeypatch, tally)
+
+    entries, errors = runner.run_jobs(jobs, kit, tmp_path / "run", workers=1, progress=False)
+    assert errors == [None, None]
+    assert runs(tally) == 2
+
+    # As if the run had stopped before committing the second deck
+    shutil.rmtree(entries[1])
+    tally.unlink()
+    again, errors = runner.run_jobs(jobs, kit, tmp_path / "run", workers=1, progress=False)
+    assert errors == [None, None]
+    assert runs(tally) == 1
+    assert again == entries
+    assert all(entry.is_dir() for entry in again)
+
+
+# RAW FILES OUTSIDE THE TREE
+
+@pytest.mark.ngspice
+def test_raw_files_stay_in_the_cache(kit, cache, tmp_path):
+    project = Path(stave.__file__).resolve().parent.parent
+    entries, errors = runner.run_jobs([inverter_job(kit, SLEWS, LOADS)], kit, tmp_path / "run",
+                                      workers=1, progress=False)
+    assert errors == [None]
+    assert sorted(path.name for path in entries[0].glob("*.raw")) == [f"point_{n}.raw" for n in range(4)]
+    assert entries[0].is_relative_to(cache.resolve())
+    assert not list(project.rglob("*.raw"))
+    assert not list((tmp_path / "run").rglob("*.raw"))
