@@ -124,7 +124,7 @@ def _study(arguments) -> int:
         return 0
 
     results = study.grid_study(setup, cells, Timing(step_fraction=arguments.fraction), arguments.rounds,
-                               arguments.jobs, progress)
+                               arguments.jobs, progress, log=lambda text: print(text, flush=True))
     for result in results:
         print(study.grid_report(result) + "\n")
     if arguments.write:

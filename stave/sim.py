@@ -13,6 +13,7 @@ from stave.kit_liberty import KitLiberty, kit_liberty_path, read_kit_liberty
 from stave.liberty import cell_fragment, fresh_tables, library_header
 from stave.measure import MeasureError
 from stave.netlist import parse_subcircuit, shifted_netlist
+from stave.plots import plot_cell
 from stave.raw import RawError
 from stave.runner import run_jobs
 from stave.states import arcs as find_arcs
@@ -216,6 +217,7 @@ def _write(setup: Setup, record: dict) -> Path:
     if "0" in record["arcs"][0]["shifts"]:
         _atomic(fragment, cell_fragment(record, fresh_tables(record), setup.liberty))
         _atomic(library / "header.lib", library_header(setup.liberty, name))
+        plot_cell(record, "0", setup.build / "plots" / corner / f"{record['cell']}.png")
     return sim_path
 
 

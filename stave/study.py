@@ -320,7 +320,7 @@ class GridStudy:
 
 
 def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int, workers: int,
-               progress: bool = True) -> list[GridStudy]:
+               progress: bool = True, log=None) -> list[GridStudy]:
     time_unit = setup.liberty.time_unit_s
     load_unit = setup.liberty.capacitance_unit_f
     studies = {}
@@ -356,6 +356,8 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
             study = studies[cell.name]
             study.rounds.append(found[cell.name])
             additions = refinement(found[cell.name])
+            if log:
+                log(round_line(study, number, additions))
             if not additions:
                 study.done = True
                 continue
@@ -368,6 +370,17 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
                 index.append(value)
                 index.sort()
     return list(studies.values())
+
+
+def round_line(study: GridStudy, number: int, additions: dict) -> str:
+    top = worst(study.rounds[-1])
+    text = (f"round {number} {study.cell}: {len(study.index_1)} x {len(study.index_2)} grid, worst "
+            f"{top.arc} {top.table} at {_where(top)} {top.percent:+.2f}% {top.error * 1e12:+.2f} ps "
+            f"({top.ratio:.2f} of the bound)")
+    for (axis, interval), cause in additions.items():
+        text += (f"\n  split {axis} {interval[0]:g} to {interval[1]:g} for {cause.arc} {cause.table} at "
+                 f"{_where(cause)} {cause.percent:+.2f}% {cause.error * 1e12:+.2f} ps ({cause.ratio:.2f})")
+    return text
 
 
 def worst_by_table(errors: list[PointError]) -> dict[tuple[str, str], PointError]:
