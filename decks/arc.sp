@@ -21,13 +21,14 @@ Cload ${output} 0 {load}
 set num_threads=1
 set filetype=binary
 save v(${pin}) v(${output}) i(vin)
-compose slews values ${slews}
-compose loads values ${loads}
-compose periods values ${periods}
-compose steps values ${steps}
-compose stops values ${stops}
+* Each list ends in a spare 0, because ngspice cannot index a vector of one value
+compose slews values ${slews} 0
+compose loads values ${loads} 0
+compose periods values ${periods} 0
+compose steps values ${steps} 0
+compose stops values ${stops} 0
 let k = 0
-while k < length(slews)
+while k < ${points}
   let slew_k = slews[k]
   let load_k = loads[k]
   let period_k = periods[k]

@@ -22,7 +22,7 @@ EDGE_START = 50e-12
 class Timing:
     settle_ohms: float = 12e3
     settle_floor: float = 200e-12
-    step_fraction: float = 1 / 200
+    step_fraction: float = 1 / 400
     step_floor: float = 0.5e-12
 
     def period(self, slew: float, load: float) -> float:
@@ -67,7 +67,7 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
         periods=" ".join(spice_number(value) for value in periods),
         steps=" ".join(spice_number(value) for value in steps),
         stops=" ".join(spice_number(value) for value in stops),
-        raw_dir=RAW_DIR,
+        raw_dir=RAW_DIR, points=len(points),
     )
     label = arc.id + "".join(f" {name}={value * 1e3:g}mV" for name, value in sorted(shifts.items()) if value)
     return Job("arc", cell.name, label, deck, netlist, raw_files=len(points),

@@ -39,6 +39,13 @@ def _fraction(text: str) -> float:
     return value
 
 
+def _share(text: str) -> float:
+    value = float(text)
+    if not 0 < value <= 1:
+        raise argparse.ArgumentTypeError("the target must lie above 0 and at most 1")
+    return value
+
+
 def _count(text: str) -> int:
     value = int(text)
     if value < 1:
@@ -73,7 +80,9 @@ def parser() -> argparse.ArgumentParser:
         kind.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
         kind.add_argument("--quiet", action="store_true", help="no progress bar")
     timestep.add_argument("--attempts", type=_count, default=3, help="halvings of the fraction to try (default 3)")
-    grid.add_argument("--rounds", type=_count, default=4, help="lattice rounds at most (default 4)")
+    grid.add_argument("--rounds", type=_count, default=6, help="lattice rounds at most (default 6)")
+    grid.add_argument("--target", type=_share, default=study.TARGET,
+                      help=f"largest midpoint error as a share of the bound (default {study.TARGET:g})")
     grid.add_argument("--write", action="store_true", help="write grids/<cell>.toml for each refined cell")
     return top
 
@@ -101,6 +110,8 @@ def _study_command(arguments) -> str:
         words += ["--corner", arguments.corner]
     if arguments.fraction != Timing().step_fraction:
         words += ["--fraction", f"1/{1 / arguments.fraction:g}"]
+    if arguments.study == "grid" and arguments.target != study.TARGET:
+        words += ["--target", f"{arguments.target:g}"]
     if arguments.study == "grid" and arguments.write:
         words.append("--write")
     return " ".join(words)
@@ -124,16 +135,17 @@ def _study(arguments) -> int:
         return 0
 
     results = study.grid_study(setup, cells, Timing(step_fraction=arguments.fraction), arguments.rounds,
-                               arguments.jobs, progress, log=lambda text: print(text, flush=True))
+                               arguments.jobs, progress, log=lambda text: print(text, flush=True),
+                               target=arguments.target)
     for result in results:
         print(study.grid_report(result) + "\n")
+    missed = [result.cell for result in results if not result.done]
+    if missed:
+        print(f"still outside the target after {arguments.rounds} round(s): {', '.join(missed)}; no grid written")
+        return 1
     if arguments.write:
         for line in study.write_grids(results, command):
             print(line)
-    missed = [result.cell for result in results if not result.done]
-    if missed:
-        print(f"still outside the target after {arguments.rounds} round(s): {', '.join(missed)}")
-        return 1
     return 0
 
 

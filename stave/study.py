@@ -8,7 +8,7 @@ from stave import kit as kitmod
 from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
 from stave.interpolate import bilinear
 from stave.measure import MeasureError
-from stave.netlist import parse_subcircuit, shifted_netlist
+from stave.netlist import Subcircuit, parse_subcircuit, shifted_netlist
 from stave.raw import RawError
 from stave.runner import run_jobs
 from stave.sim import PROJECT, Setup
@@ -23,9 +23,10 @@ STEP_RULE = 0.05e-12
 LIMIT_SHARE = 0.05
 LIMIT_FLOOR = 2e-12
 # Refinement stops only when every midpoint is within this share of the bound
-TARGET = 0.5
+TARGET = 1.0
+# Lattice decks are split by slew rows so that more of them run side by side
+ROWS_PER_DECK = 7
 
-AXES = ("index_1", "index_2")
 UNITS = {"index_1": "ns", "index_2": "pf"}
 
 
@@ -36,7 +37,7 @@ class StudyError(Exception):
 @dataclass(frozen=True)
 class CellArcs:
     name: str
-    subcircuit: object
+    subcircuit: Subcircuit
     netlist: str
     arcs: tuple[Arc, ...]
     index_1: tuple[float, ...]
@@ -137,8 +138,7 @@ def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers:
     timings = (timing, halved(timing))
     plan = []
     for cell in cells:
-        # The deck's compose makes a scalar of a single value, so a one-point
-        # deck cannot run. We take the four corners of the grid in one deck.
+        # The slowest and the fastest entries are two corners of one small deck
         slews = [cell.index_1[0], cell.index_1[-1]]
         loads = [cell.index_2[0], cell.index_2[-1]]
         for arc in cell.arcs:
@@ -167,6 +167,12 @@ def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers:
                     rows.append(StepRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
                                         shifts[0][table], shifts[1][table]))
     return rows
+
+
+def worst_step(rows: list[StepRow]) -> StepRow:
+    if not rows:
+        raise StudyError("no time-step row to rank")
+    return max(rows, key=lambda row: abs(row.difference))
 
 
 def fix_step(setup: Setup, cells: list[CellArcs], fraction: float, attempts: int, workers: int,
@@ -199,7 +205,7 @@ def step_report(fraction: float, rows: list[StepRow]) -> str:
                 f"| {row.difference * 1e12:+.4f}{'' if row.passed else ' (misses)'} |"
             )
         lines.append("")
-    worst = max(rows, key=lambda row: abs(row.difference))
+    worst = worst_step(rows)
     lines.append(
         f"Largest difference {worst.difference * 1e12:+.4f} ps ({worst.cell} {worst.arc} {worst.entry} "
         f"{worst.table}), rule {STEP_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}."
@@ -246,8 +252,8 @@ def lattice(index) -> list[float]:
 
 
 def _midpoint(lower: float, upper: float) -> float:
-    # Rounded so that the refined lists read back from TOML render the same decks
-    return round((lower + upper) / 2, 12)
+    # Twelve digits, so that the refined lists read back from TOML render the same decks
+    return float(f"{(lower + upper) / 2:.12g}")
 
 
 def between_point_errors(arc: str, table: str, index_1, index_2, values) -> list[PointError]:
@@ -320,13 +326,13 @@ class GridStudy:
 
 
 def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int, workers: int,
-               progress: bool = True, log=None) -> list[GridStudy]:
+               progress: bool = True, log=None, target: float = TARGET) -> list[GridStudy]:
     time_unit = setup.liberty.time_unit_s
     load_unit = setup.liberty.capacitance_unit_f
     studies = {}
     for cell in cells:
-        index_1 = [round(value / time_unit, 12) for value in cell.index_1]
-        index_2 = [round(value / load_unit, 12) for value in cell.index_2]
+        index_1 = [float(f"{value / time_unit:.12g}") for value in cell.index_1]
+        index_2 = [float(f"{value / load_unit:.12g}") for value in cell.index_2]
         studies[cell.name] = GridStudy(cell.name, index_1, index_2, list(index_1), list(index_2))
 
     for number in range(1, rounds + 1):
@@ -339,23 +345,31 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
             slews = [value * time_unit for value in lattice(study.index_1)]
             loads = [value * load_unit for value in lattice(study.index_2)]
             for arc in cell.arcs:
-                job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
-                              slews, loads, _uniform(cell, 0.0), timing)
-                plan.append((cell, arc, slews, loads, job))
+                for start in range(0, len(slews), ROWS_PER_DECK):
+                    rows = slews[start:start + ROWS_PER_DECK]
+                    job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
+                                  rows, loads, _uniform(cell, 0.0), timing)
+                    plan.append((cell, arc, rows, loads, job))
         entries, errors = run_jobs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, progress)
         _raise(errors)
 
+        measured = {}
+        for (cell, arc, rows, loads, _), entry in zip(plan, entries):
+            chunk = _measure(entry, arc, rows, loads, setup, timing)
+            measured.setdefault((cell.name, arc.id), []).append(chunk)
         found = {cell.name: [] for cell in active}
-        for (cell, arc, slews, loads, _), entry in zip(plan, entries):
+        for cell in active:
             study = studies[cell.name]
-            tables = _measure(entry, arc, slews, loads, setup, timing)
-            for table in TABLES:
-                found[cell.name] += between_point_errors(arc_label(arc), table, study.index_1, study.index_2,
-                                                         tables[table])
+            for arc in cell.arcs:
+                chunks = measured[(cell.name, arc.id)]
+                for table in TABLES:
+                    values = np.concatenate([chunk[table] for chunk in chunks])
+                    found[cell.name] += between_point_errors(arc_label(arc), table, study.index_1, study.index_2,
+                                                             values)
         for cell in active:
             study = studies[cell.name]
             study.rounds.append(found[cell.name])
-            additions = refinement(found[cell.name])
+            additions = refinement(found[cell.name], target)
             if log:
                 log(round_line(study, number, additions))
             if not additions:
@@ -391,7 +405,7 @@ def worst_by_table(errors: list[PointError]) -> dict[tuple[str, str], PointError
 
 
 def _where(error: PointError) -> str:
-    return f"{error.slew * 1e3:.4g} ps, {error.load * 1e3:.4g} fF"
+    return f"{error.slew * 1e3:.5g} ps, {error.load * 1e3:.5g} fF"
 
 
 def _error_text(error: PointError) -> str:
@@ -458,6 +472,9 @@ def _number(value: float) -> str:
 
 
 def write_grids(studies: list[GridStudy], command: str, folder: Path = PROJECT / "grids") -> list[str]:
+    unfinished = [study.cell for study in studies if not study.done]
+    if unfinished:
+        raise StudyError(f"no grid written: {', '.join(unfinished)} still outside the target")
     done = []
     for study in studies:
         path = folder / f"{study.cell}.toml"

@@ -3,8 +3,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from stave.study import (GridStudy, Added, PointError, StudyError, between_point_errors, bound, grid_toml,
-                         lattice, refinement, worst)
+from stave.characterize import Timing
+from stave.study import (Added, GridStudy, PointError, StepRow, StudyError, between_point_errors, bound, grid_toml,
+                         halved, lattice, refinement, worst, worst_step, write_grids)
 
 PS = 1e-12
 INDEX_1 = [0.0, 1.0, 2.0, 4.0]
@@ -33,6 +34,31 @@ def test_reported_error_against_hand_calculation():
     assert error.ratio == pytest.approx(14.0 / 7.83)
 
 
+# TIME-STEP RULE
+
+def step_row(shift_ps, shift_half_ps):
+    return StepRow("sg13g2_inv_1", "A to Y", "slowest", 2.5074e-9, 0.3e-12, "rise_transition",
+                   shift_ps * PS, shift_half_ps * PS)
+
+
+@pytest.mark.parametrize("shift_half, passed", [(0.9499, True), (0.9501, False), (0.8501, True), (0.8499, False)])
+def test_step_rule_is_five_hundredths_of_a_ps(shift_half, passed):
+    assert step_row(0.9, shift_half).passed is passed
+
+
+def test_worst_step_row_in_either_order():
+    small, large = step_row(0.9, 0.91), step_row(0.9, 0.83)
+    assert worst_step([small, large]) is large
+    assert worst_step([large, small]) is large
+
+
+def test_halved_timing_halves_the_step_where_the_floor_holds():
+    timing = Timing(step_fraction=1 / 800)
+    # 1 fF and 18.6 ps: (31 ps + 200 ps) / 800 is under the 0.5 ps floor
+    assert timing.step(18.6e-12, 1e-15) == pytest.approx(0.5e-12)
+    assert halved(timing).step(18.6e-12, 1e-15) == pytest.approx(0.25e-12)
+
+
 # AXIS AND INTERVAL
 
 def test_slew_curvature_refines_the_widest_slew_interval():
@@ -40,7 +66,11 @@ def test_slew_curvature_refines_the_widest_slew_interval():
     errors = between_point_errors("A to Y", "cell_rise", INDEX_1, INDEX_2,
                                   surface(lambda x, y: (100 + 10 * x * x + 5 * y) * PS))
     assert set(refinement(errors, share=1.0)) == {("index_1", (2.0, 4.0))}
-    assert worst(errors).slew == 3.0
+    # at slew 3, load 0: simulated 100 + 90 = 190 ps, table (140 + 260) / 2 = 200 ps
+    top = worst(errors)
+    assert (top.slew, top.load) == (3.0, 0.0)
+    assert top.simulated == pytest.approx(190 * PS)
+    assert top.interpolated == pytest.approx(200 * PS)
 
 
 def test_load_curvature_refines_the_widest_load_interval():
@@ -78,10 +108,16 @@ def test_bound_is_five_percent_or_two_ps(simulated, interpolated, past):
     assert bool(refinement([error], share=1.0)) is past
 
 
-def test_target_is_half_the_bound():
-    assert refinement([point(100, 102.49)]) == {}
-    assert refinement([point(100, 102.51)])
-    assert refinement([point(20, 21.01)])
+def test_default_target_is_the_bound():
+    assert refinement([point(100, 104.99)]) == {}
+    assert refinement([point(100, 105.01)])
+    assert refinement([point(20, 21.99)]) == {}
+    assert refinement([point(20, 22.01)])
+
+
+def test_a_tighter_target_splits_earlier():
+    assert refinement([point(100, 102.49)], share=0.5) == {}
+    assert refinement([point(100, 102.51)], share=0.5)
 
 
 # GARBLED INPUT
@@ -91,6 +127,14 @@ def test_lattice_of_the_wrong_shape_raises():
         between_point_errors("A to Y", "cell_rise", INDEX_1, INDEX_2, np.ones((7, 4)))
     with pytest.raises(StudyError):
         worst([])
+
+
+def test_unfinished_study_writes_no_grid(tmp_path):
+    study = GridStudy("sg13g2_inv_1", [0.0186, 0.0966], [0.001, 0.0234], [0.0186, 0.0966], [0.001, 0.0234])
+    study.added.append(Added("index_2", 0.0122, 1, point(156.6, 142.6)))
+    with pytest.raises(StudyError, match="no grid written"):
+        write_grids([study], "stave study grid --cells cells.txt --write", tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 def test_grid_file_reads_back():
