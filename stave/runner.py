@@ -3,6 +3,7 @@ import multiprocessing
 import os
 import re
 import shutil
+import signal
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -103,7 +104,12 @@ def run_job(job: Job, kit: kitmod.Kit, workdir: Path) -> Path:
         (staging / LOG).write_text(done.stdout)
         (staging / "deck.sp").write_text(job.deck)
         _validate(job, staging)
-        staging.rename(entry)
+        try:
+            staging.rename(entry)
+        except OSError:
+            # Another process that shares the cache committed the same deck first
+            if not entry.is_dir():
+                raise
     except (RawError, OSError) as error:
         raise RunError(f"{job.title}: {error}") from error
     finally:
@@ -128,6 +134,8 @@ _worker_folder: Path | None = None
 
 def _start_worker(slots, run_root: str) -> None:
     global _worker_folder
+    # A terminated worker unwinds, so its staging folder is removed on the way out
+    signal.signal(signal.SIGTERM, _stop_on_terminate)
     _worker_folder = Path(run_root) / f"worker{slots.get()}"
 
 
@@ -137,6 +145,33 @@ def _work(item):
         return index, run_job(job, kit, _worker_folder), None
     except RunError as error:
         return index, None, str(error)
+
+
+def remove_stale_staging() -> list[Path]:
+    removed = []
+    root = cache_root()
+    if not root.is_dir():
+        return removed
+    for staging in root.glob("??/.*.*"):
+        pid = staging.name.rsplit(".", 1)[-1]
+        if pid.isdigit() and not _alive(int(pid)):
+            shutil.rmtree(staging, ignore_errors=True)
+            removed.append(staging)
+    return removed
+
+
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _stop_on_terminate(signum, frame):
+    raise SystemExit(128 + signum)
 
 
 def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, progress: bool = True):
@@ -153,6 +188,8 @@ def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, pro
         return entries, errors
 
     from tqdm import tqdm
+
+    remove_stale_staging()
 
     bar = tqdm(total=len(todo), desc="ngspice decks", unit="deck", disable=not progress)
     workers = max(1, min(workers, len(todo)))

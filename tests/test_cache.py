@@ -143,3 +143,32 @@ def test_raw_files_stay_in_the_cache(kit, cache, tmp_path):
     assert entries[0].is_relative_to(cache.resolve())
     assert not list(project.rglob("*.raw"))
     assert not list((tmp_path / "run").rglob("*.raw"))
+
+
+# SHARED CACHE
+
+@pytest.mark.ngspice
+def test_deck_committed_first_by_another_process_is_taken(kit, cache, tmp_path, monkeypatch):
+    job = inverter_job(kit, [18.6e-12], [1e-15])
+    entry = runner.entry_path(runner.job_key(job, kit))
+    validate = runner._validate
+
+    def other_process_wins(job, staging):
+        validate(job, staging)
+        shutil.copytree(staging, entry)
+
+    monkeypatch.setattr(runner, "_validate", other_process_wins)
+    assert runner.run_job(job, kit, tmp_path / "run") == entry
+    assert list(entry.parent.glob(".*")) == []
+
+
+def test_staging_of_a_dead_process_is_removed(cache):
+    finished = subprocess.Popen(["true"])
+    finished.wait()
+    dead = runner.cache_root() / "ab" / f".abc.{finished.pid}"
+    living = runner.cache_root() / "ab" / ".abd.1"
+    for folder in (dead, living):
+        folder.mkdir(parents=True)
+        (folder / "point_0.raw").write_text("")
+    assert runner.remove_stale_staging() == [dead]
+    assert not dead.exists() and living.exists()

@@ -65,9 +65,9 @@ Each column gives d(1 mV) - d(0) in ps at one step fraction, and the last two co
 
 | Item | Value |
 |---|---|
-| Command | `stave study timestep --cells cells.txt` (run as `python3 -m stave.study timestep --cells cells.txt --jobs 6`) |
-| Commit | 894926d, with uncommitted changes to `stave/study.py`, `stave/cli.py` and `tests/test_study.py` |
+| Command | `stave study timestep --cells cells.txt --jobs 6` |
+| Commit | 54defdb |
 | Date | 2026-12-20 |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
 
-The decks first ran earlier the same day, on 0b2d96e with uncommitted changes to the study code. The final command read every deck back from `$STAVE_CACHE`, whose key covers the rendered deck, and printed the same figures.
+The same command on 894926d, before the decks gained their spare list entry, printed the same figures to the last digit shown.
