@@ -7,7 +7,10 @@ from stave import study
 from stave.characterize import Timing
 from stave.kit import KIT_NAME, KitError
 from stave.kit_liberty import KitLibertyError
+from stave.decks import DeckError
+from stave.netlist import NetlistError
 from stave.sim import SimError, prepare, simulate
+from stave.states import StateError
 
 
 def _shifts(text: str) -> list[float]:
@@ -97,7 +100,7 @@ def main(argv=None) -> int:
                 print(f"wrote {path}")
         elif arguments.command == "study":
             return _study(arguments)
-    except (KitError, KitLibertyError, SimError, study.StudyError) as error:
+    except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,12 +12,12 @@ from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
 from stave.kit_liberty import KitLiberty, kit_liberty_path, read_kit_liberty
 from stave.liberty import cell_fragment, fresh_tables, library_header
 from stave.measure import MeasureError
-from stave.netlist import parse_subcircuit, shifted_netlist
+from stave.netlist import Subcircuit, parse_subcircuit, shifted_netlist
 from stave.plots import plot_cell
 from stave.raw import RawError
 from stave.runner import run_jobs
 from stave.states import arcs as find_arcs
-from stave.states import function, parse_states, states_job
+from stave.states import States, function, parse_states, states_job
 
 PROJECT = Path(__file__).resolve().parent.parent
 CELL_NAME = re.compile(r"^sg13g2_[a-z0-9_]+$")
@@ -97,36 +97,46 @@ def prepare(kit_name: str, corner_name: str, cells_file: Path, build: Path) -> S
     return Setup(kit, corner, liberty, cells, build)
 
 
-def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool = True) -> list[Path]:
-    corner = setup.corner
-    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
-    run_root = setup.build / "run"
+@dataclass(frozen=True)
+class CellLogic:
+    subcircuit: Subcircuit
+    netlist: str
+    states: States
 
-    # NETLISTS AND LOGIC STATES
+
+def cell_logic(setup: Setup, workers: int, progress: bool = True) -> dict[str, CellLogic]:
     subcircuits = {}
     netlists = {}
     for cell in setup.cells:
         text = kitmod.subcircuit(setup.kit, cell)
         subcircuits[cell] = parse_subcircuit(text)
         netlists[cell] = shifted_netlist(text)
-    entries, errors = run_jobs(
-        [states_job(subcircuits[c], netlists[c], corner, corner.models) for c in setup.cells],
-        setup.kit, run_root, workers, progress,
-    )
+    corner = setup.corner
+    jobs = [states_job(subcircuits[cell], netlists[cell], corner, corner.models) for cell in setup.cells]
+    entries, errors = run_jobs(jobs, setup.kit, setup.build / "run", workers, progress)
     _raise(errors)
-    states = {
-        cell: parse_states(subcircuits[cell], (entry / "ngspice.log").read_text(), corner.vdd)
+    return {
+        cell: CellLogic(subcircuits[cell], netlists[cell],
+                        parse_states(subcircuits[cell], (entry / "ngspice.log").read_text(), corner.vdd))
         for cell, entry in zip(setup.cells, entries)
     }
+
+
+def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool = True) -> list[Path]:
+    corner = setup.corner
+    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
+    run_root = setup.build / "run"
+
+    logic = cell_logic(setup, workers, progress)
 
     # ARC DECKS
     plan = []
     for cell in setup.cells:
-        for arc in find_arcs(states[cell]):
+        for arc in find_arcs(logic[cell].states):
             index_1, index_2 = grid(setup, cell, arc.related_pin, arc.pin)
             for shift in shifts_mv:
-                uniform = {device.name: shift * 1e-3 for device in subcircuits[cell].pmos}
-                job = arc_job(subcircuits[cell], netlists[cell], arc, corner, corner.models,
+                uniform = {device.name: shift * 1e-3 for device in logic[cell].subcircuit.pmos}
+                job = arc_job(logic[cell].subcircuit, logic[cell].netlist, arc, corner, corner.models,
                               index_1, index_2, uniform)
                 plan.append((cell, arc, shift, index_1, index_2, job))
     entries, errors = run_jobs([item[-1] for item in plan], setup.kit, run_root, workers, progress)
@@ -135,7 +145,7 @@ def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool 
     # MEASUREMENT
     records = {}
     for (cell, arc, shift, index_1, index_2, _), entry in zip(plan, entries):
-        record = records.setdefault(cell, _record(setup, cell, subcircuits[cell], states[cell]))
+        record = records.setdefault(cell, _record(setup, cell, logic[cell].subcircuit, logic[cell].states))
         try:
             measured = measure_arc(entry, arc, index_1, index_2, corner.vdd, thresholds, Timing())
         except (MeasureError, RawError) as error:

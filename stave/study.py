@@ -4,15 +4,14 @@ from pathlib import Path
 
 import numpy as np
 
-from stave import kit as kitmod
 from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
 from stave.interpolate import bilinear
 from stave.measure import MeasureError
-from stave.netlist import Subcircuit, parse_subcircuit, shifted_netlist
+from stave.netlist import Subcircuit
 from stave.raw import RawError
 from stave.runner import run_jobs
-from stave.sim import PROJECT, Setup
-from stave.states import Arc, parse_states, states_job
+from stave.sim import PROJECT, Setup, cell_logic
+from stave.states import Arc
 from stave.states import arcs as find_arcs
 
 # TIME-STEP RULE
@@ -50,21 +49,11 @@ def arc_label(arc: Arc) -> str:
 
 
 def cell_arcs(setup: Setup, workers: int, progress: bool = True) -> list[CellArcs]:
-    corner = setup.corner
-    subcircuits = {}
-    netlists = {}
-    for cell in setup.cells:
-        text = kitmod.subcircuit(setup.kit, cell)
-        subcircuits[cell] = parse_subcircuit(text)
-        netlists[cell] = shifted_netlist(text)
-    jobs = [states_job(subcircuits[cell], netlists[cell], corner, corner.models) for cell in setup.cells]
-    entries, errors = run_jobs(jobs, setup.kit, setup.build / "run", workers, progress)
-    _raise(errors)
+    logic = cell_logic(setup, workers, progress)
 
     found = []
-    for cell, entry in zip(setup.cells, entries):
-        states = parse_states(subcircuits[cell], (entry / "ngspice.log").read_text(), corner.vdd)
-        arcs = tuple(find_arcs(states))
+    for cell in setup.cells:
+        arcs = tuple(find_arcs(logic[cell].states))
         if not arcs:
             raise StudyError(f"{cell}: the truth table gives no arc")
         kit_cell = setup.liberty.cells.get(cell)
@@ -79,7 +68,7 @@ def cell_arcs(setup: Setup, workers: int, progress: bool = True) -> list[CellArc
         if len(grids) != 1:
             raise StudyError(f"{cell}: the kit gives its arcs {len(grids)} different grids")
         index_1, index_2 = grids.pop()
-        found.append(CellArcs(cell, subcircuits[cell], netlists[cell], arcs, index_1, index_2))
+        found.append(CellArcs(cell, logic[cell].subcircuit, logic[cell].netlist, arcs, index_1, index_2))
     return found
 
 

@@ -8,10 +8,9 @@ import numpy as np
 
 from stave import kit as kitmod
 from stave.characterize import Thresholds, arc_job, measure_arc
-from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.runner import run_jobs
-from stave.sim import SimError, prepare
-from stave.states import arcs, parse_states, states_job
+from stave.sim import SimError, cell_logic, prepare
+from stave.states import arcs
 
 CELL = "sg13g2_buf_8"
 INPUT_PMOS = "XP0"
@@ -37,21 +36,13 @@ def main(argv=None) -> int:
     cells.write_text(CELL + "\n")
     try:
         setup = prepare(kitmod.KIT_NAME, "tt", cells, arguments.build)
+        logic = cell_logic(setup, 1, progress=False)[CELL]
     except (kitmod.KitError, SimError) as error:
         print(f"shared_shape: error: {error}", file=sys.stderr)
         return 1
     corner = setup.corner
-    text = kitmod.subcircuit(setup.kit, CELL)
-    cell = parse_subcircuit(text)
-    netlist = shifted_netlist(text)
-
-    # LOGIC STATES
-    entries, errors = run_jobs([states_job(cell, netlist, corner, corner.models)], setup.kit,
-                               arguments.build / "run", 1, progress=False)
-    if errors[0]:
-        print(f"shared_shape: error: {errors[0]}", file=sys.stderr)
-        return 1
-    arc = arcs(parse_states(cell, (entries[0] / "ngspice.log").read_text(), corner.vdd))[0]
+    cell, netlist = logic.subcircuit, logic.netlist
+    arc = arcs(logic.states)[0]
     index_1, index_2 = (list(v) for v in setup.liberty.cells[CELL].grids[(arc.related_pin, arc.pin)])
 
     # Input pMOS is stressed while A = 0, the output pMOS while A = 1

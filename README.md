@@ -19,7 +19,14 @@ The single step behind `make` is
 
     stave sim --cells cells.txt [--corner tt] [--jobs N]
 
-which writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp` and one Liberty fragment per cell to `build/lib/<library>/cells/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing.
+which writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROOT) stops the run with one line before anything is written.
+
+## Grids and steps
+
+Two studies fix what every deck runs with. Their notes name the run that made each figure.
+
+- `stave study timestep` fixes the largest time step so that the shift d(1 mV) - d(0) repeats within 0.05 ps when the step is halved (`doc/timestep_study.md`).
+- `stave study grid --write` measures the error of bilinear interpolation between index points on the fresh tables and adds index points where it passes the specification's bound of 5% or 2 ps. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`).
 
 ## Tools the project needs
 
