@@ -86,7 +86,7 @@ First review
        cells whose verdict failed. The adder maps with every missing cell
        marked dont_use.
      - Not built yet. The merge already writes to a temporary file and
-       renames it, so a crash leaves no half library
+       renames it, and a failed merge leaves no library
        (``tests/test_liberty.py``). Verdicts come with ``stave check``.
    * - 8
      - A step rule on the delay allowed 1 ps of noise on a shift whose bound

@@ -6,92 +6,76 @@ OpenSTA reads a table between its index points by bilinear interpolation, and ex
 
 - The lattice of a grid is each index list with the arithmetic midpoint of every interval inserted, 13 x 13 for the kit's 7 x 7. One 0 mV run of each arc covers the whole lattice, in decks of seven slew rows.
 - The grid points of that run form the table. `stave.interpolate.bilinear` gives the table's value at every other lattice point, and the error is the table value minus the simulated value.
-- We aim for half the bound (2.5% or 1 ps, whichever is larger), so that points away from the midpoints keep a margin. Errors are ranked by the share of the bound they use.
+- A midpoint past the bound calls for a point. Errors are ranked by the share of the bound they use, and `--target` can ask for a smaller share.
 - An edge midpoint lies on a grid line and so names the axis to refine. At a cell centre we compare how far the simulated value bows along each axis, against the mean of its two lattice neighbours on that axis, and refine the axis that bows more.
 - Each round adds the midpoint of every interval that holds a midpoint past the target, records the worst error behind it, and reruns the lattice of the refined grid. All arcs of a cell share one grid. After six rounds a cell still past the target fails the command and no file is written.
 - The runs use step fraction 1/400, which the time-step study fixes (`doc/timestep_study.md`).
 
 ## Results
 
-Both cells needed points, and both converged in five lattice rounds to a 13 x 11 grid. Each table below gives the worst midpoint error per table on the kit grid and on the refined grid, with its place (slew, load), its share of the bound and its sign (table minus ngspice).
+Both cells needed points. inv_1 converged in four lattice rounds to an 8 x 10 grid and nand2_2 in five to an 8 x 11 grid. Each table below gives the worst midpoint error per table on the kit grid and on the refined grid, with its place (slew, load), its share of the bound and its sign (table minus ngspice).
 
 ### sg13g2_inv_1
 
 | Arc | Table | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A to Y | cell_rise | 485.1 ps, 12.2 fF | -14.11 | -25.81 | 2.82 | 135.3 ps, 9.4 fF | -2.08 | -1.88 | 0.42 |
-| A to Y | rise_transition | 485.1 ps, 12.2 fF | -11.72 | -17.23 | 2.34 | 135.3 ps, 17.8 fF | +2.18 | +1.89 | 0.44 |
-| A to Y | cell_fall | 485.1 ps, 12.2 fF | -13.57 | -24.36 | 2.71 | 135.3 ps, 9.4 fF | -1.98 | -1.68 | 0.40 |
-| A to Y | fall_transition | 485.1 ps, 12.2 fF | -11.62 | -14.99 | 2.32 | 135.3 ps, 17.8 fF | +2.38 | +1.62 | 0.48 |
+| A to Y | cell_rise | 485.1 ps, 12.2 fF | -14.11 | -25.81 | 2.82 | 1885.2 ps, 2.4 fF | -3.74 | -5.15 | 0.75 |
+| A to Y | rise_transition | 485.1 ps, 12.2 fF | -11.72 | -17.23 | 2.34 | 38.1 ps, 5.2 fF | +4.79 | +1.36 | 0.68 |
+| A to Y | cell_fall | 485.1 ps, 12.2 fF | -13.57 | -24.36 | 2.71 | 951.9 ps, 2.4 fF | -3.13 | -3.98 | 0.63 |
+| A to Y | fall_transition | 485.1 ps, 12.2 fF | -11.62 | -14.99 | 2.32 | 38.1 ps, 5.2 fF | +5.96 | +1.28 | 0.64 |
 
 | Round | Axis | Added | Interval | Called for by | At | % | ps |
 |---|---|---|---|---|---|---|---|
 | 1 | index_1 | 0.0576 ns | 0.0186 to 0.0966 | A to Y cell_rise | 57.6 ps, 1 fF | -7.79 | -2.48 |
-| 1 | index_1 | 0.9519 ns | 0.6408 to 1.263 | A to Y cell_rise | 951.9 ps, 31.2 fF | -2.54 | -9.96 |
-| 1 | index_1 | 1.8852 ns | 1.263 to 2.5074 | A to Y cell_rise | 1885.2 ps, 86.4 fF | -2.62 | -23.73 |
 | 1 | index_2 | 0.0122 pF | 0.001 to 0.0234 | A to Y cell_rise | 485.1 ps, 12.2 fF | -14.11 | -25.81 |
-| 2 | index_1 | 0.0381 ns | 0.0186 to 0.0576 | A to Y cell_rise | 38.1 ps, 1 fF | -4.16 | -1.11 |
-| 2 | index_1 | 0.2517 ns | 0.174 to 0.3294 | A to Y cell_rise | 251.7 ps, 17.8 fF | -2.60 | -4.15 |
-| 2 | index_1 | 0.4851 ns | 0.3294 to 0.6408 | A to Y cell_rise | 485.1 ps, 17.8 fF | -2.86 | -6.25 |
-| 2 | index_2 | 0.0066 pF | 0.001 to 0.0122 | A to Y cell_rise | 485.1 ps, 6.6 fF | -9.47 | -13.03 |
-| 3 | index_2 | 0.0038 pF | 0.001 to 0.0066 | A to Y cell_rise | 135.3 ps, 3.8 fF | -5.30 | -3.42 |
-| 4 | index_2 | 0.0024 pF | 0.001 to 0.0038 | A to Y cell_rise | 135.3 ps, 2.4 fF | -2.97 | -1.66 |
+| 2 | index_2 | 0.0066 pF | 0.001 to 0.0122 | A to Y cell_rise | 1885.2 ps, 6.6 fF | -9.81 | -22.16 |
+| 3 | index_2 | 0.0038 pF | 0.001 to 0.0066 | A to Y cell_rise | 1885.2 ps, 3.8 fF | -6.17 | -10.50 |
+
+4 lattice round(s), 8 x 10 grid, every midpoint within the target.
 
 ### sg13g2_nand2_2
 
 | Arc | Table | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A to Y (B=1) | cell_rise | 1885.2 ps, 23.9 fF | -16.43 | -50.23 | 3.29 | 135.3 ps, 18.175 fF | -2.18 | -1.95 | 0.44 |
-| A to Y (B=1) | rise_transition | 485.1 ps, 23.9 fF | -12.21 | -18.02 | 2.44 | 135.3 ps, 35.35 fF | +2.26 | +1.96 | 0.45 |
-| A to Y (B=1) | cell_fall | 485.1 ps, 23.9 fF | -13.23 | -28.63 | 2.65 | 135.3 ps, 2.4312 fF | -1.70 | -0.99 | 0.34 |
-| A to Y (B=1) | fall_transition | 951.9 ps, 23.9 fF | -11.63 | -27.10 | 2.33 | 135.3 ps, 35.35 fF | +1.88 | +2.12 | 0.38 |
-| B to Y (A=1) | cell_rise | 1885.2 ps, 23.9 fF | -12.65 | -41.82 | 2.53 | 135.3 ps, 18.175 fF | -1.89 | -1.79 | 0.38 |
-| B to Y (A=1) | rise_transition | 951.9 ps, 23.9 fF | -11.75 | -26.41 | 2.35 | 135.3 ps, 35.35 fF | +2.04 | +1.83 | 0.41 |
-| B to Y (A=1) | cell_fall | 951.9 ps, 23.9 fF | -12.59 | -36.62 | 2.52 | 1574.1 ps, 35.35 fF | -1.60 | -7.00 | 0.32 |
-| B to Y (A=1) | fall_transition | 1885.2 ps, 23.9 fF | -8.99 | -27.69 | 1.80 | 135.3 ps, 18.175 fF | +1.45 | +0.98 | 0.29 |
+| A to Y (B=1) | cell_rise | 1885.2 ps, 23.9 fF | -16.43 | -50.23 | 3.29 | 1885.2 ps, 2.4312 fF | -3.46 | -3.31 | 0.69 |
+| A to Y (B=1) | rise_transition | 485.1 ps, 23.9 fF | -12.21 | -18.02 | 2.44 | 38.1 ps, 9.5875 fF | +4.96 | +1.37 | 0.68 |
+| A to Y (B=1) | cell_fall | 485.1 ps, 23.9 fF | -13.23 | -28.63 | 2.65 | 951.9 ps, 35.35 fF | -2.61 | -9.20 | 0.52 |
+| A to Y (B=1) | fall_transition | 951.9 ps, 23.9 fF | -11.63 | -27.10 | 2.33 | 38.1 ps, 5.2938 fF | +5.04 | +1.32 | 0.66 |
+| B to Y (A=1) | cell_rise | 1885.2 ps, 23.9 fF | -12.65 | -41.82 | 2.53 | 1885.2 ps, 35.35 fF | -2.89 | -11.63 | 0.58 |
+| B to Y (A=1) | rise_transition | 951.9 ps, 23.9 fF | -11.75 | -26.41 | 2.35 | 38.1 ps, 5.2938 fF | +5.35 | +1.23 | 0.62 |
+| B to Y (A=1) | cell_fall | 951.9 ps, 23.9 fF | -12.59 | -36.62 | 2.52 | 1885.2 ps, 35.35 fF | -2.50 | -11.88 | 0.50 |
+| B to Y (A=1) | fall_transition | 1885.2 ps, 23.9 fF | -8.99 | -27.69 | 1.80 | 38.1 ps, 2.4312 fF | +5.38 | +0.96 | 0.48 |
 
 | Round | Axis | Added | Interval | Called for by | At | % | ps |
 |---|---|---|---|---|---|---|---|
 | 1 | index_1 | 0.0576 ns | 0.0186 to 0.0966 | B to Y (A=1) cell_rise | 57.6 ps, 1 fF | -6.85 | -2.45 |
-| 1 | index_1 | 0.9519 ns | 0.6408 to 1.263 | A to Y (B=1) cell_rise | 951.9 ps, 62.4 fF | -2.58 | -10.10 |
-| 1 | index_1 | 1.8852 ns | 1.263 to 2.5074 | A to Y (B=1) cell_rise | 1885.2 ps, 103.8 fF | -2.67 | -18.47 |
 | 1 | index_2 | 0.0239 pF | 0.001 to 0.0468 | A to Y (B=1) cell_rise | 1885.2 ps, 23.9 fF | -16.43 | -50.23 |
-| 2 | index_1 | 0.0381 ns | 0.0186 to 0.0576 | A to Y (B=1) cell_rise | 38.1 ps, 1 fF | -4.29 | -1.07 |
-| 2 | index_1 | 0.2517 ns | 0.174 to 0.3294 | A to Y (B=1) cell_rise | 251.7 ps, 35.35 fF | -2.68 | -4.27 |
-| 2 | index_1 | 0.4851 ns | 0.3294 to 0.6408 | A to Y (B=1) cell_rise | 485.1 ps, 35.35 fF | -2.96 | -6.45 |
-| 2 | index_2 | 0.01245 pF | 0.001 to 0.0239 | A to Y (B=1) cell_rise | 2196.3 ps, 12.45 fF | -10.93 | -24.00 |
-| 3 | index_2 | 0.006725 pF | 0.001 to 0.01245 | A to Y (B=1) cell_rise | 2196.3 ps, 6.725 fF | -6.74 | -10.48 |
-| 4 | index_2 | 0.0038625 pF | 0.001 to 0.006725 | A to Y (B=1) cell_rise | 1574.1 ps, 3.8625 fF | -3.59 | -4.07 |
+| 2 | index_2 | 0.01245 pF | 0.001 to 0.0239 | A to Y (B=1) cell_rise | 1885.2 ps, 12.45 fF | -12.14 | -25.65 |
+| 3 | index_2 | 0.006725 pF | 0.001 to 0.01245 | A to Y (B=1) cell_rise | 1885.2 ps, 6.725 fF | -8.12 | -12.31 |
+| 4 | index_2 | 0.0038625 pF | 0.001 to 0.006725 | A to Y (B=1) cell_rise | 1885.2 ps, 3.8625 fF | -5.13 | -5.94 |
+
+5 lattice round(s), 8 x 11 grid, every midpoint within the target.
 
 ## Findings
 
-- On the kit grid 46 of 480 midpoints of inv_1 and 81 of 960 of nand2_2 miss the bound. All of them lie in the first slew interval or the first load interval, and all but 7 are negative, so the kit grid is optimistic between points.
-- The first load interval is the main cause. At slow slews the delay bends strongly in load below a few fF, and the lowest interval had to be halved four times, down to 1 to 2.4 fF for inv_1 and 1 to 3.86 fF for nand2_2.
-- The first slew interval misses through the 2 ps floor (-2.5 ps at 57.6 ps and 1 fF). The other five slew points were added for the margin alone, with midpoints using 0.51 to 0.59 of the bound.
-- The nand2_2 B to Y cell_fall point at 251.7 ps and 23.9 fF is -9.61% on the kit grid in our run (table 142.63 ps, ngspice 157.79 ps). On the refined grid it is a grid point on both axes.
-- After refinement no midpoint of either cell uses more than 0.48 of the bound.
+- On the kit grid 46 of 480 midpoints of inv_1 and 81 of 960 of nand2_2 miss the bound. All of them lie in the first slew interval or the first load interval, and all but 7 are negative, so the kit grid reads delays too short between points.
+- The first load interval is the main cause. At slow slews the delay bends strongly in load below a few fF, and the lowest interval had to be split three times for inv_1 (down to 1 to 3.8 fF) and four times for nand2_2 (down to 1 to 3.86 fF).
+- The first slew interval misses through the 2 ps floor (-2.5 ps at 57.6 ps and 1 fF), so 57.6 ps joins both grids.
+- The nand2_2 B to Y cell_fall point at 251.7 ps and 23.9 fF, which signoff reported on the kit grid, is -9.61% in our run (table 142.63 ps, ngspice 157.79 ps). On the refined grid 23.9 fF is an index point.
+- After refinement no midpoint of either cell uses more than 0.75 of the bound. The largest are slow-slew cell_rise points in the lowest load interval.
 
-## Cost of the margin
+## Cost
 
-A refined deck holds 13 x 11 = 143 points against the kit's 49, which makes every arc deck about 2.9 times longer. We ran the same study aiming for the bound itself (`--target 1`, not written to `grids/`) to size that choice.
-
-| Cell | Target | Grid | Points a deck | Worst midpoint after refinement |
-|---|---|---|---|---|
-| sg13g2_inv_1 | half the bound | 13 x 11 | 143 | 0.48 of the bound |
-| sg13g2_inv_1 | the bound | 8 x 10 | 80 | 0.75 of the bound (cell_rise, 1885.2 ps, 2.4 fF, -3.74%) |
-| sg13g2_nand2_2 | half the bound | 13 x 11 | 143 | 0.45 of the bound |
-| sg13g2_nand2_2 | the bound | 8 x 11 | 88 | 0.69 of the bound (A to Y cell_rise, 1885.2 ps, 2.43 fF, -3.46%) |
-
-Aiming for the bound adds only the first slew midpoint (57.6 ps) and the lowest load points of the half-bound grids, three for inv_1 and four for nand2_2.
+A refined deck holds 80 (inv_1) or 88 (nand2_2) points against the kit's 49. An earlier run of the same study that aimed for half the bound needed 13 x 11 = 143 points a deck and reached 0.48 of the bound. We keep the bound as the target, because the refined grids already leave a quarter of it free at every midpoint and the deck count of the later shifts and cells grows with every point.
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Command | `stave study grid --cells cells.txt --fraction 1/400 --write` (run as `python3 -m stave.study grid --cells cells.txt --fraction 1/400 --write --jobs 6`) |
-| Second command | `stave study grid --cells cells.txt --fraction 1/400 --target 1` |
-| Commit | 894926d, with uncommitted changes to `stave/study.py`, `stave/cli.py` and `tests/test_study.py` |
+| Command | `stave study grid --cells cells.txt --jobs 6 --write` |
+| Commit | 54defdb |
 | Date | 2026-12-20 |
+| Step fraction | 1/400 (`doc/timestep_study.md`) |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
 
-The lattice decks first ran earlier the same day (11.5 minutes on four parallel ngspice runs for the half-bound study). The final commands read every deck back from `$STAVE_CACHE`, whose key covers the rendered deck, and printed the same figures.
+The half-bound run was `stave study grid --cells cells.txt --fraction 1/400 --target 0.5` with `--write` on 894926d with uncommitted changes to the study code, the same day. This run replaced the grids it wrote.
