@@ -3,7 +3,6 @@ import multiprocessing
 import os
 import re
 import shutil
-import signal
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -134,8 +133,6 @@ _worker_folder: Path | None = None
 
 def _start_worker(slots, run_root: str) -> None:
     global _worker_folder
-    # A terminated worker unwinds, so its staging folder is removed on the way out
-    signal.signal(signal.SIGTERM, _stop_on_terminate)
     _worker_folder = Path(run_root) / f"worker{slots.get()}"
 
 
@@ -168,10 +165,6 @@ def _alive(pid: int) -> bool:
     except PermissionError:
         return True
     return True
-
-
-def _stop_on_terminate(signum, frame):
-    raise SystemExit(128 + signum)
 
 
 def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, progress: bool = True):
