@@ -10,7 +10,9 @@ from pathlib import Path
 from stave import kit as kitmod
 from stave.raw import RawError, read_raw
 
-RAW_DIR = "@RAW_DIR@"
+# ngspice lowercases the paths in its control block, so decks write raw files
+# through a link in the run folder rather than to the cache's own path
+RAW_DIR = "raw"
 LOG = "ngspice.log"
 
 
@@ -91,7 +93,11 @@ def run_job(job: Job, kit: kitmod.Kit, workdir: Path) -> Path:
                 stale.unlink()
         shutil.copy(kit.spiceinit, workdir / ".spiceinit")
         (workdir / "netlist.sp").write_text(job.netlist)
-        (workdir / "deck.sp").write_text(job.deck.replace(RAW_DIR, str(staging)))
+        (workdir / "deck.sp").write_text(job.deck)
+        link = workdir / RAW_DIR
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(staging, target_is_directory=True)
         done = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=workdir, env=kit.environment(),
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -113,6 +119,8 @@ def run_job(job: Job, kit: kitmod.Kit, workdir: Path) -> Path:
         raise RunError(f"{job.title}: {error}") from error
     finally:
         shutil.rmtree(staging, ignore_errors=True)
+        if (workdir / RAW_DIR).is_symlink():
+            (workdir / RAW_DIR).unlink()
     return entry
 
 

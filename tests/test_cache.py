@@ -172,3 +172,14 @@ def test_staging_of_a_dead_process_is_removed(cache):
         (folder / "point_0.raw").write_text("")
     assert runner.remove_stale_staging() == [dead]
     assert not dead.exists() and living.exists()
+
+
+@pytest.mark.ngspice
+def test_cache_path_with_capitals(kit, tmp_path, monkeypatch):
+    # ngspice lowercases the paths in its control block
+    monkeypatch.setenv("STAVE_CACHE", str(tmp_path / "Stave.Cache"))
+    job = inverter_job(kit, [18.6e-12], [1e-15])
+    entry = runner.run_job(job, kit, tmp_path / "Run")
+    assert entry.is_relative_to(tmp_path / "Stave.Cache")
+    assert (entry / "point_0.raw").is_file()
+    assert not (tmp_path / "Run" / runner.RAW_DIR).exists()
