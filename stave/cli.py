@@ -25,13 +25,6 @@ def _shifts(text: str) -> list[float]:
     return values
 
 
-def _jobs(text: str) -> int:
-    value = int(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError("--jobs must be at least 1")
-    return value
-
-
 def _fraction(text: str) -> float:
     try:
         value = float(text.split("/")[0]) / float(text.split("/")[1]) if "/" in text else float(text)
@@ -65,7 +58,7 @@ def parser() -> argparse.ArgumentParser:
     sim.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
     sim.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
     sim.add_argument("--dvt", type=_shifts, default=[0.0], help="uniform pMOS shifts in mV, e.g. 0,5,20")
-    sim.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    sim.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
     sim.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
     sim.add_argument("--quiet", action="store_true", help="no progress bar")
 
@@ -79,7 +72,7 @@ def parser() -> argparse.ArgumentParser:
         kind.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
         kind.add_argument("--fraction", type=_fraction, default=Timing().step_fraction,
                           help="largest step as a share of the point's window (default the current Timing)")
-        kind.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="parallel ngspice runs")
+        kind.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
         kind.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
         kind.add_argument("--quiet", action="store_true", help="no progress bar")
     timestep.add_argument("--attempts", type=_count, default=3, help="halvings of the fraction to try (default 3)")
