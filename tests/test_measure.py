@@ -1,5 +1,3 @@
-"""Crossings, delay, transition, charge and settling on hand-known values."""
-
 import shutil
 import subprocess
 from pathlib import Path
@@ -19,7 +17,6 @@ TOL = 1e-15  # 1 fs: the waveforms are piecewise linear, so only rounding
 
 
 def pwl(t, corners):
-    """Piecewise-linear waveform through (time, value) corners, held flat."""
     ct, cv = zip(*corners)
     return np.interp(t, ct, cv)
 

@@ -1,5 +1,3 @@
-"""The binary raw reader, on files that ngspice writes inside the test."""
-
 import math
 import shutil
 import subprocess
@@ -16,7 +14,6 @@ CASES = Path(__file__).parent / "cases"
 
 
 def run_deck(deck: str, workdir: Path, out: str) -> Path:
-    """Run tests/cases/<deck> by ngspice -b in workdir; return workdir/out."""
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH"
     shutil.copy(CASES / deck, workdir / deck)
@@ -39,7 +36,6 @@ def ac_raw(tmp_path_factory) -> Path:
 
 
 def edited(src: Path, dst: Path, old: bytes, new: bytes) -> Path:
-    """Copy src to dst with one header substring replaced."""
     blob = src.read_bytes()
     head = blob.index(b"Binary:\n") + len(b"Binary:\n")
     assert blob[:head].count(old) == 1, old
