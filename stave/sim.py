@@ -66,14 +66,18 @@ def library_name(corner: kitmod.Corner) -> str:
     return f"stave_sg13g2_{corner.name}_{volts}V_{temperature}C"
 
 
-def grid(setup: Setup, cell: str, related_pin: str, pin: str) -> tuple[list[float], list[float]]:
-    override = PROJECT / "grids" / f"{cell}.toml"
+def kit_grid(setup: Setup, cell: str, related_pin: str, pin: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
     kit_cell = setup.liberty.cells.get(cell)
     if kit_cell is None:
         raise SimError(f"{cell} has no cell group in the kit's Liberty {setup.liberty.name}")
     if (related_pin, pin) not in kit_cell.grids:
         raise SimError(f"{cell}: the kit's Liberty has no {related_pin} to {pin} timing group")
-    index_1, index_2 = (list(values) for values in kit_cell.grids[(related_pin, pin)])
+    return kit_cell.grids[(related_pin, pin)]
+
+
+def grid(setup: Setup, cell: str, related_pin: str, pin: str) -> tuple[list[float], list[float]]:
+    override = PROJECT / "grids" / f"{cell}.toml"
+    index_1, index_2 = (list(values) for values in kit_grid(setup, cell, related_pin, pin))
     if override.is_file():
         try:
             refined = tomllib.loads(override.read_text())

@@ -204,9 +204,3 @@ def _cover(width: int, minterms: set) -> list:
         chosen.append(best)
         left -= {minterm for minterm in left if covers(best, minterm)}
     return sorted(chosen, key=lambda term: [(-1 if bit is None else bit) for bit in term])
-
-
-def evaluate(expression: str, vector: dict) -> int:
-    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    python = python.replace("*", " and ").replace("+", " or ")
-    return int(bool(eval(python, {"__builtins__": {}}, dict(vector))))

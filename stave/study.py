@@ -10,7 +10,7 @@ from stave.measure import MeasureError
 from stave.netlist import Subcircuit
 from stave.raw import RawError
 from stave.runner import run_jobs
-from stave.sim import PROJECT, Setup, cell_logic
+from stave.sim import PROJECT, Setup, cell_logic, kit_grid
 from stave.states import Arc
 from stave.states import arcs as find_arcs
 
@@ -56,14 +56,7 @@ def cell_arcs(setup: Setup, workers: int, progress: bool = True) -> list[CellArc
         arcs = tuple(find_arcs(logic[cell].states))
         if not arcs:
             raise StudyError(f"{cell}: the truth table gives no arc")
-        kit_cell = setup.liberty.cells.get(cell)
-        if kit_cell is None:
-            raise StudyError(f"{cell} has no cell group in the kit's Liberty {setup.liberty.name}")
-        grids = set()
-        for arc in arcs:
-            if (arc.related_pin, arc.pin) not in kit_cell.grids:
-                raise StudyError(f"{cell}: the kit's Liberty has no {arc.related_pin} to {arc.pin} timing group")
-            grids.add(kit_cell.grids[(arc.related_pin, arc.pin)])
+        grids = {kit_grid(setup, cell, arc.related_pin, arc.pin) for arc in arcs}
         # One refined grid serves every arc of a cell, so the arcs must start from one grid
         if len(grids) != 1:
             raise StudyError(f"{cell}: the kit gives its arcs {len(grids)} different grids")

@@ -9,7 +9,7 @@ import numpy as np
 from stave import kit as kitmod
 from stave.characterize import Thresholds, arc_job, measure_arc
 from stave.runner import run_jobs
-from stave.sim import SimError, cell_logic, prepare
+from stave.sim import SimError, cell_logic, kit_grid, prepare
 from stave.states import arcs
 
 CELL = "sg13g2_buf_8"
@@ -43,7 +43,7 @@ def main(argv=None) -> int:
     corner = setup.corner
     cell, netlist = logic.subcircuit, logic.netlist
     arc = arcs(logic.states)[0]
-    index_1, index_2 = (list(v) for v in setup.liberty.cells[CELL].grids[(arc.related_pin, arc.pin)])
+    index_1, index_2 = (list(values) for values in kit_grid(setup, CELL, arc.related_pin, arc.pin))
 
     # Input pMOS is stressed while A = 0, the output pMOS while A = 1
     v_input = condition_shift(1 - 0.58)

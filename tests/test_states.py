@@ -5,7 +5,14 @@ import pytest
 import stave.kit
 from stave import runner
 from stave.netlist import parse_subcircuit, shifted_netlist
-from stave.states import StateError, States, arcs, evaluate, function, parse_states, states_job
+from stave.states import StateError, States, arcs, function, parse_states, states_job
+
+
+def evaluate(expression: str, vector: dict) -> int:
+    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    python = python.replace("*", " and ").replace("+", " or ")
+    return int(bool(eval(python, {"__builtins__": {}}, dict(vector))))
+
 
 VDD = 1.2
 
