@@ -155,7 +155,8 @@ each case stands in ``signoff/pending`` until its test exists.
      - The case held. At the locked condition the shared shape missed the
        direct run at 3 of 49 cell_rise points, worst by 2.1 ps against a
        1.0 ps bound, while a shape of each group's own passed at every
-       point (``doc/shared_shape_study.md``).
+       point (``python3 studies/shared_shape.py`` on commit 9b6e663,
+       2026-12-20, in ``doc/shared_shape_study.md``).
      - Ageing gives every active stress group its own response curve, from
        runs of that group alone at 20 and 50 mV and a quadratic through
        zero, instead of one shape for all groups.
