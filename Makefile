@@ -3,6 +3,13 @@ CELLS ?= cells.txt
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 BUILD ?= build
+STAVE = $(PYTHON) -m stave.cli
+
+# Uniform shifts of the fit, and the ageing condition of the main job
+SHIFTS ?= 0,5,20,35,50
+YEARS ?= 10
+PROB ?= 0.58
+K_MV ?= 30
 
 LIBRARY_tt = stave_sg13g2_tt_1p20V_25C
 LIBRARY_ss = stave_sg13g2_ss_1p08V_125C
@@ -11,7 +18,12 @@ LIBRARY = $(LIBRARY_$(CORNER))
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 FRAGMENTS = $(foreach cell,$(CELL_NAMES),$(BUILD)/lib/$(LIBRARY)/cells/$(cell).lib)
 
-.PHONY: all setup sim lib sample test unit signoff
+# Read in recipes only, after set-up has installed the package
+AGED = $(shell $(STAVE) condition --corner $(CORNER) --years $(YEARS) --prob $(PROB) --k-mv $(K_MV))
+AGED_CORNER = $(word 1,$(AGED))
+AGED_LIBRARY = $(word 2,$(AGED))
+
+.PHONY: all setup sim fit age lib sample test unit built named-arc signoff
 
 all: lib
 
@@ -24,21 +36,43 @@ $(BUILD)/.setup: pyproject.toml
 
 # MAIN JOB
 sim: setup
-	$(PYTHON) -m stave.cli sim --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) --build $(BUILD)
+	$(STAVE) sim --cells $(CELLS) --corner $(CORNER) --dvt $(SHIFTS) --jobs $(JOBS) --build $(BUILD)
 
-lib: sim
-	mkdir -p $(BUILD)/lib/$(CORNER)
+fit: sim
+	$(STAVE) fit --cells $(CELLS) --corner $(CORNER) --build $(BUILD)
+
+# A cell that fails to age is left out and the merge goes on; signoff and the
+# pending list then decide
+age: fit
+	-$(STAVE) age --cells $(CELLS) --corner $(CORNER) --years $(YEARS) --prob $(PROB) --k-mv $(K_MV) \
+		--build $(BUILD)
+
+lib: age
+	mkdir -p $(BUILD)/lib/$(CORNER) $(BUILD)/lib/$(AGED_CORNER)
 	$(PYTHON) -m stave.merge --header $(BUILD)/lib/$(LIBRARY)/header.lib \
 		--out $(BUILD)/lib/$(CORNER)/$(LIBRARY).lib $(FRAGMENTS)
+	$(PYTHON) -m stave.merge --present --header $(BUILD)/lib/$(AGED_LIBRARY)/header.lib \
+		--out $(BUILD)/lib/$(AGED_CORNER)/$(AGED_LIBRARY).lib \
+		$(foreach cell,$(CELL_NAMES),$(BUILD)/lib/$(AGED_LIBRARY)/cells/$(cell).lib)
 
 # TESTS AND SIGN-OFF
 sample:
 	$(MAKE) CELLS=sample_cells.txt CORNER=tt lib
 
 unit: setup
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -m "not built and not named_arc"
+
+built: sample
+	$(PYTHON) -m pytest -q -m built
+
+# The named arc is aged at 10 years, p = 0.2 and K = 10 mV in a build of its own
+named-arc: setup
+	$(STAVE) sim --cells tests/cases/named_arc_cells.txt --dvt $(SHIFTS) --jobs $(JOBS) --build $(BUILD)/named_arc --quiet
+	$(STAVE) fit --build $(BUILD)/named_arc
+	$(STAVE) age --years 10 --prob 0.2 --k-mv 10 --build $(BUILD)/named_arc
+	NAMED_ARC_BUILD=$(BUILD)/named_arc $(PYTHON) -m pytest -q -m named_arc tests/test_named_arc.py
 
 signoff:
 	signoff run signoff/sample.toml
 
-test: unit sample signoff
+test: unit sample built named-arc signoff

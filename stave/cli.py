@@ -1,16 +1,22 @@
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
 
+from stave import age as agemod
 from stave import study
 from stave.characterize import Timing
+from stave import kit as kitmod
+from stave.fit import FitError, fit_cells
+from stave.fit import report as fit_report
 from stave.kit import KIT_NAME, KitError
-from stave.kit_liberty import KitLibertyError
+from stave.kit_liberty import KitLibertyError, kit_liberty_path, read_kit_liberty
 from stave.decks import DeckError
 from stave.netlist import NetlistError
-from stave.sim import SimError, prepare, simulate
+from stave.sim import SimError, library_name, prepare, read_cells, simulate
 from stave.states import StateError
+from stave.stress import StressError
 
 
 def _shifts(text: str) -> list[float]:
@@ -42,6 +48,37 @@ def _share(text: str) -> float:
     return value
 
 
+def _number(text: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+
+
+def _positive(text: str) -> float:
+    value = _number(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError("the value must be above 0")
+    return value
+
+
+def _not_negative(text: str) -> float:
+    value = _number(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError("the value must not be negative")
+    return value
+
+
+def _window(text: str) -> tuple[int, int]:
+    try:
+        slews, loads = (int(word) for word in text.lower().split("x"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a window such as 4x4") from None
+    if slews < 1 or loads < 1:
+        raise argparse.ArgumentTypeError("the window needs at least one slew and one load index")
+    return slews, loads
+
+
 def _count(text: str) -> int:
     value = int(text)
     if value < 1:
@@ -61,6 +98,30 @@ def parser() -> argparse.ArgumentParser:
     sim.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
     sim.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
     sim.add_argument("--quiet", action="store_true", help="no progress bar")
+
+    fit = commands.add_parser("fit", help="fit the alpha-power law with the input-slope term to the simulated shifts")
+    fit.add_argument("--cells", type=Path, help="file with one cell name a line (default every simulated cell)")
+    fit.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
+    fit.add_argument("--dvt", type=_shifts, help="fit on these simulated shifts only, e.g. 0,5,20")
+    fit.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="tables fitted side by side")
+    fit.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
+    fit.add_argument("--quiet", action="store_true", help="no progress bar")
+
+    for name, text in (("age", "aged fragments, netlists and derate SDC for one ageing condition"),
+                       ("condition", "print the aged corner and library names of a condition")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--years", type=_positive, required=True, help="stress time in years")
+        command.add_argument("--prob", required=True, help="static probability of 1, e.g. 0.58 or A=0.3,B=0.7")
+        command.add_argument("--k-mv", type=_not_negative, required=True,
+                             help="shift after one year of DC stress, in mV")
+        command.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
+        if name == "age":
+            command.add_argument("--cells", type=Path, help="file with one cell name a line "
+                                 "(default every simulated cell)")
+            command.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
+            command.add_argument("--window", type=_window, default=agemod.WINDOW,
+                                 help="derate window, first slew x load indices (default 4x4)")
+            command.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
 
     studies = commands.add_parser("study", help="time-step and between-point studies")
     kinds = studies.add_subparsers(dest="study", required=True)
@@ -91,12 +152,60 @@ def main(argv=None) -> int:
             written = simulate(setup, arguments.dvt, arguments.jobs, progress=not arguments.quiet)
             for path in written:
                 print(f"wrote {path}")
+        elif arguments.command == "fit":
+            return _fit(arguments)
+        elif arguments.command == "age":
+            return _age(arguments)
+        elif arguments.command == "condition":
+            condition = agemod.Condition(arguments.years, arguments.prob, arguments.k_mv)
+            corner = kitmod.corner(arguments.corner)
+            print(agemod.aged_corner(corner.name, condition), agemod.aged_library(corner, condition))
         elif arguments.command == "study":
             return _study(arguments)
-    except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError) as error:
+    except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError,
+            FitError, StressError, agemod.AgeError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def _simulated_cells(arguments, kit) -> list[str]:
+    if arguments.cells is not None:
+        return read_cells(arguments.cells, kit)
+    folder = arguments.build / "sim" / arguments.corner
+    cells = sorted(path.stem for path in folder.glob("*.json"))
+    if not cells:
+        raise SimError(f"no sim records in {folder}; run stave sim first")
+    return cells
+
+
+def _fit(arguments) -> int:
+    cells = None
+    if arguments.cells is not None:
+        cells = read_cells(arguments.cells, kitmod.open_kit())
+    written = fit_cells(arguments.build, arguments.corner, cells, arguments.dvt, progress=not arguments.quiet,
+                        jobs=arguments.jobs)
+    fits = [json.loads(path.read_text()) for path in written]
+    print(fit_report(fits))
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def _age(arguments) -> int:
+    kit = kitmod.open_kit(arguments.kit)
+    corner = kitmod.corner(arguments.corner)
+    cells = _simulated_cells(arguments, kit)
+    condition = agemod.Condition(arguments.years, arguments.prob, arguments.k_mv)
+    liberty = read_kit_liberty(kit_liberty_path(kit.root, corner.name))
+    print(f"ageing {len(cells)} cell(s) at {corner.name} for {condition.describe()}")
+    results = agemod.age_cells(kit, corner, liberty, cells, condition, arguments.build, arguments.window)
+    print(agemod.report(results))
+    library = agemod.aged_library(corner, condition)
+    print(f"wrote {arguments.build / 'lib' / library}, "
+          f"{arguments.build / 'netlist' / agemod.aged_corner(corner.name, condition)} and "
+          f"{arguments.build / 'sdc' / (library + '.sdc')} (derates {library_name(corner)})")
+    return 1 if any(result.error for result in results) else 0
 
 
 def _study_command(arguments) -> str:

@@ -140,10 +140,18 @@ def main(argv=None) -> int:
         description="Join a Liberty header and cell fragments into one library.")
     parser.add_argument("--header", required=True, type=Path)
     parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--present", action="store_true",
+                        help="merge the fragments that exist and name the cells left out")
     parser.add_argument("fragments", nargs="*", type=Path)
     args = parser.parse_args(argv)
+    fragments = args.fragments
+    if args.present:
+        fragments = [path for path in args.fragments if path.is_file()]
+        for path in args.fragments:
+            if not path.is_file():
+                print(f"stave.merge: {path.stem} left out of {args.out.name}: no fragment {path}", file=sys.stderr)
     try:
-        merge(args.header, args.fragments, args.out)
+        merge(args.header, fragments, args.out)
     except (MergeError, OSError) as error:
         print(f"stave.merge: error: {error}", file=sys.stderr)
         return 2

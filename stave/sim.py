@@ -18,9 +18,14 @@ from stave.raw import RawError
 from stave.runner import run_jobs
 from stave.states import arcs as find_arcs
 from stave.states import States, function, parse_states, states_job
+from stave.stress import active_groups, stress_groups, stressing_vectors
 
 PROJECT = Path(__file__).resolve().parent.parent
 CELL_NAME = re.compile(r"^sg13g2_[a-z0-9_]+$")
+
+# Each active group of a multi-group arc is run alone at these shifts, which give
+# its own response curve a v + b v^2 through zero
+SENSITIVITY_MV = (20.0, 50.0)
 
 
 class SimError(Exception):
@@ -107,6 +112,18 @@ class CellLogic:
     netlist: str
     states: States
 
+    @property
+    def stressing(self) -> dict:
+        return stressing_vectors(self.subcircuit, self.states)
+
+    @property
+    def groups(self) -> list[tuple[str, ...]]:
+        return stress_groups(self.stressing)
+
+
+def group_name(group) -> str:
+    return "+".join(group)
+
 
 def cell_logic(setup: Setup, workers: int, progress: bool = True) -> dict[str, CellLogic]:
     subcircuits = {}
@@ -126,6 +143,16 @@ def cell_logic(setup: Setup, workers: int, progress: bool = True) -> dict[str, C
     }
 
 
+# Every arc runs at each uniform shift. Only an arc with more than one active group
+# also runs each group alone, and a group whose gates stay at 1 gets no run.
+def arc_runs(logic: CellLogic, active, shifts_mv) -> list[tuple[str | None, float, dict[str, float]]]:
+    runs = [(None, shift, {device.name: shift * 1e-3 for device in logic.subcircuit.pmos}) for shift in shifts_mv]
+    if len(active) > 1:
+        runs += [(group_name(group), shift, {name: shift * 1e-3 for name in group})
+                 for group in active for shift in SENSITIVITY_MV]
+    return runs
+
+
 def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool = True) -> list[Path]:
     corner = setup.corner
     thresholds = Thresholds.from_kit(setup.liberty.thresholds)
@@ -136,27 +163,33 @@ def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool 
     # ARC DECKS
     plan = []
     for cell in setup.cells:
-        for arc in find_arcs(logic[cell].states):
+        known = logic[cell]
+        groups = known.groups
+        for arc in find_arcs(known.states):
             index_1, index_2 = grid(setup, cell, arc.related_pin, arc.pin)
-            for shift in shifts_mv:
-                uniform = {device.name: shift * 1e-3 for device in logic[cell].subcircuit.pmos}
-                job = arc_job(logic[cell].subcircuit, logic[cell].netlist, arc, corner, corner.models,
-                              index_1, index_2, uniform)
-                plan.append((cell, arc, shift, index_1, index_2, job))
+            active = active_groups(arc, known.states, groups)
+            for group, shift, shifts in arc_runs(known, active, shifts_mv):
+                job = arc_job(known.subcircuit, known.netlist, arc, corner, corner.models,
+                              index_1, index_2, shifts)
+                plan.append((cell, arc, active, group, shift, index_1, index_2, job))
     entries, errors = run_jobs([item[-1] for item in plan], setup.kit, run_root, workers, progress)
     _raise(errors)
 
     # MEASUREMENT
     records = {}
-    for (cell, arc, shift, index_1, index_2, _), entry in zip(plan, entries):
-        record = records.setdefault(cell, _record(setup, cell, logic[cell].subcircuit, logic[cell].states))
+    for (cell, arc, active, group, shift, index_1, index_2, _), entry in zip(plan, entries):
+        record = records.setdefault(cell, _record(setup, cell, logic[cell]))
         try:
             measured = measure_arc(entry, arc, index_1, index_2, corner.vdd, thresholds, Timing())
         except (MeasureError, RawError) as error:
             raise SimError(f"{cell}: {error}") from error
-        arc_record = _arc_record(record, arc, index_1, index_2)
-        arc_record["shifts"][f"{shift:g}"] = {name: measured["tables"][name].tolist() for name in TABLES}
-        if shift == 0:
+        arc_record = _arc_record(record, arc, index_1, index_2, active)
+        tables = {name: measured["tables"][name].tolist() for name in TABLES}
+        if group is None:
+            arc_record["shifts"][f"{shift:g}"] = tables
+        else:
+            arc_record["groups"].setdefault(group, {})[f"{shift:g}"] = tables
+        if group is None and shift == 0:
             arc_record["capacitance"] = measured["capacitance"]
 
     written = []
@@ -175,7 +208,8 @@ def _raise(errors) -> None:
         raise SimError(f"{len(failed)} deck(s) failed:\n  " + "\n  ".join(failed))
 
 
-def _record(setup: Setup, cell: str, subcircuit, states) -> dict:
+def _record(setup: Setup, cell: str, logic: CellLogic) -> dict:
+    subcircuit, states = logic.subcircuit, logic.states
     return {
         "cell": cell,
         "corner": setup.corner.name,
@@ -188,11 +222,14 @@ def _record(setup: Setup, cell: str, subcircuit, states) -> dict:
         "pmos": [device.name for device in subcircuit.pmos],
         "truth_table": {"".join(map(str, vector)): value for vector, value in states.table.items()},
         "gate_states": {"".join(map(str, vector)): gates for vector, gates in states.gates.items()},
+        "stressing": {name: sorted("".join(map(str, vector)) for vector in vectors)
+                      for name, vectors in logic.stressing.items()},
+        "groups": [list(group) for group in logic.groups],
         "arcs": [],
     }
 
 
-def _arc_record(record: dict, arc, index_1, index_2) -> dict:
+def _arc_record(record: dict, arc, index_1, index_2, active) -> dict:
     for existing in record["arcs"]:
         if existing["id"] == arc.id:
             return existing
@@ -200,7 +237,9 @@ def _arc_record(record: dict, arc, index_1, index_2) -> dict:
         "id": arc.id, "pin": arc.pin, "related_pin": arc.related_pin, "side": dict(arc.side),
         "when": arc.when, "sdf_cond": arc.sdf_cond, "timing_sense": arc.timing_sense,
         "timing_type": "combinational", "index_1": list(index_1), "index_2": list(index_2),
+        "active_groups": [group_name(group) for group in active],
         "shifts": {},
+        "groups": {},
     }
     record["arcs"].append(entry)
     return entry

@@ -456,6 +456,35 @@ def test_merge_missing_fragment(parts):
     assert not out.exists()
 
 
+def merge_command(header, out, fragments, present):
+    command = [sys.executable, "-m", "stave.merge", "--header", str(header), "--out", str(out)]
+    return subprocess.run(command + (["--present"] if present else []) + [str(path) for path in fragments],
+                          cwd=REPOSITORY, capture_output=True, text=True)
+
+
+def test_merge_present_leaves_out_a_missing_cell(parts):
+    header, fragment, out = parts
+    run = merge_command(header, out, [fragment.with_name("sg13g2_nand2_2.lib"), fragment], present=True)
+    assert run.returncode == 0, run.stderr
+    assert "sg13g2_nand2_2 left out of out.lib" in run.stderr
+    assert "cell (sg13g2_inv_1)" in out.read_text()
+    assert "sg13g2_nand2_2" not in out.read_text()
+
+
+def test_merge_present_with_no_fragment_fails(parts):
+    header, fragment, out = parts
+    out.write_text("library (stale) {\n}\n")
+    run = merge_command(header, out, [fragment.with_name("absent.lib")], present=True)
+    assert run.returncode == 2 and "no cell fragments" in run.stderr
+    assert not out.exists()
+
+
+def test_merge_without_present_refuses_a_missing_cell(parts):
+    header, fragment, out = parts
+    run = merge_command(header, out, [fragment.with_name("absent.lib"), fragment], present=False)
+    assert run.returncode == 2 and "missing fragment" in run.stderr
+
+
 def test_merge_empty_fragment(parts):
     header, fragment, out = parts
     empty = fragment.with_name("empty.lib")

@@ -1,0 +1,277 @@
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from stave import kit as kitmod
+from stave.characterize import TABLES
+from stave.derate import WINDOW, DerateError, Ratio, largest_ratio, sdc_text
+from stave.fit import predict
+from stave.kit_liberty import KitLiberty
+from stave.liberty import cell_fragment, fresh_tables, library_header
+from stave.netlist import shifted_netlist
+from stave.plots import plot_shift
+from stave.sim import library_name
+from stave.stress import StressError, cell_probabilities, condition_name, parse_probabilities, stress_probability, threshold_shift
+
+# Shifts are written to nine digits, so a shift equal to the grid's last one
+# may print a hair above it
+GRID_SLACK_MV = 1e-9
+
+
+class AgeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    years: float
+    probabilities: str
+    k_mv: float
+
+    @property
+    def name(self) -> str:
+        return condition_name(self.years, self.probabilities, self.k_mv)
+
+    def describe(self) -> str:
+        return f"{self.years:g} years, static probability {self.probabilities}, K = {self.k_mv:g} mV"
+
+
+def aged_corner(corner: str, condition: Condition) -> str:
+    return f"{corner}_{condition.name}"
+
+
+def aged_library(corner: kitmod.Corner, condition: Condition) -> str:
+    return f"{library_name(corner)}_{condition.name}"
+
+
+# SHIFTS
+
+@dataclass(frozen=True)
+class Shift:
+    device: str
+    delta: float
+    millivolts: float
+
+
+def cell_shifts(record: dict, condition: Condition, probabilities: dict[str, float] | None = None) -> dict[str, Shift]:
+    if probabilities is None:
+        probabilities = parse_probabilities(condition.probabilities, record["inputs"])
+    probabilities = cell_probabilities(probabilities, record["cell"], record["inputs"])
+    shifts = {}
+    for device in record["pmos"]:
+        if device not in record.get("stressing", {}):
+            raise AgeError(f"{record['cell']}: the sim record has no stressing vectors for {device}")
+        vectors = [tuple(int(bit) for bit in text) for text in record["stressing"][device]]
+        delta = stress_probability(vectors, record["inputs"], probabilities)
+        shifts[device] = Shift(device, delta, threshold_shift(condition.k_mv, delta, condition.years))
+    return shifts
+
+
+def _group_shift(record: dict, group: str, shifts: dict[str, Shift]) -> float:
+    values = {shifts[name].millivolts for name in group.split("+")}
+    if max(values) - min(values) > GRID_SLACK_MV:
+        raise AgeError(f"{record['cell']}: group {group} carries unequal shifts {sorted(values)}")
+    return max(values)
+
+
+def _refuse_past(record: dict, shifts: dict[str, Shift], largest: float, what: str, devices) -> None:
+    for name in devices:
+        if shifts[name].millivolts > largest + GRID_SLACK_MV:
+            raise AgeError(
+                f"{record['cell']}: {name} would shift by {shifts[name].millivolts:.3f} mV, past the largest "
+                f"simulated {what} shift of {largest:g} mV; stave age never extrapolates")
+
+
+# TABLES
+
+def _tables(shift_entry: dict) -> dict[str, np.ndarray]:
+    return {name: np.asarray(shift_entry[name], dtype=float) for name in TABLES}
+
+
+def _quadratic_response(record: dict, arc: dict, group: str, shifts: dict[str, Shift]) -> dict[str, np.ndarray]:
+    millivolts = _group_shift(record, group, shifts)
+    runs = arc.get("groups", {}).get(group)
+    if not runs or len(runs) != 2:
+        raise AgeError(f"{record['cell']} {arc['id']}: group {group} needs two sensitivity runs, "
+                       f"found {sorted(runs or {})}")
+    (first, first_tables), (second, second_tables) = sorted((float(key), value) for key, value in runs.items())
+    _refuse_past(record, shifts, second, f"{group} sensitivity", group.split("+"))
+    fresh = _tables(arc["shifts"]["0"])
+    response = {}
+    for name in TABLES:
+        # R(v) = a v + b v^2 through the two runs, solved per entry
+        r1 = np.asarray(first_tables[name]) - fresh[name]
+        r2 = np.asarray(second_tables[name]) - fresh[name]
+        b = (r2 / second - r1 / first) / (second - first)
+        a = r1 / first - b * first
+        response[name] = a * millivolts + b * millivolts ** 2
+    return response
+
+
+def aged_tables(record: dict, fit: dict, shifts: dict[str, Shift]) -> dict[str, dict[str, np.ndarray]]:
+    largest = max(fit["shifts_mv"])
+    fits = {arc["id"]: arc for arc in fit["arcs"]}
+    aged = {}
+    for arc in record["arcs"]:
+        if arc["id"] not in fits:
+            raise AgeError(f"{record['cell']}: the fit has no arc {arc['id']}")
+        active = arc.get("active_groups")
+        if active is None:
+            raise AgeError(f"{record['cell']} {arc['id']}: the sim record names no active stress groups")
+        fresh = _tables(arc["shifts"]["0"])
+
+        # One active group follows the uniform fit m(v)
+        if len(active) <= 1:
+            millivolts = _group_shift(record, active[0], shifts) if active else 0.0
+            _refuse_past(record, shifts, largest, "uniform", active[0].split("+") if active else [])
+            aged[arc["id"]] = {
+                name: predict(fits[arc["id"]]["tables"][name], arc["index_1"], millivolts * 1e-3, record["vdd"])
+                for name in TABLES
+            }
+            continue
+
+        # Several groups add their own curves
+        total = {name: fresh[name].copy() for name in TABLES}
+        for group in active:
+            response = _quadratic_response(record, arc, group, shifts)
+            for name in TABLES:
+                total[name] += response[name]
+        aged[arc["id"]] = total
+
+    # A delay may go negative at a slow ramp, a transition may not
+    for arc_id, tables in aged.items():
+        for name, values in tables.items():
+            if not np.all(np.isfinite(values)) or (name.endswith("transition") and np.any(values <= 0)):
+                raise AgeError(f"{record['cell']} {arc_id} {name}: an aged value is not a finite time, "
+                               "or a transition is not positive")
+    return aged
+
+
+# WRITING
+
+@dataclass
+class CellResult:
+    cell: str
+    shifts: dict[str, Shift] | None = None
+    derate: tuple[Ratio, Ratio] | None = None
+    error: str | None = None
+
+
+def _read_json(path: Path, what: str) -> dict:
+    if not path.is_file():
+        raise AgeError(f"no {what} {path}; run the step that writes it first")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise AgeError(f"{what} {path} is garbled: {error}") from error
+
+
+def _atomic(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.{os.getpid()}")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def age_cells(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, cells: list[str],
+              condition: Condition, build: Path, window: tuple[int, int] = WINDOW) -> list[CellResult]:
+    corner_name = aged_corner(corner.name, condition)
+    fresh_name = library_name(corner)
+    library = aged_library(corner, condition)
+    fragments = build / "lib" / library / "cells"
+
+    # One per-pin --prob names the pins of every cell, so it is read against all of them
+    records = {}
+    for cell in cells:
+        try:
+            records[cell] = _read_json(build / "sim" / corner.name / f"{cell}.json", "sim record")
+        except AgeError as error:
+            records[cell] = error
+    pins = sorted({pin for record in records.values() if isinstance(record, dict) for pin in record.get("inputs", [])})
+    probabilities = parse_probabilities(condition.probabilities, pins)
+
+    header = library_header(liberty, library)
+    header = header.replace("\n", f'\n  comment : "NBTI-aged for {condition.describe()}, n = 1/6";\n', 1)
+    _atomic(build / "lib" / library / "header.lib", header)
+
+    results = []
+    for cell in cells:
+        result = CellResult(cell)
+        outputs = (fragments / f"{cell}.lib", build / "netlist" / corner_name / f"{cell}.sp",
+                   build / "age" / corner_name / f"{cell}.json")
+        failure = None
+        try:
+            record = records[cell]
+            if isinstance(record, AgeError):
+                raise record
+            fit = _read_json(build / "fit" / corner.name / f"{cell}.json", "fit")
+            shifts = cell_shifts(record, condition, probabilities)
+            aged = aged_tables(record, fit, shifts)
+            fresh = fresh_tables(record)
+            result.derate = (largest_ratio(record["arcs"], fresh, aged, window),
+                             largest_ratio(record["arcs"], fresh, aged, None))
+            volts = {name: shift.millivolts * 1e-3 for name, shift in shifts.items()}
+            texts = (cell_fragment(record, aged, liberty), shifted_netlist(kitmod.subcircuit(kit, cell), volts),
+                     json.dumps(_summary(record, condition, shifts, result.derate), indent=1) + "\n")
+        except KeyError as error:
+            failure = f"the sim or fit record lacks {error}"
+        except (AgeError, DerateError, StressError, ValueError) as error:
+            failure = str(error)
+        if failure is not None:
+            # A failed cell leaves nothing of this condition behind, so no stale file is merged
+            for path in outputs:
+                path.unlink(missing_ok=True)
+            result.error = failure if failure.startswith(cell) else f"{cell}: {failure}"
+            results.append(result)
+            continue
+        for path, text in zip(outputs, texts):
+            _atomic(path, text)
+        plot_shift(record, aged, build / "plots" / corner_name / f"{cell}.png", condition.describe())
+        result.shifts = shifts
+        results.append(result)
+
+    factors = {result.cell: result.derate for result in results if result.error is None}
+    if factors:
+        _atomic(build / "sdc" / f"{library}.sdc", sdc_text(fresh_name, library, condition.describe(), factors, window))
+    else:
+        (build / "sdc" / f"{library}.sdc").unlink(missing_ok=True)
+    return results
+
+
+def _summary(record: dict, condition: Condition, shifts: dict[str, Shift], derate: tuple[Ratio, Ratio]) -> dict:
+    inside, whole = derate
+    return {
+        "cell": record["cell"],
+        "condition": {"years": condition.years, "probability": condition.probabilities, "k_mv": condition.k_mv,
+                      "name": condition.name},
+        "shifts_mv": {name: shift.millivolts for name, shift in shifts.items()},
+        "stress_probability": {name: shift.delta for name, shift in shifts.items()},
+        "groups": record.get("groups", []),
+        "derate": {"window": inside.value, "window_at": inside.where(),
+                   "whole_table": whole.value, "whole_table_at": whole.where()},
+    }
+
+
+def report(results: list[CellResult]) -> str:
+    lines = [f"{'cell':<18} {'pMOS':<6} {'delta':>7} {'dVt mV':>8}"]
+    for result in results:
+        if result.error:
+            continue
+        for name, shift in result.shifts.items():
+            lines.append(f"{result.cell:<18} {name:<6} {shift.delta:>7.4f} {shift.millivolts:>8.3f}")
+    lines.append("")
+    lines.append(f"{'cell':<18} {'derate':>7}  {'whole table':>11}  where (window / whole table)")
+    for result in results:
+        if result.error:
+            continue
+        inside, whole = result.derate
+        lines.append(f"{result.cell:<18} {inside.value:>7.4f}  {whole.value:>11.4f}  {inside.where()} / {whole.where()}")
+    failed = [result.error for result in results if result.error]
+    if failed:
+        lines.append("")
+        lines.append("left out of the aged library:")
+        lines += [f"  {error}" for error in failed]
+    return "\n".join(lines)

@@ -1,0 +1,79 @@
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stave.age import Condition, aged_tables, cell_shifts
+
+PROJECT = Path(__file__).resolve().parent.parent
+FRESH = "stave_sg13g2_tt_1p20V_25C"
+AGED_CORNER = "tt_10y_p058_k30"
+AGED = f"{FRESH}_10y_p058_k30"
+
+pytestmark = pytest.mark.built
+
+
+@pytest.fixture(scope="module")
+def build() -> Path:
+    folder = Path(os.environ.get("STAVE_BUILD", PROJECT / "build"))
+    assert (folder / "sim" / "tt").is_dir(), f"{folder} holds no sample flow; run make sample first"
+    return folder
+
+
+def read(path: Path) -> dict:
+    assert path.is_file(), f"{path} is missing"
+    return json.loads(path.read_text())
+
+
+# ORDER OF AGEING
+
+# Both pMOS of nand2_2 are driven by the inputs, so a low probability of 1 stresses
+# them more: at 0.2 each carries 30 mV * 8 ** (1/6) = 42.4 mV, at 0.8 only 33.7 mV
+def test_nand2_rise_arcs_age_more_at_low_probability(build):
+    record = read(build / "sim" / "tt" / "sg13g2_nand2_2.json")
+    fit = read(build / "fit" / "tt" / "sg13g2_nand2_2.json")
+    low = aged_tables(record, fit, cell_shifts(record, Condition(10, "0.2", 30)))
+    high = aged_tables(record, fit, cell_shifts(record, Condition(10, "0.8", 30)))
+    for arc in record["arcs"]:
+        fresh = np.asarray(arc["shifts"]["0"]["cell_rise"])
+        more = low[arc["id"]]["cell_rise"] - fresh
+        less = high[arc["id"]]["cell_rise"] - fresh
+        assert np.all(less > 0), f"{arc['id']}: a rise entry does not age at probability 0.8"
+        assert np.all(more > less), f"{arc['id']}: a rise entry ages less at 0.2 than at 0.8"
+
+
+# DERATE SDC
+
+def test_opensta_reads_derate_sdc(build, tmp_path):
+    sta = shutil.which("sta")
+    assert sta is not None, "sta is not on PATH"
+    fresh = build / "lib" / "tt" / f"{FRESH}.lib"
+    aged = build / "lib" / AGED_CORNER / f"{AGED}.lib"
+    sdc = build / "sdc" / f"{AGED}.sdc"
+    for path in (fresh, aged, sdc):
+        assert path.is_file(), f"{path} is missing"
+    netlist = tmp_path / "top.v"
+    netlist.write_text(
+        "module top (a, b, y);\n  input a, b;\n  output y;\n  wire n;\n"
+        "  sg13g2_inv_1 u0 (.A(a), .Y(n));\n"
+        "  sg13g2_nand2_2 u1 (.A(n), .B(b), .Y(y));\nendmodule\n")
+    script = tmp_path / "derate.tcl"
+    script.write_text(
+        f"read_liberty {fresh}\nread_liberty {aged}\n"
+        f"read_verilog {netlist}\nlink_design top\n"
+        "set_input_transition 0.05 [all_inputs]\nset_load 0.005 [all_outputs]\n"
+        "set_input_delay 0 [all_inputs]\nset_output_delay 0 [all_outputs]\n"
+        "report_checks -unconstrained -digits 4 -format end\n"
+        f"read_sdc {sdc}\n"
+        "report_checks -unconstrained -digits 4 -format end\n"
+        "puts done\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    assert output.rstrip().endswith("done"), output

@@ -2,7 +2,7 @@
 
 STAVE writes Liberty timing for IHP sg13g2_stdcell cells from our own ngspice runs on the kit's transistor netlists, and grows it into NBTI-aged libraries. It is meant for sign-off engineers who will not trust an aged library that nobody simulated. Every table value comes from a deck in `decks/` that STAVE runs; no value of the kit's Liberty enters our libraries. The design is described in the architecture note that the project was started from, and the project's own table of its design review is in `doc/design_review.rst`.
 
-Today STAVE characterises sg13g2_inv_1 and sg13g2_nand2_2 at the typical corner (tt, 1.20 V, 25 C) and writes a fresh library. Ageing, the check at unseen points, the other five cells, the other corners and the path check are not built yet. Each stands in `signoff/pending` with its reason.
+Today STAVE characterises sg13g2_inv_1 and sg13g2_nand2_2 at the typical corner (tt, 1.20 V, 25 C), writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts, and writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`). The check at unseen points, the other five cells, the other corners and the path check are not built yet. Each stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -10,16 +10,27 @@ Two commands do all the set-up and the work, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt and merges the library into `build/lib/tt/` |
-| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`) and then `signoff run signoff/sample.toml` |
+| `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt (sim, fit and age) and merges the fresh library into `build/lib/tt/` and the aged one into `build/lib/tt_10y_p058_k30/` |
+| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`) and the tests that read it, runs the named-arc test and then `signoff run signoff/sample.toml` |
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. STAVE sets `PDK=ihp-sg13g2` for its own ngspice runs and refuses any other kit name. Raw files go to `$STAVE_CACHE` (default `~/.cache/stave`), never into the project tree. `.ci/run` sets a fresh cache outside the clone and calls `make test`.
 
-The single step behind `make` is
+The steps behind `make` are
 
-    stave sim --cells cells.txt [--corner tt] [--jobs N]
+    stave sim --cells cells.txt --dvt 0,5,20,35,50 [--corner tt] [--jobs N]
+    stave fit --cells cells.txt [--corner tt]
+    stave age --cells cells.txt --years 10 --prob 0.58 --k-mv 30
 
-which writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROOT) stops the run with one line before anything is written.
+- `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing.
+- `stave fit` fits the alpha-power law with its input-slope term at every index point of every table and prints, per table, the largest residual in ps and in percent, the points that ended on a bound and any point whose solver ran out of evaluations. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
+- `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. It prints the shift of every pMOS and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells.
+- `--prob` takes one probability for every input (`0.58`) or one per pin (`A=0.3,B=0.7`). Each condition is a corner of its own, such as `tt_10y_p020_k10`, so a second condition never overwrites the first.
+
+Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROOT, a probability outside 0 to 1) stops the run with one line before anything is written.
+
+## The named arc and the planted faults
+
+`make named-arc` simulates, fits and ages sg13g2_nand2_2 alone at 10 years, probability 0.2 and K = 10 mV in `build/named_arc`, and runs `tests/test_named_arc.py`. The test compares STAVE's aged-minus-fresh cell_rise of A to Y at the largest load with a deck of its own (`tests/cases/nand2_2_named_arc.sp`) that places the two shift sources by hand and measures with `.meas`. The bound is 10% of the simulated shift or 0.5 ps. Four patches in `tests/faults/` plant a shift on the nMOS, a flipped sign, n = 1/4 and 1 - p for p, and signoff's fault runs check that each one moves the named arc past its bound.
 
 ## Grids and steps
 
@@ -31,7 +42,7 @@ Two studies fix what every deck runs with. Their notes name the run that made ea
 ## Tools the project needs
 
 - ngspice 45 with the kit's OSDI models, OpenSTA (`sta`) and Yosys, as installed on the machine.
-- Python 3.11 with numpy, scipy, liberty-parser, matplotlib, tqdm (the progress bar) and pytest, installed by `make` from `pyproject.toml`.
+- Python 3.11 with numpy, scipy (the fit), liberty-parser, matplotlib, tqdm (the progress bar) and pytest, installed by `make` from `pyproject.toml`.
 - `signoff`, the project's sign-off command. It simulates our libraries again and judges them. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 The files `signoff/*.limits.toml` are exact copies of the specification's locked limits, made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
