@@ -70,7 +70,7 @@ named-arc: setup
 	$(STAVE) sim --cells tests/cases/named_arc_cells.txt --dvt $(SHIFTS) --jobs $(JOBS) --build $(BUILD)/named_arc --quiet
 	$(STAVE) fit --build $(BUILD)/named_arc
 	$(STAVE) age --years 10 --prob 0.2 --k-mv 10 --build $(BUILD)/named_arc
-	NAMED_ARC_BUILD=$(BUILD)/named_arc $(PYTHON) -m pytest -q -m named_arc tests/test_named_arc.py
+	NAMED_ARC_BUILD=$(BUILD)/named_arc $(PYTHON) -m pytest -q -s -m named_arc tests/test_named_arc.py
 
 signoff:
 	signoff run signoff/sample.toml

@@ -28,9 +28,12 @@ First review
      - high
      - The model gains the signed input-slope term, the shift grid is 0, 5,
        20, 35 and 50 mV, and ``stave age`` refuses any shift past the grid.
-     - Not built yet. ``stave sim`` already takes ``--dvt`` and gives each
-       pMOS its own shift parameter, so the fit and the refusal test arrive
-       with ``stave fit`` and ``stave age``.
+     - ``make`` runs ``stave sim --dvt 0,5,20,35,50`` and ``stave fit``.
+       ``tests/test_fit.py`` recovers known alpha, Vt0 and kappa, holds
+       kappa at 0 with 0, 5 and 20 mV, and tests each bound just past and
+       just inside. ``tests/test_age.py`` refuses a shift just past 50 mV,
+       naming the transistor, and accepts one just inside. Signoff's arcs
+       check passes on the aged corner ``tt_10y_p058_k30`` of the sample.
    * - 2
      - A derate factor taken over the whole table is set by the 2.5 ns,
        1 fF entry (about 1.6 for nand2_2) and makes mapped paths 35% to 90%
@@ -38,17 +41,20 @@ First review
      - high
      - The factor is the largest ratio inside a derate window, which the
        SDC states, with the whole-table ratio reported beside it.
-     - Not built yet. The test of the largest ratio in both orders comes
-       with the derate SDC.
+     - ``tests/test_derate.py``: the largest ratio whichever order unequal
+       ratios come in, entries outside the window ignored, the last entry
+       inside it counted. ``tests/test_built.py`` has OpenSTA read the SDC
+       with both sample libraries, with no warning.
    * - 3
      - One aged netlist folder for every condition lets a library be signed
        off against the netlists of another condition.
      - high
      - Each aged library is a corner named after its condition with its own
        ``build/netlist/<corner>/`` folder.
-     - Partly built. Netlists are written per corner under
-       ``build/netlist/<corner>/`` and signoff reads them through
-       ``{corner}``. The test of two conditions comes with ``stave age``.
+     - ``tests/test_age.py``: two conditions aged one after the other keep
+       their own fragments, netlists and SDC, and each corner of
+       ``signoff/sample.toml`` reads its own library folder and, through
+       ``{corner}``, its own netlists.
    * - 4
      - A point that fails inside a deck's loop while the last point succeeds
        was cached for good.
@@ -73,11 +79,15 @@ First review
        0.176 and overstates a221oi_1 XP2 by 15%.
      - medium
      - A pMOS is stressed when its gate is 0 and conducting pMOS join its
-       source to VDD. Shift parameters are per transistor.
-     - Partly built. The DC deck already records the logic value of every
-       pMOS gate node for every vector (``tests/test_states.py``). The
-       stress tests of buf_8, mux2_1, xnor2_1 XP3 and a221oi_1 XP2 come with
-       ``stave age``.
+       source to VDD. Shift parameters are per transistor. The kit's
+       netlists do not order drain and source by potential, so we take the
+       source as whichever channel terminal conducting pMOS join to VDD.
+       mux2_1 XP2 and XP4 and o21ai_1 XP1 are stressed under some vectors
+       only through the terminal the netlist calls the drain.
+     - ``tests/test_stress.py``: the stressing vectors of inv_1, nand2_2,
+       buf_8, mux2_1 (XP5 among them), xnor2_1 (XP3), a221oi_1 (XP2) and
+       o21ai_1 from DC runs against a reading of each netlist, and the
+       probabilities 0.42, 0.185 and 0.176 at p = 0.58.
    * - 7
      - One missed point of one cell made ``make`` stop before any library
        was written, and the adder could not be linked.
@@ -85,9 +95,11 @@ First review
      - The merge runs whatever the check returned and leaves out only the
        cells whose verdict failed. The adder maps with every missing cell
        marked dont_use.
-     - Not built yet. The merge already writes to a temporary file and
-       renames it, and a failed merge leaves no library
-       (``tests/test_liberty.py``). Verdicts come with ``stave check``.
+     - Partly built. ``stave age`` leaves out a cell it cannot age, removes
+       that cell's older files of the condition and writes the others, and
+       ``make`` merges whatever fragments exist (``tests/test_age.py``,
+       ``tests/test_liberty.py``). Verdicts and the adder come with
+       ``stave check`` and the path check.
    * - 8
      - A step rule on the delay allowed 1 ps of noise on a shift whose bound
        is 0.5 ps.
@@ -159,7 +171,11 @@ each case stands in ``signoff/pending`` until its test exists.
        2026-12-20, in ``doc/shared_shape_study.md``).
      - Ageing gives every active stress group its own response curve, from
        runs of that group alone at 20 and 50 mV and a quadratic through
-       zero, instead of one shape for all groups.
+       zero, instead of one shape for all groups. Built: ``stave sim`` runs
+       the groups alone (``tests/test_sim.py`` on buf_8) and ``stave age``
+       adds their curves (``tests/test_age.py`` on synthetic tables). No
+       multi-group cell is in the sample yet, so the row stays in
+       ``signoff/pending`` until buf_8 is judged.
    * - 2
      - The path reference instantiates the aged netlists that STAVE's own
        writer made, so a flipped shift sign moves the reference and the

@@ -30,7 +30,7 @@ Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROO
 
 ## The named arc and the planted faults
 
-`make named-arc` simulates, fits and ages sg13g2_nand2_2 alone at 10 years, probability 0.2 and K = 10 mV in `build/named_arc`, and runs `tests/test_named_arc.py`. The test compares STAVE's aged-minus-fresh cell_rise of A to Y at the largest load with a deck of its own (`tests/cases/nand2_2_named_arc.sp`) that places the two shift sources by hand and measures with `.meas`. The bound is 10% of the simulated shift or 0.5 ps. Four patches in `tests/faults/` plant a shift on the nMOS, a flipped sign, n = 1/4 and 1 - p for p, and signoff's fault runs check that each one moves the named arc past its bound.
+`make named-arc` simulates, fits and ages sg13g2_nand2_2 alone at 10 years, probability 0.2 and K = 10 mV in `build/named_arc`, and runs `tests/test_named_arc.py`. The test compares STAVE's aged-minus-fresh cell_rise of A to Y at the largest load with a deck of its own (`tests/cases/nand2_2_named_arc.sp`) that places the two shift sources by hand and measures with `.meas`. The bound is 10% of the simulated shift or 0.5 ps. The figures of the last sample run are in `doc/ageing.md`. Four patches in `tests/faults/` plant a shift on the nMOS, a flipped sign, n = 1/4 and 1 - p for p, and signoff's fault runs check that each one moves the named arc past its bound.
 
 ## Grids and steps
 
