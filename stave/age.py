@@ -1,5 +1,4 @@
 import json
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,13 +7,15 @@ import numpy as np
 from stave import kit as kitmod
 from stave.characterize import TABLES
 from stave.derate import WINDOW, DerateError, Ratio, largest_ratio, sdc_text
+from stave.files import write_atomic
 from stave.fit import predict
 from stave.kit_liberty import KitLiberty
 from stave.liberty import cell_fragment, fresh_tables, library_header
 from stave.netlist import shifted_netlist
 from stave.plots import plot_shift
 from stave.sim import library_name
-from stave.stress import StressError, cell_probabilities, condition_name, parse_probabilities, stress_probability, threshold_shift
+from stave.stress import (StressError, cell_probabilities, condition_name, parse_probabilities, stress_probability,
+                          threshold_shift)
 
 # Shifts are written to nine digits, so a shift equal to the grid's last one
 # may print a hair above it
@@ -169,12 +170,6 @@ def _read_json(path: Path, what: str) -> dict:
         raise AgeError(f"{what} {path} is garbled: {error}") from error
 
 
-def _atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}.{os.getpid()}")
-    partial.write_text(text)
-    partial.replace(path)
-
 
 def age_cells(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, cells: list[str],
               condition: Condition, build: Path, window: tuple[int, int] = WINDOW) -> list[CellResult]:
@@ -195,7 +190,7 @@ def age_cells(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, cells
 
     header = library_header(liberty, library)
     header = header.replace("\n", f'\n  comment : "NBTI-aged for {condition.describe()}, n = 1/6";\n', 1)
-    _atomic(build / "lib" / library / "header.lib", header)
+    write_atomic(build / "lib" / library / "header.lib", header)
 
     results = []
     for cell in cells:
@@ -228,14 +223,14 @@ def age_cells(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, cells
             results.append(result)
             continue
         for path, text in zip(outputs, texts):
-            _atomic(path, text)
+            write_atomic(path, text)
         plot_shift(record, aged, build / "plots" / corner_name / f"{cell}.png", condition.describe())
         result.shifts = shifts
         results.append(result)
 
     factors = {result.cell: result.derate for result in results if result.error is None}
     if factors:
-        _atomic(build / "sdc" / f"{library}.sdc", sdc_text(fresh_name, library, condition.describe(), factors, window))
+        write_atomic(build / "sdc" / f"{library}.sdc", sdc_text(fresh_name, library, condition.describe(), factors, window))
     else:
         (build / "sdc" / f"{library}.sdc").unlink(missing_ok=True)
     return results

@@ -10,6 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from stave.characterize import TABLES
+from stave.files import write_atomic
 
 
 class FitError(Exception):
@@ -363,16 +364,11 @@ def fit_cells(build: Path, corner: str, cells: list[str] | None, shifts_mv=None,
             except FitError as error:
                 raise FitError(f"{path}: {error}") from error
             target = fit_folder / f"{fit['cell']}.json"
-            _atomic(target, json.dumps(fit, indent=1) + "\n")
+            write_atomic(target, json.dumps(fit, indent=1) + "\n")
             plot_fit(record, fit, plot_folder / f"{fit['cell']}_fit.png")
             written.append(target)
     return written
 
-
-def _atomic(path: Path, text: str) -> None:
-    partial = path.with_name(f".{path.name}.{os.getpid()}")
-    partial.write_text(text)
-    partial.replace(path)
 
 
 # REPORT

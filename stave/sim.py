@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import tomllib
 from dataclasses import dataclass
@@ -9,6 +8,7 @@ import numpy as np
 
 from stave import kit as kitmod
 from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
+from stave.files import write_atomic
 from stave.kit_liberty import KitLiberty, kit_liberty_path, read_kit_liberty
 from stave.liberty import cell_fragment, fresh_tables, library_header
 from stave.measure import MeasureError
@@ -265,16 +265,11 @@ def _write(setup: Setup, record: dict) -> Path:
     for folder in (sim_path.parent, netlist_path.parent, fragment.parent):
         folder.mkdir(parents=True, exist_ok=True)
 
-    _atomic(sim_path, json.dumps(record, indent=1) + "\n")
-    _atomic(netlist_path, shifted_netlist(kitmod.subcircuit(setup.kit, record["cell"])))
+    write_atomic(sim_path, json.dumps(record, indent=1) + "\n")
+    write_atomic(netlist_path, shifted_netlist(kitmod.subcircuit(setup.kit, record["cell"])))
     if "0" in record["arcs"][0]["shifts"]:
-        _atomic(fragment, cell_fragment(record, fresh_tables(record), setup.liberty))
-        _atomic(library / "header.lib", library_header(setup.liberty, name))
+        write_atomic(fragment, cell_fragment(record, fresh_tables(record), setup.liberty))
+        write_atomic(library / "header.lib", library_header(setup.liberty, name))
         plot_cell(record, "0", setup.build / "plots" / corner / f"{record['cell']}.png")
     return sim_path
 
-
-def _atomic(path: Path, text: str) -> None:
-    partial = path.with_name(f".{path.name}.{os.getpid()}")
-    partial.write_text(text)
-    partial.replace(path)
