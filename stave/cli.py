@@ -8,7 +8,7 @@ from stave import age as agemod
 from stave import study
 from stave.characterize import Timing
 from stave import kit as kitmod
-from stave.fit import FitError, fit_cells
+from stave.fit import FitError, fit_cells, simulated_cells
 from stave.fit import report as fit_report
 from stave.kit import KIT_NAME, KitError
 from stave.kit_liberty import KitLibertyError, kit_liberty_path, read_kit_liberty
@@ -172,11 +172,7 @@ def main(argv=None) -> int:
 def _simulated_cells(arguments, kit) -> list[str]:
     if arguments.cells is not None:
         return read_cells(arguments.cells, kit)
-    folder = arguments.build / "sim" / arguments.corner
-    cells = sorted(path.stem for path in folder.glob("*.json"))
-    if not cells:
-        raise SimError(f"no sim records in {folder}; run stave sim first")
-    return cells
+    return simulated_cells(arguments.build, arguments.corner)
 
 
 def _fit(arguments) -> int:

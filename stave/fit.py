@@ -327,17 +327,20 @@ def read_record(path: Path) -> dict:
         raise FitError(f"{path}: not valid JSON ({error})") from None
 
 
+def simulated_cells(build: Path, corner: str) -> list[str]:
+    folder = Path(build) / "sim" / corner
+    cells = sorted(path.stem for path in folder.glob("*.json"))
+    if not cells:
+        raise FitError(f"{folder}: no simulated cell; run stave sim first")
+    return cells
+
+
 def fit_cells(build: Path, corner: str, cells: list[str] | None, shifts_mv=None, out: Path | None = None,
               progress: bool = False, jobs: int = 1) -> list[Path]:
     from tqdm import tqdm
 
     sim = Path(build) / "sim" / corner
-    if cells is None:
-        paths = sorted(sim.glob("*.json"))
-        if not paths:
-            raise FitError(f"{sim}: no simulated cell to fit")
-    else:
-        paths = [sim / f"{cell}.json" for cell in cells]
+    paths = [sim / f"{cell}.json" for cell in (simulated_cells(build, corner) if cells is None else cells)]
 
     # Every file is read and checked before the first fit starts
     loaded = []
