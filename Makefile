@@ -23,7 +23,7 @@ AGED = $(shell $(STAVE) condition --corner $(CORNER) --years $(YEARS) --prob $(P
 AGED_CORNER = $(word 1,$(AGED))
 AGED_LIBRARY = $(word 2,$(AGED))
 
-.PHONY: all setup sim fit age lib sample test unit built named-arc signoff
+.PHONY: all setup sim fit age check lib verdicts sample test unit built named-arc signoff
 
 all: lib
 
@@ -47,17 +47,29 @@ age: fit
 	-$(STAVE) age --cells $(CELLS) --corner $(CORNER) --years $(YEARS) --prob $(PROB) --k-mv $(K_MV) \
 		--build $(BUILD)
 
-lib: age
+# The merge runs whatever the check returned and leaves out each cell whose
+# verdict failed; signoff and the pending list then decide
+check: age
+	-$(STAVE) check --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) --build $(BUILD)
+
+lib: check
 	mkdir -p $(BUILD)/lib/$(CORNER) $(BUILD)/lib/$(AGED_CORNER)
-	$(PYTHON) -m stave.merge --header $(BUILD)/lib/$(LIBRARY)/header.lib \
+	$(PYTHON) -m stave.merge --verdict $(BUILD)/check/$(LIBRARY)/verdict.json \
+		--header $(BUILD)/lib/$(LIBRARY)/header.lib \
 		--out $(BUILD)/lib/$(CORNER)/$(LIBRARY).lib $(FRAGMENTS)
-	$(PYTHON) -m stave.merge --present --header $(BUILD)/lib/$(AGED_LIBRARY)/header.lib \
+	$(PYTHON) -m stave.merge --present --verdict $(BUILD)/check/$(AGED_LIBRARY)/verdict.json \
+		--header $(BUILD)/lib/$(AGED_LIBRARY)/header.lib \
 		--out $(BUILD)/lib/$(AGED_CORNER)/$(AGED_LIBRARY).lib \
 		$(foreach cell,$(CELL_NAMES),$(BUILD)/lib/$(AGED_LIBRARY)/cells/$(cell).lib)
 
+# Every cell the check left out must stand in signoff/pending with its error
+verdicts:
+	$(PYTHON) -m stave.pending --pending signoff/pending \
+		$(BUILD)/check/$(LIBRARY)/verdict.json $(BUILD)/check/$(AGED_LIBRARY)/verdict.json
+
 # TESTS AND SIGN-OFF
 sample:
-	$(MAKE) CELLS=sample_cells.txt CORNER=tt lib
+	$(MAKE) CELLS=sample_cells.txt CORNER=tt lib verdicts
 
 unit: setup
 	$(PYTHON) -m pytest -q -m "not built and not named_arc"

@@ -32,8 +32,11 @@ First review
        ``tests/test_fit.py`` recovers known alpha, Vt0 and kappa, holds
        kappa at 0 with 0, 5 and 20 mV, and tests each bound just past and
        just inside. ``tests/test_age.py`` refuses a shift just past 50 mV,
-       naming the transistor, and accepts one just inside. Signoff's arcs
-       check passes on the aged corner ``tt_10y_p058_k30`` of the sample.
+       naming the transistor, and accepts one just inside. ``stave check``
+       judges the fit at 1, 10, 15, 27 and 42 mV on the sample with no
+       miss, and the plain law fitted on 0, 5 and 20 mV misses at nand2_2's
+       2.5 ns, 1 fF cell_rise point (``doc/check.md``,
+       ``doc/spec_model_study.md``).
    * - 2
      - A derate factor taken over the whole table is set by the 2.5 ns,
        1 fF entry (about 1.6 for nand2_2) and makes mapped paths 35% to 90%
@@ -95,11 +98,16 @@ First review
      - The merge runs whatever the check returned and leaves out only the
        cells whose verdict failed. The adder maps with every missing cell
        marked dont_use.
-     - Partly built. ``stave age`` leaves out a cell it cannot age, removes
-       that cell's older files of the condition and writes the others, and
-       ``make`` merges whatever fragments exist (``tests/test_age.py``,
-       ``tests/test_liberty.py``). Verdicts and the adder come with
-       ``stave check`` and the path check.
+     - Built but for the adder. ``stave age`` leaves out a cell it cannot
+       age and removes that cell's older files of the condition
+       (``tests/test_age.py``). ``make`` runs ``stave check`` whatever it
+       returns, and ``stave.merge --verdict`` leaves out each cell whose
+       verdict failed, names it and writes the others
+       (``tests/test_merge.py``, with each of two cells failing in turn).
+       ``stave.pending`` fails CI when a left-out cell has no row or a row
+       names a cell that passed (``tests/test_merge.py``, ``make sample``).
+       The sample run leaves nand2_2 out of the aged library this way. The
+       adder's dont_use list comes with the path check.
    * - 8
      - A step rule on the delay allowed 1 ps of noise on a shift whose bound
        is 0.5 ps.
@@ -126,7 +134,10 @@ First review
        run, and the refined index lists are committed in ``grids/`` with
        the error behind every added point.
      - ``doc/grid_study.md`` and ``grids/``, run by ``stave study grid``,
-       and signoff's between-point items of the arcs check.
+       signoff's between-point items of the arcs check, and the off-grid
+       points of ``stave check``. The same study measures the 50 mV shift
+       between the points, which the grids do not hold, and that miss stands
+       in ``signoff/pending`` as ``stave:grid:shift_surface``.
    * - 11
      - Three corners take about 7 core-hours, more than one issue on two
        cores.

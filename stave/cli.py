@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from stave import age as agemod
+from stave import check as checkmod
+from stave import exponent
 from stave import study
 from stave.characterize import Timing
 from stave import kit as kitmod
@@ -29,6 +31,24 @@ def _shifts(text: str) -> list[float]:
     if 0 not in values:
         raise argparse.ArgumentTypeError("the shifts must include 0 mV, the fresh tables")
     return values
+
+
+def _unseen(text: str) -> list[float]:
+    try:
+        values = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of millivolts") from None
+    if any(not value > 0 for value in values) or len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError("unseen shifts must be distinct and above 0 mV")
+    return values
+
+
+def _sets(text: str) -> list[str]:
+    names = [word.strip() for word in text.split(",") if word.strip()]
+    unknown = [name for name in names if name not in checkmod.SETS]
+    if not names or unknown:
+        raise argparse.ArgumentTypeError(f"judged sets are {', '.join(checkmod.SETS)}, not '{text}'")
+    return names
 
 
 def _fraction(text: str) -> float:
@@ -103,6 +123,8 @@ def parser() -> argparse.ArgumentParser:
     fit.add_argument("--cells", type=Path, help="file with one cell name a line (default every simulated cell)")
     fit.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
     fit.add_argument("--dvt", type=_shifts, help="fit on these simulated shifts only, e.g. 0,5,20")
+    fit.add_argument("--out", type=Path, help="write <corner>/<cell>.json and plots here, for a study "
+                     "(default BUILD/fit)")
     fit.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="tables fitted side by side")
     fit.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
     fit.add_argument("--quiet", action="store_true", help="no progress bar")
@@ -123,6 +145,22 @@ def parser() -> argparse.ArgumentParser:
                                  help="derate window, first slew x load indices (default 4x4)")
             command.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
 
+    judge = commands.add_parser("check", help="judge the fit and the libraries at points the fit never saw")
+    judge.add_argument("--cells", type=Path, help="file with one cell name a line (default every simulated cell)")
+    judge.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
+    judge.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
+    judge.add_argument("--dvt", type=_unseen, default=list(checkmod.UNSEEN_MV),
+                       help="unseen uniform shifts in mV (default 1,10,15,27,42)")
+    judge.add_argument("--off-grid-dvt", type=_shifts, default=list(checkmod.OFF_GRID_MV),
+                       help="uniform shifts of the off-grid points in mV (default 0,10)")
+    judge.add_argument("--sets", type=_sets, default=list(checkmod.SETS),
+                       help="judged sets, any of unseen,off_grid,aged (default all)")
+    judge.add_argument("--fit", type=Path, help="folder holding <corner>/<cell>.json fits (default BUILD/fit)")
+    judge.add_argument("--out", type=Path, help="folder for reports and verdicts (default BUILD/check)")
+    judge.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    judge.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
+    judge.add_argument("--quiet", action="store_true", help="no progress bar")
+
     studies = commands.add_parser("study", help="time-step and between-point studies")
     kinds = studies.add_subparsers(dest="study", required=True)
     timestep = kinds.add_parser("timestep", help="d(1 mV) - d(0) at the step fraction and at half of it")
@@ -136,6 +174,9 @@ def parser() -> argparse.ArgumentParser:
         kind.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
         kind.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
         kind.add_argument("--quiet", action="store_true", help="no progress bar")
+    torino = kinds.add_parser("exponent", help="fit the NBTI time exponent n to a table of frequency against years")
+    torino.add_argument("table", type=Path, help="CSV of maximum frequency in MHz, year against probability")
+    torino.add_argument("--plot", type=Path, help="PNG of the delay growth and the fitted curves")
     timestep.add_argument("--attempts", type=_count, default=3, help="halvings of the fraction to try (default 3)")
     grid.add_argument("--rounds", type=_count, default=6, help="lattice rounds at most (default 6)")
     grid.add_argument("--target", type=_share, default=study.TARGET,
@@ -156,6 +197,8 @@ def main(argv=None) -> int:
             return _fit(arguments)
         elif arguments.command == "age":
             return _age(arguments)
+        elif arguments.command == "check":
+            return _check(arguments)
         elif arguments.command == "condition":
             condition = agemod.Condition(arguments.years, arguments.prob, arguments.k_mv)
             corner = kitmod.corner(arguments.corner)
@@ -163,7 +206,7 @@ def main(argv=None) -> int:
         elif arguments.command == "study":
             return _study(arguments)
     except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError,
-            FitError, StressError, agemod.AgeError) as error:
+            FitError, StressError, agemod.AgeError, checkmod.CheckError, exponent.ExponentError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
         return 1
     return 0
@@ -179,8 +222,8 @@ def _fit(arguments) -> int:
     cells = None
     if arguments.cells is not None:
         cells = read_cells(arguments.cells, kitmod.open_kit())
-    written = fit_cells(arguments.build, arguments.corner, cells, arguments.dvt, progress=not arguments.quiet,
-                        jobs=arguments.jobs)
+    written = fit_cells(arguments.build, arguments.corner, cells, arguments.dvt, out=arguments.out,
+                        progress=not arguments.quiet, jobs=arguments.jobs)
     fits = [json.loads(path.read_text()) for path in written]
     print(fit_report(fits))
     for path in written:
@@ -204,6 +247,41 @@ def _age(arguments) -> int:
     return 1 if any(result.error for result in results) else 0
 
 
+def _check_command(arguments) -> str:
+    words = ["stave", "check"]
+    if arguments.cells is not None:
+        words += ["--cells", str(arguments.cells)]
+    if arguments.corner != "tt":
+        words += ["--corner", arguments.corner]
+    if arguments.dvt != list(checkmod.UNSEEN_MV):
+        words += ["--dvt", ",".join(f"{value:g}" for value in arguments.dvt)]
+    if arguments.off_grid_dvt != list(checkmod.OFF_GRID_MV):
+        words += ["--off-grid-dvt", ",".join(f"{value:g}" for value in arguments.off_grid_dvt)]
+    if arguments.sets != list(checkmod.SETS):
+        words += ["--sets", ",".join(arguments.sets)]
+    if arguments.fit is not None:
+        words += ["--fit", str(arguments.fit)]
+    return " ".join(words)
+
+
+def _check(arguments) -> int:
+    kit = kitmod.open_kit(arguments.kit)
+    corner = kitmod.corner(arguments.corner)
+    cells = _simulated_cells(arguments, kit)
+    liberty = read_kit_liberty(kit_liberty_path(kit.root, corner.name))
+    groups = checkmod.check(kit, corner, liberty, cells, arguments.build,
+                            arguments.fit if arguments.fit is not None else arguments.build / "fit",
+                            arguments.out if arguments.out is not None else arguments.build / "check",
+                            arguments.sets, arguments.dvt, arguments.off_grid_dvt, arguments.jobs,
+                            not arguments.quiet, _check_command(arguments))
+    missed = [group.name for group in groups if not group.passed]
+    if missed:
+        print(f"stave check: points outside their bounds in {', '.join(missed)}")
+        return 1
+    print(f"stave check: every point of {', '.join(group.name for group in groups)} within its bound")
+    return 0
+
+
 def _study_command(arguments) -> str:
     # Folders and job counts stay out, as the command is written into committed files
     words = ["stave", "study", arguments.study, "--cells", str(arguments.cells)]
@@ -219,6 +297,12 @@ def _study_command(arguments) -> str:
 
 
 def _study(arguments) -> int:
+    if arguments.study == "exponent":
+        print(exponent.report(arguments.table))
+        if arguments.plot is not None:
+            print(f"wrote {exponent.plot(arguments.table, arguments.plot)}")
+        return 0
+
     setup = prepare(arguments.kit, arguments.corner, arguments.cells, arguments.build)
     progress = not arguments.quiet
     cells = study.cell_arcs(setup, arguments.jobs, progress)

@@ -1,11 +1,15 @@
 import argparse
+import json
 import os
 import re
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 INDENT = "  "
+LIBRARY_NAME = re.compile(r'library\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{')
+PLAIN_NAME = re.compile(r"[A-Za-z0-9_]+")
 CELL_NAME = re.compile(r'cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{')
 TEMPLATE_USE = re.compile(r"delay_template_(\d+)x(\d+)")
 TABLE = re.compile(
@@ -18,12 +22,91 @@ class MergeError(Exception):
     pass
 
 
+class VerdictError(MergeError):
+    pass
+
+
+@dataclass(frozen=True)
+class CellVerdict:
+    passed: bool
+    summary: str
+
+
+@dataclass(frozen=True)
+class Verdict:
+    path: Path
+    library: str
+    corner: str
+    passed: bool
+    cells: dict
+
+
+# VERDICT
+
+def read_verdict(path: Path) -> Verdict:
+    path = Path(path)
+    text = _read(path, "verdict", VerdictError)
+    try:
+        data = json.loads(text, object_pairs_hook=_refuse_duplicates)
+    except _DuplicateKey as error:
+        raise VerdictError(f"verdict {path} is garbled: {error}") from error
+    except ValueError as error:
+        raise VerdictError(f"verdict {path} is not JSON: {error}") from error
+    if not isinstance(data, dict):
+        raise VerdictError(f"verdict {path} is not a JSON object")
+    missing = [key for key in ("library", "corner", "passed", "cells") if key not in data]
+    if missing:
+        raise VerdictError(f"verdict {path} has no {', '.join(missing)}")
+    for key in ("library", "corner"):
+        if not isinstance(data[key], str) or not PLAIN_NAME.fullmatch(data[key]):
+            raise VerdictError(f"verdict {path}: {key} {data[key]!r} is not a plain name")
+    if not isinstance(data["passed"], bool):
+        raise VerdictError(f"verdict {path}: passed is {data['passed']!r}, not true or false")
+    if not isinstance(data["cells"], dict):
+        raise VerdictError(f"verdict {path}: cells is not an object")
+
+    cells = {}
+    for name, entry in data["cells"].items():
+        where = f"verdict {path}: cell {name!r}"
+        if not PLAIN_NAME.fullmatch(name):
+            raise VerdictError(f"{where} is not a plain name")
+        if not isinstance(entry, dict) or "passed" not in entry or "summary" not in entry:
+            raise VerdictError(f"{where} needs passed and summary")
+        if not isinstance(entry["passed"], bool):
+            raise VerdictError(f"{where}: passed is {entry['passed']!r}, not true or false")
+        summary = entry["summary"]
+        if not isinstance(summary, str) or not summary.strip() or "\n" in summary:
+            raise VerdictError(f"{where}: summary is not one line of text")
+        cells[name] = CellVerdict(entry["passed"], summary.strip())
+
+    failed = [name for name, cell in cells.items() if not cell.passed]
+    if data["passed"] and failed:
+        raise VerdictError(f"verdict {path} says passed, but {', '.join(failed)} failed")
+    return Verdict(path, data["library"], data["corner"], data["passed"], cells)
+
+
+class _DuplicateKey(Exception):
+    pass
+
+
+# Refuse a key given twice. Python's JSON reader would keep the last one and hide a cell judged twice.
+def _refuse_duplicates(pairs) -> dict:
+    result = {}
+    for key, value in pairs:
+        if key in result:
+            raise _DuplicateKey(f"key {key!r} appears twice")
+        result[key] = value
+    return result
+
+
 # MERGE
 
-def merge(header: Path, fragments: list[Path], out: Path) -> None:
+def merge(header: Path, fragments: list[Path], out: Path,
+          verdict: Path | None = None) -> list[tuple[str, str, str]]:
     out = Path(out)
     try:
-        text = _library_text(Path(header), [Path(path) for path in fragments])
+        judged = read_verdict(verdict) if verdict is not None else None
+        text, left_out = _library_text(Path(header), [Path(path) for path in fragments], judged)
     except MergeError:
         # Remove an older library so that a failed merge is never timed
         out.unlink(missing_ok=True)
@@ -40,12 +123,22 @@ def merge(header: Path, fragments: list[Path], out: Path) -> None:
     except BaseException:
         Path(temporary.name).unlink(missing_ok=True)
         raise
+    return left_out
 
 
-def _library_text(header: Path, fragments: list[Path]) -> str:
+def _library_text(header: Path, fragments: list[Path],
+                  verdict: Verdict | None) -> tuple[str, list[tuple[str, str, str]]]:
     header_text = _read(header, "header")
     if not header_text.lstrip().startswith("library ("):
         raise MergeError(f"header {header} does not start with 'library ('")
+    if verdict is not None:
+        library = LIBRARY_NAME.match(header_text.lstrip())
+        if library is None:
+            raise MergeError(f"header {header} does not name its library in 'library (NAME) {{'")
+        if verdict.library != library.group(1):
+            raise MergeError(
+                f"verdict {verdict.path} judges library {verdict.library}, "
+                f"but header {header} is library {library.group(1)}")
     if _depth(header_text) != 1:
         raise MergeError(
             f"header {header} must leave exactly the library group open")
@@ -67,11 +160,26 @@ def _library_text(header: Path, fragments: list[Path]) -> str:
         if _depth(body) != 0:
             raise MergeError(f"fragment {path} has unbalanced braces")
         owner[name] = path
-        bodies.append(body.strip("\n"))
+        bodies.append((name, path, body.strip("\n")))
+
+    # cells the check failed
+    left_out = []
+    if verdict is not None:
+        unjudged = [name for name, _, _ in bodies if name not in verdict.cells]
+        if unjudged:
+            raise MergeError(
+                f"verdict {verdict.path} does not judge {', '.join(unjudged)}")
+        left_out = [(name, verdict.library, verdict.cells[name].summary)
+                    for name, _, _ in bodies if not verdict.cells[name].passed]
+        bodies = [item for item in bodies if verdict.cells[item[0]].passed]
+        if not bodies:
+            raise MergeError(
+                f"verdict {verdict.path} fails every cell given "
+                f"({', '.join(name for name, _, _ in left_out)}), so no library is written")
 
     # one template per size
     templates = {}
-    for path, body in zip(fragments, bodies):
+    for _, path, body in bodies:
         for match in TABLE.finditer(body):
             size = (int(match.group(1)), int(match.group(2)))
             if size in templates:
@@ -99,23 +207,23 @@ def _library_text(header: Path, fragments: list[Path]) -> str:
                   f'{INDENT * 2}index_1 ("{slews}");',
                   f'{INDENT * 2}index_2 ("{loads}");',
                   f"{INDENT}}}"]
-    for body in bodies:
+    for _, _, body in bodies:
         lines += [INDENT + line if line else line for line in body.split("\n")]
     lines.append("}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", left_out
 
 
 # TEXT HELPERS
 
-def _read(path: Path, what: str) -> str:
+def _read(path: Path, what: str, error_type=MergeError) -> str:
     if not path.is_file():
-        raise MergeError(f"missing {what} {path}")
+        raise error_type(f"missing {what} {path}")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise MergeError(f"cannot read {what} {path}: {error}") from error
+        raise error_type(f"cannot read {what} {path}: {error}") from error
     if not text.strip():
-        raise MergeError(f"empty {what} {path}")
+        raise error_type(f"empty {what} {path}")
     return text
 
 
@@ -142,6 +250,8 @@ def main(argv=None) -> int:
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--present", action="store_true",
                         help="merge the fragments that exist and name the cells left out")
+    parser.add_argument("--verdict", type=Path,
+                        help="verdict.json of stave check; cells it failed are left out")
     parser.add_argument("fragments", nargs="*", type=Path)
     args = parser.parse_args(argv)
     fragments = args.fragments
@@ -151,10 +261,12 @@ def main(argv=None) -> int:
             if not path.is_file():
                 print(f"stave.merge: {path.stem} left out of {args.out.name}: no fragment {path}", file=sys.stderr)
     try:
-        merge(args.header, fragments, args.out)
+        left_out = merge(args.header, fragments, args.out, args.verdict)
     except (MergeError, OSError) as error:
         print(f"stave.merge: error: {error}", file=sys.stderr)
         return 2
+    for cell, library, summary in left_out:
+        print(f"stave.merge: {cell} left out of {library}: {summary}", file=sys.stderr)
     return 0
 
 

@@ -1,3 +1,4 @@
+import math
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
+from stave.check import shift_bound, total_bound
 from stave.interpolate import bilinear
 from stave.measure import MeasureError
 from stave.netlist import Subcircuit
@@ -18,9 +20,10 @@ from stave.states import arcs as find_arcs
 SHIFT = 1e-3
 STEP_RULE = 0.05e-12
 
-# BETWEEN-POINT BOUND
-LIMIT_SHARE = 0.05
-LIMIT_FLOOR = 2e-12
+# BETWEEN-POINT SURFACES
+# The shift surface is taken at the top of the fit grid, where its error is the
+# largest share of the shift bound's fixed 0.5 ps floor
+SHIFT_SURFACE_MV = 50.0
 # Refinement stops only when every midpoint is within this share of the bound
 TARGET = 1.0
 # Lattice decks are split by slew rows so that more of them run side by side
@@ -197,8 +200,8 @@ def step_report(fraction: float, rows: list[StepRow]) -> str:
 
 # BETWEEN-POINT STUDY
 
-def bound(simulated: float) -> float:
-    return max(LIMIT_SHARE * abs(simulated), LIMIT_FLOOR)
+def bound(simulated: float, kind: str = "total") -> float:
+    return total_bound(simulated) if kind == "total" else shift_bound(simulated)
 
 
 @dataclass(frozen=True)
@@ -211,6 +214,7 @@ class PointError:
     interpolated: float
     axis: str
     interval: tuple[float, float]
+    kind: str = "total"
 
     @property
     def error(self) -> float:
@@ -218,11 +222,11 @@ class PointError:
 
     @property
     def percent(self) -> float:
-        return 100 * self.error / abs(self.simulated)
+        return 100 * self.error / abs(self.simulated) if self.simulated else math.inf
 
     @property
     def ratio(self) -> float:
-        return abs(self.error) / bound(self.simulated)
+        return abs(self.error) / bound(self.simulated, self.kind)
 
 
 def lattice(index) -> list[float]:
@@ -238,7 +242,7 @@ def _midpoint(lower: float, upper: float) -> float:
     return float(f"{(lower + upper) / 2:.12g}")
 
 
-def between_point_errors(arc: str, table: str, index_1, index_2, values) -> list[PointError]:
+def between_point_errors(arc: str, table: str, index_1, index_2, values, kind: str = "total") -> list[PointError]:
     values = np.asarray(values, dtype=float)
     lattice_1, lattice_2 = lattice(index_1), lattice(index_2)
     if values.shape != (len(lattice_1), len(lattice_2)):
@@ -266,7 +270,7 @@ def between_point_errors(arc: str, table: str, index_1, index_2, values) -> list
             interval = (index[position // 2], index[position // 2 + 1])
 
             interpolated = bilinear(index_1, index_2, grid_values, slew, load)
-            errors.append(PointError(arc, table, slew, load, float(simulated), interpolated, axis, interval))
+            errors.append(PointError(arc, table, slew, load, float(simulated), interpolated, axis, interval, kind))
     return errors
 
 
@@ -277,9 +281,12 @@ def worst(errors: list[PointError]) -> PointError:
 
 
 def refinement(errors: list[PointError], share: float = TARGET) -> dict[tuple[str, tuple[float, float]], PointError]:
+    # Only the fresh surface is refined on. The shift surface bends sharply where the
+    # output's far threshold meets the end of the input ramp, and splitting intervals
+    # there only halves its error each round, so it is measured and reported instead.
     chosen = {}
     for error in errors:
-        if error.ratio <= share:
+        if error.kind != "total" or error.ratio <= share:
             continue
         key = (error.axis, error.interval)
         if key not in chosen or worst([chosen[key], error]) is error:
@@ -308,7 +315,8 @@ class GridStudy:
 
 
 def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int, workers: int,
-               progress: bool = True, log=None, target: float = TARGET) -> list[GridStudy]:
+               progress: bool = True, log=None, target: float = TARGET,
+               shift_mv: float = SHIFT_SURFACE_MV) -> list[GridStudy]:
     time_unit = setup.liberty.time_unit_s
     load_unit = setup.liberty.capacitance_unit_f
     studies = {}
@@ -329,25 +337,28 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
             for arc in cell.arcs:
                 for start in range(0, len(slews), ROWS_PER_DECK):
                     rows = slews[start:start + ROWS_PER_DECK]
-                    job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
-                                  rows, loads, _uniform(cell, 0.0), timing)
-                    plan.append((cell, arc, rows, loads, job))
+                    for shift in (0.0, shift_mv):
+                        job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
+                                      rows, loads, _uniform(cell, shift * 1e-3), timing)
+                        plan.append((cell, arc, shift, rows, loads, job))
         entries, errors = run_jobs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, progress)
         _raise(errors)
 
         measured = {}
-        for (cell, arc, rows, loads, _), entry in zip(plan, entries):
+        for (cell, arc, shift, rows, loads, _), entry in zip(plan, entries):
             chunk = _measure(entry, arc, rows, loads, setup, timing)
-            measured.setdefault((cell.name, arc.id), []).append(chunk)
+            measured.setdefault((cell.name, arc.id, shift), []).append(chunk)
         found = {cell.name: [] for cell in active}
         for cell in active:
             study = studies[cell.name]
             for arc in cell.arcs:
-                chunks = measured[(cell.name, arc.id)]
                 for table in TABLES:
-                    values = np.concatenate([chunk[table] for chunk in chunks])
+                    fresh = np.concatenate([chunk[table] for chunk in measured[(cell.name, arc.id, 0.0)]])
+                    shifted = np.concatenate([chunk[table] for chunk in measured[(cell.name, arc.id, shift_mv)]])
                     found[cell.name] += between_point_errors(arc_label(arc), table, study.index_1, study.index_2,
-                                                             values)
+                                                             fresh)
+                    found[cell.name] += between_point_errors(arc_label(arc), table, study.index_1, study.index_2,
+                                                             shifted - fresh, kind="shift")
         for cell in active:
             study = studies[cell.name]
             study.rounds.append(found[cell.name])
@@ -369,21 +380,28 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
 
 
 def round_line(study: GridStudy, number: int, additions: dict) -> str:
-    top = worst(study.rounds[-1])
-    text = (f"round {number} {study.cell}: {len(study.index_1)} x {len(study.index_2)} grid, worst "
-            f"{top.arc} {top.table} at {_where(top)} {top.percent:+.2f}% {top.error * 1e12:+.2f} ps "
-            f"({top.ratio:.2f} of the bound)")
+    text = f"round {number} {study.cell}: {len(study.index_1)} x {len(study.index_2)} grid"
+    for kind in ("total", "shift"):
+        found = [error for error in study.rounds[-1] if error.kind == kind]
+        if found:
+            top = worst(found)
+            text += (f", worst {top.arc} {_surface(top)} at {_where(top)} {top.percent:+.2f}% "
+                     f"{top.error * 1e12:+.2f} ps ({top.ratio:.2f} of the bound)")
     for (axis, interval), cause in additions.items():
-        text += (f"\n  split {axis} {interval[0]:g} to {interval[1]:g} for {cause.arc} {cause.table} at "
+        text += (f"\n  split {axis} {interval[0]:g} to {interval[1]:g} for {cause.arc} {_surface(cause)} at "
                  f"{_where(cause)} {cause.percent:+.2f}% {cause.error * 1e12:+.2f} ps ({cause.ratio:.2f})")
     return text
 
 
-def worst_by_table(errors: list[PointError]) -> dict[tuple[str, str], PointError]:
+def worst_by_table(errors: list[PointError]) -> dict[tuple[str, str, str], PointError]:
     grouped = {}
     for error in errors:
-        grouped.setdefault((error.arc, error.table), []).append(error)
+        grouped.setdefault((error.arc, error.table, error.kind), []).append(error)
     return {key: worst(group) for key, group in grouped.items()}
+
+
+def _surface(error: PointError) -> str:
+    return error.table if error.kind == "total" else f"{error.table} shift"
 
 
 def _where(error: PointError) -> str:
@@ -397,11 +415,11 @@ def _error_text(error: PointError) -> str:
 def grid_report(study: GridStudy) -> str:
     lines = [f"#### {study.cell}", ""]
     first, last = worst_by_table(study.rounds[0]), worst_by_table(study.rounds[-1])
-    lines.append("| Arc | Table | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |")
+    lines.append("| Arc | Surface | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |")
     lines.append("|---|---|---|---|---|---|---|---|---|---|")
     for key, before in first.items():
         after = last[key]
-        lines.append(f"| {key[0]} | {key[1]} | {_where(before)} | {_error_text(before)} "
+        lines.append(f"| {key[0]} | {_surface(before)} | {_where(before)} | {_error_text(before)} "
                      f"| {_where(after)} | {_error_text(after)} |")
     lines.append("")
     if study.added:
@@ -412,7 +430,7 @@ def grid_report(study: GridStudy) -> str:
             unit = "ns" if added.axis == "index_1" else "pF"
             lines.append(
                 f"| {added.round} | {added.axis} | {added.value:g} {unit} | {cause.interval[0]:g} to {cause.interval[1]:g} "
-                f"| {cause.arc} {cause.table} | {_where(cause)} | {cause.percent:+.2f} | {cause.error * 1e12:+.2f} |"
+                f"| {cause.arc} {_surface(cause)} | {_where(cause)} | {cause.percent:+.2f} | {cause.error * 1e12:+.2f} |"
             )
     else:
         lines.append("No point added.")
@@ -440,6 +458,7 @@ def grid_toml(study: GridStudy, command: str) -> str:
             f"round = {added.round}",
             f'arc = "{cause.arc}"',
             f'table = "{cause.table}"',
+            f'surface = "{cause.kind}"',
             f"slew_ns = {_number(cause.slew)}",
             f"load_pf = {_number(cause.load)}",
             f"percent = {cause.percent:.2f}",

@@ -106,7 +106,7 @@ def test_acceptance_just_inside_the_grid():
     shifts = cell_shifts(record, Condition(10, "0.2", k_for(49.999)))
     aged = aged_tables(record, fit_record(record), shifts)
     expected = table(20, 49.999)
-    assert aged["Y_A_B1"]["cell_rise"] == pytest.approx(expected, rel=1e-6)
+    assert aged["Y_A_B1"]["cell_rise"] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_refusal_past_a_sensitivity_run():

@@ -65,7 +65,7 @@ def test_known_parameters_are_recovered(d0, vt0, alpha, kappa, slew):
     assert (point.vt0, point.alpha, point.kappa) == pytest.approx((vt0, alpha, kappa), abs=1e-6)
     assert abs(point.residual_pct) < 1e-9
     predicted = model(UNSEEN_V, d0, point.vt0, point.alpha, point.kappa, slew, VDD)
-    assert predicted == pytest.approx(model(UNSEEN_V, d0, vt0, alpha, kappa, slew, VDD), rel=1e-9)
+    assert predicted == pytest.approx(model(UNSEEN_V, d0, vt0, alpha, kappa, slew, VDD), rel=1e-9, abs=0)
 
 
 # A change of 0.001 ps, a fiftieth of the time-step rule, moves Vt0 by a tenth of a
@@ -99,7 +99,7 @@ def test_point_residual_is_the_largest_in_magnitude(sign):
     residuals = model(shifts, 60e-12, point.vt0, point.alpha, 0.0, 0.5e-9, VDD) - values
     largest = residuals[np.argmax(np.abs(residuals))]
     assert np.sum(np.abs(residuals) > 0.99 * abs(largest)) == 1
-    assert point.residual_s == pytest.approx(largest, rel=1e-9)
+    assert point.residual_s == pytest.approx(largest, rel=1e-9, abs=0)
     relative = 100 * residuals / 60e-12
     assert point.residual_pct == pytest.approx(relative[np.argmax(np.abs(relative))], rel=1e-9)
 
@@ -200,7 +200,7 @@ def test_fit_out_of_evaluations_is_kept_and_counted(monkeypatch):
     point = fit_point(SHIFTS_V, values, 300e-12, 0.5e-9, VDD, hold_kappa=False)
     assert point.converged is False
     residuals = model(SHIFTS_V, 300e-12, point.vt0, point.alpha, point.kappa, 0.5e-9, VDD) - values
-    assert point.residual_s == pytest.approx(residuals[np.argmax(np.abs(residuals))], rel=1e-9)
+    assert point.residual_s == pytest.approx(residuals[np.argmax(np.abs(residuals))], rel=1e-9, abs=0)
     monkeypatch.setattr("stave.fit.MAX_EVALUATIONS", 10000)
     assert fit_point(SHIFTS_V, values, 300e-12, 0.5e-9, VDD, hold_kappa=False).converged is True
 

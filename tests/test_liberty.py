@@ -116,8 +116,8 @@ def timing_tables(library, cell, related_pin):
 
 def test_kit_units_and_thresholds(kit):
     assert kit.name == "sg13g2_stdcell_typ_1p20V_25C"
-    assert kit.time_unit_s == pytest.approx(1e-9, rel=1e-12)
-    assert kit.capacitance_unit_f == pytest.approx(1e-12, rel=1e-12)
+    assert kit.time_unit_s == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert kit.capacitance_unit_f == pytest.approx(1e-12, rel=1e-12, abs=0)
     assert kit.voltage_unit_v == pytest.approx(1.0)
     for edge in ("rise", "fall"):
         assert kit.thresholds[f"input_threshold_pct_{edge}"] == 50
@@ -136,10 +136,10 @@ def test_kit_nand2_grid(kit):
     assert "Y" in cell.functions
     slews, loads = cell.grids[("A", "Y")]
     assert len(slews) == 7 and len(loads) == 7
-    assert slews[0] == pytest.approx(1.86e-11, rel=1e-9)
-    assert slews[-1] == pytest.approx(2.5074e-9, rel=1e-9)
+    assert slews[0] == pytest.approx(1.86e-11, rel=1e-9, abs=0)
+    assert slews[-1] == pytest.approx(2.5074e-9, rel=1e-9, abs=0)
     # cell's own last load
-    assert loads[-1] == pytest.approx(6e-13, rel=1e-9)
+    assert loads[-1] == pytest.approx(6e-13, rel=1e-9, abs=0)
     assert cell.grids[("B", "Y")] == cell.grids[("A", "Y")]
 
 
@@ -226,9 +226,9 @@ def test_kit_units_are_read_not_assumed(tmp_path):
     path = tmp_path / "small.lib"
     path.write_text(SMALL_KIT)
     small = read_kit_liberty(path)
-    assert small.time_unit_s == pytest.approx(1e-12, rel=1e-12)
-    assert small.capacitance_unit_f == pytest.approx(1e-15, rel=1e-12)
-    assert small.voltage_unit_v == pytest.approx(1e-3, rel=1e-12)
+    assert small.time_unit_s == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert small.capacitance_unit_f == pytest.approx(1e-15, rel=1e-12, abs=0)
+    assert small.voltage_unit_v == pytest.approx(1e-3, rel=1e-12, abs=0)
     assert small.thresholds["input_threshold_pct_rise"] == 40
     assert small.thresholds["slew_upper_threshold_pct_fall"] == 85
     assert small.units["capacitive_load_unit"] == "1,ff"
@@ -243,8 +243,8 @@ def test_kit_inline_grid_in_small_units(tmp_path):
         "cell_fall (t2x3) {",
         'cell_fall (t2x3) {\n index_1 ("10, 200");\n index_2 ("0.5, 4, 30");'))
     slews, loads = read_kit_liberty(path).cells["inv"].grids[("A", "Y")]
-    assert slews == pytest.approx((1e-11, 2e-10), rel=1e-12)
-    assert loads == pytest.approx((5e-16, 4e-15, 3e-14), rel=1e-12)
+    assert slews == pytest.approx((1e-11, 2e-10), rel=1e-12, abs=0)
+    assert loads == pytest.approx((5e-16, 4e-15, 3e-14), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("attribute", [

@@ -237,7 +237,7 @@ ngspice-45 done
 
 
 def test_measured_delay_is_read():
-    assert measured_delay(LOG) == pytest.approx(8.444838e-10, rel=1e-9)
+    assert measured_delay(LOG) == pytest.approx(8.444838e-10, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("log, message", [

@@ -30,7 +30,7 @@ def test_reported_error_against_hand_calculation():
     # (142.6 - 156.6) / 156.6 = -8.940%, -14 ps, bound 5% of 156.6 ps = 7.83 ps
     error = point(156.6, 142.6)
     assert error.percent == pytest.approx(-8.940, abs=1e-3)
-    assert error.error == pytest.approx(-14.0 * PS)
+    assert error.error == pytest.approx(-14.0 * PS, rel=1e-9, abs=0)
     assert error.ratio == pytest.approx(14.0 / 7.83)
 
 
@@ -55,8 +55,8 @@ def test_worst_step_row_in_either_order():
 def test_halved_timing_halves_the_step_where_the_floor_holds():
     timing = Timing(step_fraction=1 / 800)
     # 1 fF and 18.6 ps: (31 ps + 200 ps) / 800 is under the 0.5 ps floor
-    assert timing.step(18.6e-12, 1e-15) == pytest.approx(0.5e-12)
-    assert halved(timing).step(18.6e-12, 1e-15) == pytest.approx(0.25e-12)
+    assert timing.step(18.6e-12, 1e-15) == pytest.approx(0.5e-12, rel=1e-9, abs=0)
+    assert halved(timing).step(18.6e-12, 1e-15) == pytest.approx(0.25e-12, rel=1e-9, abs=0)
 
 
 # AXIS AND INTERVAL
@@ -69,7 +69,7 @@ def test_slew_curvature_refines_the_widest_slew_interval():
     # at slew 3, load 0: simulated 100 + 90 = 190 ps, table (140 + 260) / 2 = 200 ps
     top = worst(errors)
     assert (top.slew, top.load) == (3.0, 0.0)
-    assert top.simulated == pytest.approx(190 * PS)
+    assert top.simulated == pytest.approx(190 * PS, rel=1e-9, abs=0)
     assert top.interpolated == pytest.approx(200 * PS)
 
 
@@ -147,3 +147,37 @@ def test_grid_file_reads_back():
     assert read["added"][0]["axis"] == "index_2_pf"
     assert read["added"][0]["interval"] == [0.001, 0.0468]
     assert read["added"][0]["percent"] == pytest.approx(-8.94)
+
+
+# SHIFT SURFACE
+
+def shift_point(simulated_ps, interpolated_ps):
+    return PointError("A to Y", "rise_transition", 1.5741, 0.216, simulated_ps * PS, interpolated_ps * PS,
+                      "index_2", (0.144, 0.288), "shift")
+
+
+@pytest.mark.parametrize("simulated, interpolated, past", [
+    (10, 11.01, True), (10, 10.99, False), (10, 8.99, True), (10, 9.01, False),
+    (2, 2.51, True), (2, 2.49, False), (-2, -2.51, True), (-2, -1.51, False),
+])
+def test_shift_surface_takes_ten_percent_or_half_a_ps(simulated, interpolated, past):
+    assert (shift_point(simulated, interpolated).ratio > 1) is past
+
+
+def test_shift_surface_is_reported_and_not_refined():
+    error = shift_point(3.65, 7.49)
+    assert error.ratio > 1
+    assert refinement([error]) == {}
+    assert worst([point(100, 104), error]) is error
+    assert worst([error, point(100, 104)]) is error
+
+
+def test_shift_lattice_uses_the_shift_bound():
+    # shift of x squared: 0.25 ps bow at the middle of 0 to 1 is inside 0.5 ps, 1 ps at 2 to 4 is not
+    errors = between_point_errors("A to Y", "rise_transition", INDEX_1, INDEX_2,
+                                  surface(lambda x, y: x * x * PS), kind="shift")
+    assert all(error.kind == "shift" for error in errors)
+    top = worst(errors)
+    assert (top.slew, top.load) == (3.0, 0.0)
+    assert top.error == pytest.approx(1.0 * PS)
+    assert top.ratio == pytest.approx(1.0 / 0.9)

@@ -1,0 +1,75 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from stave import kit as kitmod
+from stave.characterize import EDGE_START, Thresholds, Timing, arc_job, measure_arc
+from stave.measure import crossing
+from stave.raw import read_raw
+from stave.runner import run_jobs
+from stave.sim import SimError, cell_logic, prepare
+from stave.states import arcs
+
+CELL = "sg13g2_nand2_2"
+ARC = "Y_A_B1"
+SLEW = 1.5741e-9
+LOADS = np.linspace(100e-15, 340e-15, 25)
+SHIFT_MV = 50.0
+
+
+# The falling input edge starts one period after the rising one, and its ramp ends
+# slew / 0.6 later; the output then rises through its 80% threshold
+def crossing_after_ramp_end(entry: Path, number: int, period: float, vdd: float, upper_pct: float) -> float:
+    raw = read_raw(entry / f"point_{number}.raw")
+    start = EDGE_START + period
+    far = crossing(raw.time, raw.vector("v(y)"), vdd * upper_pct / 100, "rise", after=start)
+    return far - (start + SLEW / 0.6)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="rise_transition shift of nand2_2 A to Y across the ramp's end")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--build", type=Path, default=Path("build/study/ramp_end"))
+    arguments = parser.parse_args(argv)
+
+    cells = arguments.build / "cells.txt"
+    cells.parent.mkdir(parents=True, exist_ok=True)
+    cells.write_text(CELL + "\n")
+    try:
+        setup = prepare(kitmod.KIT_NAME, "tt", cells, arguments.build)
+        logic = cell_logic(setup, 1, progress=False)[CELL]
+    except (kitmod.KitError, SimError) as error:
+        print(f"ramp_end: error: {error}", file=sys.stderr)
+        return 1
+    corner = setup.corner
+    arc = next(found for found in arcs(logic.states) if found.id == ARC)
+    loads = [float(load) for load in LOADS]
+
+    # SIMULATION
+    shifts = ({}, {device.name: SHIFT_MV * 1e-3 for device in logic.subcircuit.pmos})
+    jobs = [arc_job(logic.subcircuit, logic.netlist, arc, corner, corner.models, [SLEW], loads, shift)
+            for shift in shifts]
+    entries, errors = run_jobs(jobs, setup.kit, arguments.build / "run", arguments.jobs, progress=False)
+    if any(errors):
+        print("ramp_end: error: " + "; ".join(error for error in errors if error), file=sys.stderr)
+        return 1
+
+    # MEASUREMENT
+    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
+    fresh, shifted = (measure_arc(entry, arc, [SLEW], loads, corner.vdd, thresholds)["tables"] for entry in entries)
+    timing = Timing()
+    print(f"{CELL} {ARC} at {SLEW * 1e9:.4g} ns, every pMOS shifted by {SHIFT_MV:g} mV")
+    print(f"{'load fF':>8}  {'rise_transition ps':>18}  {'shift ps':>8}  {'80% after ramp end ps':>21}")
+    for number, load in enumerate(loads):
+        late = crossing_after_ramp_end(entries[0], number, timing.period(SLEW, load), corner.vdd,
+                                       thresholds.slew_upper_rise)
+        value = fresh["rise_transition"][0, number]
+        shift = shifted["rise_transition"][0, number] - value
+        print(f"{load * 1e15:>8.1f}  {value * 1e12:>18.2f}  {shift * 1e12:>8.3f}  {late * 1e12:>21.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

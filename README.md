@@ -2,7 +2,7 @@
 
 STAVE writes Liberty timing for IHP sg13g2_stdcell cells from our own ngspice runs on the kit's transistor netlists, and grows it into NBTI-aged libraries. It is meant for sign-off engineers who will not trust an aged library that nobody simulated. Every table value comes from a deck in `decks/` that STAVE runs; no value of the kit's Liberty enters our libraries. The design is described in the architecture note that the project was started from, and the project's own table of its design review is in `doc/design_review.rst`.
 
-Today STAVE characterises sg13g2_inv_1 and sg13g2_nand2_2 at the typical corner (tt, 1.20 V, 25 C), writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts, and writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`). The check at unseen points, the other five cells, the other corners and the path check are not built yet. Each stands in `signoff/pending` with its reason.
+Today STAVE characterises sg13g2_inv_1 and sg13g2_nand2_2 at the typical corner (tt, 1.20 V, 25 C), writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. The other five cells, the other corners and the path check are not built yet. Each stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -10,8 +10,8 @@ Two commands do all the set-up and the work, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt (sim, fit and age) and merges the fresh library into `build/lib/tt/` and the aged one into `build/lib/tt_10y_p058_k30/` |
-| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`) and the tests that read it, runs the named-arc test and then `signoff run signoff/sample.toml` |
+| `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt (sim, fit, age and check) and merges the cells that passed the check, the fresh library into `build/lib/tt/` and the aged one into `build/lib/tt_10y_p058_k30/` |
+| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`) with its check and the pending-list test of its verdicts, the tests that read the sample build, the named-arc test and then `signoff run signoff/sample.toml` |
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. STAVE sets `PDK=ihp-sg13g2` for its own ngspice runs and refuses any other kit name. Raw files go to `$STAVE_CACHE` (default `~/.cache/stave`), never into the project tree. `.ci/run` sets a fresh cache outside the clone and calls `make test`.
 
@@ -20,10 +20,13 @@ The steps behind `make` are
     stave sim --cells cells.txt --dvt 0,5,20,35,50 [--corner tt] [--jobs N]
     stave fit --cells cells.txt [--corner tt]
     stave age --cells cells.txt --years 10 --prob 0.58 --k-mv 30
+    stave check --cells cells.txt
 
 - `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing.
 - `stave fit` fits the alpha-power law with its input-slope term at every index point of every table and prints, per table, the largest residual in ps and in percent, the points that ended on a bound and any point whose solver ran out of evaluations. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
 - `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. It prints the shift of every pMOS and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells.
+- `stave check` runs ngspice at points the fit never saw and compares them with what the libraries give. It judges the fit at the uniform shifts 1, 10, 15, 27 and 42 mV at every grid point, bilinear interpolation of the tables at 3 x 3 points per arc between the grid points at 0 and 10 mV, and every aged library under `build/age/` at its own per-pMOS shifts at the grid and off-grid points. The total error may be 5% of the simulated value or 2 ps, whichever is larger, and the aged-minus-fresh shift 10% of the simulated shift or 0.5 ps. It prints a histogram of each error kind and the ten worst points, writes `build/check/<library>/verdict.json`, `report.txt` and `histograms.png`, and exits with 1 when any point misses.
+- The merge (`python3 -m stave.merge --verdict`) reads the verdict and leaves out every cell that failed, naming it and its worst error, and writes the other cells. `python3 -m stave.pending` then fails when a left-out cell has no row `stave:check:<corner>/<cell>` in `signoff/pending`, or when such a row names a cell that passed.
 - `--prob` takes one probability for every input (`0.58`) or one per pin (`A=0.3,B=0.7`). Each condition is a corner of its own, such as `tt_10y_p020_k10`, so a second condition never overwrites the first.
 
 Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROOT, a probability outside 0 to 1) stops the run with one line before anything is written.
@@ -37,7 +40,7 @@ Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROO
 Two studies fix what every deck runs with. Their notes name the run that made each figure.
 
 - `stave study timestep` fixes the largest time step so that the shift d(1 mV) - d(0) repeats within 0.05 ps when the step is halved (`doc/timestep_study.md`).
-- `stave study grid --write` measures the error of bilinear interpolation between index points on the fresh tables and adds index points where it passes the specification's bound of 5% or 2 ps. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`).
+- `stave study grid --write` measures the error of bilinear interpolation between index points and adds index points where it passes a bound. It judges the fresh tables against 5% or 2 ps, and the shift at 50 mV against 10% or 0.5 ps. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`).
 
 ## Tools the project needs
 

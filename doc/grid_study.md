@@ -10,19 +10,24 @@ OpenSTA reads a table between its index points by bilinear interpolation, and ex
 - An edge midpoint lies on a grid line and so names the axis to refine. At a cell centre we compare how far the simulated value bows along each axis, against the mean of its two lattice neighbours on that axis, and refine the axis that bows more.
 - Each round adds the midpoint of every interval that holds a midpoint past the target, records the worst error behind it, and reruns the lattice of the refined grid. All arcs of a cell share one grid. After six rounds a cell still past the target fails the command and no file is written.
 - The runs use step fraction 1/400, which the time-step study fixes (`doc/timestep_study.md`).
+- Each round also runs the lattice with every pMOS shifted by 50 mV, the top of the fit grid, and judges the shift (50 mV minus 0 mV) between the points against the shift bound of 10% or 0.5 ps. This surface is reported in the rows marked shift and is not refined on, for the reason given below.
 
 ## Results
 
-Both cells needed points. inv_1 converged in four lattice rounds to an 8 x 10 grid and nand2_2 in five to an 8 x 11 grid. Each table below gives the worst midpoint error per table on the kit grid and on the refined grid, with its place (slew, load), its share of the bound and its sign (table minus ngspice).
+Both cells needed points. inv_1 converged in four lattice rounds to an 8 x 10 grid and nand2_2 in five to an 8 x 11 grid. Each table below gives the worst midpoint error per surface on the kit grid and on the refined grid, with its place (slew, load), its share of the bound and its sign (table minus ngspice).
 
 ### sg13g2_inv_1
 
-| Arc | Table | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |
+| Arc | Surface | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |
 |---|---|---|---|---|---|---|---|---|---|
 | A to Y | cell_rise | 485.1 ps, 12.2 fF | -14.11 | -25.81 | 2.82 | 1885.2 ps, 2.4 fF | -3.74 | -5.15 | 0.75 |
+| A to Y | cell_rise shift | 96.6 ps, 12.2 fF | +18.82 | +1.37 | 1.88 | 38.1 ps, 2.4 fF | +20.39 | +0.52 | 1.05 |
 | A to Y | rise_transition | 485.1 ps, 12.2 fF | -11.72 | -17.23 | 2.34 | 38.1 ps, 5.2 fF | +4.79 | +1.36 | 0.68 |
+| A to Y | rise_transition shift | 1885.2 ps, 144 fF | +130.30 | +10.32 | 13.03 | 1885.2 ps, 144 fF | +130.30 | +10.32 | 13.03 |
 | A to Y | cell_fall | 485.1 ps, 12.2 fF | -13.57 | -24.36 | 2.71 | 951.9 ps, 2.4 fF | -3.13 | -3.98 | 0.63 |
+| A to Y | cell_fall shift | 640.8 ps, 12.2 fF | -67.31 | -2.79 | 5.58 | 1885.2 ps, 86.4 fF | -19.88 | -1.15 | 1.99 |
 | A to Y | fall_transition | 485.1 ps, 12.2 fF | -11.62 | -14.99 | 2.32 | 38.1 ps, 5.2 fF | +5.96 | +1.28 | 0.64 |
+| A to Y | fall_transition shift | 1885.2 ps, 12.2 fF | -31.04 | -3.31 | 3.10 | 1885.2 ps, 144 fF | +19.04 | +0.67 | 1.35 |
 
 | Round | Axis | Added | Interval | Called for by | At | % | ps |
 |---|---|---|---|---|---|---|---|
@@ -35,16 +40,24 @@ Both cells needed points. inv_1 converged in four lattice rounds to an 8 x 10 gr
 
 ### sg13g2_nand2_2
 
-| Arc | Table | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |
+| Arc | Surface | Kit grid: at | % | ps | of bound | Refined grid: at | % | ps | of bound |
 |---|---|---|---|---|---|---|---|---|---|
 | A to Y (B=1) | cell_rise | 1885.2 ps, 23.9 fF | -16.43 | -50.23 | 3.29 | 1885.2 ps, 2.4312 fF | -3.46 | -3.31 | 0.69 |
+| A to Y (B=1) | cell_rise shift | 96.6 ps, 23.9 fF | +18.86 | +1.37 | 1.89 | 38.1 ps, 5.2938 fF | +17.04 | +0.46 | 0.92 |
 | A to Y (B=1) | rise_transition | 485.1 ps, 23.9 fF | -12.21 | -18.02 | 2.44 | 38.1 ps, 9.5875 fF | +4.96 | +1.37 | 0.68 |
+| A to Y (B=1) | rise_transition shift | 1885.2 ps, 288 fF | +137.06 | +10.21 | 13.71 | 1885.2 ps, 288 fF | +137.06 | +10.21 | 13.71 |
 | A to Y (B=1) | cell_fall | 485.1 ps, 23.9 fF | -13.23 | -28.63 | 2.65 | 951.9 ps, 35.35 fF | -2.61 | -9.20 | 0.52 |
+| A to Y (B=1) | cell_fall shift | 640.8 ps, 23.9 fF | -71.98 | -3.40 | 6.79 | 1885.2 ps, 172.8 fF | -18.33 | -1.24 | 1.83 |
 | A to Y (B=1) | fall_transition | 951.9 ps, 23.9 fF | -11.63 | -27.10 | 2.33 | 38.1 ps, 5.2938 fF | +5.04 | +1.32 | 0.66 |
+| A to Y (B=1) | fall_transition shift | 951.9 ps, 23.9 fF | -37.52 | -2.38 | 3.75 | 1885.2 ps, 288 fF | +27.11 | +0.86 | 1.72 |
 | B to Y (A=1) | cell_rise | 1885.2 ps, 23.9 fF | -12.65 | -41.82 | 2.53 | 1885.2 ps, 35.35 fF | -2.89 | -11.63 | 0.58 |
+| B to Y (A=1) | cell_rise shift | 96.6 ps, 23.9 fF | +16.08 | +1.24 | 1.61 | 38.1 ps, 2.4312 fF | +17.65 | +0.47 | 0.95 |
 | B to Y (A=1) | rise_transition | 951.9 ps, 23.9 fF | -11.75 | -26.41 | 2.35 | 38.1 ps, 5.2938 fF | +5.35 | +1.23 | 0.62 |
+| B to Y (A=1) | rise_transition shift | 1885.2 ps, 288 fF | +126.96 | +10.10 | 12.70 | 1885.2 ps, 288 fF | +126.96 | +10.10 | 12.70 |
 | B to Y (A=1) | cell_fall | 951.9 ps, 23.9 fF | -12.59 | -36.62 | 2.52 | 1885.2 ps, 35.35 fF | -2.50 | -11.88 | 0.50 |
+| B to Y (A=1) | cell_fall shift | 951.9 ps, 23.9 fF | -66.29 | -4.59 | 6.63 | 1885.2 ps, 172.8 fF | -20.24 | -1.04 | 2.02 |
 | B to Y (A=1) | fall_transition | 1885.2 ps, 23.9 fF | -8.99 | -27.69 | 1.80 | 38.1 ps, 2.4312 fF | +5.38 | +0.96 | 0.48 |
+| B to Y (A=1) | fall_transition shift | 1885.2 ps, 23.9 fF | -25.52 | -2.57 | 2.55 | 1885.2 ps, 172.8 fF | +18.61 | +0.73 | 1.46 |
 
 | Round | Axis | Added | Interval | Called for by | At | % | ps |
 |---|---|---|---|---|---|---|---|
@@ -64,6 +77,16 @@ Both cells needed points. inv_1 converged in four lattice rounds to an 8 x 10 gr
 - The nand2_2 B to Y cell_fall point at 251.7 ps and 23.9 fF, which signoff reported on the kit grid, is -9.61% in our run (table 142.63 ps, ngspice 157.79 ps). On the refined grid 23.9 fF is an index point.
 - After refinement no midpoint of either cell uses more than 0.75 of the bound. The largest are slow-slew cell_rise points in the lowest load interval.
 
+## The shift surface
+
+The refined grids hold the fresh tables, but not the shift at 50 mV. Every shift surface of both cells misses its bound somewhere between the points, and rise_transition misses most, by 10.1 to 10.3 ps at 13 to 14 times the bound at 1885.2 ps and 144 fF (inv_1) or 288 fF (nand2_2).
+
+- The transition shift turns sharply where the output's far slew threshold is crossed near the end of the input ramp, because the input is a straight ramp whose slope stops at once. `python3 studies/ramp_end.py` sweeps nand2_2 A to Y at 1.574 ns and 50 mV. Its rise_transition shift falls from 7.49 ps at 100 fF to 3.65 ps at 210 fF, where the 80% crossing comes 91 ps before the ramp ends. From 250 fF on, where the crossing comes after the ramp's end, the shift climbs by 0.21 to 0.24 ps per fF to 28.16 ps at 340 fF.
+- Splitting intervals across such a turn only about halves the error each round. A run that refined on both surfaces went from 13.7 to 7.8 times the bound in one round while the grid grew from 7 x 7 to 11 x 11. At that rate it would need about five more rounds, each splitting most intervals along the turn, so it was stopped after its second round.
+- The delay shifts miss by less, up to 2.0 times the bound (cell_fall shift, -1.0 to -1.2 ps at 1885.2 ps and 86 to 173 fF), and cell_rise shift only through the 0.5 ps floor at 38.1 ps.
+
+`stave check` meets the same effect at its off-grid points of the aged condition, where nand2_2 misses at three points (`doc/check.md`). The finding stands in `signoff/pending` as `stave:grid:shift_surface` until a grid or a driver waveform holds the shift bound between the points.
+
 ## Cost
 
 A refined deck holds 80 (inv_1) or 88 (nand2_2) points against the kit's 49. An earlier run of the same study that aimed for half the bound needed 13 x 11 = 143 points a deck and reached 0.48 of the bound. We keep the bound as the target, because the refined grids already leave a quarter of it free at every midpoint and the deck count of the later shifts and cells grows with every point.
@@ -77,5 +100,7 @@ A refined deck holds 80 (inv_1) or 88 (nand2_2) points against the kit's 49. An 
 | Date | 2026-12-20 |
 | Step fraction | 1/400 (`doc/timestep_study.md`) |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
+
+The shift-surface rows come from a later run of the same study with the 50 mV lattice added, `stave study grid --cells sample_cells.txt --jobs 5` without `--write` on commit COMMIT, the same day. It chose the same points as the committed grids. The sweep at 1.574 ns is `python3 studies/ramp_end.py` on the same commit. The run that refined on both surfaces ran the same command with `--write` on the study code before its refinement was limited to the fresh surface, and was stopped after its second round without writing a grid.
 
 The half-bound run was `stave study grid --cells cells.txt --fraction 1/400 --target 0.5` with `--write` on 894926d with uncommitted changes to the study code, the same day. This run replaced the grids it wrote.
