@@ -2,7 +2,7 @@
 
 STAVE writes Liberty timing for IHP sg13g2_stdcell cells from our own ngspice runs on the kit's transistor netlists, and grows it into NBTI-aged libraries. It is meant for sign-off engineers who will not trust an aged library that nobody simulated. Every table value comes from a deck in `decks/` that STAVE runs; no value of the kit's Liberty enters our libraries. The design is described in the architecture note that the project was started from, and the project's own table of its design review is in `doc/design_review.rst`.
 
-Today STAVE characterises sg13g2_inv_1 and sg13g2_nand2_2 at the typical corner (tt, 1.20 V, 25 C), writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. The other five cells, the other corners and the path check are not built yet. Each stands in `signoff/pending` with its reason.
+Today STAVE characterises sg13g2_inv_1 and sg13g2_nand2_2 at the typical corner (tt, 1.20 V, 25 C), writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. The check leaves sg13g2_nand2_2 out of the aged library, because its transition shifts between grid points miss their bound (`doc/check.md`), so signoff of the sample ends in SIGNOFF OPEN. The other five cells, the other corners and the path check are not built yet. Each of these stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -35,12 +35,15 @@ Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROO
 
 `make named-arc` simulates, fits and ages sg13g2_nand2_2 alone at 10 years, probability 0.2 and K = 10 mV in `build/named_arc`, and runs `tests/test_named_arc.py`. The test compares STAVE's aged-minus-fresh cell_rise of A to Y at the largest load with a deck of its own (`tests/cases/nand2_2_named_arc.sp`) that places the two shift sources by hand and measures with `.meas`. The bound is 10% of the simulated shift or 0.5 ps. The figures of the last sample run are in `doc/ageing.md`. Four patches in `tests/faults/` plant a shift on the nMOS, a flipped sign, n = 1/4 and 1 - p for p, and signoff's fault runs check that each one moves the named arc past its bound.
 
-## Grids and steps
+## Studies
 
-Two studies fix what every deck runs with. Their notes name the run that made each figure.
+Two studies fix what every deck runs with, and three more measure the method. Their notes name the run that made each figure.
 
 - `stave study timestep` fixes the largest time step so that the shift d(1 mV) - d(0) repeats within 0.05 ps when the step is halved (`doc/timestep_study.md`).
-- `stave study grid --write` measures the error of bilinear interpolation between index points and adds index points where it passes a bound. It judges the fresh tables against 5% or 2 ps, and the shift at 50 mV against 10% or 0.5 ps. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`).
+- `stave study grid --write` measures the error of bilinear interpolation between index points. It adds index points where the fresh tables pass the bound of 5% or 2 ps, and reports the shift at 50 mV against 10% or 0.5 ps without refining on it. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`).
+- `stave fit --dvt 0,5,20 --out build/study/spec_model` and `stave check --fit build/study/spec_model --dvt 1,10,15 --sets unseen` run the specification's own protocol, the plain alpha-power law on three shifts judged at three unseen ones (`doc/spec_model_study.md`).
+- `stave study exponent tests/fixtures/torino-table3.csv` fits the time exponent n to Table 3 of the Torino paper. The model keeps n = 1/6 and nothing gates on the fit (`doc/torino_exponent.md`).
+- `python3 studies/ramp_end.py` sweeps one transition shift across the end of the input ramp, where it turns sharply (`doc/grid_study.md`).
 
 ## Tools the project needs
 

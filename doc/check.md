@@ -61,6 +61,6 @@ A turn this sharp only about halves its interpolation error for each halving of 
 |---|---|
 | Command | `stave check` on the sample build of `make sample` (`sample_cells.txt`, tt, condition 10 years, p = 0.58, K = 30 mV) |
 | Decks | 27: 15 at the unseen shifts, 6 off-grid at 0 and 10 mV, 6 at the condition |
-| Commit | COMMIT |
+| Commit | 7f4695e |
 | Date | 2026-12-20 |
-| Wall time | 2 min 28 s on 6 workers with an empty cache for the check's own decks |
+| Wall time | 2 min 28 s on 6 workers for the first run of the check's 27 decks, on 56ee18e with the check's code not yet committed; later runs at 7f4695e read the same decks from the cache and gave the same figures |

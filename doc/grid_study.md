@@ -101,6 +101,6 @@ A refined deck holds 80 (inv_1) or 88 (nand2_2) points against the kit's 49. An 
 | Step fraction | 1/400 (`doc/timestep_study.md`) |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
 
-The shift-surface rows come from a later run of the same study with the 50 mV lattice added, `stave study grid --cells sample_cells.txt --jobs 5` without `--write` on commit COMMIT, the same day. It chose the same points as the committed grids. The sweep at 1.574 ns is `python3 studies/ramp_end.py` on the same commit. The run that refined on both surfaces ran the same command with `--write` on the study code before its refinement was limited to the fresh surface, and was stopped after its second round without writing a grid.
+The shift-surface rows come from a later run of the same study with the 50 mV lattice added, `stave study grid --cells sample_cells.txt --jobs 5` without `--write` on commit 7f4695e, the same day. It chose the same points as the committed grids. The sweep at 1.574 ns is `python3 studies/ramp_end.py` on the same commit. The run that refined on both surfaces ran the same command with `--write` on the study code before its refinement was limited to the fresh surface, and was stopped after its second round without writing a grid.
 
 The half-bound run was `stave study grid --cells cells.txt --fraction 1/400 --target 0.5` with `--write` on 894926d with uncommitted changes to the study code, the same day. This run replaced the grids it wrote.

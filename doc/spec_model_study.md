@@ -34,6 +34,6 @@ The production model (input-slope term, 0 to 50 mV) judged at 1, 10, 15, 27 and 
 |---|---|
 | Commands | `stave fit --dvt 0,5,20 --out build/study/spec_model`, then `stave check --fit build/study/spec_model --dvt 1,10,15 --sets unseen --out build/study/spec_model/check`, and the same check with `--dvt 1`, `--dvt 10` and `--dvt 15` alone for the rows of the table |
 | Cells | sg13g2_inv_1 and sg13g2_nand2_2 (`sample_cells.txt`), tt, grids from `grids/` |
-| Commit | COMMIT |
+| Commit | 7f4695e |
 | Date | 2026-12-20 |
 | Output | `build/study/spec_model/check/model_tt/report.txt` and `histograms.png`, not committed |

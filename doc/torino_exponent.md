@@ -37,7 +37,7 @@ The figures come from the committed fixture `tests/fixtures/torino-table3.csv`, 
 
 | Item | Value |
 |---|---|
-| Command | `python3 -m stave.exponent tests/fixtures/torino-table3.csv --plot build/plots/torino_exponent.png` |
-| Commit | 56ee18e, with `stave/exponent.py` not yet committed |
+| Command | `stave study exponent tests/fixtures/torino-table3.csv --plot build/plots/torino_exponent.png` |
+| Commit | 7f4695e |
 | Date | 2026-12-20 |
 | Plot | `build/plots/torino_exponent.png`, g(t) in percent against years on log axes with each column's curve, not committed |
