@@ -1,6 +1,5 @@
 import json
 import math
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from stave import kit as kitmod
 from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
-from stave.files import write_atomic
+from stave.files import save_figure, write_atomic
 from stave.fit import FitError, predict, read_record
 from stave.interpolate import TableError, bilinear
 from stave.kit_liberty import KitLiberty
@@ -652,12 +651,7 @@ def plot_histograms(group: Judged, path: Path) -> Path:
     axes[0][0].set_ylabel("points")
     figure.suptitle(group.name, fontsize=10)
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}.{os.getpid()}")
-    figure.savefig(partial, dpi=90, format="png")
-    plt.close(figure)
-    partial.replace(path)
-    return path
+    return save_figure(figure, path)
 
 
 # COMMAND

@@ -1,7 +1,5 @@
 import argparse
-import contextlib
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -10,6 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from stave.files import save_figure
 from stave.stress import EXPONENT
 
 COLUMN = re.compile(r"p(\d+(?:\.\d*)?|\.\d+)")
@@ -279,19 +278,10 @@ def plot(path, out_png) -> Path:
     axis.legend(title="static probability", fontsize=8)
     figure.tight_layout()
 
-    # Write under a hidden name and rename, so a crash never leaves half a PNG
-    partial = out_png.with_name(f".{out_png.name}.{os.getpid()}")
     try:
-        out_png.parent.mkdir(parents=True, exist_ok=True)
-        figure.savefig(partial, format="png", dpi=90)
-        partial.replace(out_png)
+        return save_figure(figure, out_png)
     except OSError as error:
-        with contextlib.suppress(OSError):
-            partial.unlink(missing_ok=True)
         raise ExponentError(f"{out_png}: cannot write the plot: {error.strerror or error}") from None
-    finally:
-        plt.close(figure)
-    return out_png
 
 
 # COMMAND

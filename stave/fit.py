@@ -1,7 +1,6 @@
 import json
 import math
 import multiprocessing
-import os
 from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from stave.characterize import TABLES
-from stave.files import write_atomic
+from stave.files import save_figure, write_atomic
 
 
 class FitError(Exception):
@@ -451,9 +450,4 @@ def plot_fit(record: dict, fit: dict, path: Path) -> Path:
     figure.suptitle(f"{fit['cell']} at {fit['corner']}, fit on {', '.join(f'{s:g}' for s in fit['shifts_mv'])} mV"
                     f"{held}")
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}.{os.getpid()}")
-    figure.savefig(partial, dpi=90, format="png")
-    plt.close(figure)
-    partial.replace(path)
-    return path
+    return save_figure(figure, path)

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from stave.characterize import TABLES
+from stave.files import save_figure
 
 
 def _table_figure(record: dict, values, ylabel: str, title: str, path: Path, log_load: bool = False) -> Path:
@@ -30,10 +31,7 @@ def _table_figure(record: dict, values, ylabel: str, title: str, path: Path, log
         row[0].legend(title="input slew", fontsize=7)
     figure.suptitle(title)
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
-    return path
+    return save_figure(figure, path)
 
 
 def plot_cell(record: dict, shift: str, path: Path) -> Path:

@@ -143,6 +143,15 @@ def cell_logic(setup: Setup, workers: int, progress: bool = True) -> dict[str, C
     }
 
 
+# One cell set up on its own, for the study scripts
+def one_cell(cell: str, build: Path, corner: str = "tt") -> tuple[Setup, CellLogic]:
+    cells = Path(build) / "cells.txt"
+    cells.parent.mkdir(parents=True, exist_ok=True)
+    cells.write_text(cell + "\n")
+    setup = prepare(kitmod.KIT_NAME, corner, cells, Path(build))
+    return setup, cell_logic(setup, 1, progress=False)[cell]
+
+
 # Every arc runs at each uniform shift. Only an arc with more than one active group
 # also runs each group alone, and a group whose gates stay at 1 gets no run.
 def arc_runs(logic: CellLogic, active, shifts_mv) -> list[tuple[str | None, float, dict[str, float]]]:

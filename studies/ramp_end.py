@@ -9,7 +9,7 @@ from stave.characterize import EDGE_START, Thresholds, Timing, arc_job, measure_
 from stave.measure import crossing
 from stave.raw import read_raw
 from stave.runner import run_jobs
-from stave.sim import SimError, cell_logic, prepare
+from stave.sim import SimError, one_cell
 from stave.states import arcs
 
 CELL = "sg13g2_nand2_2"
@@ -34,12 +34,8 @@ def main(argv=None) -> int:
     parser.add_argument("--build", type=Path, default=Path("build/study/ramp_end"))
     arguments = parser.parse_args(argv)
 
-    cells = arguments.build / "cells.txt"
-    cells.parent.mkdir(parents=True, exist_ok=True)
-    cells.write_text(CELL + "\n")
     try:
-        setup = prepare(kitmod.KIT_NAME, "tt", cells, arguments.build)
-        logic = cell_logic(setup, 1, progress=False)[CELL]
+        setup, logic = one_cell(CELL, arguments.build)
     except (kitmod.KitError, SimError) as error:
         print(f"ramp_end: error: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ import numpy as np
 from stave import kit as kitmod
 from stave.characterize import Thresholds, arc_job, measure_arc
 from stave.runner import run_jobs
-from stave.sim import SimError, cell_logic, kit_grid, prepare
+from stave.sim import SimError, kit_grid, one_cell
 from stave.states import arcs
 
 CELL = "sg13g2_buf_8"
@@ -31,12 +31,8 @@ def main(argv=None) -> int:
     parser.add_argument("--report", type=Path)
     arguments = parser.parse_args(argv)
 
-    cells = arguments.build / "cells.txt"
-    cells.parent.mkdir(parents=True, exist_ok=True)
-    cells.write_text(CELL + "\n")
     try:
-        setup = prepare(kitmod.KIT_NAME, "tt", cells, arguments.build)
-        logic = cell_logic(setup, 1, progress=False)[CELL]
+        setup, logic = one_cell(CELL, arguments.build)
     except (kitmod.KitError, SimError) as error:
         print(f"shared_shape: error: {error}", file=sys.stderr)
         return 1
