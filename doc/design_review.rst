@@ -3,9 +3,10 @@ Design review table
 
 This is the project's own table of the design review of STAVE. The first
 review found twelve faults in the plan, each with a failing case. A second
-review of the plan and the specification added three cases. For each we give
-the case in short, its severity, what the design does about it, and the test
-or run that now covers it. A row whose part is not built yet says so, and its
+review of the plan and the specification added three cases, and a third
+worked cases through a proposed change to the between-point study. For each
+we give the case in short, its severity, what the design does about it, and
+the test or run that now covers it. A row whose part is not built yet says so, and its
 test comes with that part. Every such part also stands in ``signoff/pending``.
 
 First review
@@ -203,3 +204,87 @@ each case stands in ``signoff/pending`` until its test exists.
      - Not built yet. The case holds for the plan as written.
      - The path shift is the aged worst path minus the same pins and edges
        timed in the fresh library.
+
+Third review
+------------
+
+``stave check`` found nand2_2's aged transition shifts missing their bound
+between grid points (``doc/check.md``). The change proposed for it was to
+have the between-point study also judge the shift at 50 mV, every pMOS
+alike, and split any interval whose midpoint misses the shift bound. A
+reviewer with no part in the change worked cases through it with our own
+decks and stave's own lattice and refinement code, on the working tree at
+56ee18e, 2026-12-20, at most two workers. Its scripts and logs were kept
+outside the project and are not committed, so the figures below are the
+review's and were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 26
+
+   * - #
+     - Case
+     - Severity
+     - Fix proposed
+     - What we did
+   * - 1
+     - The uniform 50 mV surface hides one group's bend in a multi-group
+       arc. buf_8 cell_fall at 2.5074 ns and 94.1 fF with only the output
+       pMOS shifted (44.0 mV) misses by -1.845 ps against a -2.828 ps
+       shift, 3.69 of the bound, where the uniform surface uses 0.22 of it.
+       Opposing groups inflate the 10% bound or cancel the shift.
+     - high
+     - Run the lattice per active group at 20 and 50 mV and take the worst
+       share over the box of group shifts.
+     - Not adopted, since the study no longer refines on the shift. No
+       multi-group cell is in the sample. The row
+       ``stave:grid:shift_surface`` names the case for buf_8's issue.
+   * - 2
+     - For one group the share of the bound peaks below 50 mV, because the
+       bound turns to 10% of a growing shift. inv_1 rise_transition at
+       2.5074 ns and 240 fF uses 1.78 of it at 10 mV, 1.05 at the
+       condition's 38.1 mV and 0.87 at 50 mV. The sample's aged library
+       misses there, at a point the check does not judge.
+     - high
+     - Add a 20 mV lattice and sweep a v + b v^2 over 1 to 50 mV.
+     - Listed. The 38.1 mV miss of inv_1 stands in the row
+       ``stave:grid:shift_surface`` with the figures of the study's own
+       50 mV run.
+   * - 3
+     - The rise_transition turn makes the grid grow about elevenfold in
+       three rounds: 8 x 10 and 8 x 11 become 20 x 21 and 23 x 22, 868 and
+       961 points a deck against the 49 to 63 of the budget, while the
+       worst share falls only from 13.7 to 3.3. A refined load list changes
+       every deck's cache key, so each round runs the last lattice again.
+     - high
+     - Cache per point or per fixed row, cap the grid at a stated count,
+       and list what is still past the bound.
+     - The study measures and reports the 50 mV shift surface and refines
+       on the fresh tables only (``tests/test_study.py``). The misses are
+       listed, not refined away.
+   * - 4
+     - A target of 1.0 at arithmetic midpoints leaves no margin: off those
+       midpoints the error runs 1.1 to 1.5 times higher, and the check's
+       geometric points up to 10% higher.
+     - medium
+     - A shift target of about 0.8, or judging the geometric points too.
+     - Open with finding 3.
+   * - 5
+     - The turn moves with the corner. At ss nand2_2's worst shift point
+       moves from 288 fF to 172.8 fF, and inv_1 cannot be measured at all:
+       at 0 mV on the committed grid the points at 0.0186 ns and 64.8 fF and
+       at 2.5074 ns and 300 fF stop as not settled, since 12 kohm times the
+       load is too short a settling time at ss.
+     - medium
+     - Run the study at every corner, and make the settling time depend on
+       the corner first.
+     - Listed as ``stave:review:ss_settling`` for the ss corner's issue.
+       Both inv_1 points stop as not settled in our own single-point
+       decks too.
+
+While running two of its own processes in one build folder, the reviewer
+found that each run's worker folders overwrote the other's raw links, and
+that the runner committed a cache entry holding another deck's raw files.
+``run_jobs`` now refuses a second run in a run folder that is in use, and
+a cache entry is committed only when it holds no file that its own points
+did not write (``tests/test_cache.py``).

@@ -16,6 +16,7 @@ from stave.kit import KIT_NAME, KitError
 from stave.kit_liberty import KitLibertyError, kit_liberty_path, read_kit_liberty
 from stave.decks import DeckError
 from stave.netlist import NetlistError
+from stave.runner import RunError
 from stave.sim import SimError, library_name, prepare, read_cells, simulate
 from stave.states import StateError
 from stave.stress import StressError
@@ -206,7 +207,7 @@ def main(argv=None) -> int:
         elif arguments.command == "study":
             return _study(arguments)
     except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError,
-            FitError, StressError, agemod.AgeError, checkmod.CheckError, exponent.ExponentError) as error:
+            FitError, StressError, agemod.AgeError, checkmod.CheckError, exponent.ExponentError, RunError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
         return 1
     return 0

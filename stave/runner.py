@@ -1,3 +1,4 @@
+import fcntl
 import hashlib
 import multiprocessing
 import os
@@ -63,6 +64,10 @@ def cached(job: Job, kit: kitmod.Kit) -> Path | None:
 # ONE DECK
 
 def _validate(job: Job, folder: Path) -> None:
+    expected = {f"point_{index}.raw" for index in range(job.raw_files)} | {LOG, "deck.sp"}
+    unexpected = sorted(path.name for path in folder.iterdir() if path.name not in expected)
+    if unexpected:
+        raise RunError(f"{job.title}: the run left files no point of this deck writes: {', '.join(unexpected)}")
     for index in range(job.raw_files):
         path = folder / f"point_{index}.raw"
         raw = read_raw(path)
@@ -188,6 +193,24 @@ def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, pro
     if not todo:
         return entries, errors
 
+    # Worker folders are named by slot, so two runs in one folder would write
+    # into each other's raw links; the second run is refused instead
+    run_root = Path(run_root)
+    run_root.mkdir(parents=True, exist_ok=True)
+    lock = open(run_root / ".lock", "w")
+    try:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        lock.close()
+        raise RunError(f"{run_root} is in use by another stave run; give each run its own --build") from None
+
+    try:
+        return _run_pool(todo, entries, errors, run_root, workers, progress)
+    finally:
+        lock.close()
+
+
+def _run_pool(todo, entries, errors, run_root: Path, workers: int, progress: bool):
     from tqdm import tqdm
 
     remove_stale_staging()

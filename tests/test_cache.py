@@ -183,3 +183,33 @@ def test_cache_path_with_capitals(kit, tmp_path, monkeypatch):
     assert entry.is_relative_to(tmp_path / "Stave.Cache")
     assert (entry / "point_0.raw").is_file()
     assert not (tmp_path / "Run" / runner.RAW_DIR).exists()
+
+
+# SHARED RUN FOLDER
+
+def test_second_run_in_one_run_folder_is_refused(kit, cache, tmp_path):
+    import fcntl
+
+    run_root = tmp_path / "run"
+    run_root.mkdir()
+    with open(run_root / ".lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        with pytest.raises(runner.RunError, match="in use by another stave run"):
+            runner.run_jobs([inverter_job(kit, [18.6e-12], [1e-15])], kit, run_root, 1, progress=False)
+    assert not list(cache.rglob("*.raw"))
+
+
+@pytest.mark.ngspice
+def test_a_file_no_point_writes_stops_the_commit(kit, cache, tmp_path, monkeypatch):
+    job = inverter_job(kit, [18.6e-12], [1e-15])
+    validate = runner._validate
+
+    # Another deck writing through the same raw link leaves its point files behind
+    def intruder(job, staging):
+        (staging / "point_7.raw").write_bytes((staging / "point_0.raw").read_bytes())
+        validate(job, staging)
+
+    monkeypatch.setattr(runner, "_validate", intruder)
+    with pytest.raises(runner.RunError, match="point_7.raw"):
+        runner.run_job(job, kit, tmp_path / "run")
+    assert not runner.entry_path(runner.job_key(job, kit)).exists()
