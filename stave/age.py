@@ -8,7 +8,7 @@ from stave import kit as kitmod
 from stave.characterize import TABLES
 from stave.derate import WINDOW, DerateError, Ratio, largest_ratio, sdc_text
 from stave.files import write_atomic
-from stave.fit import predict
+from stave.fit import FitError, predict, read_record
 from stave.kit_liberty import KitLiberty
 from stave.liberty import cell_fragment, fresh_tables, library_header
 from stave.netlist import shifted_netlist
@@ -46,6 +46,12 @@ def aged_corner(corner: str, condition: Condition) -> str:
 
 def aged_library(corner: kitmod.Corner, condition: Condition) -> str:
     return f"{library_name(corner)}_{condition.name}"
+
+
+def library_of_aged_corner(corner: kitmod.Corner, aged: str) -> str:
+    if not aged.startswith(f"{corner.name}_"):
+        raise AgeError(f"{aged} is not an aged corner of {corner.name}")
+    return f"{library_name(corner)}_{aged[len(corner.name) + 1:]}"
 
 
 # SHIFTS
@@ -162,12 +168,10 @@ class CellResult:
 
 
 def _read_json(path: Path, what: str) -> dict:
-    if not path.is_file():
-        raise AgeError(f"no {what} {path}; run the step that writes it first")
     try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise AgeError(f"{what} {path} is garbled: {error}") from error
+        return read_record(path)
+    except FitError as error:
+        raise AgeError(f"{what} {error}") from None
 
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from stave import kit as kitmod
+from stave.age import library_of_aged_corner
 from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
 from stave.files import save_figure, write_atomic
 from stave.fit import FitError, predict, read_record
@@ -15,7 +16,7 @@ from stave.measure import MeasureError
 from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.raw import RawError
 from stave.runner import run_jobs
-from stave.sim import library_name
+from stave.sim import library_name, uniform_shifts
 from stave.states import Arc
 
 # BOUNDS
@@ -46,6 +47,10 @@ def shift_bound(simulated_shift: float) -> float:
     return max(SHIFT_SHARE * abs(simulated_shift), SHIFT_FLOOR)
 
 
+def bound(simulated: float, kind: str) -> float:
+    return total_bound(simulated) if kind == "total" else shift_bound(simulated)
+
+
 # POINTS
 
 @dataclass(frozen=True)
@@ -67,7 +72,7 @@ class Point:
 
     @property
     def bound(self) -> float:
-        return total_bound(self.simulated) if self.kind == "total" else shift_bound(self.simulated)
+        return bound(self.simulated, self.kind)
 
     @property
     def ratio(self) -> float:
@@ -163,7 +168,7 @@ class LibraryTables:
 def read_library_tables(header: Path, fragment: Path) -> LibraryTables:
     from liberty.parser import parse_liberty
 
-    from stave.kit_liberty import KitLibertyError, _plain, _scale, _unit_text
+    from stave.kit_liberty import KitLibertyError, library_units, plain
 
     texts = []
     for path, what in ((header, "library header"), (fragment, "cell fragment")):
@@ -178,9 +183,7 @@ def read_library_tables(header: Path, fragment: Path) -> LibraryTables:
     except Exception as error:
         raise CheckError(f"{fragment}: does not parse as Liberty with {header}: {error}") from error
     try:
-        time_unit = _scale(_unit_text(library, "time_unit"), "s")
-        count, prefix = _unit_text(library, "capacitive_load_unit").split(",")
-        load_unit = float(count) * _scale(f"1{prefix}", "f")
+        time_unit, load_unit = library_units(library)
     except (KitLibertyError, ValueError) as error:
         raise CheckError(f"{header}: {error}") from error
 
@@ -190,7 +193,7 @@ def read_library_tables(header: Path, fragment: Path) -> LibraryTables:
     arcs = {}
     for pin in cells[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            key = (_plain(pin.args[0]), _plain(timing.get("related_pin", "")), _plain(timing.get("when", "")))
+            key = (plain(pin.args[0]), plain(timing.get("related_pin", "")), plain(timing.get("when", "")))
             tables = {}
             for group in timing.groups:
                 if group.group_name not in TABLES:
@@ -209,7 +212,7 @@ def read_library_tables(header: Path, fragment: Path) -> LibraryTables:
             if missing:
                 raise CheckError(f"{fragment}: {key} has no {', '.join(missing)}")
             arcs[key] = tables
-    return LibraryTables(_plain(library.args[0]), arcs)
+    return LibraryTables(plain(library.args[0]), arcs)
 
 
 def library_arc(tables: LibraryTables, arc: dict, where: Path) -> dict:
@@ -359,12 +362,11 @@ def plan_runs(inputs: dict, sets, unseen_mv, off_grid_mv) -> list[tuple[Run, dic
             off = off_grid_points(arc)
             if "unseen" in sets:
                 for shift in unseen_mv:
-                    runs.append((Run(cell, arc["id"], f"{shift:g} mV", *grid), _uniform(pmos, shift)))
-            needs_off = "off_grid" in sets or ("aged" in sets and any(entry.aged.values()))
-            if needs_off:
+                    runs.append((Run(cell, arc["id"], f"{shift:g} mV", *grid), uniform_shifts(pmos, shift)))
+            if _needs_off_grid(entry, sets):
                 shifts = off_grid_mv if "off_grid" in sets else (0.0,)
                 for shift in shifts:
-                    runs.append((Run(cell, arc["id"], f"{shift:g} mV off", *off), _uniform(pmos, shift)))
+                    runs.append((Run(cell, arc["id"], f"{shift:g} mV off", *off), uniform_shifts(pmos, shift)))
             for aged, millivolts in entry.aged.items():
                 if millivolts is None:
                     continue
@@ -374,8 +376,9 @@ def plan_runs(inputs: dict, sets, unseen_mv, off_grid_mv) -> list[tuple[Run, dic
     return runs
 
 
-def _uniform(pmos, shift_mv: float) -> dict[str, float]:
-    return {name: shift_mv * 1e-3 for name in pmos}
+# The aged set compares shifts off the grid with the 0 mV off-grid run
+def _needs_off_grid(entry: CellInputs, sets) -> bool:
+    return "off_grid" in sets or any(entry.aged.values())
 
 
 def simulate(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, inputs: dict, runs, build: Path,
@@ -417,14 +420,14 @@ def judge(inputs: dict, measured: dict, sets, unseen_mv, off_grid_mv, build: Pat
         record = entry.record
         vdd = float(record["vdd"])
         fresh_tables = None
-        if "off_grid" in sets or any(entry.aged.values()):
+        if _needs_off_grid(entry, sets):
             fresh_tables = read_library_tables(
                 Path(build) / "lib" / fresh_library / "header.lib",
                 Path(build) / "lib" / fresh_library / "cells" / f"{cell}.lib")
         aged_tables = {}
         for aged, millivolts in entry.aged.items():
             if millivolts is not None:
-                folder = Path(build) / "lib" / aged_library_name(corner, aged)
+                folder = Path(build) / "lib" / library_of_aged_corner(kitmod.corner(corner), aged)
                 aged_tables[aged] = (read_library_tables(folder / "header.lib", folder / "cells" / f"{cell}.lib"),
                                      folder)
 
@@ -448,7 +451,7 @@ def judge(inputs: dict, measured: dict, sets, unseen_mv, off_grid_mv, build: Pat
             if fresh_tables is not None:
                 fresh_library_arc = library_arc(fresh_tables, arc, Path(build) / "lib" / fresh_library)
             off_fresh = None
-            if "off_grid" in sets or any(entry.aged.values()):
+            if _needs_off_grid(entry, sets):
                 off_fresh = measured[Run(cell, arc["id"], "0 mV off", *off)]
             if "off_grid" in sets:
                 fitted = entry.fit["by_arc"][arc["id"]]
@@ -481,10 +484,6 @@ def judge(inputs: dict, measured: dict, sets, unseen_mv, off_grid_mv, build: Pat
     return points
 
 
-def aged_library_name(corner: str, aged_corner: str) -> str:
-    return f"{library_name(kitmod.corner(corner))}_{aged_corner[len(corner) + 1:]}"
-
-
 # VERDICTS
 
 @dataclass
@@ -495,9 +494,14 @@ class Judged:
     points: dict[str, list[Point]]
     missing: dict[str, str] = field(default_factory=dict)
 
+    # A cell with no judged point has not passed
+    def cell_passed(self, cell: str) -> bool:
+        found = self.points[cell]
+        return cell not in self.missing and bool(found) and all(point.passed for point in found)
+
     @property
     def passed(self) -> bool:
-        return not self.missing and all(point.passed for cell in self.points.values() for point in cell)
+        return all(self.cell_passed(cell) for cell in self.points)
 
 
 def judged_groups(points: dict[str, list[Point]], inputs: dict, sets, corner: str) -> list[Judged]:
@@ -510,7 +514,7 @@ def judged_groups(points: dict[str, list[Point]], inputs: dict, sets, corner: st
              for cell, found in points.items()}
     conditions = sorted({aged for entry in inputs.values() for aged in entry.aged})
     for aged in conditions:
-        library = aged_library_name(corner, aged)
+        library = library_of_aged_corner(kitmod.corner(corner), aged)
         group = Judged(library, aged, library,
                        {cell: model[cell] + [p for p in points[cell] if p.judged == aged] for cell in points})
         for cell, entry in inputs.items():
@@ -546,7 +550,7 @@ def verdict(group: Judged, command: str) -> dict:
     for cell, points in group.points.items():
         missing = group.missing.get(cell)
         cells[cell] = {
-            "passed": missing is None and bool(points) and all(point.passed for point in points),
+            "passed": group.cell_passed(cell),
             "points": len(points),
             "misses": sum(not point.passed for point in points),
             "summary": cell_summary(points, missing),
@@ -623,7 +627,7 @@ def report(group: Judged) -> str:
     lines.append("per cell")
     for cell, found in group.points.items():
         missing = group.missing.get(cell)
-        state = "pass" if missing is None and found and all(p.passed for p in found) else "MISS"
+        state = "pass" if group.cell_passed(cell) else "MISS"
         lines.append(f"  {cell:<18} {state:<4}  {cell_summary(found, missing)}")
     return "\n".join(lines) + "\n"
 

@@ -317,9 +317,11 @@ def read_record(path: Path) -> dict:
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
-        raise FitError(f"{path}: no such file") from None
+        raise FitError(f"{path}: no such file; run the step that writes it first") from None
     except OSError as error:
         raise FitError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise FitError(f"{path}: not valid JSON (not UTF-8 text)") from None
     try:
         return json.loads(text)
     except json.JSONDecodeError as error:

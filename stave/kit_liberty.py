@@ -116,10 +116,8 @@ def _kit_from_library(library) -> KitLiberty:
 
     # read the units
     units = {key: _unit_text(library, key) for key in UNIT_KEYS}
-    time_unit_s = _scale(units["time_unit"], "s")
+    time_unit_s, capacitance_unit_f = library_units(library)
     voltage_unit_v = _scale(units["voltage_unit"], "v")
-    count, prefix = units["capacitive_load_unit"].split(",")
-    capacitance_unit_f = float(count) * _scale(f"1{prefix}", "f")
 
     # thresholds and conditions
     thresholds = {key: _number(library, key) for key in THRESHOLD_KEYS}
@@ -134,7 +132,7 @@ def _kit_from_library(library) -> KitLiberty:
     operating = {key: _number(conditions, key) for key in CONDITION_KEYS}
 
     # cell groups
-    templates = {_plain(group.args[0]): group
+    templates = {plain(group.args[0]): group
                  for group in library.get_groups("lu_table_template")
                  if group.args}
     cells = {}
@@ -143,21 +141,27 @@ def _kit_from_library(library) -> KitLiberty:
         cells[cell.name] = cell
 
     return KitLiberty(
-        name=_plain(library.args[0]),
+        name=plain(library.args[0]),
         time_unit_s=time_unit_s,
         capacitance_unit_f=capacitance_unit_f,
         voltage_unit_v=voltage_unit_v,
         thresholds=thresholds,
         nominal=nominal,
         operating_conditions=operating,
-        operating_conditions_name=_plain(conditions.args[0]),
+        operating_conditions_name=plain(conditions.args[0]),
         cells=cells,
         units=units,
     )
 
 
+def library_units(library) -> tuple[float, float]:
+    time_unit_s = _scale(_unit_text(library, "time_unit"), "s")
+    count, prefix = _unit_text(library, "capacitive_load_unit").split(",")
+    return time_unit_s, float(count) * _scale(f"1{prefix}", "f")
+
+
 def _read_cell(group, templates, time_unit_s, capacitance_unit_f) -> KitCell:
-    name = _plain(group.args[0])
+    name = plain(group.args[0])
     pins = {}
     functions = {}
     found = {}
@@ -166,17 +170,17 @@ def _read_cell(group, templates, time_unit_s, capacitance_unit_f) -> KitCell:
         if direction is None:
             raise KitLibertyError(f"cell {name}: pin {pin.args} has no direction")
         function = pin.get("function")
-        for pin_name in map(_plain, pin.args):
-            pins[pin_name] = _plain(direction)
+        for pin_name in map(plain, pin.args):
+            pins[pin_name] = plain(direction)
             if function is not None:
-                functions[pin_name] = _plain(function)
+                functions[pin_name] = plain(function)
             for timing in pin.get_groups("timing"):
                 grids = {_table_grid(table, templates, name)
                          for table in timing.groups
                          if table.group_name in DELAY_TABLES}
                 if not grids:
                     continue
-                for related in _plain(timing.get("related_pin", "")).split():
+                for related in plain(timing.get("related_pin", "")).split():
                     found.setdefault((related, pin_name), set()).update(grids)
 
     grids = {}
@@ -193,14 +197,14 @@ def _read_cell(group, templates, time_unit_s, capacitance_unit_f) -> KitCell:
 
 
 def _table_grid(table, templates, cell_name):
-    template_name = _plain(table.args[0]) if table.args else ""
+    template_name = plain(table.args[0]) if table.args else ""
     template = templates.get(template_name)
     if template is None:
         raise KitLibertyError(
             f"cell {cell_name}: {table.group_name} uses unknown template "
             f"{template_name!r}")
-    variables = (_plain(template.get("variable_1", "")),
-                 _plain(template.get("variable_2", "")))
+    variables = (plain(template.get("variable_1", "")),
+                 plain(template.get("variable_2", "")))
     if variables != (SLEW_VARIABLE, LOAD_VARIABLE):
         raise KitLibertyError(
             f"cell {cell_name}: template {template_name} has variables "
@@ -219,7 +223,7 @@ def _table_grid(table, templates, cell_name):
 
 # ATTRIBUTE HELPERS
 
-def _plain(value) -> str:
+def plain(value) -> str:
     text = getattr(value, "value", value)
     return str(text).strip().strip('"')
 
@@ -231,8 +235,8 @@ def _unit_text(library, key) -> str:
     if isinstance(value, list):
         if len(value) != 2:
             raise KitLibertyError(f"{key} has {len(value)} fields, expected 2")
-        return f"{_plain(value[0])},{_plain(value[1])}"
-    return _plain(value)
+        return f"{plain(value[0])},{plain(value[1])}"
+    return plain(value)
 
 
 def _scale(text: str, base: str) -> float:
@@ -250,6 +254,6 @@ def _number(group, key) -> float:
     if value is None:
         raise KitLibertyError(f"missing {key}")
     try:
-        return float(_plain(value))
+        return float(plain(value))
     except ValueError as error:
         raise KitLibertyError(f"{key} is not a number: {value}") from error

@@ -121,6 +121,10 @@ class CellLogic:
         return stress_groups(self.stressing)
 
 
+def uniform_shifts(names, millivolts: float) -> dict[str, float]:
+    return {name: millivolts * 1e-3 for name in names}
+
+
 def group_name(group) -> str:
     return "+".join(group)
 
@@ -155,9 +159,10 @@ def one_cell(cell: str, build: Path, corner: str = "tt") -> tuple[Setup, CellLog
 # Every arc runs at each uniform shift. Only an arc with more than one active group
 # also runs each group alone, and a group whose gates stay at 1 gets no run.
 def arc_runs(logic: CellLogic, active, shifts_mv) -> list[tuple[str | None, float, dict[str, float]]]:
-    runs = [(None, shift, {device.name: shift * 1e-3 for device in logic.subcircuit.pmos}) for shift in shifts_mv]
+    pmos = [device.name for device in logic.subcircuit.pmos]
+    runs = [(None, shift, uniform_shifts(pmos, shift)) for shift in shifts_mv]
     if len(active) > 1:
-        runs += [(group_name(group), shift, {name: shift * 1e-3 for name in group})
+        runs += [(group_name(group), shift, uniform_shifts(group, shift))
                  for group in active for shift in SENSITIVITY_MV]
     return runs
 

@@ -6,18 +6,18 @@ from pathlib import Path
 import numpy as np
 
 from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
-from stave.check import shift_bound, total_bound
+from stave.check import bound
 from stave.interpolate import bilinear
 from stave.measure import MeasureError
 from stave.netlist import Subcircuit
 from stave.raw import RawError
 from stave.runner import run_jobs
-from stave.sim import PROJECT, Setup, cell_logic, kit_grid
+from stave.sim import PROJECT, Setup, cell_logic, kit_grid, uniform_shifts
 from stave.states import Arc
 from stave.states import arcs as find_arcs
 
 # TIME-STEP RULE
-SHIFT = 1e-3
+SHIFT_MV = 1.0
 STEP_RULE = 0.05e-12
 
 # BETWEEN-POINT SURFACES
@@ -74,8 +74,8 @@ def _raise(errors) -> None:
         raise StudyError(f"{len(failed)} deck(s) failed:\n  " + "\n  ".join(failed))
 
 
-def _uniform(cell: CellArcs, shift: float) -> dict[str, float]:
-    return {device.name: shift for device in cell.subcircuit.pmos}
+def _uniform(cell: CellArcs, millivolts: float) -> dict[str, float]:
+    return uniform_shifts([device.name for device in cell.subcircuit.pmos], millivolts)
 
 
 def _measure(entry, arc: Arc, index_1, index_2, setup: Setup, timing: Timing) -> dict:
@@ -128,7 +128,7 @@ def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers:
         loads = [cell.index_2[0], cell.index_2[-1]]
         for arc in cell.arcs:
             for number, step_timing in enumerate(timings):
-                for shift in (0.0, SHIFT):
+                for shift in (0.0, SHIFT_MV):
                     job = arc_job(cell.subcircuit, cell.netlist, arc, corner, corner.models,
                                   slews, loads, _uniform(cell, shift), step_timing)
                     plan.append(((cell.name, arc, slews, loads, number, shift), job))
@@ -144,7 +144,7 @@ def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers:
         for arc in cell.arcs:
             for entry, i, j in STUDY_ENTRIES:
                 shifts = [
-                    {table: float(values[(cell.name, arc.id, number, SHIFT)][table][i, j]
+                    {table: float(values[(cell.name, arc.id, number, SHIFT_MV)][table][i, j]
                                   - values[(cell.name, arc.id, number, 0.0)][table][i, j]) for table in TABLES}
                     for number in (0, 1)
                 ]
@@ -199,10 +199,6 @@ def step_report(fraction: float, rows: list[StepRow]) -> str:
 
 
 # BETWEEN-POINT STUDY
-
-def bound(simulated: float, kind: str = "total") -> float:
-    return total_bound(simulated) if kind == "total" else shift_bound(simulated)
-
 
 @dataclass(frozen=True)
 class PointError:
@@ -339,7 +335,7 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
                     rows = slews[start:start + ROWS_PER_DECK]
                     for shift in (0.0, shift_mv):
                         job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
-                                      rows, loads, _uniform(cell, shift * 1e-3), timing)
+                                      rows, loads, _uniform(cell, shift), timing)
                         plan.append((cell, arc, shift, rows, loads, job))
         entries, errors = run_jobs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, progress)
         _raise(errors)

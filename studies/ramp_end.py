@@ -9,7 +9,7 @@ from stave.characterize import EDGE_START, Thresholds, Timing, arc_job, measure_
 from stave.measure import crossing
 from stave.raw import read_raw
 from stave.runner import run_jobs
-from stave.sim import SimError, one_cell
+from stave.sim import SimError, one_cell, uniform_shifts
 from stave.states import arcs
 
 CELL = "sg13g2_nand2_2"
@@ -44,7 +44,7 @@ def main(argv=None) -> int:
     loads = [float(load) for load in LOADS]
 
     # SIMULATION
-    shifts = ({}, {device.name: SHIFT_MV * 1e-3 for device in logic.subcircuit.pmos})
+    shifts = ({}, uniform_shifts([device.name for device in logic.subcircuit.pmos], SHIFT_MV))
     jobs = [arc_job(logic.subcircuit, logic.netlist, arc, corner, corner.models, [SLEW], loads, shift)
             for shift in shifts]
     entries, errors = run_jobs(jobs, setup.kit, arguments.build / "run", arguments.jobs, progress=False)

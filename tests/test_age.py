@@ -1,4 +1,5 @@
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -158,7 +159,7 @@ def test_failed_cell_is_left_out(kit, liberty, tmp_path):
     results = age_cells(kit, corner, liberty, ["sg13g2_inv_1", "sg13g2_nand2_2"], condition, tmp_path)
     errors = {result.cell: result.error for result in results}
     assert errors["sg13g2_nand2_2"] is None
-    assert "sg13g2_inv_1" in errors["sg13g2_inv_1"] and "garbled" in errors["sg13g2_inv_1"]
+    assert "sg13g2_inv_1" in errors["sg13g2_inv_1"] and "not valid JSON" in errors["sg13g2_inv_1"]
     library = tmp_path / "lib" / "stave_sg13g2_tt_1p20V_25C_10y_p058_k30" / "cells"
     assert (library / "sg13g2_nand2_2.lib").is_file()
     assert not (library / "sg13g2_inv_1.lib").exists()
@@ -176,7 +177,7 @@ def test_failed_cell_removes_its_older_files(kit, liberty, tmp_path):
     assert fragment.is_file() and netlist.is_file()
     (tmp_path / "fit" / "tt" / "sg13g2_nand2_2.json").unlink()
     results = age_cells(kit, corner, liberty, ["sg13g2_nand2_2"], condition, tmp_path)
-    assert "no fit" in results[0].error
+    assert re.search(r"fit \S*/fit/tt/sg13g2_nand2_2\.json: no such file", results[0].error)
     assert not fragment.exists() and not netlist.exists()
 
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from stave.characterize import Timing
-from stave.study import (Added, GridStudy, PointError, StepRow, StudyError, between_point_errors, bound, grid_toml,
+from stave.check import bound
+from stave.study import (Added, GridStudy, PointError, StepRow, StudyError, between_point_errors, grid_toml,
                          halved, lattice, refinement, worst, worst_step, write_grids)
 
 PS = 1e-12
@@ -103,7 +104,7 @@ def test_worst_error_of_an_interval_wins_in_either_order():
 ])
 def test_bound_is_five_percent_or_two_ps(simulated, interpolated, past):
     error = point(simulated, interpolated)
-    assert bound(simulated * PS) == pytest.approx(max(0.05 * simulated, 2) * PS)
+    assert bound(simulated * PS, "total") == pytest.approx(max(0.05 * simulated, 2) * PS)
     assert (error.ratio > 1) is past
     assert bool(refinement([error], share=1.0)) is past
 
