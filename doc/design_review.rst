@@ -280,7 +280,7 @@ review's and were not run again here.
        the corner first.
      - Listed as ``stave:review:ss_settling`` for the ss corner's issue.
        Both inv_1 points stop as not settled in our own single-point
-       decks too.
+       decks too (stave's arc deck at ss on 391c20a, 2026-12-20).
 
 While running two of its own processes in one build folder, the reviewer
 found that each run's worker folders overwrote the other's raw links, and
