@@ -16,6 +16,9 @@ LIBRARY_ss = stave_sg13g2_ss_1p08V_125C
 LIBRARY_ff = stave_sg13g2_ff_1p32V_m40C
 LIBRARY = $(LIBRARY_$(CORNER))
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
+
+# One cell of each library is also written alone and committed in liberty/
+SAMPLE_CELL = sg13g2_inv_1
 FRAGMENTS = $(foreach cell,$(CELL_NAMES),$(BUILD)/lib/$(LIBRARY)/cells/$(cell).lib)
 
 # Read in recipes only, after set-up has installed the package
@@ -23,7 +26,7 @@ AGED = $(shell $(STAVE) condition --corner $(CORNER) --years $(YEARS) --prob $(P
 AGED_CORNER = $(word 1,$(AGED))
 AGED_LIBRARY = $(word 2,$(AGED))
 
-.PHONY: all setup sim fit age check lib verdicts sample test unit built named-arc signoff
+.PHONY: all setup sim fit age check lib verdicts report sample test unit built named-arc signoff
 
 all: lib
 
@@ -61,11 +64,24 @@ lib: check
 		--header $(BUILD)/lib/$(AGED_LIBRARY)/header.lib \
 		--out $(BUILD)/lib/$(AGED_CORNER)/$(AGED_LIBRARY).lib \
 		$(foreach cell,$(CELL_NAMES),$(BUILD)/lib/$(AGED_LIBRARY)/cells/$(cell).lib)
+	mkdir -p $(BUILD)/liberty
+	-$(PYTHON) -m stave.merge --verdict $(BUILD)/check/$(LIBRARY)/verdict.json \
+		--header $(BUILD)/lib/$(LIBRARY)/header.lib \
+		--out $(BUILD)/liberty/$(SAMPLE_CELL).$(CORNER).lib $(BUILD)/lib/$(LIBRARY)/cells/$(SAMPLE_CELL).lib
+	-$(PYTHON) -m stave.merge --verdict $(BUILD)/check/$(AGED_LIBRARY)/verdict.json \
+		--header $(BUILD)/lib/$(AGED_LIBRARY)/header.lib \
+		--out $(BUILD)/liberty/$(SAMPLE_CELL).$(AGED_CORNER).lib $(BUILD)/lib/$(AGED_LIBRARY)/cells/$(SAMPLE_CELL).lib
 
 # Every cell the check left out must stand in signoff/pending with its error
 verdicts:
 	$(PYTHON) -m stave.pending --pending signoff/pending \
 		$(BUILD)/check/$(LIBRARY)/verdict.json $(BUILD)/check/$(AGED_LIBRARY)/verdict.json
+
+# Per cell, signoff's figures of the last run of signoff/$(SIGNOFF_NAME).toml beside those of stave check
+SIGNOFF_NAME ?= stave
+report:
+	$(PYTHON) -m stave.report --signoff build/signoff/$(SIGNOFF_NAME) --check $(BUILD)/check --corner $(CORNER) \
+		--out $(BUILD)/report.md
 
 # TESTS AND SIGN-OFF
 sample:
@@ -79,7 +95,8 @@ built: sample
 
 # The named arc is aged at 10 years, p = 0.2 and K = 10 mV in a build of its own
 named-arc: setup
-	$(STAVE) sim --cells tests/cases/named_arc_cells.txt --dvt $(SHIFTS) --jobs $(JOBS) --build $(BUILD)/named_arc --quiet
+	$(STAVE) sim --cells tests/cases/named_arc_cells.txt --grids tests/cases/named_arc_grids --dvt $(SHIFTS) \
+		--jobs $(JOBS) --build $(BUILD)/named_arc --quiet
 	$(STAVE) fit --build $(BUILD)/named_arc
 	$(STAVE) age --years 10 --prob 0.2 --k-mv 10 --build $(BUILD)/named_arc
 	NAMED_ARC_BUILD=$(BUILD)/named_arc $(PYTHON) -m pytest -q -s -m named_arc tests/test_named_arc.py

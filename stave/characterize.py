@@ -1,4 +1,6 @@
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -15,22 +17,72 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGE_START = 50e-12
 
 
-# Each edge gets its ramp plus 200 ps and 12 kohm times the load to settle. The
-# reader refuses a point whose output is not within 1% of its rail by the next edge.
-# The largest step is a fixed share of the shorter of the two times.
+SETTLE_FILE = Path(__file__).resolve().parent.parent / "decks" / "settle.toml"
+
+
+class TimingError(Exception):
+    pass
+
+
+# Each edge gets its ramp plus 200 ps and 12 kohm times the load to settle, or the
+# cell's own time and resistance from decks/settle.toml. The reader refuses a point
+# whose output is not within 1% of its rail by the next edge. The largest step is a
+# fixed share of the shorter of the ramp and 12 kohm times the load, plus 200 ps,
+# whatever the cell settles with, so that a longer settling time leaves the step as
+# the time-step study fixed it.
 @dataclass(frozen=True)
 class Timing:
     settle_ohms: float = 12e3
     settle_floor: float = 200e-12
     step_fraction: float = 1 / 400
     step_floor: float = 0.5e-12
+    step_ohms: float = 12e3
+    step_window: float = 200e-12
 
     def period(self, slew: float, load: float) -> float:
         return six_digits(slew / 0.6 + self.settle_floor + self.settle_ohms * load)
 
     def step(self, slew: float, load: float) -> float:
-        shortest = min(slew / 0.6, self.settle_ohms * load) + self.settle_floor
+        shortest = min(slew / 0.6, self.step_ohms * load) + self.step_window
         return max(self.step_floor, self.step_fraction * shortest)
+
+
+SETTLE_KEYS = ("settle_ps", "settle_kohm", "needed_ps", "needed_kohm", "at")
+
+
+def read_settle(path: Path = SETTLE_FILE) -> dict[str, tuple[float, float]]:
+    path = Path(path)
+    if not path.is_file():
+        raise TimingError(f"settling file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TimingError(f"{path}: {error}") from error
+    found = {}
+    for cell, entry in data.items():
+        if not isinstance(entry, dict):
+            raise TimingError(f"{path}: {cell} is not a table")
+        if set(entry) != set(SETTLE_KEYS):
+            raise TimingError(f"{path}: {cell} needs exactly {', '.join(SETTLE_KEYS)}")
+        values = [entry[key] for key in SETTLE_KEYS[:4]]
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values):
+            raise TimingError(f"{path}: {cell} {', '.join(SETTLE_KEYS[:4])} must be numbers")
+        settle_ps, settle_kohm, needed_ps, needed_kohm = (float(value) for value in values)
+        # A cell never settles for less than the deck rule, nor for less than it was measured to need
+        rule = Timing()
+        if settle_ps < rule.settle_floor * 1e12 or settle_kohm < rule.settle_ohms / 1e3:
+            raise TimingError(f"{path}: {cell} settles for less than the deck rule of 200 ps and 12 kohm")
+        if settle_ps < needed_ps or settle_kohm < needed_kohm:
+            raise TimingError(f"{path}: {cell} settles for less than its needed_ps and needed_kohm")
+        found[cell] = (settle_ps * 1e-12, settle_kohm * 1e3)
+    return found
+
+
+def cell_timing(cell: str, timing: Timing = Timing(), path: Path = SETTLE_FILE) -> Timing:
+    own = read_settle(path).get(cell)
+    if own is None:
+        return timing
+    return replace(timing, settle_floor=own[0], settle_ohms=own[1])
 
 
 # ngspice substitutes a vector into a command with six digits, so every per-point

@@ -381,18 +381,28 @@ def _needs_off_grid(entry: CellInputs, sets) -> bool:
     return "off_grid" in sets or any(entry.aged.values())
 
 
+# The check settles each point as long as stave sim did
+def record_timing(cell: str, record: dict) -> Timing:
+    values = [record.get(key) for key in ("settle_floor_s", "settle_ohms")]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 for value in values):
+        raise CheckError(f"{cell}: the sim record gives no settling time (settle_floor_s and settle_ohms); "
+                         f"run stave sim again")
+    return Timing(settle_floor=float(values[0]), settle_ohms=float(values[1]))
+
+
 def simulate(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, inputs: dict, runs, build: Path,
              workers: int, progress: bool) -> dict[Run, dict]:
     subcircuits = {}
     for cell in inputs:
         text = kitmod.subcircuit(kit, cell)
         subcircuits[cell] = (parse_subcircuit(text), shifted_netlist(text))
+    timings = {cell: record_timing(cell, entry.record) for cell, entry in inputs.items()}
     jobs = []
     for run, shifts in runs:
         subcircuit, netlist = subcircuits[run.cell]
         arc = inputs[run.cell].arcs[run.arc]
         jobs.append(arc_job(subcircuit, netlist, arc, corner, corner.models, list(run.slews), list(run.loads),
-                            shifts))
+                            shifts, timings[run.cell]))
     entries, errors = run_jobs(jobs, kit, Path(build) / "run", workers, progress)
     failed = [error for error in errors if error]
     if failed:
@@ -403,7 +413,8 @@ def simulate(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, inputs
     for (run, _), entry in zip(runs, entries):
         arc = inputs[run.cell].arcs[run.arc]
         try:
-            result = measure_arc(entry, arc, list(run.slews), list(run.loads), corner.vdd, thresholds, Timing())
+            result = measure_arc(entry, arc, list(run.slews), list(run.loads), corner.vdd, thresholds,
+                                 timings[run.cell])
         except (MeasureError, RawError) as error:
             raise CheckError(f"{run.cell} {run.arc} at {run.label}: {error}") from error
         measured[run] = result["tables"]
@@ -555,6 +566,9 @@ def verdict(group: Judged, command: str) -> dict:
             "misses": sum(not point.passed for point in points),
             "summary": cell_summary(points, missing),
             "worst": [point.as_dict() for point in worst(points, 3)],
+            "worst_of_kind": {kind: worst(chosen, 1)[0].as_dict()
+                              for kind in ("total", "shift")
+                              if (chosen := [point for point in points if point.kind == kind])},
         }
     return {"library": group.library, "corner": group.corner, "command": command,
             "passed": all(entry["passed"] for entry in cells.values()), "cells": cells}

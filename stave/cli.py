@@ -8,7 +8,7 @@ from stave import age as agemod
 from stave import check as checkmod
 from stave import exponent
 from stave import study
-from stave.characterize import Timing
+from stave.characterize import Timing, TimingError
 from stave import kit as kitmod
 from stave.fit import FitError, fit_cells, simulated_cells
 from stave.fit import report as fit_report
@@ -119,6 +119,7 @@ def parser() -> argparse.ArgumentParser:
     sim.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
     sim.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
     sim.add_argument("--quiet", action="store_true", help="no progress bar")
+    sim.add_argument("--grids", type=Path, help="folder of <cell>.toml index lists (default the project's grids/)")
 
     fit = commands.add_parser("fit", help="fit the alpha-power law with the input-slope term to the simulated shifts")
     fit.add_argument("--cells", type=Path, help="file with one cell name a line (default every simulated cell)")
@@ -190,7 +191,7 @@ def main(argv=None) -> int:
     arguments = parser().parse_args(argv)
     try:
         if arguments.command == "sim":
-            setup = prepare(arguments.kit, arguments.corner, arguments.cells, arguments.build)
+            setup = prepare(arguments.kit, arguments.corner, arguments.cells, arguments.build, arguments.grids)
             written = simulate(setup, arguments.dvt, arguments.jobs, progress=not arguments.quiet)
             for path in written:
                 print(f"wrote {path}")
@@ -207,7 +208,8 @@ def main(argv=None) -> int:
         elif arguments.command == "study":
             return _study(arguments)
     except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError,
-            FitError, StressError, agemod.AgeError, checkmod.CheckError, exponent.ExponentError, RunError) as error:
+            FitError, StressError, agemod.AgeError, checkmod.CheckError, exponent.ExponentError, RunError,
+            TimingError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
         return 1
     return 0

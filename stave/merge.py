@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 INDENT = "  "
+GENERATED = "/* Written by stave.merge from STAVE's own ngspice runs. Run make to write it again. */"
 LIBRARY_NAME = re.compile(r'library\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{')
 PLAIN_NAME = re.compile(r"[A-Za-z0-9_]+")
 CELL_NAME = re.compile(r'cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{')
@@ -199,7 +200,7 @@ def _library_text(header: Path, fragments: list[Path],
                     f"is used without inline index_1 and index_2")
 
     # assemble the library
-    lines = [header_text.rstrip("\n")]
+    lines = [GENERATED, header_text.rstrip("\n")]
     for (rows, columns), (slews, loads) in sorted(templates.items()):
         lines += [f"{INDENT}lu_table_template (delay_template_{rows}x{columns}) {{",
                   f"{INDENT * 2}variable_1 : input_net_transition;",

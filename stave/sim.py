@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from stave import kit as kitmod
-from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
+from stave.characterize import TABLES, Thresholds, Timing, arc_job, cell_timing, measure_arc
 from stave.files import write_atomic
 from stave.kit_liberty import KitLiberty, kit_liberty_path, read_kit_liberty
 from stave.liberty import cell_fragment, fresh_tables, library_header
@@ -39,6 +39,7 @@ class Setup:
     liberty: KitLiberty
     cells: list[str]
     build: Path
+    grids: Path = PROJECT / "grids"
 
 
 # INPUTS
@@ -81,29 +82,33 @@ def kit_grid(setup: Setup, cell: str, related_pin: str, pin: str) -> tuple[tuple
 
 
 def grid(setup: Setup, cell: str, related_pin: str, pin: str) -> tuple[list[float], list[float]]:
-    override = PROJECT / "grids" / f"{cell}.toml"
+    override = Path(setup.grids) / f"{cell}.toml"
     index_1, index_2 = (list(values) for values in kit_grid(setup, cell, related_pin, pin))
     if override.is_file():
         try:
             refined = tomllib.loads(override.read_text())
         except tomllib.TOMLDecodeError as error:
-            raise SimError(f"grids/{cell}.toml: {error}") from error
+            raise SimError(f"{override}: {error}") from error
         index_1 = [value * setup.liberty.time_unit_s for value in refined.get("index_1_ns", [])] or index_1
         index_2 = [value * setup.liberty.capacitance_unit_f for value in refined.get("index_2_pf", [])] or index_2
         for axis in (index_1, index_2):
             if sorted(axis) != axis or len(set(axis)) != len(axis) or axis[0] <= 0:
-                raise SimError(f"grids/{cell}.toml: index lists must be positive and rise strictly")
+                raise SimError(f"{override}: index lists must be positive and rise strictly")
     return index_1, index_2
 
 
 # SIMULATION
 
-def prepare(kit_name: str, corner_name: str, cells_file: Path, build: Path) -> Setup:
+def prepare(kit_name: str, corner_name: str, cells_file: Path, build: Path, grids: Path | None = None) -> Setup:
     kit = kitmod.open_kit(kit_name)
     corner = kitmod.corner(corner_name)
     cells = read_cells(cells_file, kit)
     liberty = read_kit_liberty(kit_liberty_path(kit.root, corner.name))
-    return Setup(kit, corner, liberty, cells, build)
+    if grids is None:
+        return Setup(kit, corner, liberty, cells, build)
+    if not Path(grids).is_dir():
+        raise SimError(f"grids folder {grids} does not exist")
+    return Setup(kit, corner, liberty, cells, build, Path(grids))
 
 
 @dataclass(frozen=True)
@@ -175,6 +180,7 @@ def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool 
     logic = cell_logic(setup, workers, progress)
 
     # ARC DECKS
+    timings = {cell: cell_timing(cell) for cell in setup.cells}
     plan = []
     for cell in setup.cells:
         known = logic[cell]
@@ -184,7 +190,7 @@ def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool 
             active = active_groups(arc, known.states, groups)
             for group, shift, shifts in arc_runs(known, active, shifts_mv):
                 job = arc_job(known.subcircuit, known.netlist, arc, corner, corner.models,
-                              index_1, index_2, shifts)
+                              index_1, index_2, shifts, timings[cell])
                 plan.append((cell, arc, active, group, shift, index_1, index_2, job))
     entries, errors = run_jobs([item[-1] for item in plan], setup.kit, run_root, workers, progress)
     _raise(errors)
@@ -192,9 +198,9 @@ def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool 
     # MEASUREMENT
     records = {}
     for (cell, arc, active, group, shift, index_1, index_2, _), entry in zip(plan, entries):
-        record = records.setdefault(cell, _record(setup, cell, logic[cell]))
+        record = records.setdefault(cell, _record(setup, cell, logic[cell], timings[cell]))
         try:
-            measured = measure_arc(entry, arc, index_1, index_2, corner.vdd, thresholds, Timing())
+            measured = measure_arc(entry, arc, index_1, index_2, corner.vdd, thresholds, timings[cell])
         except (MeasureError, RawError) as error:
             raise SimError(f"{cell}: {error}") from error
         arc_record = _arc_record(record, arc, index_1, index_2, active)
@@ -222,7 +228,7 @@ def _raise(errors) -> None:
         raise SimError(f"{len(failed)} deck(s) failed:\n  " + "\n  ".join(failed))
 
 
-def _record(setup: Setup, cell: str, logic: CellLogic) -> dict:
+def _record(setup: Setup, cell: str, logic: CellLogic, timing: Timing) -> dict:
     subcircuit, states = logic.subcircuit, logic.states
     return {
         "cell": cell,
@@ -230,6 +236,8 @@ def _record(setup: Setup, cell: str, logic: CellLogic) -> dict:
         "vdd": setup.corner.vdd,
         "temperature": setup.corner.temperature,
         "area": kitmod.area(setup.kit, cell),
+        "settle_floor_s": timing.settle_floor,
+        "settle_ohms": timing.settle_ohms,
         "inputs": list(states.inputs),
         "outputs": [states.output],
         "functions": {states.output: function(states)},

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
+from stave.characterize import TABLES, Thresholds, Timing, arc_job, cell_timing, measure_arc
 from stave.check import bound
 from stave.interpolate import bilinear
 from stave.measure import MeasureError
@@ -44,6 +44,11 @@ class CellArcs:
     arcs: tuple[Arc, ...]
     index_1: tuple[float, ...]
     index_2: tuple[float, ...]
+    settle: Timing = Timing()
+
+    # The study's step fraction with this cell's settling time
+    def timing(self, timing: Timing) -> Timing:
+        return replace(timing, settle_floor=self.settle.settle_floor, settle_ohms=self.settle.settle_ohms)
 
 
 def arc_label(arc: Arc) -> str:
@@ -64,7 +69,8 @@ def cell_arcs(setup: Setup, workers: int, progress: bool = True) -> list[CellArc
         if len(grids) != 1:
             raise StudyError(f"{cell}: the kit gives its arcs {len(grids)} different grids")
         index_1, index_2 = grids.pop()
-        found.append(CellArcs(cell, logic[cell].subcircuit, logic[cell].netlist, arcs, index_1, index_2))
+        found.append(CellArcs(cell, logic[cell].subcircuit, logic[cell].netlist, arcs, index_1, index_2,
+                              cell_timing(cell)))
     return found
 
 
@@ -120,9 +126,9 @@ STUDY_ENTRIES = (("slowest", -1, -1), ("fastest", 0, 0))
 def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers: int,
                    progress: bool = True) -> list[StepRow]:
     corner = setup.corner
-    timings = (timing, halved(timing))
     plan = []
     for cell in cells:
+        timings = (cell.timing(timing), halved(cell.timing(timing)))
         # The slowest and the fastest entries are two corners of one small deck
         slews = [cell.index_1[0], cell.index_1[-1]]
         loads = [cell.index_2[0], cell.index_2[-1]]
@@ -131,13 +137,13 @@ def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers:
                 for shift in (0.0, SHIFT_MV):
                     job = arc_job(cell.subcircuit, cell.netlist, arc, corner, corner.models,
                                   slews, loads, _uniform(cell, shift), step_timing)
-                    plan.append(((cell.name, arc, slews, loads, number, shift), job))
+                    plan.append(((cell.name, arc, slews, loads, number, shift, step_timing), job))
     entries, errors = run_jobs([job for _, job in plan], setup.kit, setup.build / "run", workers, progress)
     _raise(errors)
 
     values = {}
-    for ((name, arc, slews, loads, number, shift), _), path in zip(plan, entries):
-        values[(name, arc.id, number, shift)] = _measure(path, arc, slews, loads, setup, timings[number])
+    for ((name, arc, slews, loads, number, shift, step_timing), _), path in zip(plan, entries):
+        values[(name, arc.id, number, shift)] = _measure(path, arc, slews, loads, setup, step_timing)
 
     rows = []
     for cell in cells:
@@ -335,14 +341,14 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
                     rows = slews[start:start + ROWS_PER_DECK]
                     for shift in (0.0, shift_mv):
                         job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
-                                      rows, loads, _uniform(cell, shift), timing)
+                                      rows, loads, _uniform(cell, shift), cell.timing(timing))
                         plan.append((cell, arc, shift, rows, loads, job))
         entries, errors = run_jobs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, progress)
         _raise(errors)
 
         measured = {}
         for (cell, arc, shift, rows, loads, _), entry in zip(plan, entries):
-            chunk = _measure(entry, arc, rows, loads, setup, timing)
+            chunk = _measure(entry, arc, rows, loads, setup, cell.timing(timing))
             measured.setdefault((cell.name, arc.id, shift), []).append(chunk)
         found = {cell.name: [] for cell in active}
         for cell in active:

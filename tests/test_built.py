@@ -46,6 +46,23 @@ def test_nand2_rise_arcs_age_more_at_low_probability(build):
         assert np.all(more > less), f"{arc['id']}: a rise entry ages less at 0.2 than at 0.8"
 
 
+# XP0 is gated by A and stressed while A = 0, XP1 by the inverted node net1 and
+# stressed while A = 1. At 0.2 XP0 carries 30 mV * 8 ** (1/6) = 42.4 mV and XP1
+# 30 mV * 2 ** (1/6) = 33.7 mV, at 0.8 the two shifts swap. Only the order is
+# asserted: at slow input slews the aged rise is faster than the fresh one at both
+# probabilities, because the weaker XP0 lets net1 fall sooner.
+def test_buf8_rise_arcs_age_less_at_low_probability(build):
+    record = read(build / "sim" / "tt" / "sg13g2_buf_8.json")
+    fit = read(build / "fit" / "tt" / "sg13g2_buf_8.json")
+    low = aged_tables(record, fit, cell_shifts(record, Condition(10, "0.2", 30)))
+    high = aged_tables(record, fit, cell_shifts(record, Condition(10, "0.8", 30)))
+    for arc in record["arcs"]:
+        fresh = np.asarray(arc["shifts"]["0"]["cell_rise"])
+        less = low[arc["id"]]["cell_rise"] - fresh
+        more = high[arc["id"]]["cell_rise"] - fresh
+        assert np.all(less < more), f"{arc['id']}: a rise entry ages more at 0.2 than at 0.8"
+
+
 # DERATE SDC
 
 def test_opensta_reads_derate_sdc(build, tmp_path):

@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from stave import kit as kitmod
-from stave.characterize import TABLES
-from stave.check import (OFF_GRID_MV, SETS, UNSEEN_MV, WORST_COUNT, CellInputs, CheckError, Point, cell_summary,
-                         compare, histogram, interpolated, judged_groups, load_inputs, middle_interval, off_grid_axis,
-                         read_library_tables, shift_bound, total_bound, verdict, worst)
+from stave.characterize import TABLES, Timing
+from stave.check import (OFF_GRID_MV, SETS, UNSEEN_MV, WORST_COUNT, CellInputs, CheckError, Judged, Point,
+                         cell_summary, compare, histogram, interpolated, judged_groups, load_inputs, middle_interval,
+                         off_grid_axis, read_library_tables, record_timing, shift_bound, total_bound, verdict, worst)
 from stave.files import write_atomic
 from stave.kit_liberty import kit_liberty_path, read_kit_liberty
 from stave.liberty import cell_fragment, library_header
@@ -695,10 +695,24 @@ def test_model_group_without_an_aged_condition():
     assert groups[0].passed
 
 
+# A cell's worst point of each kind is kept, even when the three worst of all are of one kind
+@pytest.mark.parametrize("order", [1, -1], ids=["worst first", "worst last"])
+def test_verdict_keeps_the_worst_point_of_each_kind(order):
+    shifts = [point(10.0, 10.0 + error, kind="shift", judged="aged", shift="38 mV") for error in (0.70, 0.80, 0.90)]
+    totals = [point(100.0, 100.0 + error, judged="aged", shift="38 mV") for error in (1.0, -3.0, 2.0)]
+    group = Judged("aged", AGED, AGED_LIBRARY, {INVERTER: (shifts + totals)[::order]})
+
+    entry = verdict(group, COMMAND)["cells"][INVERTER]
+
+    assert [item["kind"] for item in entry["worst"]] == ["shift"] * 3
+    assert entry["worst_of_kind"]["total"]["error_ps"] == pytest.approx(-3.0, abs=1e-9)
+    assert entry["worst_of_kind"]["shift"]["error_ps"] == pytest.approx(0.90, abs=1e-9)
+
+
 def test_cell_with_no_point_does_not_pass():
     judged = verdict(judged_groups({INVERTER: []}, {INVERTER: CellInputs({}, None, {})}, SETS, "tt")[0], COMMAND)
     assert judged["cells"][INVERTER] == {"passed": False, "points": 0, "misses": 0, "summary": "no point judged",
-                                         "worst": []}
+                                         "worst": [], "worst_of_kind": {}}
     assert judged["passed"] is False
 
 
@@ -735,3 +749,24 @@ def test_check_refuses_bad_options(options, message, cache, tmp_path, stave_cli)
     assert done.returncode == 2
     assert message in done.stderr.strip().splitlines()[-1]
     assert not (tmp_path / "build").exists()
+
+
+# SETTLING TIME OF THE SIM RECORD
+
+def test_check_settles_as_the_sim_record_says():
+    timing = record_timing(INVERTER, {"settle_floor_s": 250e-12, "settle_ohms": 40e3})
+    assert (timing.settle_floor, timing.settle_ohms) == (250e-12, 40e3)
+    assert timing.step(0.3e-9, 10e-15) == Timing().step(0.3e-9, 10e-15)
+
+
+@pytest.mark.parametrize("record", [
+    {},
+    {"settle_ohms": 12e3},
+    {"settle_floor_s": 200e-12},
+    {"settle_floor_s": 200e-12, "settle_ohms": "12e3"},
+    {"settle_floor_s": 200e-12, "settle_ohms": True},
+    {"settle_floor_s": 0.0, "settle_ohms": 12e3},
+])
+def test_record_without_a_settling_time_fails(record):
+    with pytest.raises(CheckError, match="settling time"):
+        record_timing(INVERTER, record)

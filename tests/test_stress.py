@@ -193,6 +193,23 @@ def test_stress_groups_match_the_hand_reading(kit, cache, tmp_path, cell):
     assert stress_groups(stressing_vectors(subcircuit, states)) == HAND[cell]["groups"]
 
 
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell, arc_count, pmos_count, group_count", [
+    ("sg13g2_inv_1", 1, 1, 1),
+    ("sg13g2_nand2_2", 2, 2, 2),
+    ("sg13g2_o21ai_1", 5, 3, 3),
+    ("sg13g2_a221oi_1", 21, 5, 5),
+    ("sg13g2_mux2_1", 6, 6, 5),
+    ("sg13g2_xnor2_1", 4, 5, 4),
+    ("sg13g2_buf_8", 1, 2, 2),
+])
+def test_architecture_table_of_cells_and_arcs(kit, cache, tmp_path, cell, arc_count, pmos_count, group_count):
+    subcircuit, states = dc_states(kit, tmp_path / "run", cell)
+    assert len(arcs(states)) == arc_count
+    assert len(subcircuit.pmos) == pmos_count
+    assert len(stress_groups(stressing_vectors(subcircuit, states))) == group_count
+
+
 # The architecture quotes a221oi_1 XP0 and XP3 at 0.42 and XP2 at 0.185, and
 # xnor2_1 XP3 at about 0.176, all at p = 0.58
 @pytest.mark.ngspice
@@ -232,6 +249,14 @@ def test_hand_sums_of_the_stacks():
     ("sg13g2_mux2_1", {
         "X_A0_A10_S0": [("XP0", "XP1"), ("XP2",), ("XP4",), ("XP5",)],
         "X_A0_A11_S0": [("XP0", "XP1"), ("XP2",), ("XP5",)],
+    }),
+    # net1 is 1 unless A = B = 1, so XP4 is on only in the arcs that reach A = B = 1.
+    # XP3 counts in Y_B_A1 by its gate at B = 0, though net4 floats there.
+    ("sg13g2_xnor2_1", {
+        "Y_A_B0": [("XP0", "XP2"), ("XP1",), ("XP3",)],
+        "Y_A_B1": [("XP0", "XP2"), ("XP4",)],
+        "Y_B_A0": [("XP0", "XP2"), ("XP1",), ("XP3",)],
+        "Y_B_A1": [("XP1",), ("XP3",), ("XP4",)],
     }),
 ])
 def test_active_groups(kit, cache, tmp_path, cell, expected):
