@@ -181,6 +181,8 @@ def parser() -> argparse.ArgumentParser:
     torino.add_argument("--plot", type=Path, help="PNG of the delay growth and the fitted curves")
     timestep.add_argument("--attempts", type=_count, default=3, help="halvings of the fraction to try (default 3)")
     grid.add_argument("--rounds", type=_count, default=6, help="lattice rounds at most (default 6)")
+    grid.add_argument("--no-shift-surface", action="store_true",
+                      help="leave out the lattice at 50 mV, which is reported and never refined on")
     grid.add_argument("--target", type=_share, default=study.TARGET,
                       help=f"largest midpoint error as a share of the bound (default {study.TARGET:g})")
     grid.add_argument("--write", action="store_true", help="write grids/<cell>.toml for each refined cell")
@@ -294,6 +296,8 @@ def _study_command(arguments) -> str:
         words += ["--fraction", f"1/{1 / arguments.fraction:g}"]
     if arguments.study == "grid" and arguments.target != study.TARGET:
         words += ["--target", f"{arguments.target:g}"]
+    if arguments.study == "grid" and arguments.no_shift_surface:
+        words.append("--no-shift-surface")
     if arguments.study == "grid" and arguments.write:
         words.append("--write")
     return " ".join(words)
@@ -324,7 +328,8 @@ def _study(arguments) -> int:
 
     results = study.grid_study(setup, cells, Timing(step_fraction=arguments.fraction), arguments.rounds,
                                arguments.jobs, progress, log=lambda text: print(text, flush=True),
-                               target=arguments.target)
+                               target=arguments.target,
+                               shift_mv=None if arguments.no_shift_surface else study.SHIFT_SURFACE_MV)
     for result in results:
         print(study.grid_report(result) + "\n")
     missed = [result.cell for result in results if not result.done]

@@ -318,7 +318,7 @@ class GridStudy:
 
 def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int, workers: int,
                progress: bool = True, log=None, target: float = TARGET,
-               shift_mv: float = SHIFT_SURFACE_MV) -> list[GridStudy]:
+               shift_mv: float | None = SHIFT_SURFACE_MV) -> list[GridStudy]:
     time_unit = setup.liberty.time_unit_s
     load_unit = setup.liberty.capacitance_unit_f
     studies = {}
@@ -339,7 +339,7 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
             for arc in cell.arcs:
                 for start in range(0, len(slews), ROWS_PER_DECK):
                     rows = slews[start:start + ROWS_PER_DECK]
-                    for shift in (0.0, shift_mv):
+                    for shift in (0.0,) if shift_mv is None else (0.0, shift_mv):
                         job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
                                       rows, loads, _uniform(cell, shift), cell.timing(timing))
                         plan.append((cell, arc, shift, rows, loads, job))
@@ -356,9 +356,11 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
             for arc in cell.arcs:
                 for table in TABLES:
                     fresh = np.concatenate([chunk[table] for chunk in measured[(cell.name, arc.id, 0.0)]])
-                    shifted = np.concatenate([chunk[table] for chunk in measured[(cell.name, arc.id, shift_mv)]])
                     found[cell.name] += between_point_errors(arc_label(arc), table, study.index_1, study.index_2,
                                                              fresh)
+                    if shift_mv is None:
+                        continue
+                    shifted = np.concatenate([chunk[table] for chunk in measured[(cell.name, arc.id, shift_mv)]])
                     found[cell.name] += between_point_errors(arc_label(arc), table, study.index_1, study.index_2,
                                                              shifted - fresh, kind="shift")
         for cell in active:

@@ -2,7 +2,7 @@
 
 STAVE writes Liberty timing for IHP sg13g2_stdcell cells from our own ngspice runs on the kit's transistor netlists, and grows it into NBTI-aged libraries. It is meant for sign-off engineers who will not trust an aged library that nobody simulated. Every table value comes from a deck in `decks/` that STAVE runs; no value of the kit's Liberty enters our libraries. The design is described in the architecture note that the project was started from, and the project's own table of its design review is in `doc/design_review.rst`.
 
-Today STAVE characterises sg13g2_inv_1 and sg13g2_nand2_2 at the typical corner (tt, 1.20 V, 25 C), writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. The check leaves sg13g2_nand2_2 out of the aged library, because its transition shifts between grid points miss their bound (`doc/check.md`), so signoff of the sample ends in SIGNOFF OPEN. The other five cells, the other corners and the path check are not built yet. Each of these stands in `signoff/pending` with its reason.
+Today STAVE characterises six of the specification's cells at the typical corner (tt, 1.20 V, 25 C): sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_mux2_1 (`cells.txt`). It writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts and at two shifts of each stress group alone, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. A cell that misses its bound is left out of the library it missed in and stands in `signoff/pending` with its measured error. The figures of the last full run are in `doc/full_run.md`. sg13g2_a221oi_1, the slow and fast corners and the path check are not built yet, and each stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -10,8 +10,8 @@ Two commands do all the set-up and the work, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt (sim, fit, age and check) and merges the cells that passed the check, the fresh library into `build/lib/tt/` and the aged one into `build/lib/tt_10y_p058_k30/` |
-| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`) with its check and the pending-list test of its verdicts, the tests that read the sample build, the named-arc test and then `signoff run signoff/sample.toml` |
+| `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt (sim, fit, age and check) and merges the cells that passed the check, the fresh library into `build/lib/tt/` and the aged one into `build/lib/tt_10y_p058_k30/`. `signoff run signoff/stave.toml` then signs the two libraries off, and `make report` writes `build/report.md` with each cell's figures from signoff and from the check |
+| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`: inv_1, nand2_2, o21ai_1 and buf_8) with its check and the pending-list test of its verdicts, the tests that read the sample build, the named-arc test and then `signoff run signoff/sample.toml` |
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. STAVE sets `PDK=ihp-sg13g2` for its own ngspice runs and refuses any other kit name. Raw files go to `$STAVE_CACHE` (default `~/.cache/stave`), never into the project tree. `.ci/run` sets a fresh cache outside the clone and calls `make test`.
 
@@ -22,7 +22,7 @@ The steps behind `make` are
     stave age --cells cells.txt --years 10 --prob 0.58 --k-mv 30
     stave check --cells cells.txt
 
-- `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. A second run in a build folder that another run is using is refused, so give each run its own `--build`.
+- `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. A second run in a build folder that another run is using is refused, so give each run its own `--build`. Index lists come from `grids/<cell>.toml` where the between-point study wrote one, else from the kit, and `--grids DIR` reads them from another folder. Each edge gets its ramp plus 200 ps plus 12 kohm times the load to settle, or the cell's own time and resistance from `decks/settle.toml` (`doc/settling_study.md`).
 - `stave fit` fits the alpha-power law with its input-slope term at every index point of every table and prints, per table, the largest residual in ps and in percent, the points that ended on a bound and any point whose solver ran out of evaluations. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
 - `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. It prints the shift of every pMOS and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells.
 - `stave check` runs ngspice at points the fit never saw and compares them with what the libraries give. It judges the fit at the uniform shifts 1, 10, 15, 27 and 42 mV at every grid point, bilinear interpolation of the tables at 3 x 3 points per arc between the grid points at 0 and 10 mV, and every aged library under `build/age/` at its own per-pMOS shifts at the grid and off-grid points. The total error may be 5% of the simulated value or 2 ps, whichever is larger, and the aged-minus-fresh shift 10% of the simulated shift or 0.5 ps. It prints a histogram of each error kind and the ten worst points, writes `build/check/<library>/verdict.json`, `report.txt` and `histograms.png`, and exits with 1 when any point misses.
@@ -31,19 +31,25 @@ The steps behind `make` are
 
 Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROOT, a probability outside 0 to 1) stops the run with one line before anything is written.
 
+## The committed Liberty sample
+
+`liberty/` holds sg13g2_inv_1 alone, fresh and aged at tt, as `make` and `make sample` write it into `build/liberty/`. signoff's rebuilt check compares each committed file with the one just built, so a change that moves inv_1's tables shows up in CI. After such a change, copy the two built files over the committed ones.
+
 ## The named arc and the planted faults
 
-`make named-arc` simulates, fits and ages sg13g2_nand2_2 alone at 10 years, probability 0.2 and K = 10 mV in `build/named_arc`, and runs `tests/test_named_arc.py`. The test compares STAVE's aged-minus-fresh cell_rise of A to Y at the largest load with a deck of its own (`tests/cases/nand2_2_named_arc.sp`) that places the two shift sources by hand and measures with `.meas`. The bound is 10% of the simulated shift or 0.5 ps. The figures of the last sample run are in `doc/ageing.md`. Four patches in `tests/faults/` plant a shift on the nMOS, a flipped sign, n = 1/4 and 1 - p for p, and signoff's fault runs check that each one moves the named arc past its bound.
+`make named-arc` simulates, fits and ages sg13g2_nand2_2 alone at 10 years, probability 0.2 and K = 10 mV in `build/named_arc`, on its own grid of every slew at the first and last load (`tests/cases/named_arc_grids/`), and runs `tests/test_named_arc.py`. The test compares STAVE's aged-minus-fresh cell_rise of A to Y at the largest load with a deck of its own (`tests/cases/nand2_2_named_arc.sp`) that places the two shift sources by hand and measures with `.meas`. The bound is 10% of the simulated shift or 0.5 ps. The figures of the last sample run are in `doc/ageing.md`. Four patches in `tests/faults/` plant a shift on the nMOS, a flipped sign, n = 1/4 and 1 - p for p, and signoff's fault runs check that each one moves the named arc past its bound.
 
 ## Studies
 
-Two studies fix what every deck runs with, and three more measure the method. Their notes name the run that made each figure.
+Three studies fix what every deck runs with, and four more measure the method. Their notes name the run that made each figure.
 
+- `python3 studies/settling.py CELL...` measures how long each cell's output takes to settle within 1% of its rail, with every pMOS at 0 and 50 mV, and gives the settling time and resistance that `decks/settle.toml` sets for the cells that need more than the deck rule (`doc/settling_study.md`).
 - `stave study timestep` fixes the largest time step so that the shift d(1 mV) - d(0) repeats within 0.05 ps when the step is halved (`doc/timestep_study.md`).
-- `stave study grid --write` measures the error of bilinear interpolation between index points. It adds index points where the fresh tables pass the bound of 5% or 2 ps, and reports the shift at 50 mV against 10% or 0.5 ps without refining on it. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`).
+- `stave study grid --write` measures the error of bilinear interpolation between index points. It adds index points where the fresh tables pass the bound of 5% or 2 ps, and reports the shift at 50 mV against 10% or 0.5 ps without refining on it. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`). `--no-shift-surface` leaves out the 50 mV lattice, which halves the runs.
 - `stave fit --dvt 0,5,20 --out build/study/spec_model` and `stave check --fit build/study/spec_model --dvt 1,10,15 --sets unseen` run the specification's own protocol, the plain alpha-power law on three shifts judged at three unseen ones (`doc/spec_model_study.md`).
 - `stave study exponent tests/fixtures/torino-table3.csv` fits the time exponent n to Table 3 of the Torino paper. The model keeps n = 1/6 and nothing gates on the fit (`doc/torino_exponent.md`).
 - `python3 studies/ramp_end.py` sweeps one transition shift across the end of the input ramp, where it turns sharply (`doc/grid_study.md`).
+- `python3 studies/buf8_slow_rise.py` runs sg13g2_buf_8's rise at both ends of the slew axis at the shifts of probability 0.2 and 0.8, where the aged rise is faster than the fresh one at slow slews (`doc/full_run.md`).
 
 ## Tools the project needs
 
