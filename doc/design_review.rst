@@ -288,3 +288,93 @@ that the runner committed a cache entry holding another deck's raw files.
 ``run_jobs`` now refuses a second run in a run folder that is in use, and
 a cache entry is committed only when it holds no file that its own points
 did not write (``tests/test_cache.py``).
+
+Fourth review
+-------------
+
+The between-point study of sg13g2_o21ai_1 stopped on a point whose output
+had not come within 1% of its rail before the next edge. The change made for
+it gives each cell that needs it its own settling time and resistance in
+``decks/settle.toml``, measured by ``studies/settling.py``
+(``doc/settling_study.md``), and keeps the largest step as the time-step
+study fixed it. A reviewer with no part in the change worked cases through
+it with stave's own arc deck on 4754f95, 2026-12-20, at most two workers.
+Its scripts and logs were kept outside the project and are not committed,
+so the figures below are the review's and were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 26
+
+   * - #
+     - Case
+     - Severity
+     - Finding
+     - What we did
+   * - 1
+     - Points between the probe's slews and loads, the check's off-grid
+       points, every arc and not only the worst, and the largest load at
+       the slowest slew, at 50 mV.
+     - none
+     - Every point settled. The largest share of the window used was 0.79
+       (o21ai_1), 0.78 (xnor2_1), 0.76 (a221oi_1), 0.92 (mux2_1) and 0.89
+       (inv_1).
+     - Nothing to change.
+   * - 2
+     - The time floor at 1 and 4.84 fF at 42 and 50 mV.
+     - none
+     - Every point settled, at most 0.75 of the window (a221oi_1 at 1 fF).
+     - Nothing to change.
+   * - 3
+     - A longer window moves a value although the 1% test passes. In a
+       positive arc the first edge is a rise, and its tail of 4 to 7 mV
+       moves the falling second edge. mux2_1 X_A0_A10_S0 cell_fall at
+       0.0186 ns and 300 fF gives a 50 mV shift of 6.81 ps against 9.48 ps
+       in a window four times as long, -2.67 ps against a 0.95 ps bound.
+       ``stave check`` uses the same window and cannot see it.
+     - high
+     - At 14 kohm the error is -0.99 ps and at 24 kohm -0.03 ps. xnor2_1's
+       positive arcs at 29 kohm move by 0.01 ps at most. buf_8 at 2 kohm
+       moves by -0.33 ps at 2400 fF, inside its 0.5 ps bound.
+     - mux2_1 settles with 24 kohm, before its full run. The remedy for
+       every cell, a value test in the settling study or each edge started
+       from its own operating point, stands in ``signoff/pending`` as
+       ``stave:review:settling_values``.
+   * - 4
+     - The same for the second edge. a221oi_1's fresh cell_rise moves by
+       +1.0 to +2.2 ps when the window doubles, from charge left in the
+       stack's internal nodes, while its shift moves by 0.14 to 0.27 ps.
+     - medium
+     - o21ai_1 moves by 0.38 ps at most, inv_1 and xnor2_1 by 0.05 ps.
+     - Listed with case 3. a221oi_1 is not built yet.
+   * - 5
+     - The probe shifts every pMOS alike, but aged arcs shift their groups
+       apart.
+     - low
+     - Group corners of mux2_1 need 1.2 ps more than the uniform shift at
+       the point that sets its need, out of 3523 ps. Single-stage stacks
+       settle slowest with every pMOS shifted.
+     - Listed with case 3.
+   * - 6
+     - The settings hold at tt only. At ss every listed cell stops as not
+       settled, 15.9 to 77 mV from its rail against a 10.8 mV limit.
+     - medium
+     - The file has no corner key, so the slow corner fails loudly rather
+       than quietly.
+     - Added to ``stave:review:ss_settling``, which comes with the ss
+       corner.
+   * - 7
+     - The committed file disagreed with what the script printed: 14 kohm
+       for inv_1 and mux2_1, and 300 ps for o21ai_1 and xnor2_1.
+     - low
+     - The script rounded a time that is the floor by construction, and
+       listed every cell whose need plus a quarter passes 12 kohm.
+     - The script now prints a setting only where the rule falls short of
+       the need or is five times it, and keeps 200 ps where the need is
+       the floor. Rerun from its cache, it prints the file's settings for
+       every cell but mux2_1, which case 3 sets.
+   * - 8
+     - The step.
+     - none
+     - The rendered decks keep the same step lists at every setting.
+     - Nothing to change.

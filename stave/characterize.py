@@ -68,11 +68,10 @@ def read_settle(path: Path = SETTLE_FILE) -> dict[str, tuple[float, float]]:
         if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values):
             raise TimingError(f"{path}: {cell} {', '.join(SETTLE_KEYS[:4])} must be numbers")
         settle_ps, settle_kohm, needed_ps, needed_kohm = (float(value) for value in values)
-        # A cell never settles for less than the deck rule, nor for less than it was measured to need
-        rule = Timing()
-        if settle_ps < rule.settle_floor * 1e12 or settle_kohm < rule.settle_ohms / 1e3:
-            raise TimingError(f"{path}: {cell} settles for less than the deck rule of 200 ps and 12 kohm")
-        if settle_ps < needed_ps or settle_kohm < needed_kohm:
+        # A cell never settles for less than it was measured to need, nor for less than the rule's 200 ps
+        if settle_ps < Timing().settle_floor * 1e12:
+            raise TimingError(f"{path}: {cell} settles for less than the deck rule's 200 ps")
+        if settle_ps < needed_ps or settle_kohm < needed_kohm or settle_kohm <= 0:
             raise TimingError(f"{path}: {cell} settles for less than its needed_ps and needed_kohm")
         found[cell] = (settle_ps * 1e-12, settle_kohm * 1e3)
     return found

@@ -84,11 +84,18 @@ def main(argv=None) -> int:
         time_needed = max(need - ohms * load for _, _, _, load, _, need in times)
         worst_ohms = max(times, key=lambda row: (row[5] - floor) / row[3] if row[3] > loads[0] else -math.inf)
         worst_time = max(times, key=lambda row: row[5] - ohms * row[3])
+        rule = Timing()
+        needed_ps = max(time_needed, floor) * 1e12
         print(f"[{cell}]")
-        print(f"needed_ps = {max(time_needed, 0.0) * 1e12:.1f}")
+        print(f"needed_ps = {needed_ps:.1f}")
         print(f"needed_kohm = {ohms / 1e3:.2f}")
-        print(f"settle_ps = {max(200.0, math.ceil(MARGIN * time_needed * 1e12 / 50) * 50):g}")
-        print(f"settle_kohm = {max(12.0, math.ceil(MARGIN * ohms / 1e3)):g}")
+        # The rule stays where it covers the need and is less than five times it
+        if ohms <= rule.settle_ohms < 5 * ohms and needed_ps <= rule.settle_floor * 1e12 + 0.05:
+            print("# the deck rule of 200 ps and 12 kohm serves this cell")
+        else:
+            settle_ps = 200.0 if needed_ps <= 200.05 else math.ceil(MARGIN * needed_ps / 50) * 50
+            print(f"settle_ps = {settle_ps:g}")
+            print(f"settle_kohm = {math.ceil(MARGIN * ohms / 1e3):g}")
         for label, row in (("resistance", worst_ohms), ("time", worst_time)):
             arc, shift, slew, load, edge, need = row
             print(f"# {label} set by {arc} {edge} at {slew * 1e9:.4g} ns, {load * 1e15:.4g} fF, {shift:g} mV: "

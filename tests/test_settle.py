@@ -48,8 +48,7 @@ def test_committed_file_reads():
     (200.0, 26.8, True),
     (199.9, 26.8, False),
     (200.0, 26.79, False),
-    (160.0, 12.0, False),
-    (200.0, 11.99, False),
+    (160.0, 30.0, False),
 ])
 def test_settling_never_below_the_rule_or_the_need(tmp_path, ps, kohm, accepted):
     path = settle_file(tmp_path, "[sg13g2_o21ai_1]\n" + ENTRY.format(ps=ps, kohm=kohm))
@@ -58,6 +57,12 @@ def test_settling_never_below_the_rule_or_the_need(tmp_path, ps, kohm, accepted)
     else:
         with pytest.raises(TimingError, match="settles for less"):
             read_settle(path)
+
+
+# A strong cell settles for less than the rule where it was measured to need less
+def test_strong_cell_settles_below_the_rule(tmp_path):
+    text = "[sg13g2_buf_8]\n" + ENTRY.format(ps=200.0, kohm=2.0).replace("needed_kohm = 26.8", "needed_kohm = 1.35")
+    assert read_settle(settle_file(tmp_path, text))["sg13g2_buf_8"] == pytest.approx((200e-12, 2e3), rel=1e-12, abs=0)
 
 
 def test_needed_time_above_the_setting_fails(tmp_path):

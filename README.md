@@ -11,7 +11,7 @@ Two commands do all the set-up and the work, from the project's root:
 | Command | What it does |
 |---|---|
 | `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt (sim, fit, age and check) and merges the cells that passed the check, the fresh library into `build/lib/tt/` and the aged one into `build/lib/tt_10y_p058_k30/`. `signoff run signoff/stave.toml` then signs the two libraries off, and `make report` writes `build/report.md` with each cell's figures from signoff and from the check |
-| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`: inv_1, nand2_2, o21ai_1 and buf_8) with its check and the pending-list test of its verdicts, the tests that read the sample build, the named-arc test and then `signoff run signoff/sample.toml` |
+| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`: inv_1, nand2_2 and buf_8) with its check and the pending-list test of its verdicts, the tests that read the sample build, the named-arc test and then `signoff run signoff/sample.toml` |
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. STAVE sets `PDK=ihp-sg13g2` for its own ngspice runs and refuses any other kit name. Raw files go to `$STAVE_CACHE` (default `~/.cache/stave`), never into the project tree. `.ci/run` sets a fresh cache outside the clone and calls `make test`.
 

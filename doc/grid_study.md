@@ -69,6 +69,39 @@ Both cells needed points. inv_1 converged in four lattice rounds to an 8 x 10 gr
 
 5 lattice round(s), 8 x 11 grid, every midpoint within the target.
 
+## The four cells of the second set
+
+sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_mux2_1 ran the same study with each cell's settling time (`doc/settling_study.md`) and without the 50 mV lattice, which halves the runs. Every one needed points, and again all of them sit in the first load interval, with 57.6 ps added where the first slew interval misses through the 2 ps floor.
+
+| Cell | Rounds | Grid | Worst on the kit grid | of bound | Worst on the refined grid | of bound |
+|---|---|---|---|---|---|---|
+| sg13g2_o21ai_1 | 4 | 8 x 10 | A2 to Y (A1=0 B1=1) cell_fall, 1885.2 ps, 12.2 fF, -12.48%, -43.69 ps | 2.50 | B1 to Y (A1=0 A2=1) rise_transition, 38.1 ps, 2.4 fF, +6.51%, +1.59 ps | 0.80 |
+| sg13g2_buf_8 | 2 | 7 x 8 | A to X cell_fall, 1885.2 ps, 94.1 fF, -6.03%, -21.04 ps | 1.21 | A to X cell_rise, 951.9 ps, 47.55 fF, -4.50%, -11.58 ps | 0.90 |
+| sg13g2_xnor2_1 | 3 | 8 x 9 | B to Y (A=0) cell_fall, 1885.2 ps, 12.2 fF, -10.92%, -44.16 ps | 2.18 | B to Y (A=0) cell_fall, 1885.2 ps, 3.8 fF, -3.92%, -10.17 ps | 0.78 |
+| sg13g2_mux2_1 | 2 | 7 x 8 | A0 to X (A1=1 S=0) cell_rise, 1885.2 ps, 12.2 fF, -6.33%, -24.78 ps | 1.27 | A0 to X (A1=1 S=0) rise_transition, 1885.2 ps, 6.6 fF, -4.76%, -4.88 ps | 0.95 |
+
+| Cell | Round | Axis | Added | Called for by | At | % | ps |
+|---|---|---|---|---|---|---|---|
+| sg13g2_o21ai_1 | 1 | index_1 | 0.0576 ns | B1 to Y (A1=1 A2=0) fall_transition | 57.6 ps, 1 fF | +10.42 | +3.18 |
+| sg13g2_o21ai_1 | 1 | index_2 | 0.0122 pF | A2 to Y (A1=0 B1=1) cell_fall | 1885.2 ps, 12.2 fF | -12.48 | -43.69 |
+| sg13g2_o21ai_1 | 2 | index_2 | 0.0066 pF | A2 to Y (A1=0 B1=1) cell_fall | 1885.2 ps, 6.6 fF | -8.23 | -21.49 |
+| sg13g2_o21ai_1 | 3 | index_2 | 0.0038 pF | B1 to Y (A1=1 A2=1) cell_fall | 1885.2 ps, 3.8 fF | -5.04 | -9.63 |
+| sg13g2_buf_8 | 1 | index_2 | 0.0941 pF | A to X cell_fall | 1885.2 ps, 94.1 fF | -6.03 | -21.04 |
+| sg13g2_xnor2_1 | 1 | index_1 | 0.0576 ns | B to Y (A=0) rise_transition | 57.6 ps, 1 fF | +7.01 | +3.01 |
+| sg13g2_xnor2_1 | 1 | index_2 | 0.0122 pF | B to Y (A=0) cell_fall | 1885.2 ps, 12.2 fF | -10.92 | -44.16 |
+| sg13g2_xnor2_1 | 2 | index_2 | 0.0066 pF | B to Y (A=0) cell_fall | 1885.2 ps, 6.6 fF | -6.87 | -21.65 |
+| sg13g2_mux2_1 | 1 | index_2 | 0.0122 pF | A0 to X (A1=1 S=0) cell_rise | 1885.2 ps, 12.2 fF | -6.33 | -24.78 |
+
+A first run of the same study with the 50 mV lattice finished its first round on the kit grids of o21ai_1, buf_8 and xnor2_1 before it was stopped for its cost. The shift surface misses there as it does for inv_1 and nand2_2, and rise_transition misses most.
+
+| Cell | Worst shift surface on the kit grid | % | ps | of bound |
+|---|---|---|---|---|
+| sg13g2_o21ai_1 | B1 to Y (A1=1 A2=0) rise_transition, 1885.2 ps, 108 fF | +165.40 | +9.63 | 16.54 |
+| sg13g2_buf_8 | A to X rise_transition, 1263 ps, 94.1 fF | +52.24 | +1.61 | 3.22 |
+| sg13g2_xnor2_1 | B to Y (A=0) rise_transition, 329.4 ps, 12.2 fF | +80.38 | +4.42 | 8.04 |
+
+sg13g2_a221oi_1 has no grid of its own yet. Its first lattice round, 21 arcs at two shifts with a 45 kohm settling resistance, was stopped unfinished for its cost, and the cell keeps the kit's lists until its own run.
+
 ## Findings
 
 - On the kit grid 46 of 480 midpoints of inv_1 and 81 of 960 of nand2_2 miss the bound. All of them lie in the first slew interval or the first load interval, and all but 7 are negative, so the kit grid reads delays too short between points.
@@ -102,5 +135,7 @@ A refined deck holds 80 (inv_1) or 88 (nand2_2) points against the kit's 49. An 
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
 
 The shift-surface rows come from a later run of the same study with the 50 mV lattice added, `stave study grid --cells sample_cells.txt --jobs 5` without `--write` on commit 7f4695e, the same day. It chose the same points as the committed grids. The sweep at 1.574 ns is `python3 studies/ramp_end.py` on the same commit. The run that refined on both surfaces ran the same command with `--write` on the study code before its refinement was limited to the fresh surface, and was stopped after its second round without writing a grid.
+
+The second set's grids come from `stave study grid --cells grids/study_cells.txt --no-shift-surface --write --jobs 7` on 4754f95 with the option added in the working tree (committed with the grids in 368c164), 2026-12-20, 16 minutes on 7 workers after a first round served from the cache. That first round, and the shift rows above, come from `stave study grid` without `--no-shift-surface` and without `--write` on o21ai_1, buf_8 and xnor2_1 on 4754f95, the same day, stopped after its first round. Both runs used the settling of `decks/settle.toml` as committed in 4754f95.
 
 The half-bound run was `stave study grid --cells cells.txt --fraction 1/400 --target 0.5` with `--write` on 894926d with uncommitted changes to the study code, the same day. This run replaced the grids it wrote.
