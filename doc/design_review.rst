@@ -3,8 +3,9 @@ Design review table
 
 This is the project's own table of the design review of STAVE. The first
 review found twelve faults in the plan, each with a failing case. A second
-review of the plan and the specification added three cases, and a third
-worked cases through a proposed change to the between-point study. For each
+review of the plan and the specification added three cases, a third
+worked cases through a proposed change to the between-point study, and a
+fourth through the settling time of each cell. For each
 we give the case in short, its severity, what the design does about it, and
 the test or run that now covers it. A row whose part is not built yet says so, and its
 test comes with that part. Every such part also stands in ``signoff/pending``.
@@ -91,7 +92,10 @@ First review
      - ``tests/test_stress.py``: the stressing vectors of inv_1, nand2_2,
        buf_8, mux2_1 (XP5 among them), xnor2_1 (XP3), a221oi_1 (XP2) and
        o21ai_1 from DC runs against a reading of each netlist, and the
-       probabilities 0.42, 0.185 and 0.176 at p = 0.58.
+       probabilities 0.42, 0.185 and 0.176 at p = 0.58. The counts of arcs,
+       pMOS and stress groups of all seven cells against the architecture's
+       table, and ``tests/test_states.py`` holds the truth tables, gate
+       nodes, arcs and ``when`` of all seven, written out by hand.
    * - 7
      - One missed point of one cell made ``make`` stop before any library
        was written, and the adder could not be linked.
@@ -136,16 +140,22 @@ First review
        the error behind every added point.
      - ``doc/grid_study.md`` and ``grids/``, run by ``stave study grid``,
        signoff's between-point items of the arcs check, and the off-grid
-       points of ``stave check``. The same study measures the 50 mV shift
+       points of ``stave check``. o21ai_1, buf_8, xnor2_1 and mux2_1 have
+       grids of their own from the same study, and a221oi_1 keeps the kit's
+       until its run. The same study measures the 50 mV shift
        between the points, which the grids do not hold, and that miss stands
-       in ``signoff/pending`` as ``stave:grid:shift_surface``.
+       in ``signoff/pending`` as ``project:grid:shift_surface``.
    * - 11
      - Three corners take about 7 core-hours, more than one issue on two
        cores.
      - medium
      - The full build is planned on 8 cores, one corner per issue, with
        sensitivity runs skipped where a group stays off.
-     - Planning only. The ss and ff corners stand in ``signoff/pending``.
+     - The ss and ff corners stand in ``signoff/pending``. The stacked
+       cells cost more than planned, since they need longer settling windows
+       (``doc/settling_study.md``) while the step stays tied to the input
+       ramp. a221oi_1 waits for a run of its own and o21ai_1 stays out of
+       the CI sample, each with its row in ``signoff/pending``.
    * - 12
      - Raw files under ``build/`` were copied into every fault copy, 14 GB
        for four faults.
@@ -185,9 +195,11 @@ each case stands in ``signoff/pending`` until its test exists.
        runs of that group alone at 20 and 50 mV and a quadratic through
        zero, instead of one shape for all groups. Built: ``stave sim`` runs
        the groups alone (``tests/test_sim.py`` on buf_8) and ``stave age``
-       adds their curves (``tests/test_age.py`` on synthetic tables). No
-       multi-group cell is in the sample yet, so the row stays in
-       ``signoff/pending`` until buf_8 is judged.
+       adds their curves (``tests/test_age.py`` on synthetic tables).
+       ``stave check`` judges buf_8's aged library at the condition's own
+       group shifts in the CI sample, where its worst shift error is
+       +0.39 ps against 0.50 ps on the grid and -1.30 ps against 1.76 ps
+       off it (``make sample`` on b53407a, 2026-12-20).
    * - 2
      - The path reference instantiates the aged netlists that STAVE's own
        writer made, so a flipped shift sign moves the reference and the
@@ -236,9 +248,10 @@ review's and were not run again here.
      - high
      - Run the lattice per active group at 20 and 50 mV and take the worst
        share over the box of group shifts.
-     - Not adopted, since the study no longer refines on the shift. No
-       multi-group cell is in the sample. The row
-       ``stave:grid:shift_surface`` names the case for buf_8's issue.
+     - Not adopted, since the study no longer refines on the shift.
+       buf_8's own study added 94.1 fF to its grid for the fresh cell_fall,
+       and ``stave check`` passes its aged library at every grid and
+       off-grid point of the condition.
    * - 2
      - For one group the share of the bound peaks below 50 mV, because the
        bound turns to 10% of a growing shift. inv_1 rise_transition at
@@ -248,7 +261,7 @@ review's and were not run again here.
      - high
      - Add a 20 mV lattice and sweep a v + b v^2 over 1 to 50 mV.
      - Listed. The 38.1 mV miss of inv_1 stands in the row
-       ``stave:grid:shift_surface`` with the figures of the study's own
+       ``project:grid:shift_surface`` with the figures of the study's own
        50 mV run.
    * - 3
      - The rise_transition turn makes the grid grow about elevenfold in
@@ -278,7 +291,7 @@ review's and were not run again here.
      - medium
      - Run the study at every corner, and make the settling time depend on
        the corner first.
-     - Listed as ``stave:review:ss_settling`` for the ss corner's issue.
+     - Listed as ``project:review:ss_settling`` for the ss corner's issue.
        Both inv_1 points stop as not settled in our own single-point
        decks too (stave's arc deck at ss on 391c20a, 2026-12-20).
 
@@ -339,7 +352,7 @@ so the figures below are the review's and were not run again here.
      - mux2_1 settles with 24 kohm, before its full run. The remedy for
        every cell, a value test in the settling study or each edge started
        from its own operating point, stands in ``signoff/pending`` as
-       ``stave:review:settling_values``.
+       ``project:review:settling_values``.
    * - 4
      - The same for the second edge. a221oi_1's fresh cell_rise moves by
        +1.0 to +2.2 ps when the window doubles, from charge left in the
@@ -361,7 +374,7 @@ so the figures below are the review's and were not run again here.
      - medium
      - The file has no corner key, so the slow corner fails loudly rather
        than quietly.
-     - Added to ``stave:review:ss_settling``, which comes with the ss
+     - Added to ``project:review:ss_settling``, which comes with the ss
        corner.
    * - 7
      - The committed file disagreed with what the script printed: 14 kohm

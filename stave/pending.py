@@ -6,8 +6,8 @@ from pathlib import Path
 
 from stave.merge import Verdict, VerdictError, read_verdict
 
-PREFIX = "stave:check:"
-CHECK_KEY = re.compile(r"stave:check:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)")
+PREFIX = "project:check:"
+CHECK_KEY = re.compile(r"project:check:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)")
 
 
 class PendingError(Exception):
@@ -101,7 +101,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="stave.pending",
         description="Check that every cell left out by stave check has its row in the pending list, "
-                    "and that no stave:check row is stale.")
+                    "and that no project:check row is stale.")
     parser.add_argument("--pending", required=True, type=Path)
     parser.add_argument("verdicts", nargs="+", type=Path, metavar="VERDICT")
     args = parser.parse_args(argv)

@@ -37,7 +37,7 @@ class ArcItem:
     table_ps: float
     ngspice_ps: float
 
-    # Signed, with the slowest side state of ngspice as the reference
+    # Signed, against the ngspice value nearest the table where signoff gives a range
     @property
     def error_pct(self) -> float:
         return 100 * (self.table_ps - self.ngspice_ps) / self.ngspice_ps
@@ -69,11 +69,13 @@ def arc_item(item: dict, path: Path) -> ArcItem | None:
     simulated = item["ngspice_ps"]
     if not isinstance(simulated, list) or not simulated:
         raise ReportError(f"{where}: ngspice_ps is {simulated!r}, not a list of values")
-    largest = max(_number(value, f"{where}: ngspice_ps value") for value in simulated)
-    if largest <= 0:
-        raise ReportError(f"{where}: the largest ngspice_ps is {largest:g}, not a positive time")
+    values = [_number(value, f"{where}: ngspice_ps value") for value in simulated]
+    if min(values) <= 0:
+        raise ReportError(f"{where}: an ngspice_ps value of {min(values):g} is not a positive time")
+    table = _number(item["table_ps"], f"{where}: table_ps")
+    nearest = min(values, key=lambda value: (abs(table - value), value))
     return ArcItem(name, parts[0], parts[1], parts[2], parts[3], parts[4], len(parts) == 6,
-                   str(item.get("status", "")), _number(item["table_ps"], f"{where}: table_ps"), largest)
+                   str(item.get("status", "")), table, nearest)
 
 
 def worst_arc(items: list[ArcItem]) -> ArcItem:
@@ -412,7 +414,7 @@ def render(inputs: Inputs, command: str) -> str:
         "- The kit median error of a cell is the median over its rows of the reference table of "
         "|own_ps - kit_ps| / kit_ps.",
         "- signoff's arc error is (table_ps - ngspice_ps) / ngspice_ps of the item furthest off, "
-        "with the largest ngspice value of the item, that of the slowest side state.",
+        "against the ngspice value of the item nearest its table value, where signoff gives a range.",
         "- A check error is predicted minus simulated at the worst point of its kind over all the points stave "
         "check judged in the cell, as the verdict keeps it under worst_of_kind, with its bound and its share "
         "of the bound.",

@@ -33,17 +33,22 @@ def read(path: Path) -> dict:
 
 # Both pMOS of nand2_2 are driven by the inputs, so a low probability of 1 stresses
 # them more: at 0.2 each carries 30 mV * 8 ** (1/6) = 42.4 mV, at 0.8 only 33.7 mV
-def test_nand2_rise_arcs_age_more_at_low_probability(build):
-    record = read(build / "sim" / "tt" / "sg13g2_nand2_2.json")
-    fit = read(build / "fit" / "tt" / "sg13g2_nand2_2.json")
+def rise_ageing(build: Path, cell: str) -> dict[str, tuple[np.ndarray, np.ndarray]]:
+    record = read(build / "sim" / "tt" / f"{cell}.json")
+    fit = read(build / "fit" / "tt" / f"{cell}.json")
     low = aged_tables(record, fit, cell_shifts(record, Condition(10, "0.2", 30)))
     high = aged_tables(record, fit, cell_shifts(record, Condition(10, "0.8", 30)))
+    found = {}
     for arc in record["arcs"]:
         fresh = np.asarray(arc["shifts"]["0"]["cell_rise"])
-        more = low[arc["id"]]["cell_rise"] - fresh
-        less = high[arc["id"]]["cell_rise"] - fresh
-        assert np.all(less > 0), f"{arc['id']}: a rise entry does not age at probability 0.8"
-        assert np.all(more > less), f"{arc['id']}: a rise entry ages less at 0.2 than at 0.8"
+        found[arc["id"]] = (low[arc["id"]]["cell_rise"] - fresh, high[arc["id"]]["cell_rise"] - fresh)
+    return found
+
+
+def test_nand2_rise_arcs_age_more_at_low_probability(build):
+    for arc, (low, high) in rise_ageing(build, "sg13g2_nand2_2").items():
+        assert np.all(high > 0), f"{arc}: a rise entry does not age at probability 0.8"
+        assert np.all(low > high), f"{arc}: a rise entry ages less at 0.2 than at 0.8"
 
 
 # XP0 is gated by A and stressed while A = 0, XP1 by the inverted node net1 and
@@ -52,15 +57,8 @@ def test_nand2_rise_arcs_age_more_at_low_probability(build):
 # asserted: at slow input slews the aged rise is faster than the fresh one at both
 # probabilities, because the weaker XP0 lets net1 fall sooner.
 def test_buf8_rise_arcs_age_less_at_low_probability(build):
-    record = read(build / "sim" / "tt" / "sg13g2_buf_8.json")
-    fit = read(build / "fit" / "tt" / "sg13g2_buf_8.json")
-    low = aged_tables(record, fit, cell_shifts(record, Condition(10, "0.2", 30)))
-    high = aged_tables(record, fit, cell_shifts(record, Condition(10, "0.8", 30)))
-    for arc in record["arcs"]:
-        fresh = np.asarray(arc["shifts"]["0"]["cell_rise"])
-        less = low[arc["id"]]["cell_rise"] - fresh
-        more = high[arc["id"]]["cell_rise"] - fresh
-        assert np.all(less < more), f"{arc['id']}: a rise entry ages more at 0.2 than at 0.8"
+    for arc, (low, high) in rise_ageing(build, "sg13g2_buf_8").items():
+        assert np.all(low < high), f"{arc}: a rise entry ages more at 0.2 than at 0.8"
 
 
 # DERATE SDC

@@ -110,7 +110,7 @@ def test_point_residual_is_the_largest_in_magnitude(sign):
     (True, 1.10, 1.3, 0.0, 60e-12, True),
     (True, 1.04, 1.3, 0.0, 60e-12, False),
     (True, -0.10, 1.3, 0.0, 60e-12, True),
-    # Listed miss (signoff/pending stave:tests:fit_recovery_near_vt0_zero): near Vt0 = 0 the two-shift fit
+    # Listed miss (signoff/pending project:tests:fit_recovery_near_vt0_zero): near Vt0 = 0 the two-shift fit
     # stops on gtol with Vt0 1.7e-6 V and alpha 1.9e-6 away from the generating values
     pytest.param(True, 0.01, 1.3, 0.0, 60e-12, False,
                  marks=pytest.mark.xfail(strict=True, reason="parameter recovery near Vt0 = 0, listed in signoff/pending")),

@@ -340,11 +340,11 @@ def test_merge_command_line_prints_left_out_cells(build, tmp_path, capsys):
 
 # PENDING LIST
 
-PENDING_OTHERS = """stave:cells:sg13g2_o21ai_1  not characterised yet
+PENDING_OTHERS = """project:cells:sg13g2_o21ai_1  not characterised yet
 # rows of stave check
 
-stave:features:check  stave check is not built yet
-stave:checks:tt/sg13g2_inv_1  a key that only looks like a check row
+project:features:check  stave check is not built yet
+project:checks:tt/sg13g2_inv_1  a key that only looks like a check row
 """
 
 
@@ -369,7 +369,7 @@ def pending_main(pending, verdict_paths, capsys):
 
 
 def test_failed_cell_with_its_row_passes(tmp_path, verdicts, capsys):
-    pending = pending_file(tmp_path / "pending", [f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"])
+    pending = pending_file(tmp_path / "pending", [f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"])
     status, out, err = pending_main(pending, verdicts[:1], capsys)
     assert status == 0, err
     assert out == f"stave.pending: read 1 verdict and 1 left-out cell, each with its row in {pending}\n"
@@ -379,43 +379,43 @@ def test_failed_cell_without_its_row_fails(tmp_path, verdicts, capsys):
     pending = pending_file(tmp_path / "pending", [])
     status, out, err = pending_main(pending, verdicts[:1], capsys)
     assert status == 1
-    assert f"stave:check:tt/sg13g2_nand2_2  left out of {FRESH}: {NAND_SUMMARY}" in err.splitlines()
+    assert f"project:check:tt/sg13g2_nand2_2  left out of {FRESH}: {NAND_SUMMARY}" in err.splitlines()
 
 
 def test_row_without_reason_fails(tmp_path, verdicts, capsys):
-    pending = pending_file(tmp_path / "pending", ["stave:check:tt/sg13g2_nand2_2   "])
+    pending = pending_file(tmp_path / "pending", ["project:check:tt/sg13g2_nand2_2   "])
     status, out, err = pending_main(pending, verdicts[:1], capsys)
     assert status == 1
-    assert f"stave:check:tt/sg13g2_nand2_2  left out of {FRESH}: {NAND_SUMMARY}" in err.splitlines()
+    assert f"project:check:tt/sg13g2_nand2_2  left out of {FRESH}: {NAND_SUMMARY}" in err.splitlines()
 
 
 def test_stale_row_of_a_passed_cell_fails(tmp_path, verdicts, capsys):
-    pending = pending_file(tmp_path / "pending", [f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}",
-                                                  "stave:check:tt/sg13g2_inv_1  missed once"])
+    pending = pending_file(tmp_path / "pending", [f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}",
+                                                  "project:check:tt/sg13g2_inv_1  missed once"])
     status, out, err = pending_main(pending, verdicts[:1], capsys)
     assert status == 1
-    assert f"{pending}:7: stave:check:tt/sg13g2_inv_1 (sg13g2_inv_1 passed in {FRESH})" in err.splitlines()
+    assert f"{pending}:7: project:check:tt/sg13g2_inv_1 (sg13g2_inv_1 passed in {FRESH})" in err.splitlines()
     assert "nand2_2" not in err
 
 
 def test_row_for_a_corner_no_verdict_names_is_left_alone(tmp_path, verdicts, capsys):
-    pending = pending_file(tmp_path / "pending", [f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}",
-                                                  "stave:check:nokit/sg13g2_nand2_2  missed"])
+    pending = pending_file(tmp_path / "pending", [f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}",
+                                                  "project:check:nokit/sg13g2_nand2_2  missed"])
     status, out, err = pending_main(pending, verdicts[:1], capsys)
     assert status == 0, err
-    assert "stave:check:nokit/sg13g2_nand2_2 names a cell that no given verdict judged" in out
+    assert "project:check:nokit/sg13g2_nand2_2 names a cell that no given verdict judged" in out
 
 
 def test_row_for_a_cell_no_verdict_judged_is_left_alone(tmp_path, verdicts, capsys):
-    pending = pending_file(tmp_path / "pending", [f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}",
-                                                  "stave:check:tt/sg13g2_a221oi_1  missed"])
+    pending = pending_file(tmp_path / "pending", [f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}",
+                                                  "project:check:tt/sg13g2_a221oi_1  missed"])
     status, out, err = pending_main(pending, verdicts[:1], capsys)
     assert status == 0, err
-    assert "stave:check:tt/sg13g2_a221oi_1 names a cell that no given verdict judged" in out
+    assert "project:check:tt/sg13g2_a221oi_1 names a cell that no given verdict judged" in out
 
 
 def test_repeated_row_fails(tmp_path, verdicts, capsys):
-    row = f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"
+    row = f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"
     pending = pending_file(tmp_path / "pending", [row, row])
     status, out, err = pending_main(pending, verdicts[:1], capsys)
     assert status == 1 and "repeats line 6" in err
@@ -424,8 +424,8 @@ def test_repeated_row_fails(tmp_path, verdicts, capsys):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["fresh first", "aged first"])
 def test_two_verdicts_with_their_rows_pass(tmp_path, verdicts, capsys, order):
     pending = pending_file(tmp_path / "pending", [
-        f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}",
-        f"stave:check:{AGED_CORNER}/sg13g2_inv_1  {NAND_SUMMARY}"])
+        f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}",
+        f"project:check:{AGED_CORNER}/sg13g2_inv_1  {NAND_SUMMARY}"])
     status, out, err = pending_main(pending, [verdicts[index] for index in order], capsys)
     assert status == 0, err
     assert "read 2 verdicts and 2 left-out cells" in out
@@ -434,30 +434,30 @@ def test_two_verdicts_with_their_rows_pass(tmp_path, verdicts, capsys, order):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["fresh first", "aged first"])
 def test_two_verdicts_with_swapped_rows_fail(tmp_path, verdicts, capsys, order):
     pending = pending_file(tmp_path / "pending", [
-        f"stave:check:tt/sg13g2_inv_1  {NAND_SUMMARY}",
-        f"stave:check:{AGED_CORNER}/sg13g2_nand2_2  {NAND_SUMMARY}"])
+        f"project:check:tt/sg13g2_inv_1  {NAND_SUMMARY}",
+        f"project:check:{AGED_CORNER}/sg13g2_nand2_2  {NAND_SUMMARY}"])
     status, out, err = pending_main(pending, [verdicts[index] for index in order], capsys)
     assert status == 1
     lines = err.splitlines()
-    assert f"stave:check:tt/sg13g2_nand2_2  left out of {FRESH}: {NAND_SUMMARY}" in lines
-    assert f"stave:check:{AGED_CORNER}/sg13g2_inv_1  left out of {AGED}: {NAND_SUMMARY}" in lines
-    assert f"{pending}:6: stave:check:tt/sg13g2_inv_1 (sg13g2_inv_1 passed in {FRESH})" in lines
-    assert (f"{pending}:7: stave:check:{AGED_CORNER}/sg13g2_nand2_2 "
+    assert f"project:check:tt/sg13g2_nand2_2  left out of {FRESH}: {NAND_SUMMARY}" in lines
+    assert f"project:check:{AGED_CORNER}/sg13g2_inv_1  left out of {AGED}: {NAND_SUMMARY}" in lines
+    assert f"{pending}:6: project:check:tt/sg13g2_inv_1 (sg13g2_inv_1 passed in {FRESH})" in lines
+    assert (f"{pending}:7: project:check:{AGED_CORNER}/sg13g2_nand2_2 "
             f"(sg13g2_nand2_2 passed in {AGED})") in lines
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["fresh first", "aged first"])
 def test_two_verdicts_with_one_row_missing_fail(tmp_path, verdicts, capsys, order):
-    pending = pending_file(tmp_path / "pending", [f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"])
+    pending = pending_file(tmp_path / "pending", [f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"])
     status, out, err = pending_main(pending, [verdicts[index] for index in order], capsys)
     assert status == 1
-    assert err.splitlines()[1:] == [f"stave:check:{AGED_CORNER}/sg13g2_inv_1  left out of {AGED}: {NAND_SUMMARY}"]
+    assert err.splitlines()[1:] == [f"project:check:{AGED_CORNER}/sg13g2_inv_1  left out of {AGED}: {NAND_SUMMARY}"]
 
 
 def test_two_verdicts_of_one_corner_fail(tmp_path, verdicts, capsys):
     again = write_verdict(tmp_path / "again.json", verdict_data(
         "stave_other", "tt", {"sg13g2_inv_1": True}))
-    pending = pending_file(tmp_path / "pending", [f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"])
+    pending = pending_file(tmp_path / "pending", [f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"])
     status, out, err = pending_main(pending, [verdicts[0], again], capsys)
     assert status == 2 and "both judge corner tt" in err
 
@@ -466,18 +466,18 @@ def test_other_rows_are_left_alone(tmp_path, capsys):
     verdict = write_verdict(tmp_path / "verdict.json", verdict_data(
         AGED, AGED_CORNER, {"sg13g2_inv_1": True, "sg13g2_nand2_2": True}))
     pending = pending_file(tmp_path / "pending", [
-        "stave:corners:tt_10y_p058_k30  the aged typical corner is not built yet",
-        "stave:review:same_path  comes with the path check"])
+        "project:corners:tt_10y_p058_k30  the aged typical corner is not built yet",
+        "project:review:same_path  comes with the path check"])
     status, out, err = pending_main(pending, [verdict], capsys)
     assert status == 0, err
     assert out == f"stave.pending: read 1 verdict and 0 left-out cells, each with its row in {pending}\n"
 
 
 @pytest.mark.parametrize("content", [
-    b"stave:check:tt/sg13g2_nand2_2  caf\xe9 au lait\n",
-    b"  stave:check:tt/sg13g2_nand2_2  an indented row\n",
-    b"stave:check:tt_sg13g2_nand2_2  no corner\n",
-    b"stave:check:tt/sg13g2_nand2_2/A  too many parts\n",
+    b"project:check:tt/sg13g2_nand2_2  caf\xe9 au lait\n",
+    b"  project:check:tt/sg13g2_nand2_2  an indented row\n",
+    b"project:check:tt_sg13g2_nand2_2  no corner\n",
+    b"project:check:tt/sg13g2_nand2_2/A  too many parts\n",
 ], ids=["not UTF-8", "indented", "no slash", "two slashes"])
 def test_garbled_pending_fails(tmp_path, verdicts, capsys, content):
     pending = tmp_path / "pending"
@@ -496,7 +496,7 @@ def test_missing_pending_fails(tmp_path, verdicts, capsys):
 def test_garbled_verdict_fails_the_pending_check(tmp_path, verdicts, capsys, content):
     verdict = tmp_path / "verdict.json"
     verdict.write_text(content if isinstance(content, str) else json.dumps(content))
-    pending = pending_file(tmp_path / "pending", [f"stave:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"])
+    pending = pending_file(tmp_path / "pending", [f"project:check:tt/sg13g2_nand2_2  {NAND_SUMMARY}"])
     status, out, err = pending_main(pending, [verdicts[0], verdict], capsys)
     assert status == 2 and f"verdict {verdict}" in err
 
@@ -519,7 +519,7 @@ def test_pending_command_line(tmp_path, verdicts):
     run = subprocess.run([sys.executable, "-m", "stave.pending", "--pending", str(pending),
                           str(verdicts[1])], cwd=REPOSITORY, capture_output=True, text=True)
     assert run.returncode == 1
-    assert f"stave:check:{AGED_CORNER}/sg13g2_inv_1  left out of {AGED}: {NAND_SUMMARY}" in run.stderr
+    assert f"project:check:{AGED_CORNER}/sg13g2_inv_1  left out of {AGED}: {NAND_SUMMARY}" in run.stderr
 
 
 def test_project_pending_list_reads():

@@ -41,11 +41,19 @@ def cell_entry(passed, summary, worst, worst_of_kind, points=100):
 # SIGNOFF ARC ERROR
 
 @pytest.mark.parametrize("ngspice", [[95.0, 100.0], [100.0, 95.0]])
-def test_arc_error_by_hand_against_the_slowest_side_state(ngspice):
-    # 110 ps in the table against 100 ps, the larger ngspice value: (110 - 100) / 100 = +10 %
+def test_arc_error_by_hand_against_the_nearest_end_of_a_range(ngspice):
+    # 110 ps in the table against 95 to 100 ps, nearest 100 ps: (110 - 100) / 100 = +10 %
     item = arc_item(arc("sg13g2_nand2_2/tt/delay/A-Y@B/rise", 110.0, ngspice), Path("report.json"))
     assert item.ngspice_ps == 100.0
     assert item.error_pct == pytest.approx(10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ngspice", [[38.76, 40.93], [40.93, 38.76]])
+def test_table_below_a_range_takes_its_lower_end(ngspice):
+    # 37.5 ps against 38.76 to 40.93 ps: (37.5 - 38.76) / 38.76 = -3.25 %
+    item = arc_item(arc("sg13g2_mux2_1/tt/slew/A1-X@!A0&S/fall/between", 37.5, ngspice), Path("report.json"))
+    assert item.ngspice_ps == 38.76
+    assert item.error_pct == pytest.approx(-3.2508, abs=1e-4)
 
 
 def test_arc_item_name_parts():

@@ -26,7 +26,7 @@ The steps behind `make` are
 - `stave fit` fits the alpha-power law with its input-slope term at every index point of every table and prints, per table, the largest residual in ps and in percent, the points that ended on a bound and any point whose solver ran out of evaluations. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
 - `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. It prints the shift of every pMOS and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells.
 - `stave check` runs ngspice at points the fit never saw and compares them with what the libraries give. It judges the fit at the uniform shifts 1, 10, 15, 27 and 42 mV at every grid point, bilinear interpolation of the tables at 3 x 3 points per arc between the grid points at 0 and 10 mV, and every aged library under `build/age/` at its own per-pMOS shifts at the grid and off-grid points. The total error may be 5% of the simulated value or 2 ps, whichever is larger, and the aged-minus-fresh shift 10% of the simulated shift or 0.5 ps. It prints a histogram of each error kind and the ten worst points, writes `build/check/<library>/verdict.json`, `report.txt` and `histograms.png`, and exits with 1 when any point misses.
-- The merge (`python3 -m stave.merge --verdict`) reads the verdict and leaves out every cell that failed, naming it and its worst error, and writes the other cells. `python3 -m stave.pending` then fails when a left-out cell has no row `stave:check:<corner>/<cell>` in `signoff/pending`, or when such a row names a cell that passed.
+- The merge (`python3 -m stave.merge --verdict`) reads the verdict and leaves out every cell that failed, naming it and its worst error, and writes the other cells. `python3 -m stave.pending` then fails when a left-out cell has no row `project:check:<corner>/<cell>` in `signoff/pending`, or when such a row names a cell that passed.
 - `--prob` takes one probability for every input (`0.58`) or one per pin (`A=0.3,B=0.7`). Each condition is a corner of its own, such as `tt_10y_p020_k10`, so a second condition never overwrites the first.
 
 Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROOT, a probability outside 0 to 1) stops the run with one line before anything is written.
@@ -55,6 +55,6 @@ Three studies fix what every deck runs with, and four more measure the method. T
 
 - ngspice 45 with the kit's OSDI models, OpenSTA (`sta`) and Yosys, as installed on the machine.
 - Python 3.11 with numpy, scipy (the fit), liberty-parser, matplotlib, tqdm (the progress bar) and pytest, installed by `make` from `pyproject.toml`.
-- `signoff`, the project's sign-off command. It simulates our libraries again and judges them. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+- `signoff`, the project's sign-off command. It simulates our libraries again and judges them. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. Rows named after a signoff configuration (`sample:`, `stave:`) are signoff's own items, and rows of the project's own start with `project:`.
 
 The files `signoff/*.limits.toml` are exact copies of the specification's locked limits, made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.

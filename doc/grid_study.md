@@ -78,7 +78,7 @@ sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_mux2_1 ran the same stud
 | sg13g2_o21ai_1 | 4 | 8 x 10 | A2 to Y (A1=0 B1=1) cell_fall, 1885.2 ps, 12.2 fF, -12.48%, -43.69 ps | 2.50 | B1 to Y (A1=0 A2=1) rise_transition, 38.1 ps, 2.4 fF, +6.51%, +1.59 ps | 0.80 |
 | sg13g2_buf_8 | 2 | 7 x 8 | A to X cell_fall, 1885.2 ps, 94.1 fF, -6.03%, -21.04 ps | 1.21 | A to X cell_rise, 951.9 ps, 47.55 fF, -4.50%, -11.58 ps | 0.90 |
 | sg13g2_xnor2_1 | 3 | 8 x 9 | B to Y (A=0) cell_fall, 1885.2 ps, 12.2 fF, -10.92%, -44.16 ps | 2.18 | B to Y (A=0) cell_fall, 1885.2 ps, 3.8 fF, -3.92%, -10.17 ps | 0.78 |
-| sg13g2_mux2_1 | 2 | 7 x 8 | A0 to X (A1=1 S=0) cell_rise, 1885.2 ps, 12.2 fF, -6.33%, -24.78 ps | 1.27 | A0 to X (A1=1 S=0) rise_transition, 1885.2 ps, 6.6 fF, -4.76%, -4.88 ps | 0.95 |
+| sg13g2_mux2_1 | 4 | 7 x 10 | A0 to X (A1=1 S=0) cell_rise, 1885.2 ps, 12.2 fF, -6.33%, -24.78 ps | 1.27 | A0 to X (A1=1 S=0) rise_transition, 951.9 ps, 2.4 fF, -2.57%, -1.67 ps | 0.51 |
 
 | Cell | Round | Axis | Added | Called for by | At | % | ps |
 |---|---|---|---|---|---|---|---|
@@ -91,6 +91,8 @@ sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_mux2_1 ran the same stud
 | sg13g2_xnor2_1 | 1 | index_2 | 0.0122 pF | B to Y (A=0) cell_fall | 1885.2 ps, 12.2 fF | -10.92 | -44.16 |
 | sg13g2_xnor2_1 | 2 | index_2 | 0.0066 pF | B to Y (A=0) cell_fall | 1885.2 ps, 6.6 fF | -6.87 | -21.65 |
 | sg13g2_mux2_1 | 1 | index_2 | 0.0122 pF | A0 to X (A1=1 S=0) cell_rise | 1885.2 ps, 12.2 fF | -6.33 | -24.78 |
+| sg13g2_mux2_1 | 2 | index_2 | 0.0066 pF | A1 to X (A0=1 S=1) rise_transition | 1885.2 ps, 6.6 fF | -4.76 | -4.89 |
+| sg13g2_mux2_1 | 3 | index_2 | 0.0038 pF | A0 to X (A1=1 S=0) rise_transition | 951.9 ps, 3.8 fF | -4.06 | -2.83 |
 
 A first run of the same study with the 50 mV lattice finished its first round on the kit grids of o21ai_1, buf_8 and xnor2_1 before it was stopped for its cost. The shift surface misses there as it does for inv_1 and nand2_2, and rise_transition misses most.
 
@@ -99,6 +101,8 @@ A first run of the same study with the 50 mV lattice finished its first round on
 | sg13g2_o21ai_1 | B1 to Y (A1=1 A2=0) rise_transition, 1885.2 ps, 108 fF | +165.40 | +9.63 | 16.54 |
 | sg13g2_buf_8 | A to X rise_transition, 1263 ps, 94.1 fF | +52.24 | +1.61 | 3.22 |
 | sg13g2_xnor2_1 | B to Y (A=0) rise_transition, 329.4 ps, 12.2 fF | +80.38 | +4.42 | 8.04 |
+
+mux2_1 first stopped at 7 x 8 with its worst midpoint at 0.95 of the bound, and `stave check` then found its fresh library 1.12 times past the bound at the geometric midpoint of the first load interval (rise_transition at 1.78 ns and 3.49 fF). That is the margin the third design review asked for, so mux2_1 ran the study again with `--target 0.8`, which added 6.6 and 3.8 fF and left its worst midpoint at 0.51 of the bound.
 
 sg13g2_a221oi_1 has no grid of its own yet. Its first lattice round, 21 arcs at two shifts with a 45 kohm settling resistance, was stopped unfinished for its cost, and the cell keeps the kit's lists until its own run.
 
@@ -118,7 +122,7 @@ The refined grids hold the fresh tables, but not the shift at 50 mV. Every shift
 - Splitting intervals across such a turn only about halves the error each round. A run that refined on both surfaces went from 13.7 to 7.8 times the bound in one round while the grid grew from 7 x 7 to 11 x 11. At that rate it would need about five more rounds, each splitting most intervals along the turn, so it was stopped after its second round.
 - The delay shifts miss by less, up to 2.0 times the bound (cell_fall shift, -1.0 to -1.2 ps at 1885.2 ps and 86 to 173 fF), and cell_rise shift only through the 0.5 ps floor at 38.1 ps.
 
-`stave check` meets the same effect at its off-grid points of the aged condition, where nand2_2 misses at three points (`doc/check.md`). The finding stands in `signoff/pending` as `stave:grid:shift_surface` until a grid or a driver waveform holds the shift bound between the points.
+`stave check` meets the same effect at its off-grid points of the aged condition, where nand2_2 misses at three points (`doc/check.md`). The finding stands in `signoff/pending` as `project:grid:shift_surface` until a grid or a driver waveform holds the shift bound between the points.
 
 ## Cost
 
@@ -136,6 +140,6 @@ A refined deck holds 80 (inv_1) or 88 (nand2_2) points against the kit's 49. An 
 
 The shift-surface rows come from a later run of the same study with the 50 mV lattice added, `stave study grid --cells sample_cells.txt --jobs 5` without `--write` on commit 7f4695e, the same day. It chose the same points as the committed grids. The sweep at 1.574 ns is `python3 studies/ramp_end.py` on the same commit. The run that refined on both surfaces ran the same command with `--write` on the study code before its refinement was limited to the fresh surface, and was stopped after its second round without writing a grid.
 
-The second set's grids come from `stave study grid --cells grids/study_cells.txt --no-shift-surface --write --jobs 7` on 4754f95 with the option added in the working tree (committed with the grids in 368c164), 2026-12-20, 16 minutes on 7 workers after a first round served from the cache. That first round, and the shift rows above, come from `stave study grid` without `--no-shift-surface` and without `--write` on o21ai_1, buf_8 and xnor2_1 on 4754f95, the same day, stopped after its first round. Both runs used the settling of `decks/settle.toml` as committed in 4754f95.
+The second set's grids come from `stave study grid --cells grids/study_cells.txt --no-shift-surface --write --jobs 7` on 4754f95 with the option added in the working tree (committed with the grids in 368c164), 2026-12-20, 16 minutes on 7 workers after a first round served from the cache. That first round, and the shift rows above, come from `stave study grid` without `--no-shift-surface` and without `--write` on o21ai_1, buf_8 and xnor2_1 on 4754f95, the same day, stopped after its first round. Both runs used the settling of `decks/settle.toml` as committed in 4754f95. mux2_1's grid comes from `stave study grid --cells grids/fine_cells.txt --target 0.8 --no-shift-surface --write --jobs 6` on b53407a, the same day, 14 minutes on 6 workers, with mux2_1 settling at 24 kohm.
 
 The half-bound run was `stave study grid --cells cells.txt --fraction 1/400 --target 0.5` with `--write` on 894926d with uncommitted changes to the study code, the same day. This run replaced the grids it wrote.
