@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from stave import kit as kitmod
-from stave.characterize import Thresholds, arc_job, measure_arc
+from stave.characterize import Thresholds, arc_job, cell_timing, measure_arc
 from stave.runner import run_jobs
 from stave.sim import SimError, one_cell
 from stave.states import arcs
@@ -36,7 +36,8 @@ def main(argv=None) -> int:
 
     # SIMULATION
     shifts = [{}] + list(CONDITIONS.values())
-    jobs = [arc_job(logic.subcircuit, logic.netlist, arc, corner, corner.models, SLEWS, LOADS, shift)
+    timing = cell_timing(CELL)
+    jobs = [arc_job(logic.subcircuit, logic.netlist, arc, corner, corner.models, SLEWS, LOADS, shift, timing)
             for shift in shifts]
     entries, errors = run_jobs(jobs, setup.kit, arguments.build / "run", arguments.jobs, progress=False)
     if any(errors):
@@ -45,7 +46,7 @@ def main(argv=None) -> int:
 
     # MEASUREMENT
     thresholds = Thresholds.from_kit(setup.liberty.thresholds)
-    fresh, *aged = (measure_arc(entry, arc, SLEWS, LOADS, corner.vdd, thresholds)["tables"]["cell_rise"]
+    fresh, *aged = (measure_arc(entry, arc, SLEWS, LOADS, corner.vdd, thresholds, timing)["tables"]["cell_rise"]
                     for entry in entries)
     print(f"{CELL} {arc.id} cell_rise, shift at each input probability")
     heading = f"{'slew ns':>8}  {'load fF':>8}  {'fresh ps':>9}"

@@ -20,7 +20,7 @@
 - The fresh library's verdict holds the 0 mV off-grid points. Each aged library's verdict holds the unseen shifts, the 10 mV off-grid points and its own condition, since all three stand behind its tables.
 - A cell passes a library when every one of its points is within its bound. A cell that `stave age` left out fails the aged verdict.
 - `build/check/<library>/verdict.json` gives each cell's verdict, its point and miss counts, a one-line summary and its three worst points. `report.txt` holds the printed report and `histograms.png` the signed error over its bound for each set and kind.
-- `python3 -m stave.merge --verdict` leaves out every cell whose verdict failed and names it with its summary. `python3 -m stave.pending` fails until each left-out cell has the row `stave:check:<corner>/<cell>` in `signoff/pending`, and fails on a row for a cell that passed.
+- `python3 -m stave.merge --verdict` leaves out every cell whose verdict failed and names it with its summary. `python3 -m stave.pending` fails until each left-out cell has the row `project:check:<corner>/<cell>` in `signoff/pending`, and fails on a row for a cell that passed.
 
 ## The sample
 
@@ -53,7 +53,7 @@ The model is not at fault there. At the grid points of the same condition the wo
 
 The input is a straight ramp whose slope stops at once. Where the output's far slew threshold is crossed near the end of the ramp, the transition and its shift turn sharply along a line of the slew and load plane. `python3 studies/ramp_end.py`, run at 7f4695e, sweeps nand2_2 A to Y at 1.574 ns and 50 mV. The rise_transition shift falls from 7.49 ps at 100 fF to 3.65 ps at 210 fF, where the 80% crossing comes 91 ps before the ramp ends, and from 250 fF on, where it comes after, the shift climbs by 0.21 to 0.24 ps per fF to 28.16 ps at 340 fF.
 
-A turn this sharp only about halves its interpolation error for each halving of the interval, where a smooth bend would quarter it. `stave study grid` now measures the shift surface at 50 mV on its lattice beside the fresh surface and reports it, but refines only on the fresh surface. In the grid study run of `doc/grid_study.md` the shift surface misses its bound between the points of the committed grids, as that note gives in figures. The finding stands in `signoff/pending` as `stave:grid:shift_surface`.
+A turn this sharp only about halves its interpolation error for each halving of the interval, where a smooth bend would quarter it. `stave study grid` now measures the shift surface at 50 mV on its lattice beside the fresh surface and reports it, but refines only on the fresh surface. In the grid study run of `doc/grid_study.md` the shift surface misses its bound between the points of the committed grids, as that note gives in figures. The finding stands in `signoff/pending` as `project:grid:shift_surface`.
 
 ## The run
 
