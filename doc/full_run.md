@@ -71,6 +71,9 @@ The CI sample is inv_1, nand2_2 and buf_8. o21ai_1 is built and judged here but 
 | Run | Cores | Wall time | Of which |
 |---|---|---|---|
 | `.ci/run` on a fresh clone of b53407a, `taskset -c 6,7`, while `make` ran on all eight cores | 2 | 20 min 55 s | unit tests 1 min 54 s, sample sim 24 decks 7 min 40 s, sample check 36 decks 4 min 38 s, the four faults 3 min 9 s |
+| `.ci/run` on a fresh clone of 600e0b2, nothing else running | 8 | 10 min 25 s | unit tests 1 min 37 s, sample sim 24 decks 1 min 24 s, sample check 36 decks 1 min 41 s, the four faults 3 min 2 s |
+
+Both runs ended in SIGNOFF OPEN for the sample, with nand2_2's aged library as the one open item, and exit status 0. The two-core run shared the machine's memory and caches with a full `make`, so a quiet two-core machine should take less.
 
 ## Run
 
