@@ -24,3 +24,17 @@ def save_figure(figure, path: Path, dpi: int = 90) -> Path:
         plt.close(figure)
         partial.unlink(missing_ok=True)
     return path
+
+
+# A missing, unreadable or empty file raises the caller's own error type with one line
+def read_text(path: Path, what: str, error_type: type[Exception]) -> str:
+    path = Path(path)
+    if not path.is_file():
+        raise error_type(f"missing {what} {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise error_type(f"cannot read {what} {path}: {error}") from error
+    if not text.strip():
+        raise error_type(f"empty {what} {path}")
+    return text

@@ -7,6 +7,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from stave.files import read_text
+
 INDENT = "  "
 GENERATED = "/* Written by stave.merge from STAVE's own ngspice runs. Run make to write it again. */"
 LIBRARY_NAME = re.compile(r'library\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{')
@@ -46,7 +48,7 @@ class Verdict:
 
 def read_verdict(path: Path) -> Verdict:
     path = Path(path)
-    text = _read(path, "verdict", VerdictError)
+    text = read_text(path, "verdict", VerdictError)
     try:
         data = json.loads(text, object_pairs_hook=_refuse_duplicates)
     except _DuplicateKey as error:
@@ -129,7 +131,7 @@ def merge(header: Path, fragments: list[Path], out: Path,
 
 def _library_text(header: Path, fragments: list[Path],
                   verdict: Verdict | None) -> tuple[str, list[tuple[str, str, str]]]:
-    header_text = _read(header, "header")
+    header_text = read_text(header, "header", MergeError)
     if not header_text.lstrip().startswith("library ("):
         raise MergeError(f"header {header} does not start with 'library ('")
     if verdict is not None:
@@ -150,7 +152,7 @@ def _library_text(header: Path, fragments: list[Path],
     bodies = []
     owner = {}
     for path in fragments:
-        body = _read(path, "fragment")
+        body = read_text(path, "fragment", MergeError)
         match = CELL_NAME.match(body.lstrip())
         if match is None:
             raise MergeError(f"fragment {path} does not start with 'cell ('")
@@ -215,18 +217,6 @@ def _library_text(header: Path, fragments: list[Path],
 
 
 # TEXT HELPERS
-
-def _read(path: Path, what: str, error_type=MergeError) -> str:
-    if not path.is_file():
-        raise error_type(f"missing {what} {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise error_type(f"cannot read {what} {path}: {error}") from error
-    if not text.strip():
-        raise error_type(f"empty {what} {path}")
-    return text
-
 
 def _depth(text: str) -> int:
     # Braces inside quoted strings do not count

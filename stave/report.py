@@ -9,7 +9,7 @@ from pathlib import Path
 
 from stave import kit as kitmod
 from stave.age import AgeError, library_of_aged_corner
-from stave.files import write_atomic
+from stave.files import read_text, write_atomic
 from stave.merge import VerdictError, read_verdict
 from stave.sim import library_name
 
@@ -96,12 +96,9 @@ class Signoff:
 
 
 def _json(path: Path, what: str):
-    if not path.is_file():
-        raise ReportError(f"missing {what} {path}")
+    text = read_text(path, what, ReportError)
     try:
-        return json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReportError(f"cannot read {what} {path}: {error}") from None
+        return json.loads(text)
     except json.JSONDecodeError as error:
         raise ReportError(f"{what} {path} is not JSON: {error}") from None
 
@@ -135,12 +132,7 @@ def kit_figure(signoff: Signoff, corner: str) -> float | None:
 # KIT REFERENCE
 
 def kit_errors(path: Path) -> dict[str, list[float]]:
-    if not path.is_file():
-        raise ReportError(f"missing kit reference table {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReportError(f"cannot read kit reference table {path}: {error}") from None
+    text = read_text(path, "kit reference table", ReportError)
     reader = csv.reader(text.splitlines())
     header = next(reader, None)
     if header is None or tuple(name.strip() for name in header) != REFERENCE_COLUMNS:

@@ -44,11 +44,6 @@ class CellArcs:
     arcs: tuple[Arc, ...]
     index_1: tuple[float, ...]
     index_2: tuple[float, ...]
-    settle: Timing = Timing()
-
-    # The study's step fraction with this cell's settling time
-    def timing(self, timing: Timing) -> Timing:
-        return replace(timing, settle_floor=self.settle.settle_floor, settle_ohms=self.settle.settle_ohms)
 
 
 def arc_label(arc: Arc) -> str:
@@ -69,8 +64,7 @@ def cell_arcs(setup: Setup, workers: int, progress: bool = True) -> list[CellArc
         if len(grids) != 1:
             raise StudyError(f"{cell}: the kit gives its arcs {len(grids)} different grids")
         index_1, index_2 = grids.pop()
-        found.append(CellArcs(cell, logic[cell].subcircuit, logic[cell].netlist, arcs, index_1, index_2,
-                              cell_timing(cell)))
+        found.append(CellArcs(cell, logic[cell].subcircuit, logic[cell].netlist, arcs, index_1, index_2))
     return found
 
 
@@ -128,7 +122,8 @@ def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers:
     corner = setup.corner
     plan = []
     for cell in cells:
-        timings = (cell.timing(timing), halved(cell.timing(timing)))
+        own = cell_timing(cell.name, timing)
+        timings = (own, halved(own))
         # The slowest and the fastest entries are two corners of one small deck
         slews = [cell.index_1[0], cell.index_1[-1]]
         loads = [cell.index_2[0], cell.index_2[-1]]
@@ -332,6 +327,7 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
         if not active:
             break
         plan = []
+        timings = {cell.name: cell_timing(cell.name, timing) for cell in active}
         for cell in active:
             study = studies[cell.name]
             slews = [value * time_unit for value in lattice(study.index_1)]
@@ -341,14 +337,14 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
                     rows = slews[start:start + ROWS_PER_DECK]
                     for shift in (0.0,) if shift_mv is None else (0.0, shift_mv):
                         job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
-                                      rows, loads, _uniform(cell, shift), cell.timing(timing))
+                                      rows, loads, _uniform(cell, shift), timings[cell.name])
                         plan.append((cell, arc, shift, rows, loads, job))
         entries, errors = run_jobs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, progress)
         _raise(errors)
 
         measured = {}
         for (cell, arc, shift, rows, loads, _), entry in zip(plan, entries):
-            chunk = _measure(entry, arc, rows, loads, setup, cell.timing(timing))
+            chunk = _measure(entry, arc, rows, loads, setup, timings[cell.name])
             measured.setdefault((cell.name, arc.id, shift), []).append(chunk)
         found = {cell.name: [] for cell in active}
         for cell in active:

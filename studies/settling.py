@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from stave import kit as kitmod
-from stave.characterize import EDGE_START, Timing
-from stave.characterize import arc_job
+from stave.characterize import EDGE_START, Timing, arc_job
 from stave.raw import read_raw
 from stave.runner import run_jobs
 from stave.sim import SimError, grid, one_cell, uniform_shifts

@@ -8,6 +8,7 @@ from liberty.parser import parse_liberty
 
 from stave import merge as merge_module
 from stave import pending as pending_module
+from stave.files import read_text
 from stave.merge import MergeError, VerdictError, merge, read_verdict
 from stave.pending import read_pending
 
@@ -529,3 +530,26 @@ def test_project_pending_list_reads():
              if line.strip() and not line.lstrip().startswith("#")]
     assert len(rows) == len(lines)
     assert all(row.reason for row in rows)
+
+
+# SHARED READER
+
+class OwnError(Exception):
+    pass
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "missing header"), (b"", "empty header"), (b"  \n", "empty header"), (b"\xff\xfe", "cannot read header"),
+])
+def test_read_text_raises_the_callers_error(tmp_path, content, message):
+    path = tmp_path / "header.lib"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(OwnError, match=message):
+        read_text(path, "header", OwnError)
+
+
+def test_read_text_returns_the_text(tmp_path):
+    path = tmp_path / "header.lib"
+    path.write_text("library (x) {\n")
+    assert read_text(path, "header", OwnError) == "library (x) {\n"

@@ -115,7 +115,7 @@ def test_kit_median_over_all_rows_of_the_committed_case():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "the header is None"),
+    ("", "empty kit reference table"),
     ("cell,arc,table,own_ps,kit_ps\nsg13g2_inv_1,A-Y,cell_rise,1,1\n", "the header is"),
     ("cell,arc,timing_type,table,index,own_ps,kit_ps\n", "no rows"),
     ("cell,arc,timing_type,table,index,own_ps,kit_ps\nsg13g2_inv_1,A-Y,combinational,cell_rise,0 0,1.0\n",
