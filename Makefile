@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 CELLS ?= cells.txt
 CORNER ?= tt
 JOBS ?= $(shell nproc)
@@ -31,11 +32,17 @@ AGED_LIBRARY = $(word 2,$(AGED))
 all: lib
 
 # SET-UP
-setup: $(BUILD)/.setup
+# Debian's Python refuses pip install outside a virtual environment, so the
+# package goes into one under build/, made by the first python3 on PATH
+setup: $(VENV)/.setup
 
-$(BUILD)/.setup: pyproject.toml
+$(VENV)/.setup: pyproject.toml $(VENV)/pyvenv.cfg
 	$(PYTHON) -m pip install --quiet -e '.[test]'
-	mkdir -p $(BUILD) && touch $@
+	touch $@
+
+# A half-made environment is removed so that the next run starts it again
+$(VENV)/pyvenv.cfg:
+	python3 -m venv --clear $(VENV) || { rm -rf $(VENV); exit 1; }
 
 # MAIN JOB
 sim: setup

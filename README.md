@@ -13,6 +13,8 @@ Two commands do all the set-up and the work, from the project's root:
 | `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt (sim, fit, age and check) and merges the cells that passed the check, the fresh library into `build/lib/tt/` and the aged one into `build/lib/tt_10y_p058_k30/`. `signoff run signoff/stave.toml` then signs the two libraries off, and `make report` writes `build/report.md` with each cell's figures from signoff and from the check |
 | `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`: inv_1, nand2_2 and buf_8) with its check and the pending-list test of its verdicts, the tests that read the sample build, the named-arc test and then `signoff run signoff/sample.toml` |
 
+`make` and `make test` install the package into a virtual environment in `build/venv`, made with the first `python3` on PATH, because Debian's own Python is externally managed and refuses `pip install`. The commands below run in that environment, so activate it first with `. build/venv/bin/activate`, which puts its `stave` and `python` ahead on PATH.
+
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. STAVE sets `PDK=ihp-sg13g2` for its own ngspice runs and refuses any other kit name. Raw files go to `$STAVE_CACHE` (default `~/.cache/stave`), never into the project tree. `.ci/run` sets a fresh cache outside the clone and calls `make test`.
 
 The steps behind `make` are
@@ -26,7 +28,7 @@ The steps behind `make` are
 - `stave fit` fits the alpha-power law with its input-slope term at every index point of every table and prints, per table, the largest residual in ps and in percent, the points that ended on a bound and any point whose solver ran out of evaluations. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
 - `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. It prints the shift of every pMOS and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells.
 - `stave check` runs ngspice at points the fit never saw and compares them with what the libraries give. It judges the fit at the uniform shifts 1, 10, 15, 27 and 42 mV at every grid point, bilinear interpolation of the tables at 3 x 3 points per arc between the grid points at 0 and 10 mV, and every aged library under `build/age/` at its own per-pMOS shifts at the grid and off-grid points. The total error may be 5% of the simulated value or 2 ps, whichever is larger, and the aged-minus-fresh shift 10% of the simulated shift or 0.5 ps. It prints a histogram of each error kind and the ten worst points, writes `build/check/<library>/verdict.json`, `report.txt` and `histograms.png`, and exits with 1 when any point misses.
-- The merge (`python3 -m stave.merge --verdict`) reads the verdict and leaves out every cell that failed, naming it and its worst error, and writes the other cells. `python3 -m stave.pending` then fails when a left-out cell has no row `project:check:<corner>/<cell>` in `signoff/pending`, or when such a row names a cell that passed.
+- The merge (`python -m stave.merge --verdict`) reads the verdict and leaves out every cell that failed, naming it and its worst error, and writes the other cells. `python -m stave.pending` then fails when a left-out cell has no row `project:check:<corner>/<cell>` in `signoff/pending`, or when such a row names a cell that passed.
 - `--prob` takes one probability for every input (`0.58`) or one per pin (`A=0.3,B=0.7`). Each condition is a corner of its own, such as `tt_10y_p020_k10`, so a second condition never overwrites the first.
 
 Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROOT, a probability outside 0 to 1) stops the run with one line before anything is written.
@@ -43,18 +45,18 @@ Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROO
 
 Three studies fix what every deck runs with, and four more measure the method. Their notes name the run that made each figure.
 
-- `python3 studies/settling.py CELL...` measures how long each cell's output takes to settle within 1% of its rail, with every pMOS at 0 and 50 mV, and gives the settling time and resistance that `decks/settle.toml` sets for the cells that need more than the deck rule (`doc/settling_study.md`).
+- `python studies/settling.py CELL...` measures how long each cell's output takes to settle within 1% of its rail, with every pMOS at 0 and 50 mV, and gives the settling time and resistance that `decks/settle.toml` sets for the cells that need more than the deck rule (`doc/settling_study.md`).
 - `stave study timestep` fixes the largest time step so that the shift d(1 mV) - d(0) repeats within 0.05 ps when the step is halved (`doc/timestep_study.md`).
 - `stave study grid --write` measures the error of bilinear interpolation between index points. It adds index points where the fresh tables pass the bound of 5% or 2 ps, and reports the shift at 50 mV against 10% or 0.5 ps without refining on it. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`). `--no-shift-surface` leaves out the 50 mV lattice, which halves the runs.
 - `stave fit --dvt 0,5,20 --out build/study/spec_model` and `stave check --fit build/study/spec_model --dvt 1,10,15 --sets unseen` run the specification's own protocol, the plain alpha-power law on three shifts judged at three unseen ones (`doc/spec_model_study.md`).
 - `stave study exponent tests/fixtures/torino-table3.csv` fits the time exponent n to Table 3 of the Torino paper. The model keeps n = 1/6 and nothing gates on the fit (`doc/torino_exponent.md`).
-- `python3 studies/ramp_end.py` sweeps one transition shift across the end of the input ramp, where it turns sharply (`doc/grid_study.md`).
-- `python3 studies/buf8_slow_rise.py` runs sg13g2_buf_8's rise at both ends of the slew axis at the shifts of probability 0.2 and 0.8, where the aged rise is faster than the fresh one at slow slews (`doc/full_run.md`).
+- `python studies/ramp_end.py` sweeps one transition shift across the end of the input ramp, where it turns sharply (`doc/grid_study.md`).
+- `python studies/buf8_slow_rise.py` runs sg13g2_buf_8's rise at both ends of the slew axis at the shifts of probability 0.2 and 0.8, where the aged rise is faster than the fresh one at slow slews (`doc/full_run.md`).
 
 ## Tools the project needs
 
 - ngspice 45 with the kit's OSDI models, OpenSTA (`sta`) and Yosys, as installed on the machine.
-- Python 3.11 with numpy, scipy (the fit), liberty-parser, matplotlib, tqdm (the progress bar) and pytest, installed by `make` from `pyproject.toml`.
+- Python 3.11 or later with its venv module, which Debian ships as python3-venv and `.ci/run` installs where it is missing. `make` installs numpy, scipy (the fit), liberty-parser, matplotlib, tqdm (the progress bar) and pytest into `build/venv` from `pyproject.toml`.
 - `signoff`, the project's sign-off command. It simulates our libraries again and judges them. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. Rows named after a signoff configuration (`sample:`, `stave:`) are signoff's own items, and rows of the project's own start with `project:`.
 
 The files `signoff/*.limits.toml` are exact copies of the specification's locked limits, made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
