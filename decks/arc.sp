@@ -4,15 +4,13 @@
 .temp ${temperature}
 .option reltol=1e-4
 
-.param vdd=${vdd} slew=${first_slew} load=${first_load} period=${first_period}
-.param ramp={slew/0.6}
-.param rise_start=${edge_start}
-.param fall_start={rise_start+period}
+.param vdd=${vdd} slew=${first_slew} load=${first_load} vfrom=0 vto=${vdd}
 
-* Straight input ramp, 20% to 80% in slew; it rises, holds, then falls
+* Driver waveform, scaled by the slew, from rail vfrom to rail vto
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vin ${pin} 0 PWL(0 0 {rise_start} 0 {rise_start+ramp} {vdd} {fall_start} {vdd} {fall_start+ramp} 0)
+Vin ${pin} 0 PWL(
++ ${edge})
 ${side_sources}
 X1 ${ports} ${cell} ${shifts}
 Cload ${output} 0 {load}
@@ -20,37 +18,68 @@ Cload ${output} 0 {load}
 .control
 set num_threads=1
 set filetype=binary
-save v(${pin}) v(${output}) i(vin)
+set appendwrite
 * Each list ends in a spare 0, because ngspice cannot index a vector of one value
 compose slews values ${slews} 0
 compose loads values ${loads} 0
-compose periods values ${periods} 0
-compose steps values ${steps} 0
-compose stops values ${stops} 0
+compose ends values ${ends} 0
+compose rise_steps values ${rise_steps} 0
+compose rise_stops values ${rise_stops} 0
+compose fall_steps values ${fall_steps} 0
+compose fall_stops values ${fall_stops} 0
 let k = 0
 while k < ${points}
   let slew_k = slews[k]
   let load_k = loads[k]
-  let period_k = periods[k]
-  let step_k = steps[k]
-  let stop_k = stops[k]
+  let end_k = ends[k]
   alterparam slew = $$&slew_k
   alterparam load = $$&load_k
-  alterparam period = $$&period_k
+  set point_file = "${raw_dir}/point_$$&k"
+
+* Each edge starts from its own operating point and ends once the input edge is
+* over and the output is within 1% of its rail; the stop time is only a backstop
+  alterparam vfrom = 0
+  alterparam vto = ${vdd}
   reset
-  echo "STAVE point $$&k"
+  let step_k = rise_steps[k]
+  let stop_k = rise_stops[k]
+  save v(${pin}) v(${output}) i(vin)
+  stop when time > $$&end_k when v(${output}) ${rise_arrives}
+  echo "STAVE point $$&k rise"
   tran $$&step_k $$&stop_k 0 $$&step_k
   if $$sim_status <> 0
-    echo "STAVE failed point $$&k: simulation status"
+    echo "STAVE failed point $$&k: rise edge at slew $$&slew_k s, load $$&load_k F, simulation status"
     quit 1
   end
   let final_k = time[length(time) - 1]
-  if final_k < stop_k * 0.999999
-    echo "STAVE failed point $$&k: stopped at $$&final_k of $$&stop_k"
+  if final_k >= stop_k * 0.999999
+    echo "STAVE failed point $$&k: rise edge at slew $$&slew_k s, load $$&load_k F, output not at its rail by $$&stop_k s"
     quit 1
   end
-  set point_file = "${raw_dir}/point_$$&k"
   write {$$point_file}.raw v(${pin}) v(${output}) i(vin)
+  delete all
+
+  alterparam vfrom = ${vdd}
+  alterparam vto = 0
+  reset
+  let step_k = fall_steps[k]
+  let stop_k = fall_stops[k]
+  save v(${pin}) v(${output}) i(vin)
+  stop when time > $$&end_k when v(${output}) ${fall_arrives}
+  echo "STAVE point $$&k fall"
+  tran $$&step_k $$&stop_k 0 $$&step_k
+  if $$sim_status <> 0
+    echo "STAVE failed point $$&k: fall edge at slew $$&slew_k s, load $$&load_k F, simulation status"
+    quit 1
+  end
+  let final_k = time[length(time) - 1]
+  if final_k >= stop_k * 0.999999
+    echo "STAVE failed point $$&k: fall edge at slew $$&slew_k s, load $$&load_k F, output not at its rail by $$&stop_k s"
+    quit 1
+  end
+  write {$$point_file}.raw v(${pin}) v(${output}) i(vin)
+  delete all
+
   let k = k + 1
 end
 quit 0

@@ -1,131 +1,79 @@
-import tomllib
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
 from stave import measure
 from stave.decks import render, spice_number
+from stave.driver import Driver, read_driver
 from stave.netlist import Subcircuit, shift_parameter
-from stave.raw import read_raw
-from stave.runner import RAW_DIR, Job
+from stave.raw import RawError, read_plots
+from stave.runner import RAW_DIR, Job, run_jobs
 from stave.states import Arc
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+EDGES = ("rise", "fall")
 
-# Input edge starts after a short quiet time so the operating point settles first
-EDGE_START = 50e-12
+# An edge has arrived when its output is this close to the rail, as a share of the swing
+ARRIVAL = 0.01
 
-
-SETTLE_FILE = Path(__file__).resolve().parent.parent / "decks" / "settle.toml"
+# PROBE
+# Every arc and grid is first run once at 0 mV with a coarse step, only to learn how
+# long each output transition takes and when each edge arrives. Its step follows the
+# input edge plus 12 kohm times the load, and its backstop allows 50 kohm.
+PROBE_FRACTION = 1 / 40
+PROBE_OHMS = 12e3
+PROBE_BACKSTOP_OHMS = 50e3
+PROBE_BACKSTOP_SHARE = 40
+PROBE_BACKSTOP_FLOOR = 2e-9
 
 
 class TimingError(Exception):
     pass
 
 
-# Each edge gets its ramp plus 200 ps and 12 kohm times the load to settle, or the
-# cell's own time and resistance from decks/settle.toml. The reader refuses a point
-# whose output is not within 1% of its rail by the next edge. The largest step is a
-# fixed share of the shorter of the ramp and 12 kohm times the load, plus 200 ps,
-# whatever the cell settles with, so that a longer settling time leaves the step as
-# the time-step study fixed it.
+# The largest step of an edge is a share of its output's 20% to 80% time at 0 mV,
+# the same at every shift of the point. The input edge needs no share of it, since
+# ngspice steps onto every corner of the driver waveform and shortens the step after
+# each. The backstop lets a shifted edge take ten times as long to arrive as the probe.
 @dataclass(frozen=True)
-class Timing:
-    settle_ohms: float = 12e3
-    settle_floor: float = 200e-12
-    step_fraction: float = 1 / 400
-    step_floor: float = 0.5e-12
-    step_ohms: float = 12e3
-    step_window: float = 200e-12
+class StepRule:
+    fraction: float = 1 / 400
+    floor: float = 0.05e-12
+    backstop: float = 10.0
 
-    def period(self, slew: float, load: float) -> float:
-        return six_digits(slew / 0.6 + self.settle_floor + self.settle_ohms * load)
+    def step(self, transition: float) -> float:
+        return six_digits(max(self.floor, self.fraction * transition))
 
-    def step(self, slew: float, load: float) -> float:
-        shortest = min(slew / 0.6, self.step_ohms * load) + self.step_window
-        return max(self.step_floor, self.step_fraction * shortest)
+    def stop(self, arrival: float) -> float:
+        return six_digits(self.backstop * arrival)
 
-
-SETTLE_KEYS = ("settle_ps", "settle_kohm", "needed_ps", "needed_kohm", "at")
-
-
-def read_settle(path: Path = SETTLE_FILE) -> dict[str, tuple[float, float]]:
-    path = Path(path)
-    if not path.is_file():
-        raise TimingError(f"settling file {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TimingError(f"{path}: {error}") from error
-    found = {}
-    for cell, entry in data.items():
-        if not isinstance(entry, dict):
-            raise TimingError(f"{path}: {cell} is not a table")
-        if set(entry) != set(SETTLE_KEYS):
-            raise TimingError(f"{path}: {cell} needs exactly {', '.join(SETTLE_KEYS)}")
-        values = [entry[key] for key in SETTLE_KEYS[:4]]
-        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values):
-            raise TimingError(f"{path}: {cell} {', '.join(SETTLE_KEYS[:4])} must be numbers")
-        settle_ps, settle_kohm, needed_ps, needed_kohm = (float(value) for value in values)
-        # A cell never settles for less than it was measured to need, nor for less than the rule's 200 ps
-        if settle_ps < Timing().settle_floor * 1e12:
-            raise TimingError(f"{path}: {cell} settles for less than the deck rule's 200 ps")
-        if settle_ps < needed_ps or settle_kohm < needed_kohm or settle_kohm <= 0:
-            raise TimingError(f"{path}: {cell} settles for less than its needed_ps and needed_kohm")
-        found[cell] = (settle_ps * 1e-12, settle_kohm * 1e3)
-    return found
-
-
-def cell_timing(cell: str, timing: Timing = Timing(), path: Path = SETTLE_FILE) -> Timing:
-    own = read_settle(path).get(cell)
-    if own is None:
-        return timing
-    return replace(timing, settle_floor=own[0], settle_ohms=own[1])
+    def halved(self) -> "StepRule":
+        return replace(self, fraction=self.fraction / 2, floor=self.floor / 2)
 
 
 # ngspice substitutes a vector into a command with six digits, so every per-point
-# time is rounded to six digits before both the deck and the measurement use it.
+# time is rounded to six digits before both the deck and the measurement use it
 def six_digits(value: float) -> float:
     return float(f"{value:.6g}")
+
+
+# The end of the input edge is rounded up, so that the deck never stops before it
+def six_digits_up(value: float) -> float:
+    rounded = six_digits(value)
+    return rounded if rounded >= value else six_digits(value * (1 + 5e-6))
 
 
 def grid_points(index_1, index_2) -> list[tuple[int, int, float, float]]:
     return [(i, j, slew, load) for i, slew in enumerate(index_1) for j, load in enumerate(index_2)]
 
 
-def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index_1, index_2,
-            shifts: dict[str, float], timing: Timing = Timing()) -> Job:
-    points = grid_points(index_1, index_2)
-    periods = [timing.period(slew, load) for _, _, slew, load in points]
-    steps = [timing.step(slew, load) for _, _, slew, load in points]
-    stops = [six_digits(EDGE_START + 2 * period) for period in periods]
-    side = "\n".join(
-        f"V_{name} {name} 0 {spice_number(corner.vdd * value)}" for name, value in arc.side.items()
-    )
-    shift_text = " ".join(
-        f"{shift_parameter(device.name)}={spice_number(shifts.get(device.name, 0.0))}" for device in cell.pmos
-    )
-    deck = render(
-        "arc", arc=arc.id, cell=cell.name, corner=corner.name, models=models, netlist="netlist.sp",
-        temperature=spice_number(corner.temperature), vdd=spice_number(corner.vdd),
-        first_slew=spice_number(points[0][2]), first_load=spice_number(points[0][3]),
-        first_period=spice_number(periods[0]), edge_start=spice_number(EDGE_START),
-        pin=arc.related_pin, output=arc.pin, side_sources=side, ports=" ".join(cell.ports),
-        shifts=shift_text,
-        slews=" ".join(spice_number(p[2]) for p in points),
-        loads=" ".join(spice_number(p[3]) for p in points),
-        periods=" ".join(spice_number(value) for value in periods),
-        steps=" ".join(spice_number(value) for value in steps),
-        stops=" ".join(spice_number(value) for value in stops),
-        raw_dir=RAW_DIR, points=len(points),
-    )
-    label = arc.id + "".join(f" {name}={value * 1e3:g}mV" for name, value in sorted(shifts.items()) if value)
-    return Job("arc", cell.name, label, deck, netlist, raw_files=len(points),
-               checks={"stops": stops, "input": f"v({arc.related_pin.lower()})", "vdd": corner.vdd})
+def output_edge(arc: Arc, input_edge: str) -> str:
+    if arc.timing_sense == "positive_unate":
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
 
 
-# MEASUREMENT
+# THRESHOLDS
 
 @dataclass(frozen=True)
 class Thresholds:
@@ -147,49 +95,200 @@ class Thresholds:
             values["slew_lower_threshold_pct_fall"], values["slew_upper_threshold_pct_fall"],
         )
 
+    # One deck waveform serves both edges, the falling one as the mirror image, so
+    # the falling thresholds must mirror the rising ones
+    def driver_span(self) -> tuple[float, float]:
+        if (self.slew_lower_rise, self.slew_upper_rise) != (self.slew_lower_fall, self.slew_upper_fall):
+            raise TimingError("the kit's rising and falling slew thresholds differ; the driver edge needs them equal")
+        return self.slew_lower_rise, self.slew_upper_rise
 
-def measure_point(path, arc: Arc, vdd: float, period: float, thresholds: Thresholds) -> dict[str, float]:
-    raw = read_raw(path)
-    time = raw.time
-    vin = raw.vector(f"v({arc.related_pin.lower()})")
-    vout = raw.vector(f"v({arc.pin.lower()})")
-    current = raw.vector("i(vin)")
-    rise_start = EDGE_START
-    fall_start = EDGE_START + period
-    positive = arc.timing_sense == "positive_unate"
 
+# DECKS
+
+@dataclass(frozen=True)
+class Scale:
+    steps: dict
+    stops: dict
+
+
+def edge_ends(driver: Driver, thresholds: Thresholds, slews) -> list[float]:
+    span = thresholds.driver_span()
+    return [six_digits_up(driver.length(six_digits(slew), *span)) for slew in slews]
+
+
+def probe_scales(driver: Driver, thresholds: Thresholds, index_1, index_2) -> list[Scale]:
+    span = thresholds.driver_span()
+    scales = []
+    for _, _, slew, load in grid_points(index_1, index_2):
+        length = driver.length(slew, *span)
+        step = six_digits(PROBE_FRACTION * (length + PROBE_OHMS * load))
+        stop = six_digits(PROBE_BACKSTOP_SHARE * (length + PROBE_BACKSTOP_OHMS * load) + PROBE_BACKSTOP_FLOOR)
+        scales.append(Scale({edge: step for edge in EDGES}, {edge: stop for edge in EDGES}))
+    return scales
+
+
+def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index_1, index_2,
+            shifts: dict[str, float], scales: list[Scale], thresholds: Thresholds, driver: Driver,
+            kind: str = "arc") -> Job:
+    points = grid_points(index_1, index_2)
+    if len(scales) != len(points):
+        raise TimingError(f"{arc.id}: {len(scales)} step scales for {len(points)} points")
+    ends = edge_ends(driver, thresholds, [slew for _, _, slew, _ in points])
+    side = "\n".join(
+        f"V_{name} {name} 0 {spice_number(corner.vdd * value)}" for name, value in arc.side.items()
+    )
+    shift_text = " ".join(
+        f"{shift_parameter(device.name)}={spice_number(shifts.get(device.name, 0.0))}" for device in cell.pmos
+    )
+    arrives = {edge: _arrives(output_edge(arc, edge), corner.vdd) for edge in EDGES}
+    lists = {f"{edge}_{what}": " ".join(spice_number(getattr(scale, what)[edge]) for scale in scales)
+             for edge in EDGES for what in ("steps", "stops")}
+    deck = render(
+        "arc", arc=arc.id, cell=cell.name, corner=corner.name, models=models, netlist="netlist.sp",
+        temperature=spice_number(corner.temperature), vdd=spice_number(corner.vdd),
+        first_slew=spice_number(six_digits(points[0][2])), first_load=spice_number(six_digits(points[0][3])),
+        edge=driver.pwl(*thresholds.driver_span()),
+        pin=arc.related_pin, output=arc.pin, side_sources=side, ports=" ".join(cell.ports),
+        shifts=shift_text, rise_arrives=arrives["rise"], fall_arrives=arrives["fall"],
+        slews=" ".join(spice_number(six_digits(p[2])) for p in points),
+        loads=" ".join(spice_number(six_digits(p[3])) for p in points),
+        ends=" ".join(spice_number(value) for value in ends),
+        raw_dir=RAW_DIR, points=len(points), **lists,
+    )
+    label = arc.id + "".join(f" {name}={value * 1e3:g}mV" for name, value in sorted(shifts.items()) if value)
+    finals = {edge: corner.vdd if output_edge(arc, edge) == "rise" else 0.0 for edge in EDGES}
+    return Job(kind, cell.name, label, deck, netlist, raw_files=len(points),
+               checks={"ends": ends, "stops": {edge: [scale.stops[edge] for scale in scales] for edge in EDGES},
+                       "input": f"v({arc.related_pin.lower()})", "output": f"v({arc.pin.lower()})",
+                       "finals": finals, "vdd": corner.vdd, "arrival": ARRIVAL})
+
+
+def _arrives(direction: str, vdd: float) -> str:
+    if direction == "rise":
+        return f"> {spice_number((1 - ARRIVAL) * vdd)}"
+    return f"< {spice_number(ARRIVAL * vdd)}"
+
+
+# RUNS
+
+@dataclass(frozen=True)
+class ArcRun:
+    cell: Subcircuit
+    netlist: str
+    arc: Arc
+    corner: object
+    index_1: tuple
+    index_2: tuple
+    shifts: dict
+
+    @property
+    def grid_key(self) -> tuple:
+        return (self.cell.name, self.arc.id, self.corner.name, tuple(self.index_1), tuple(self.index_2))
+
+
+# Probes first, one per arc and grid, then every requested run with the steps and
+# backstops that its probe gives. A run whose probe failed fails with the probe's error.
+def run_arcs(runs: list[ArcRun], kit, run_root, workers: int, thresholds: Thresholds, progress: bool = True,
+             rule: StepRule = StepRule(), driver: Driver | None = None):
+    driver = driver or read_driver()
+    probes = {}
+    for run in runs:
+        if run.grid_key not in probes:
+            scales = probe_scales(driver, thresholds, run.index_1, run.index_2)
+            probes[run.grid_key] = (run, arc_job(run.cell, run.netlist, run.arc, run.corner, run.corner.models,
+                                                 run.index_1, run.index_2, {}, scales, thresholds, driver, "probe"))
+    keys = list(probes)
+    entries, errors = run_jobs([probes[key][1] for key in keys], kit, run_root, workers, progress, "probe decks")
+    learned = {}
+    for key, entry, error in zip(keys, entries, errors):
+        run = probes[key][0]
+        if error:
+            learned[key] = error
+            continue
+        try:
+            learned[key] = scales_from_probe(entry, run.arc, run.index_1, run.index_2, run.corner.vdd, thresholds,
+                                             driver, rule)
+        except (measure.MeasureError, RawError, TimingError) as failure:
+            learned[key] = f"{run.cell.name} probe {run.arc.id}: {failure}"
+
+    jobs, where = [], []
+    results = [None] * len(runs)
+    failures = [None] * len(runs)
+    for number, run in enumerate(runs):
+        scales = learned[run.grid_key]
+        if isinstance(scales, str):
+            failures[number] = scales
+            continue
+        jobs.append(arc_job(run.cell, run.netlist, run.arc, run.corner, run.corner.models, run.index_1,
+                            run.index_2, run.shifts, scales, thresholds, driver))
+        where.append(number)
+    entries, errors = run_jobs(jobs, kit, run_root, workers, progress)
+    for number, entry, error in zip(where, entries, errors):
+        results[number], failures[number] = entry, error
+    return results, failures
+
+
+def scales_from_probe(entry, arc: Arc, index_1, index_2, vdd: float, thresholds: Thresholds, driver: Driver,
+                      rule: StepRule) -> list[Scale]:
+    ends = edge_ends(driver, thresholds, index_1)
+    scales = []
+    for number, (i, _, slew, load) in enumerate(grid_points(index_1, index_2)):
+        values = measure_point(entry / f"point_{number}.raw", arc, vdd, thresholds, ends[i], slew, load)
+        steps = {edge: rule.step(values[f"{output_edge(arc, edge)}_transition"]) for edge in EDGES}
+        stops = {edge: rule.stop(values[f"arrival_{edge}"]) for edge in EDGES}
+        scales.append(Scale(steps, stops))
+    return scales
+
+
+# MEASUREMENT
+
+def measure_point(path, arc: Arc, vdd: float, thresholds: Thresholds, edge_end: float,
+                  slew: float = 0.0, load: float = 0.0) -> dict[str, float]:
+    plots = read_plots(path)
+    if len(plots) != len(EDGES):
+        raise measure.MeasureError(f"{path} holds {len(plots)} plots, not one for each input edge")
     values = {}
-    edges = (("rise", rise_start, fall_start), ("fall", fall_start, time[-1]))
-    for in_dir, start, end in edges:
-        out_dir = in_dir if positive else ("fall" if in_dir == "rise" else "rise")
-        final = vdd if out_dir == "rise" else 0.0
-        measure.settled(time, vout, vdd, final, end)
-        in_pct = thresholds.input_rise if in_dir == "rise" else thresholds.input_fall
-        out_pct = thresholds.output_rise if out_dir == "rise" else thresholds.output_fall
-        lower = thresholds.slew_lower_rise if out_dir == "rise" else thresholds.slew_lower_fall
-        upper = thresholds.slew_upper_rise if out_dir == "rise" else thresholds.slew_upper_fall
-        values[f"cell_{out_dir}"] = measure.delay(time, vin, vout, vdd, in_dir, out_dir, start, in_pct, out_pct)
-        values[f"{out_dir}_transition"] = measure.transition(time, vout, vdd, out_dir, start, lower, upper)
-        # Charge the source delivers from this edge until the next; ngspice's i(vin) flows into its + node
-        charge = measure.charge(time, current, start, end)
+    for in_dir, raw in zip(EDGES, plots):
+        where = f"{in_dir} edge at slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF"
+        try:
+            time = raw.time
+            vin = raw.vector(f"v({arc.related_pin.lower()})")
+            vout = raw.vector(f"v({arc.pin.lower()})")
+            current = raw.vector("i(vin)")
+        except RawError as error:
+            raise measure.MeasureError(f"{where}: {error}") from error
+        out_dir = output_edge(arc, in_dir)
+        try:
+            measure.settled(time, vout, vdd, vdd if out_dir == "rise" else 0.0, time[-1], 100 * ARRIVAL)
+            in_pct = thresholds.input_rise if in_dir == "rise" else thresholds.input_fall
+            out_pct = thresholds.output_rise if out_dir == "rise" else thresholds.output_fall
+            lower = thresholds.slew_lower_rise if out_dir == "rise" else thresholds.slew_lower_fall
+            upper = thresholds.slew_upper_rise if out_dir == "rise" else thresholds.slew_upper_fall
+            values[f"cell_{out_dir}"] = measure.delay(time, vin, vout, vdd, in_dir, out_dir, 0.0, in_pct, out_pct)
+            values[f"{out_dir}_transition"] = measure.transition(time, vout, vdd, out_dir, 0.0, lower, upper)
+            # Charge over the whole input edge; ngspice's i(vin) flows into its + node
+            charge = measure.charge(time, current, 0.0, edge_end)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{where}: {error}") from error
         values[f"charge_{in_dir}"] = -charge if in_dir == "rise" else charge
+        values[f"arrival_{in_dir}"] = float(time[-1])
     return values
 
 
 def measure_arc(entry, arc: Arc, index_1, index_2, vdd: float, thresholds: Thresholds,
-                timing: Timing = Timing()) -> dict:
+                driver: Driver | None = None) -> dict:
+    driver = driver or read_driver()
+    ends = edge_ends(driver, thresholds, index_1)
     tables = {name: np.zeros((len(index_1), len(index_2))) for name in TABLES}
     charges = {"rise": None, "fall": None}
     for number, (i, j, slew, load) in enumerate(grid_points(index_1, index_2)):
-        path = entry / f"point_{number}.raw"
         try:
-            values = measure_point(path, arc, vdd, timing.period(slew, load), thresholds)
+            values = measure_point(entry / f"point_{number}.raw", arc, vdd, thresholds, ends[i], slew, load)
         except measure.MeasureError as error:
-            raise measure.MeasureError(
-                f"{arc.id} at slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF: {error}"
-            ) from error
+            raise measure.MeasureError(f"{arc.id}: {error}") from error
         for name in TABLES:
             tables[name][i, j] = values[name]
         if number == 0:
             charges = {"rise": values["charge_rise"], "fall": values["charge_fall"]}
     return {"tables": tables, "capacitance": {edge: charge / vdd for edge, charge in charges.items()}}
+

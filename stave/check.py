@@ -7,7 +7,7 @@ import numpy as np
 
 from stave import kit as kitmod
 from stave.age import library_of_aged_corner
-from stave.characterize import TABLES, Thresholds, Timing, arc_job, measure_arc
+from stave.characterize import TABLES, ArcRun, Thresholds, TimingError, measure_arc, run_arcs
 from stave.files import save_figure, write_atomic
 from stave.fit import FitError, predict, read_record
 from stave.interpolate import TableError, bilinear
@@ -15,7 +15,6 @@ from stave.kit_liberty import KitLiberty
 from stave.measure import MeasureError
 from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.raw import RawError
-from stave.runner import run_jobs
 from stave.sim import library_name, uniform_shifts
 from stave.states import Arc
 
@@ -381,40 +380,31 @@ def _needs_off_grid(entry: CellInputs, sets) -> bool:
     return "off_grid" in sets or any(entry.aged.values())
 
 
-# The check settles each point as long as stave sim did
-def record_timing(cell: str, record: dict) -> Timing:
-    values = [record.get(key) for key in ("settle_floor_s", "settle_ohms")]
-    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 for value in values):
-        raise CheckError(f"{cell}: the sim record gives no settling time (settle_floor_s and settle_ohms); "
-                         f"run stave sim again")
-    return Timing(settle_floor=float(values[0]), settle_ohms=float(values[1]))
-
-
 def simulate(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, inputs: dict, runs, build: Path,
              workers: int, progress: bool) -> dict[Run, dict]:
     subcircuits = {}
     for cell in inputs:
         text = kitmod.subcircuit(kit, cell)
         subcircuits[cell] = (parse_subcircuit(text), shifted_netlist(text))
-    timings = {cell: record_timing(cell, entry.record) for cell, entry in inputs.items()}
-    jobs = []
+    thresholds = Thresholds.from_kit(liberty.thresholds)
+    requests = []
     for run, shifts in runs:
         subcircuit, netlist = subcircuits[run.cell]
         arc = inputs[run.cell].arcs[run.arc]
-        jobs.append(arc_job(subcircuit, netlist, arc, corner, corner.models, list(run.slews), list(run.loads),
-                            shifts, timings[run.cell]))
-    entries, errors = run_jobs(jobs, kit, Path(build) / "run", workers, progress)
+        requests.append(ArcRun(subcircuit, netlist, arc, corner, tuple(run.slews), tuple(run.loads), shifts))
+    try:
+        entries, errors = run_arcs(requests, kit, Path(build) / "run", workers, thresholds, progress)
+    except TimingError as error:
+        raise CheckError(str(error)) from error
     failed = [error for error in errors if error]
     if failed:
         raise CheckError(f"{len(failed)} check deck(s) failed:\n  " + "\n  ".join(failed))
 
-    thresholds = Thresholds.from_kit(liberty.thresholds)
     measured = {}
     for (run, _), entry in zip(runs, entries):
         arc = inputs[run.cell].arcs[run.arc]
         try:
-            result = measure_arc(entry, arc, list(run.slews), list(run.loads), corner.vdd, thresholds,
-                                 timings[run.cell])
+            result = measure_arc(entry, arc, list(run.slews), list(run.loads), corner.vdd, thresholds)
         except (MeasureError, RawError) as error:
             raise CheckError(f"{run.cell} {run.arc} at {run.label}: {error}") from error
         measured[run] = result["tables"]

@@ -8,7 +8,8 @@ from stave import age as agemod
 from stave import check as checkmod
 from stave import exponent
 from stave import study
-from stave.characterize import Timing, TimingError
+from stave.characterize import StepRule, TimingError
+from stave.driver import DriverError
 from stave import kit as kitmod
 from stave.fit import FitError, fit_cells, simulated_cells
 from stave.fit import report as fit_report
@@ -165,21 +166,26 @@ def parser() -> argparse.ArgumentParser:
 
     studies = commands.add_parser("study", help="time-step and between-point studies")
     kinds = studies.add_subparsers(dest="study", required=True)
-    timestep = kinds.add_parser("timestep", help="d(1 mV) - d(0) at the step fraction and at half of it")
+    timestep = kinds.add_parser("timestep", help="values and shifts at the step fraction and at half of it")
     grid = kinds.add_parser("grid", help="bilinear error at the midpoints of the grid, with refinement")
-    for kind in (timestep, grid):
+    driver = kinds.add_parser("driver", help="the driver waveform from a chain of sg13g2_inv_1 at a fanout of four")
+    for kind in (timestep, grid, driver):
         kind.add_argument("--cells", type=Path, required=True, help="file with one cell name a line")
         kind.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
         kind.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
-        kind.add_argument("--fraction", type=_fraction, default=Timing().step_fraction,
-                          help="largest step as a share of the point's window (default the current Timing)")
         kind.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
         kind.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
         kind.add_argument("--quiet", action="store_true", help="no progress bar")
     torino = kinds.add_parser("exponent", help="fit the NBTI time exponent n to a table of frequency against years")
     torino.add_argument("table", type=Path, help="CSV of maximum frequency in MHz, year against probability")
     torino.add_argument("--plot", type=Path, help="PNG of the delay growth and the fitted curves")
+    timestep.add_argument("--fraction", type=_fraction, default=StepRule().fraction,
+                          help="largest step as a share of the output's 20%% to 80%% time (default the current rule)")
     timestep.add_argument("--attempts", type=_count, default=3, help="halvings of the fraction to try (default 3)")
+    driver.add_argument("--tolerance", type=_positive, default=study.DRIVER_TOLERANCE,
+                        help=f"first chord tolerance of the resampled shape, as a share of the swing "
+                             f"(default {study.DRIVER_TOLERANCE:g})")
+    driver.add_argument("--write", action="store_true", help="write decks/driver.toml")
     grid.add_argument("--rounds", type=_count, default=6, help="lattice rounds at most (default 6)")
     grid.add_argument("--no-shift-surface", action="store_true",
                       help="leave out the lattice at 50 mV, which is reported and never refined on")
@@ -211,7 +217,7 @@ def main(argv=None) -> int:
             return _study(arguments)
     except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError,
             FitError, StressError, agemod.AgeError, checkmod.CheckError, exponent.ExponentError, RunError,
-            TimingError) as error:
+            TimingError, DriverError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
         return 1
     return 0
@@ -292,8 +298,12 @@ def _study_command(arguments) -> str:
     words = ["stave", "study", arguments.study, "--cells", str(arguments.cells)]
     if arguments.corner != "tt":
         words += ["--corner", arguments.corner]
-    if arguments.fraction != Timing().step_fraction:
+    if arguments.study == "timestep" and arguments.fraction != StepRule().fraction:
         words += ["--fraction", f"1/{1 / arguments.fraction:g}"]
+    if arguments.study == "driver" and arguments.tolerance != study.DRIVER_TOLERANCE:
+        words += ["--tolerance", f"{arguments.tolerance:g}"]
+    if arguments.study == "driver" and arguments.write:
+        words.append("--write")
     if arguments.study == "grid" and arguments.target != study.TARGET:
         words += ["--target", f"{arguments.target:g}"]
     if arguments.study == "grid" and arguments.no_shift_surface:
@@ -326,7 +336,18 @@ def _study(arguments) -> int:
         print(f"step fraction 1/{1 / fixed:g} holds the rule")
         return 0
 
-    results = study.grid_study(setup, cells, Timing(step_fraction=arguments.fraction), arguments.rounds,
+    if arguments.study == "driver":
+        result = study.driver_study(setup, cells, arguments.tolerance, arguments.jobs, progress)
+        print(study.driver_report(result))
+        if result.shape is None:
+            print("no resampled shape holds the rule; decks/driver.toml not written")
+            return 1
+        if arguments.write:
+            for line in study.write_driver(result, command):
+                print(line)
+        return 0
+
+    results = study.grid_study(setup, cells, arguments.rounds,
                                arguments.jobs, progress, log=lambda text: print(text, flush=True),
                                target=arguments.target,
                                shift_mv=None if arguments.no_shift_surface else study.SHIFT_SURFACE_MV)

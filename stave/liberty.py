@@ -3,6 +3,7 @@ import re
 
 import numpy
 
+from stave.driver import Driver, liberty_groups, read_driver
 from stave.kit_liberty import (CONDITION_KEYS, DELAY_TABLES, THRESHOLD_KEYS,
                                UNIT_KEYS, KitLiberty)
 
@@ -21,7 +22,7 @@ def template_name(rows: int, columns: int) -> str:
 
 # HEADER
 
-def library_header(kit: KitLiberty, name: str) -> str:
+def library_header(kit: KitLiberty, name: str, driver: Driver | None = None) -> str:
     if not NAME.fullmatch(name):
         raise ValueError(f"library name {name!r} is not a plain identifier")
     missing = [key for key in UNIT_KEYS if not kit.units.get(key)]
@@ -51,7 +52,19 @@ def library_header(kit: KitLiberty, name: str) -> str:
     lines.append(
         f"default_operating_conditions : {kit.operating_conditions_name};")
 
+    # input edge of every table
+    span = (kit.thresholds["slew_lower_threshold_pct_rise"], kit.thresholds["slew_upper_threshold_pct_rise"])
+    lines += liberty_groups(driver or read_driver(), kit_slew_span(kit), kit.time_unit_s, INDENT, span)
+
     return lines[0] + "\n" + "".join(f"{INDENT}{line}\n" for line in lines[1:])
+
+
+# The first and last slew of the kit's own grids, whatever cells a run holds
+def kit_slew_span(kit: KitLiberty) -> tuple[float, float]:
+    slews = [value for cell in kit.cells.values() for index_1, _ in cell.grids.values() for value in index_1]
+    if not slews:
+        raise ValueError(f"kit {kit.name} gives no slew index")
+    return min(slews), max(slews)
 
 
 # CELL FRAGMENT

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from stave import kit as kitmod
-from stave.raw import RawError, read_raw
+from stave.raw import RawError, read_plots
 
 # ngspice lowercases the paths in its control block, so decks write raw files
 # through a link in the run folder rather than to the cache's own path
@@ -69,16 +69,33 @@ def _validate(job: Job, folder: Path) -> None:
     if unexpected:
         raise RunError(f"{job.title}: the run left files no point of this deck writes: {', '.join(unexpected)}")
     for index in range(job.raw_files):
-        path = folder / f"point_{index}.raw"
-        raw = read_raw(path)
+        plots = read_plots(folder / f"point_{index}.raw")
+        if "finals" in job.checks:
+            _validate_edges(job, index, plots)
+
+
+# Each point holds a rising and a falling input edge. Each must have ended after its
+# input edge was over, with the input on both rails and the output at its own rail,
+# and before its backstop.
+def _validate_edges(job: Job, index: int, plots) -> None:
+    checks = job.checks
+    vdd = checks["vdd"]
+    if len(plots) != 2:
+        raise RunError(f"{job.title}: point {index} holds {len(plots)} plots, not a rising and a falling edge")
+    for edge, raw in zip(("rise", "fall"), plots):
+        where = f"{job.title}: point {index} {edge} edge"
         time = raw.time
-        stop = job.checks["stops"][index]
-        if time[-1] < stop * (1 - 1e-6):
-            raise RunError(f"{job.title}: point {index} ends at {time[-1]:.4g} s before {stop:.4g} s")
-        pin = raw.vector(job.checks["input"])
-        vdd = job.checks["vdd"]
-        if abs(pin.min()) > 1e-3 * vdd or abs(pin.max() - vdd) > 1e-3 * vdd:
-            raise RunError(f"{job.title}: point {index} input does not reach both rails")
+        if time[-1] < checks["ends"][index]:
+            raise RunError(f"{where} ends at {time[-1]:.4g} s, before its input edge is over")
+        if time[-1] >= checks["stops"][edge][index] * (1 - 1e-6):
+            raise RunError(f"{where} ran to its backstop at {time[-1]:.4g} s")
+        pin = raw.vector(checks["input"])
+        first, last = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        if abs(pin[0] - first) > 1e-3 * vdd or abs(pin[-1] - last) > 1e-3 * vdd:
+            raise RunError(f"{where}: input does not run from rail to rail")
+        out = raw.vector(checks["output"])
+        if abs(out[-1] - checks["finals"][edge]) > checks["arrival"] * vdd:
+            raise RunError(f"{where}: output ends {out[-1]:.4g} V, not at its rail")
 
 
 def run_job(job: Job, kit: kitmod.Kit, workdir: Path) -> Path:
@@ -180,7 +197,8 @@ def _alive(pid: int) -> bool:
     return True
 
 
-def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, progress: bool = True):
+def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, progress: bool = True,
+             what: str = "ngspice decks"):
     entries: list[Path | None] = [None] * len(jobs)
     errors: list[str | None] = [None] * len(jobs)
     todo = []
@@ -205,17 +223,17 @@ def run_jobs(jobs: list[Job], kit: kitmod.Kit, run_root: Path, workers: int, pro
         raise RunError(f"{run_root} is in use by another stave run; give each run its own --build") from None
 
     try:
-        return _run_pool(todo, entries, errors, run_root, workers, progress)
+        return _run_pool(todo, entries, errors, run_root, workers, progress, what)
     finally:
         lock.close()
 
 
-def _run_pool(todo, entries, errors, run_root: Path, workers: int, progress: bool):
+def _run_pool(todo, entries, errors, run_root: Path, workers: int, progress: bool, what: str):
     from tqdm import tqdm
 
     remove_stale_staging()
 
-    bar = tqdm(total=len(todo), desc="ngspice decks", unit="deck", disable=not progress)
+    bar = tqdm(total=len(todo), desc=what, unit="deck", disable=not progress)
     workers = max(1, min(workers, len(todo)))
     context = multiprocessing.get_context("fork")
     slots = context.Queue()

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from stave import kit as kitmod
-from stave.characterize import TABLES, Thresholds, Timing, arc_job, cell_timing, measure_arc
+from stave.characterize import TABLES, ArcRun, Thresholds, TimingError, measure_arc, run_arcs
 from stave.files import write_atomic
 from stave.kit_liberty import KitLiberty, kit_liberty_path, read_kit_liberty
 from stave.liberty import cell_fragment, fresh_tables, library_header
@@ -180,7 +180,6 @@ def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool 
     logic = cell_logic(setup, workers, progress)
 
     # ARC DECKS
-    timings = {cell: cell_timing(cell) for cell in setup.cells}
     plan = []
     for cell in setup.cells:
         known = logic[cell]
@@ -189,18 +188,20 @@ def simulate(setup: Setup, shifts_mv: list[float], workers: int, progress: bool 
             index_1, index_2 = grid(setup, cell, arc.related_pin, arc.pin)
             active = active_groups(arc, known.states, groups)
             for group, shift, shifts in arc_runs(known, active, shifts_mv):
-                job = arc_job(known.subcircuit, known.netlist, arc, corner, corner.models,
-                              index_1, index_2, shifts, timings[cell])
-                plan.append((cell, arc, active, group, shift, index_1, index_2, job))
-    entries, errors = run_jobs([item[-1] for item in plan], setup.kit, run_root, workers, progress)
+                run = ArcRun(known.subcircuit, known.netlist, arc, corner, tuple(index_1), tuple(index_2), shifts)
+                plan.append((cell, arc, active, group, shift, index_1, index_2, run))
+    try:
+        entries, errors = run_arcs([item[-1] for item in plan], setup.kit, run_root, workers, thresholds, progress)
+    except TimingError as error:
+        raise SimError(str(error)) from error
     _raise(errors)
 
     # MEASUREMENT
     records = {}
     for (cell, arc, active, group, shift, index_1, index_2, _), entry in zip(plan, entries):
-        record = records.setdefault(cell, _record(setup, cell, logic[cell], timings[cell]))
+        record = records.setdefault(cell, _record(setup, cell, logic[cell]))
         try:
-            measured = measure_arc(entry, arc, index_1, index_2, corner.vdd, thresholds, timings[cell])
+            measured = measure_arc(entry, arc, index_1, index_2, corner.vdd, thresholds)
         except (MeasureError, RawError) as error:
             raise SimError(f"{cell}: {error}") from error
         arc_record = _arc_record(record, arc, index_1, index_2, active)
@@ -228,7 +229,7 @@ def _raise(errors) -> None:
         raise SimError(f"{len(failed)} deck(s) failed:\n  " + "\n  ".join(failed))
 
 
-def _record(setup: Setup, cell: str, logic: CellLogic, timing: Timing) -> dict:
+def _record(setup: Setup, cell: str, logic: CellLogic) -> dict:
     subcircuit, states = logic.subcircuit, logic.states
     return {
         "cell": cell,
@@ -236,8 +237,6 @@ def _record(setup: Setup, cell: str, logic: CellLogic, timing: Timing) -> dict:
         "vdd": setup.corner.vdd,
         "temperature": setup.corner.temperature,
         "area": kitmod.area(setup.kit, cell),
-        "settle_floor_s": timing.settle_floor,
-        "settle_ohms": timing.settle_ohms,
         "inputs": list(states.inputs),
         "outputs": [states.output],
         "functions": {states.output: function(states)},

@@ -1,23 +1,33 @@
+import datetime
 import math
+import re
+import subprocess
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from stave.characterize import TABLES, Thresholds, Timing, arc_job, cell_timing, measure_arc
+from stave import kit as kitmod
+from stave.characterize import TABLES, ArcRun, StepRule, Thresholds, measure_arc, run_arcs
 from stave.check import bound
+from stave.decks import render, spice_number
+from stave.driver import (DRIVER_FILE, Driver, DriverError, edge_times, mean_shape, read_driver,
+                          resample_to_tolerance, sample_shares, signoff_waveform)
+from stave.files import write_atomic
 from stave.interpolate import bilinear
-from stave.measure import MeasureError
+from stave.measure import MeasureError, transition
 from stave.netlist import Subcircuit
-from stave.raw import RawError
-from stave.runner import run_jobs
+from stave.raw import RawError, read_raw
+from stave.runner import RAW_DIR, Job, run_jobs
 from stave.sim import PROJECT, Setup, cell_logic, kit_grid, uniform_shifts
 from stave.states import Arc
 from stave.states import arcs as find_arcs
 
 # TIME-STEP RULE
-SHIFT_MV = 1.0
+# The value at 0 mV and its shifts at 1 and 50 mV must each repeat within 0.05 ps
+# when the largest step is halved
+STEP_SHIFTS_MV = (1.0, 50.0)
 STEP_RULE = 0.05e-12
 
 # BETWEEN-POINT SURFACES
@@ -78,10 +88,10 @@ def _uniform(cell: CellArcs, millivolts: float) -> dict[str, float]:
     return uniform_shifts([device.name for device in cell.subcircuit.pmos], millivolts)
 
 
-def _measure(entry, arc: Arc, index_1, index_2, setup: Setup, timing: Timing) -> dict:
+def _measure(entry, arc: Arc, index_1, index_2, setup: Setup) -> dict:
     thresholds = Thresholds.from_kit(setup.liberty.thresholds)
     try:
-        return measure_arc(entry, arc, index_1, index_2, setup.corner.vdd, thresholds, timing)["tables"]
+        return measure_arc(entry, arc, index_1, index_2, setup.corner.vdd, thresholds)["tables"]
     except (MeasureError, RawError) as error:
         raise StudyError(f"{arc.id}: {error}") from error
 
@@ -96,62 +106,59 @@ class StepRow:
     slew: float
     load: float
     table: str
-    shift: float
-    shift_half: float
+    quantity: str
+    value: float
+    value_half: float
 
     @property
     def difference(self) -> float:
-        return self.shift_half - self.shift
+        return self.value_half - self.value
 
     @property
     def passed(self) -> bool:
         return abs(self.difference) <= STEP_RULE
 
 
-def halved(timing: Timing) -> Timing:
-    # The floor is halved too, so that the step really halves where the floor holds it
-    return replace(timing, step_fraction=timing.step_fraction / 2, step_floor=timing.step_floor / 2)
+# Entries by their position on both axes: the four corners of each grid
+STUDY_ENTRIES = (("fast slew, small load", 0, 0), ("fast slew, large load", 0, -1),
+                 ("slow slew, small load", -1, 0), ("slow slew, large load", -1, -1))
 
 
-# Entries by their position on both axes
-STUDY_ENTRIES = (("slowest", -1, -1), ("fastest", 0, 0))
-
-
-def timestep_study(setup: Setup, cells: list[CellArcs], timing: Timing, workers: int,
+def timestep_study(setup: Setup, cells: list[CellArcs], rule: StepRule, workers: int,
                    progress: bool = True) -> list[StepRow]:
     corner = setup.corner
+    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
     plan = []
     for cell in cells:
-        own = cell_timing(cell.name, timing)
-        timings = (own, halved(own))
-        # The slowest and the fastest entries are two corners of one small deck
-        slews = [cell.index_1[0], cell.index_1[-1]]
-        loads = [cell.index_2[0], cell.index_2[-1]]
+        # The four corners of the grid are the four points of one small deck
+        slews = (cell.index_1[0], cell.index_1[-1])
+        loads = (cell.index_2[0], cell.index_2[-1])
         for arc in cell.arcs:
-            for number, step_timing in enumerate(timings):
-                for shift in (0.0, SHIFT_MV):
-                    job = arc_job(cell.subcircuit, cell.netlist, arc, corner, corner.models,
-                                  slews, loads, _uniform(cell, shift), step_timing)
-                    plan.append(((cell.name, arc, slews, loads, number, shift, step_timing), job))
-    entries, errors = run_jobs([job for _, job in plan], setup.kit, setup.build / "run", workers, progress)
-    _raise(errors)
+            for shift in (0.0, *STEP_SHIFTS_MV):
+                plan.append((cell, arc, slews, loads, shift,
+                             ArcRun(cell.subcircuit, cell.netlist, arc, corner, slews, loads, _uniform(cell, shift))))
 
     values = {}
-    for ((name, arc, slews, loads, number, shift, step_timing), _), path in zip(plan, entries):
-        values[(name, arc.id, number, shift)] = _measure(path, arc, slews, loads, setup, step_timing)
+    for number, step_rule in enumerate((rule, rule.halved())):
+        entries, errors = run_arcs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, thresholds,
+                                   progress, step_rule)
+        _raise(errors)
+        for (cell, arc, slews, loads, shift, _), entry in zip(plan, entries):
+            values[(cell.name, arc.id, number, shift)] = _measure(entry, arc, slews, loads, setup)
 
     rows = []
     for cell in cells:
         for arc in cell.arcs:
             for entry, i, j in STUDY_ENTRIES:
-                shifts = [
-                    {table: float(values[(cell.name, arc.id, number, SHIFT_MV)][table][i, j]
-                                  - values[(cell.name, arc.id, number, 0.0)][table][i, j]) for table in TABLES}
-                    for number in (0, 1)
-                ]
                 for table in TABLES:
+                    def value(number, shift):
+                        return float(values[(cell.name, arc.id, number, shift)][table][i, j])
                     rows.append(StepRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
-                                        shifts[0][table], shifts[1][table]))
+                                        "value", value(0, 0.0), value(1, 0.0)))
+                    for shift in STEP_SHIFTS_MV:
+                        rows.append(StepRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j],
+                                            table, f"shift at {shift:g} mV", value(0, shift) - value(0, 0.0),
+                                            value(1, shift) - value(1, 0.0)))
     return rows
 
 
@@ -165,7 +172,7 @@ def fix_step(setup: Setup, cells: list[CellArcs], fraction: float, attempts: int
              progress: bool = True) -> tuple[float | None, list[tuple[float, list[StepRow]]]]:
     tried = []
     for _ in range(attempts):
-        rows = timestep_study(setup, cells, Timing(step_fraction=fraction), workers, progress)
+        rows = timestep_study(setup, cells, replace(StepRule(), fraction=fraction), workers, progress)
         tried.append((fraction, rows))
         if all(row.passed for row in rows):
             return fraction, tried
@@ -174,29 +181,237 @@ def fix_step(setup: Setup, cells: list[CellArcs], fraction: float, attempts: int
 
 
 def step_report(fraction: float, rows: list[StepRow]) -> str:
-    timing = Timing(step_fraction=fraction)
     lines = []
     for cell in dict.fromkeys(row.cell for row in rows):
+        own = [row for row in rows if row.cell == cell]
         lines += [f"#### {cell}, step fraction 1/{1 / fraction:g}", ""]
-        lines.append("| Arc | Entry | Step f, f/2 (ps) | Table | Shift at f (ps) | Shift at f/2 (ps) | Difference (ps) |")
+        lines.append("| Arc | Entry | Table | Quantity | At f (ps) | At f/2 (ps) | Difference (ps) |")
         lines.append("|---|---|---|---|---|---|---|")
-        for row in rows:
-            if row.cell != cell:
-                continue
-            step = timing.step(row.slew, row.load)
+        # Only the largest difference of each arc, entry and quantity is printed
+        kept = {}
+        for row in own:
+            key = (row.arc, row.entry, row.quantity)
+            if key not in kept or abs(row.difference) > abs(kept[key].difference):
+                kept[key] = row
+        for row in kept.values():
             where = f"{row.entry} ({row.slew * 1e12:.4g} ps, {row.load * 1e15:.4g} fF)"
             lines.append(
-                f"| {row.arc} | {where} | {step * 1e12:.3g}, {halved(timing).step(row.slew, row.load) * 1e12:.3g} "
-                f"| {row.table} | {row.shift * 1e12:.4f} | {row.shift_half * 1e12:.4f} "
-                f"| {row.difference * 1e12:+.4f}{'' if row.passed else ' (misses)'} |"
+                f"| {row.arc} | {where} | {row.table} | {row.quantity} | {row.value * 1e12:.4f} "
+                f"| {row.value_half * 1e12:.4f} | {row.difference * 1e12:+.4f}{'' if row.passed else ' (misses)'} |"
             )
         lines.append("")
     worst = worst_step(rows)
     lines.append(
         f"Largest difference {worst.difference * 1e12:+.4f} ps ({worst.cell} {worst.arc} {worst.entry} "
-        f"{worst.table}), rule {STEP_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}."
+        f"{worst.table} {worst.quantity}), rule {STEP_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}."
     )
     return "\n".join(lines)
+
+
+# DRIVER WAVEFORM STUDY
+DRIVER_CELL = "sg13g2_inv_1"
+DRIVER_STAGES = 3
+DRIVER_FANOUT = 4
+DRIVER_STEP = 0.05e-12
+# Every resampled shape is judged against one with twice its middle shares
+DRIVER_TOLERANCE = 1.5625e-5
+DRIVER_ATTEMPTS = 4
+DENSE_INTERVALS = 2000
+RESAMPLE_RULE = 0.05e-12
+
+
+@dataclass(frozen=True)
+class ResampleRow:
+    cell: str
+    arc: str
+    entry: str
+    slew: float
+    load: float
+    table: str
+    value: float
+    value_dense: float
+
+    @property
+    def difference(self) -> float:
+        return self.value_dense - self.value
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.difference) <= RESAMPLE_RULE
+
+
+@dataclass
+class DriverStudy:
+    rise: float
+    fall: float
+    difference: float
+    difference_share: float
+    dense: Driver
+    tried: list = field(default_factory=list)
+    shape: Driver | None = None
+    tolerance: float | None = None
+
+
+# A chain of like stages after a straight ramp; the last stage's output is the edge.
+# Each stage output drives the next stage and side loads up to the fanout, the last
+# one side loads only, and each side load drives a full fanout of sinks.
+def driver_stages(cell: str, stages: int = DRIVER_STAGES, fanout: int = DRIVER_FANOUT) -> tuple[str, str]:
+    lines = []
+    node = "in"
+    for stage in range(1, stages + 1):
+        lines.append(f"Xstage_{stage} stage_{stage} {node} VDD VSS {cell}")
+        node = f"stage_{stage}"
+    for stage in range(1, stages + 1):
+        sides = fanout if stage == stages else fanout - 1
+        for side in range(1, sides + 1):
+            lines.append(f"Xside_{stage}_{side} side_{stage}_{side} stage_{stage} VDD VSS {cell}")
+            lines += [f"Xsink_{stage}_{side}_{sink} sink_{stage}_{side}_{sink} side_{stage}_{side} VDD VSS {cell}"
+                      for sink in range(1, fanout + 1)]
+    return "\n".join(lines), node
+
+
+def driver_job(kit, corner) -> tuple[Job, str]:
+    text = kitmod.subcircuit(kit, DRIVER_CELL)
+    stages, edge = driver_stages(DRIVER_CELL)
+    deck = render("driver", cell=DRIVER_CELL, corner=corner.name, models=corner.models, netlist="netlist.sp",
+                  temperature=spice_number(corner.temperature), vdd=spice_number(corner.vdd), stages=stages,
+                  edge=edge, ramp_start="50p", ramp_end="100p", fall_start="2n", fall_end="2.05n",
+                  step=spice_number(DRIVER_STEP), stop="4n", raw_dir=RAW_DIR)
+    return Job("driver", DRIVER_CELL, f"{DRIVER_STAGES} stages at a fanout of {DRIVER_FANOUT}", deck, text,
+               raw_files=1), edge
+
+
+def measured_driver(entry: Path, edge: str, vdd: float) -> DriverStudy:
+    try:
+        raw = read_raw(entry / "point_0.raw")
+        time, volts = raw.time, raw.vector(f"v({edge})")
+    except RawError as error:
+        raise StudyError(f"driver deck: {error}") from error
+    shares = sample_shares(DENSE_INTERVALS)[1:-1]
+    first = time < 2e-9
+    edges = {}
+    try:
+        for part in (first, ~first):
+            rising = volts[part][-1] > vdd / 2
+            edges["rise" if rising else "fall"] = (
+                edge_times(time[part], volts[part], vdd, rising, shares),
+                transition(time[part], volts[part], vdd, "rise" if rising else "fall", 0.0))
+        if set(edges) != {"rise", "fall"}:
+            raise StudyError("the driver deck's two edges do not rise and fall")
+        gaps = np.abs(edges["rise"][0] - edges["fall"][0])
+        dense = mean_shape(edges["rise"][0], edges["fall"][0], shares)
+    except (DriverError, MeasureError) as error:
+        raise StudyError(f"driver deck: {error}") from error
+    return DriverStudy(edges["rise"][1], edges["fall"][1], float(gaps.max()), float(shares[int(gaps.argmax())]),
+                       dense)
+
+
+def resampling_rows(setup: Setup, cells: list[CellArcs], coarse: Driver, fine: Driver, workers: int,
+                    progress: bool) -> list[ResampleRow]:
+    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
+    plan = []
+    for cell in cells:
+        slews = (cell.index_1[0], cell.index_1[-1])
+        loads = (cell.index_2[0], cell.index_2[-1])
+        for arc in cell.arcs:
+            plan.append((cell, arc, slews, loads,
+                         ArcRun(cell.subcircuit, cell.netlist, arc, setup.corner, slews, loads, {})))
+    values = []
+    for shape in (coarse, fine):
+        entries, errors = run_arcs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, thresholds,
+                                   progress, driver=shape)
+        _raise(errors)
+        values.append([measure_arc(entry, arc, slews, loads, setup.corner.vdd, thresholds, shape)["tables"]
+                       for (_, arc, slews, loads, _), entry in zip(plan, entries)])
+    rows = []
+    for number, (cell, arc, slews, loads, _) in enumerate(plan):
+        for entry, i, j in STUDY_ENTRIES:
+            for table in TABLES:
+                rows.append(ResampleRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
+                                        float(values[0][number][table][i, j]), float(values[1][number][table][i, j])))
+    return rows
+
+
+def driver_study(setup: Setup, cells: list[CellArcs], tolerance: float, workers: int,
+                 progress: bool = True) -> DriverStudy:
+    job, edge = driver_job(setup.kit, setup.corner)
+    entries, errors = run_jobs([job], setup.kit, setup.build / "run", 1, progress, "driver deck")
+    _raise(errors)
+    result = measured_driver(entries[0], edge, setup.corner.vdd)
+    for _ in range(DRIVER_ATTEMPTS):
+        coarse = resample_to_tolerance(result.dense, tolerance)
+        fine = resample_to_tolerance(result.dense, tolerance / 4)
+        rows = resampling_rows(setup, cells, coarse, fine, workers, progress)
+        result.tried.append((tolerance, len(coarse.times), len(fine.times), rows))
+        if all(row.passed for row in rows):
+            result.shape, result.tolerance = coarse, tolerance
+            break
+        tolerance /= 4
+    return result
+
+
+def worst_resample(rows: list[ResampleRow]) -> ResampleRow:
+    if not rows:
+        raise StudyError("no resampling row to rank")
+    return max(rows, key=lambda row: abs(row.difference))
+
+
+def driver_report(result: DriverStudy) -> str:
+    lines = [f"Edge taken: rise {result.rise * 1e12:.2f} ps and fall {result.fall * 1e12:.2f} ps from 20% to 80%.",
+             f"Normalised rise and fall differ by up to {result.difference:.3f} of the 20% to 80% time, "
+             f"at {100 * result.difference_share:g}% of the swing.", ""]
+    for tolerance, count, finer, rows in result.tried:
+        worst = worst_resample(rows)
+        lines.append(f"Chord tolerance {tolerance:g} of the swing ({count} points) against {tolerance / 4:g} "
+                     f"({finer} points): "
+                     f"largest move {worst.difference * 1e12:+.4f} ps ({worst.cell} {worst.arc} {worst.entry} "
+                     f"{worst.table}), rule {RESAMPLE_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}.")
+    return "\n".join(lines)
+
+
+def driver_toml(result: DriverStudy, command: str, commit: str, date: str) -> str:
+    shape = result.shape
+    worst = worst_resample(result.tried[-1][-1])
+    return "\n".join([
+        f"# Generated by `{command}` on {commit}, {date}; rerun it to change this file.",
+        f"# The output edge of {DRIVER_CELL} in a chain of like stages at a fanout of {DRIVER_FANOUT}, the mean of",
+        "# its rising and falling edge, with time in units of its 20% to 80% time. A falling",
+        "# input takes the mirror image, 1 - share, on the same times.",
+        f"times = [{', '.join(f'{value:.9g}' for value in shape.times)}]",
+        f"shares = [{', '.join(f'{value:.9g}' for value in shape.shares)}]",
+        "",
+        "[run]",
+        f'command = "{command}"',
+        f'commit = "{commit}"',
+        f'date = "{date}"',
+        f"rise_ps = {result.rise * 1e12:.3f}",
+        f"fall_ps = {result.fall * 1e12:.3f}",
+        f"rise_fall_difference = {result.difference:.4f}",
+        f"rise_fall_difference_share = {result.difference_share:g}",
+        f"tolerance = {result.tolerance:g}",
+        f"resampling_ps = {worst.difference * 1e12:+.4f}",
+    ]) + "\n"
+
+
+# The signoff configurations carry the same points as their [models] waveform
+SIGNOFF_CONFIGURATIONS = ("signoff/sample.toml", "signoff/stave.toml")
+SIGNOFF_WAVEFORM = re.compile(r"^waveform = \[.*?^\]$", re.MULTILINE | re.DOTALL)
+
+
+def write_driver(result: DriverStudy, command: str, path: Path = DRIVER_FILE, project: Path = PROJECT) -> list[str]:
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=project, capture_output=True, text=True)
+    commit = done.stdout.strip() if done.returncode == 0 else "outside git"
+    configurations = {}
+    for name in SIGNOFF_CONFIGURATIONS:
+        text = (project / name).read_text()
+        if len(SIGNOFF_WAVEFORM.findall(text)) != 1:
+            raise StudyError(f"{name} needs one [models] waveform block of one point a line to rewrite")
+        configurations[name] = SIGNOFF_WAVEFORM.sub(signoff_waveform(result.shape), text)
+    write_atomic(path, driver_toml(result, command, commit, datetime.date.today().isoformat()))
+    read_driver(path)
+    for name, text in configurations.items():
+        write_atomic(project / name, text)
+    return [f"wrote {path.relative_to(project)}", *(f"wrote the [models] waveform of {name}" for name in configurations)]
 
 
 # BETWEEN-POINT STUDY
@@ -311,7 +526,7 @@ class GridStudy:
     done: bool = False
 
 
-def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int, workers: int,
+def grid_study(setup: Setup, cells: list[CellArcs], rounds: int, workers: int,
                progress: bool = True, log=None, target: float = TARGET,
                shift_mv: float | None = SHIFT_SURFACE_MV) -> list[GridStudy]:
     time_unit = setup.liberty.time_unit_s
@@ -327,7 +542,6 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
         if not active:
             break
         plan = []
-        timings = {cell.name: cell_timing(cell.name, timing) for cell in active}
         for cell in active:
             study = studies[cell.name]
             slews = [value * time_unit for value in lattice(study.index_1)]
@@ -336,15 +550,17 @@ def grid_study(setup: Setup, cells: list[CellArcs], timing: Timing, rounds: int,
                 for start in range(0, len(slews), ROWS_PER_DECK):
                     rows = slews[start:start + ROWS_PER_DECK]
                     for shift in (0.0,) if shift_mv is None else (0.0, shift_mv):
-                        job = arc_job(cell.subcircuit, cell.netlist, arc, setup.corner, setup.corner.models,
-                                      rows, loads, _uniform(cell, shift), timings[cell.name])
-                        plan.append((cell, arc, shift, rows, loads, job))
-        entries, errors = run_jobs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, progress)
+                        run = ArcRun(cell.subcircuit, cell.netlist, arc, setup.corner, tuple(rows), tuple(loads),
+                                     _uniform(cell, shift))
+                        plan.append((cell, arc, shift, rows, loads, run))
+        thresholds = Thresholds.from_kit(setup.liberty.thresholds)
+        entries, errors = run_arcs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, thresholds,
+                                   progress)
         _raise(errors)
 
         measured = {}
         for (cell, arc, shift, rows, loads, _), entry in zip(plan, entries):
-            chunk = _measure(entry, arc, rows, loads, setup, timings[cell.name])
+            chunk = _measure(entry, arc, rows, loads, setup)
             measured.setdefault((cell.name, arc.id, shift), []).append(chunk)
         found = {cell.name: [] for cell in active}
         for cell in active:

@@ -3,8 +3,7 @@ import sys
 from pathlib import Path
 
 from stave import kit as kitmod
-from stave.characterize import Thresholds, arc_job, cell_timing, measure_arc
-from stave.runner import run_jobs
+from stave.characterize import ArcRun, Thresholds, measure_arc, run_arcs
 from stave.sim import SimError, one_cell
 from stave.states import arcs
 
@@ -35,18 +34,16 @@ def main(argv=None) -> int:
     [arc] = arcs(logic.states)
 
     # SIMULATION
+    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
     shifts = [{}] + list(CONDITIONS.values())
-    timing = cell_timing(CELL)
-    jobs = [arc_job(logic.subcircuit, logic.netlist, arc, corner, corner.models, SLEWS, LOADS, shift, timing)
-            for shift in shifts]
-    entries, errors = run_jobs(jobs, setup.kit, arguments.build / "run", arguments.jobs, progress=False)
+    runs = [ArcRun(logic.subcircuit, logic.netlist, arc, corner, tuple(SLEWS), tuple(LOADS), shift) for shift in shifts]
+    entries, errors = run_arcs(runs, setup.kit, arguments.build / "run", arguments.jobs, thresholds, progress=False)
     if any(errors):
         print("buf8_slow_rise: error: " + "; ".join(error for error in errors if error), file=sys.stderr)
         return 1
 
     # MEASUREMENT
-    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
-    fresh, *aged = (measure_arc(entry, arc, SLEWS, LOADS, corner.vdd, thresholds, timing)["tables"]["cell_rise"]
+    fresh, *aged = (measure_arc(entry, arc, SLEWS, LOADS, corner.vdd, thresholds)["tables"]["cell_rise"]
                     for entry in entries)
     print(f"{CELL} {arc.id} cell_rise, shift at each input probability")
     heading = f"{'slew ns':>8}  {'load fF':>8}  {'fresh ps':>9}"

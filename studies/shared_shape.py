@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from stave import kit as kitmod
-from stave.characterize import Thresholds, arc_job, measure_arc
-from stave.runner import run_jobs
+from stave.characterize import ArcRun, Thresholds, measure_arc, run_arcs
 from stave.sim import SimError, kit_grid, one_cell
 from stave.states import arcs
 
@@ -57,14 +56,14 @@ def main(argv=None) -> int:
         "output_50": {OUTPUT_PMOS: 50.0},
         "condition": {INPUT_PMOS: v_input, OUTPUT_PMOS: v_output},
     }
-    jobs = [arc_job(cell, netlist, arc, corner, corner.models, index_1, index_2,
-                    {device: mv * 1e-3 for device, mv in shifts.items()}) for shifts in runs.values()]
-    entries, errors = run_jobs(jobs, setup.kit, arguments.build / "run", arguments.jobs)
+    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
+    requests = [ArcRun(cell, netlist, arc, corner, tuple(index_1), tuple(index_2),
+                       {device: mv * 1e-3 for device, mv in shifts.items()}) for shifts in runs.values()]
+    entries, errors = run_arcs(requests, setup.kit, arguments.build / "run", arguments.jobs, thresholds)
     failed = [error for error in errors if error]
     if failed:
         print("shared_shape: error: " + "; ".join(failed), file=sys.stderr)
         return 1
-    thresholds = Thresholds.from_kit(setup.liberty.thresholds)
     tables = {}
     for name, entry in zip(runs, entries):
         measured = measure_arc(entry, arc, index_1, index_2, corner.vdd, thresholds)

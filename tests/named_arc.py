@@ -8,6 +8,7 @@ from pathlib import Path
 from string import Template
 
 import stave.kit
+from stave.driver import read_driver
 
 TESTS = Path(__file__).resolve().parent
 DECK = TESTS / "cases" / "nand2_2_named_arc.sp"
@@ -21,7 +22,8 @@ VDD = 1.2
 INPUT_THRESHOLD = 0.5
 OUTPUT_THRESHOLD = 0.5
 
-# Input edge starts after a short quiet time so the operating point settles first
+# The falling edge on A starts at its operating point with A at VDD, after a short
+# quiet time that leaves the start of the edge clear of time zero
 FALL_START = 100e-12
 
 # Fixed largest step. On the kit's nand2_2 grid at 0.6 pF, halving it to 0.25 ps moved
@@ -87,14 +89,23 @@ class Point:
         return f"slew{self.slew * 1e12:.1f}ps_a{self.dvt_a * 1e3:.3f}mV_b{self.dvt_b * 1e3:.3f}mV"
 
 
-def deck(point: Point, subcircuit_file: str, step: float = STEP) -> str:
-    ramp = point.slew / 0.6
+# The driver waveform of decks/driver.toml, scaled so that its 20% to 80% time is the
+# slew and mirrored to fall from VDD
+def falling_edge(slew: float) -> str:
+    driver = read_driver()
+    times = driver.scaled(slew)
+    return " ".join(f"{number(FALL_START + time)} {number(VDD * (1 - share))}"
+                    for time, share in zip(times, driver.shares))
 
-    # Y gets 200 ps plus 12 kohm times the load after the ramp to cross its threshold
-    stop = FALL_START + ramp + 200e-12 + 12e3 * point.load
+
+def deck(point: Point, subcircuit_file: str, step: float = STEP) -> str:
+    edge = read_driver().scaled(point.slew)[-1]
+
+    # Y gets 200 ps plus 12 kohm times the load after the edge to cross its threshold
+    stop = FALL_START + edge + 200e-12 + 12e3 * point.load
     return Template(DECK.read_text()).substitute(
         subcircuit=subcircuit_file, vdd=number(VDD), slew=number(point.slew), load=number(point.load),
-        fall_start=number(FALL_START), dvt_a=number(point.dvt_a), dvt_b=number(point.dvt_b),
+        edge=f"0 {number(VDD)} {falling_edge(point.slew)}", dvt_a=number(point.dvt_a), dvt_b=number(point.dvt_b),
         step=number(step), stop=number(stop),
         input_threshold=number(VDD * INPUT_THRESHOLD), output_threshold=number(VDD * OUTPUT_THRESHOLD),
     )

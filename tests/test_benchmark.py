@@ -2,40 +2,45 @@ import time
 
 import pytest
 
-import stave.kit
-from stave import runner
-from stave.characterize import EDGE_START, Timing, arc_job
-from stave.netlist import parse_subcircuit, shifted_netlist
-from stave.states import Arc
+from stave import characterize
+from stave.characterize import run_arcs
+from stave.decks import spice_number
+from stave.driver import read_driver
+from stave.netlist import shift_parameter
+from stave.raw import read_plots
+from stave.states import arcs
+from arc_runs import VDD, arc_run, deck_list, real_job, thresholds
+from test_stress import dc_states
 
-SLEWS = [18.6e-12, 0.15e-9, 0.3e-9]
-LOADS = [1e-15, 5e-15, 20e-15]
+CELL = "sg13g2_o21ai_1"
+ARC = "Y_A1_A20_B11"
+POINTS = (("largest load, fastest slew", 18.6e-12, 0.3e-12), ("smallest load, slowest slew", 2.5074e-9, 1e-15))
 
 
-def bare_deck(slew: float, load: float) -> str:
-    timing = Timing()
-    period = timing.period(slew, load)
-    step = timing.step(slew, load)
-    rise = EDGE_START
-    fall = rise + period
-    ramp = slew / 0.6
-    return f"""* nand2_2 Y_A_B1 first point, one tran
-.lib cornerMOSlv.lib mos_tt
+# One tran of the rising driver edge with the deck's largest step, stopped where the deck's rise plot ended
+def bare_deck(run, slew: float, load: float, step: float, stop: float) -> str:
+    driver = read_driver()
+    edge = " ".join(f"{spice_number(time)} {spice_number(VDD * share)}"
+                    for time, share in zip(driver.scaled(slew), driver.shares))
+    sides = "\n".join(f"V_{name} {name} 0 {spice_number(VDD * value)}" for name, value in run.arc.side.items())
+    shifts = " ".join(f"{shift_parameter(device.name)}=0" for device in run.cell.pmos)
+    return f"""* {CELL} {run.arc.id}, one tran of the rising edge
+.lib cornerMOSlv.lib {run.corner.models}
 .include netlist.sp
-.temp 25
+.temp {spice_number(run.corner.temperature)}
 .option reltol=1e-4
-Vdd VDD 0 1.2
+Vdd VDD 0 {spice_number(VDD)}
 Vss VSS 0 0
-Vin A 0 PWL(0 0 {rise:.9g} 0 {rise + ramp:.9g} 1.2 {fall:.9g} 1.2 {fall + ramp:.9g} 0)
-V_B B 0 1.2
-X1 Y A B VDD VSS sg13g2_nand2_2 dvt_XP0=0 dvt_XP1=0
-Cload Y 0 {load:.9g}
+Vin {run.arc.related_pin} 0 PWL({edge})
+{sides}
+X1 {" ".join(run.cell.ports)} {CELL} {shifts}
+Cload {run.arc.pin} 0 {spice_number(load)}
 .control
 set num_threads=1
 set filetype=binary
-save v(A) v(Y) i(vin)
-tran {step:.9g} {rise + 2 * period:.9g} 0 {step:.9g}
-write point.raw v(A) v(Y) i(vin)
+save v({run.arc.related_pin.lower()}) v({run.arc.pin.lower()}) i(vin)
+tran {spice_number(step)} {spice_number(stop)} 0 {spice_number(step)}
+write point.raw v({run.arc.related_pin.lower()}) v({run.arc.pin.lower()}) i(vin)
 quit 0
 .endc
 .end
@@ -44,29 +49,43 @@ quit 0
 
 @pytest.mark.benchmark
 @pytest.mark.ngspice
-def test_arc_point_cost(kit, cache, tmp_path, ngspice):
-    text = stave.kit.subcircuit(kit, "sg13g2_nand2_2")
-    netlist = shifted_netlist(text)
-    corner = stave.kit.corner("tt")
-    arc = Arc("Y", "A", {"B": 1}, "negative_unate")
-    job = arc_job(parse_subcircuit(text), netlist, arc, corner, corner.models, SLEWS, LOADS, {})
-    points = len(SLEWS) * len(LOADS)
+def test_arc_point_cost(kit, cache, tmp_path, ngspice, monkeypatch):
+    _, states = dc_states(kit, tmp_path / "states", CELL)
+    [arc] = [arc for arc in arcs(states) if arc.id == ARC]
+    limits, driver = thresholds(kit), read_driver()
 
-    start = time.perf_counter()
-    entries, errors = runner.run_jobs([job], kit, tmp_path / "run", workers=1, progress=False)
-    deck_time = time.perf_counter() - start
-    assert errors == [None]
+    # run_arcs runs its probes and then its real decks, each through one call of run_jobs
+    spent = []
+    run_jobs = characterize.run_jobs
 
-    start = time.perf_counter()
-    ngspice(kit, tmp_path / "bare", bare_deck(SLEWS[0], LOADS[0]), netlist)
-    bare_time = time.perf_counter() - start
-    assert (tmp_path / "bare" / "point.raw").is_file()
+    def timed(*arguments, **options):
+        start = time.perf_counter()
+        result = run_jobs(*arguments, **options)
+        spent.append(time.perf_counter() - start)
+        return result
 
-    start = time.perf_counter()
-    again, errors = runner.run_jobs([job], kit, tmp_path / "run", workers=1, progress=False)
-    cached_time = time.perf_counter() - start
-    assert errors == [None] and again == entries
+    monkeypatch.setattr(characterize, "run_jobs", timed)
 
-    print(f"\nnand2_2 Y_A_B1, {points} points in one deck: {deck_time:.3f} s, {deck_time / points:.3f} s a point")
-    print(f"bare ngspice run of the first point: {bare_time:.3f} s")
-    print(f"fully cached rerun: {cached_time * 1e3:.1f} ms")
+    print(f"\n{CELL} {arc.id}, one point a deck from an empty cache, 1 worker")
+    for name, slew, load in POINTS:
+        run = arc_run(kit, CELL, arc, [slew], [load])
+        spent.clear()
+        [entry], [error] = run_arcs([run], kit, tmp_path / "run", 1, limits, progress=False)
+        assert error is None, error
+        probe_time, deck_time = spent
+
+        job = real_job(kit, run, limits, driver)
+        [step] = deck_list(job.deck, "rise_steps")
+        rise_end = read_plots(entry / "point_0.raw")[0].time[-1]
+        folder = tmp_path / f"bare_{slew:g}_{load:g}"
+        start = time.perf_counter()
+        ngspice(kit, folder, bare_deck(run, slew, load, step, rise_end), run.netlist)
+        bare_time = time.perf_counter() - start
+        assert (folder / "point.raw").is_file()
+
+        print(f"{name} ({slew * 1e12:g} ps, {load * 1e15:g} fF): step {step * 1e12:.4g} ps, rise plot ends at "
+              f"{rise_end * 1e9:.4g} ns")
+        print(f"  probe {probe_time:.3f} s, real deck {deck_time:.3f} s (two edges), "
+              f"bare transient of the rising edge {bare_time:.3f} s")
+        print(f"  probe / bare {probe_time / bare_time:.2f}, real deck / bare {deck_time / bare_time:.2f}, "
+              f"both / bare {(probe_time + deck_time) / bare_time:.2f}")

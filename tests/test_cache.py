@@ -9,9 +9,11 @@ import pytest
 import stave
 import stave.kit
 from stave import runner
-from stave.characterize import arc_job
+from stave.characterize import arc_job, edge_ends, probe_scales, six_digits
+from stave.driver import read_driver
 from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.states import Arc
+from arc_runs import PS, VDD, synthetic_plot, thresholds, write_plots
 
 JOB = runner.Job("states", "sg13g2_inv_1", "states", "* deck\n", "* netlist\n")
 INVERTER_ARC = Arc("Y", "A", {}, "negative_unate")
@@ -40,11 +42,13 @@ def key(kit: stave.kit.Kit) -> str:
     return runner.job_key(JOB, kit)
 
 
+# The probe's steps and backstops serve here, since these tests run the deck and not its values
 def inverter_job(kit, index_1, index_2, shift=0.0) -> runner.Job:
     text = stave.kit.subcircuit(kit, "sg13g2_inv_1")
     corner = stave.kit.corner("tt")
+    driver, limits = read_driver(), thresholds(kit)
     return arc_job(parse_subcircuit(text), shifted_netlist(text), INVERTER_ARC, corner, corner.models,
-                   index_1, index_2, {"XP0": shift})
+                   index_1, index_2, {"XP0": shift}, probe_scales(driver, limits, index_1, index_2), limits, driver)
 
 
 # CACHE KEY
@@ -70,8 +74,14 @@ def test_key_follows_pdk_root(kit, tmp_path):
 # FAILED POINT
 
 @pytest.mark.ngspice
-def test_point_with_a_long_stop_time_completes(kit, cache, tmp_path):
-    # Slew 0.1 ns at 20 fF stops at 1.2633333 ns, which needs more than six digits
+def test_point_whose_edge_end_needs_more_than_six_digits_completes(kit, cache, tmp_path):
+    # ngspice substitutes six digits, so the deck's edge end is rounded up, never down
+    driver = read_driver()
+    length = driver.length(0.1e-9)
+    assert six_digits(length) != length
+    [end] = edge_ends(driver, thresholds(kit), [0.1e-9])
+    assert end >= length and end == six_digits(end)
+
     job = inverter_job(kit, [18.6e-12, 0.1e-9], [1e-15, 20e-15])
     entry = runner.run_job(job, kit, tmp_path / "run")
     assert len(list(entry.glob("point_*.raw"))) == 4
@@ -80,8 +90,8 @@ def test_point_with_a_long_stop_time_completes(kit, cache, tmp_path):
 @pytest.mark.ngspice
 def test_failed_point_leaves_nothing(kit, cache, tmp_path):
     job = inverter_job(kit, [18.6e-12, 0.1e-9, 0.2e-9], [1e-15])
-    # A zero time step makes ngspice refuse the second tran only
-    deck = re.sub(r"(compose steps values \S+) \S+", r"\1 0", job.deck)
+    # A zero time step makes ngspice refuse the second point's rising edge only
+    deck = re.sub(r"(compose rise_steps values \S+) \S+", r"\1 0", job.deck)
     assert deck != job.deck
     broken = dataclasses.replace(job, deck=deck)
 
@@ -213,3 +223,96 @@ def test_a_file_no_point_writes_stops_the_commit(kit, cache, tmp_path, monkeypat
     with pytest.raises(runner.RunError, match="point_7.raw"):
         runner.run_job(job, kit, tmp_path / "run")
     assert not runner.entry_path(runner.job_key(job, kit)).exists()
+
+
+# CHECKS OF EACH POINT
+# A synthetic nand2_2 A to Y point: the rising input's plot ends at 200 ps with Y at
+# 0, the falling input's at 300 ps with Y at VDD
+
+def point_job(ends=200 * PS, stops=(2000 * PS, 3000 * PS)) -> runner.Job:
+    checks = {"ends": [ends], "stops": {"rise": [stops[0]], "fall": [stops[1]]}, "input": "v(a)",
+              "output": "v(y)", "finals": {"rise": 0.0, "fall": VDD}, "vdd": VDD, "arrival": 0.01}
+    return runner.Job("arc", "sg13g2_nand2_2", "Y_A_B1", "* deck\n", "* netlist\n", raw_files=1, checks=checks)
+
+
+def point_folder(folder: Path, plots=None) -> Path:
+    folder.mkdir()
+    for name in (runner.LOG, "deck.sp"):
+        (folder / name).write_text("")
+    if plots is None:
+        plots = [synthetic_plot(True, False, 90, 200), synthetic_plot(False, True, 150, 300)]
+    write_plots(folder / "point_0.raw", plots)
+    return folder
+
+
+def test_finished_point_passes(tmp_path):
+    runner._validate(point_job(), point_folder(tmp_path / "entry"))
+
+
+@pytest.mark.parametrize("ends, passes", [(200 * PS, True), (200 * PS * (1 + 1e-9), False)])
+def test_point_must_end_after_its_input_edge(tmp_path, ends, passes):
+    folder = point_folder(tmp_path / "entry")
+    if passes:
+        runner._validate(point_job(ends=ends), folder)
+    else:
+        with pytest.raises(runner.RunError, match="point 0 rise edge ends at .* before its input edge is over"):
+            runner._validate(point_job(ends=ends), folder)
+
+
+@pytest.mark.parametrize("stops, edge", [((200 * PS, 3000 * PS), "rise"), ((2000 * PS, 300 * PS), "fall")])
+def test_point_that_ran_to_its_backstop_fails(tmp_path, stops, edge):
+    folder = point_folder(tmp_path / "entry")
+    with pytest.raises(runner.RunError, match=f"point 0 {edge} edge ran to its backstop"):
+        runner._validate(point_job(stops=stops), folder)
+    # Just past the backstop's rounding the same run passes
+    runner._validate(point_job(stops=tuple(stop * (1 + 2e-6) for stop in stops)), folder)
+
+
+def plots_with(edge: str, vector: str, position: int, value: float):
+    plots = [synthetic_plot(True, False, 90, 200), synthetic_plot(False, True, 150, 300)]
+    plot = plots[0 if edge == "rise" else 1]
+    plot[vector] = plot[vector].copy()
+    plot[vector][position] = value
+    return plots
+
+
+@pytest.mark.parametrize("edge, position, rail", [("rise", 0, 0.0), ("rise", -1, VDD), ("fall", 0, VDD),
+                                                  ("fall", -1, 0.0)])
+@pytest.mark.parametrize("miss, passes", [(0.9e-3, True), (1.1e-3, False)])
+def test_input_must_run_from_rail_to_rail(tmp_path, edge, position, rail, miss, passes):
+    value = rail - miss * VDD if rail else miss * VDD
+    folder = point_folder(tmp_path / "entry", plots_with(edge, "v(a)", position, value))
+    if passes:
+        runner._validate(point_job(), folder)
+    else:
+        with pytest.raises(runner.RunError, match=f"point 0 {edge} edge: input does not run from rail to rail"):
+            runner._validate(point_job(), folder)
+
+
+@pytest.mark.parametrize("edge, rail", [("rise", 0.0), ("fall", VDD)])
+@pytest.mark.parametrize("miss, passes", [(0.009, True), (0.011, False)])
+def test_output_must_end_within_one_percent_of_its_rail(tmp_path, edge, rail, miss, passes):
+    last = rail - miss * VDD if rail else miss * VDD
+    folder = point_folder(tmp_path / "entry", plots_with(edge, "v(y)", -1, last))
+    if passes:
+        runner._validate(point_job(), folder)
+    else:
+        with pytest.raises(runner.RunError, match=f"point 0 {edge} edge: output ends .* not at its rail"):
+            runner._validate(point_job(), folder)
+
+
+def test_point_with_one_edge_fails(tmp_path):
+    folder = point_folder(tmp_path / "entry", [synthetic_plot(True, False, 90, 200)])
+    with pytest.raises(runner.RunError, match="point 0 holds 1 plots"):
+        runner._validate(point_job(), folder)
+
+
+def test_garbled_point_fails(tmp_path):
+    folder = point_folder(tmp_path / "entry")
+    blob = (folder / "point_0.raw").read_bytes()
+    (folder / "point_0.raw").write_bytes(blob[:-8])
+    with pytest.raises(runner.RawError, match="plot 2: truncated"):
+        runner._validate(point_job(), folder)
+    (folder / "point_0.raw").unlink()
+    with pytest.raises(runner.RawError, match="not found"):
+        runner._validate(point_job(), folder)

@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from stave import kit as kitmod
-from stave.characterize import TABLES, Timing
+from stave.characterize import TABLES
 from stave.check import (OFF_GRID_MV, SETS, UNSEEN_MV, WORST_COUNT, CellInputs, CheckError, Judged, Point,
                          cell_summary, compare, histogram, interpolated, judged_groups, load_inputs, middle_interval,
-                         off_grid_axis, read_library_tables, record_timing, shift_bound, total_bound, verdict, worst)
+                         off_grid_axis, read_library_tables, shift_bound, total_bound, verdict, worst)
 from stave.files import write_atomic
 from stave.kit_liberty import kit_liberty_path, read_kit_liberty
 from stave.liberty import cell_fragment, library_header
@@ -750,23 +750,3 @@ def test_check_refuses_bad_options(options, message, cache, tmp_path, stave_cli)
     assert message in done.stderr.strip().splitlines()[-1]
     assert not (tmp_path / "build").exists()
 
-
-# SETTLING TIME OF THE SIM RECORD
-
-def test_check_settles_as_the_sim_record_says():
-    timing = record_timing(INVERTER, {"settle_floor_s": 250e-12, "settle_ohms": 40e3})
-    assert (timing.settle_floor, timing.settle_ohms) == (250e-12, 40e3)
-    assert timing.step(0.3e-9, 10e-15) == Timing().step(0.3e-9, 10e-15)
-
-
-@pytest.mark.parametrize("record", [
-    {},
-    {"settle_ohms": 12e3},
-    {"settle_floor_s": 200e-12},
-    {"settle_floor_s": 200e-12, "settle_ohms": "12e3"},
-    {"settle_floor_s": 200e-12, "settle_ohms": True},
-    {"settle_floor_s": 0.0, "settle_ohms": 12e3},
-])
-def test_record_without_a_settling_time_fails(record):
-    with pytest.raises(CheckError, match="settling time"):
-        record_timing(INVERTER, record)

@@ -271,7 +271,11 @@ def test_header_content(kit):
     assert 'time_unit : "1ns";' in header
     assert f"operating_conditions ({kit.operating_conditions_name})" in header
     assert f"default_operating_conditions : {kit.operating_conditions_name};" in header
-    for word in ("wire_load", "lu_table_template", "comment", "date", "revision"):
+    # the driver waveform's template is the header's only one
+    assert header.count("lu_table_template") == 1
+    assert "lu_table_template (driver_waveform_template) {" in header
+    assert header.count("normalized_driver_waveform (driver_waveform_template) {") == 1
+    for word in ("wire_load", "comment", "date", "revision"):
         assert word not in header
 
 
@@ -314,7 +318,7 @@ def test_capacitance_read_back(merged):
 def test_merged_templates(merged):
     library = parse_liberty(merged.read_text())
     names = sorted(group.args[0] for group in library.get_groups("lu_table_template"))
-    assert names == ["delay_template_3x4", "delay_template_7x7"]
+    assert names == ["delay_template_3x4", "delay_template_7x7", "driver_waveform_template"]
     assert not library.get_groups("wire_load")
     text = merged.read_text()
     inverter = text[text.index("cell (sg13g2_inv_1)"):text.index("cell (sg13g2_nand2_2)")]
@@ -381,6 +385,46 @@ def test_yosys_reads_library(merged):
     assert run.returncode == 0, output
     assert "ERROR" not in output and "warning" not in output.lower(), output
     assert "Imported 2 cell types" in output
+
+
+# The header's driver waveform read alone, in a library of one cell
+@pytest.fixture(scope="module")
+def one_cell(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("one_cell")
+    header = folder / "header.lib"
+    header.write_text(library_header(kit, LIBRARY))
+    record = inv_record()
+    fragment = folder / "sg13g2_inv_1.lib"
+    fragment.write_text(cell_fragment(record, fresh_tables(record), kit))
+    out = folder / f"{LIBRARY}.lib"
+    merge(header, [fragment], out)
+    assert "normalized_driver_waveform (driver_waveform_template)" in out.read_text()
+    return out
+
+
+def test_opensta_reads_the_driver_waveform_quietly(one_cell, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {one_cell}\n"
+        f"report_lib_cell {LIBRARY}/sg13g2_inv_1\n"
+        "puts done\n")
+    run = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines()
+                if "warning" in line.lower() or "error" in line.lower()], output
+    assert "sg13g2_inv_1" in output
+    assert output.rstrip().endswith("done")
+
+
+def test_yosys_reads_the_driver_waveform_quietly(one_cell):
+    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {one_cell}"],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "error" not in output.lower() and "warning" not in output.lower(), output
+    assert "Imported 1 cell types" in output
 
 
 # FRAGMENT ERRORS

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from stave.measure import crossing
-from stave.raw import Raw, RawError, read_raw
+from stave.raw import Raw, RawError, read_plots, read_raw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -143,6 +143,45 @@ def test_several_plots(pwl_raw, ac_raw, tmp_path):
     with pytest.raises(RawError, match="incomplete") as exc:
         read_raw(bad)
     assert str(bad) in str(exc.value)
+
+
+def test_plots_in_the_order_written(pwl_raw, ac_raw, tmp_path):
+    both = tmp_path / "both.raw"
+    both.write_bytes(ac_raw.read_bytes() + pwl_raw.read_bytes())
+    first, second = read_plots(both)
+    assert (first.plotname, second.plotname) == ("AC Analysis", "Transient Analysis")
+    np.testing.assert_array_equal(first.data, read_raw(ac_raw).data)
+    np.testing.assert_array_equal(second.data, read_raw(pwl_raw).data)
+    assert [plot.plotname for plot in read_plots(pwl_raw)] == ["Transient Analysis"]
+
+
+@pytest.mark.parametrize("cut", [1, 8, 1000])
+def test_truncated_second_plot(pwl_raw, tmp_path, cut):
+    blob = pwl_raw.read_bytes()
+    bad = tmp_path / "cut.raw"
+    bad.write_bytes(blob + blob[:-cut])
+    with pytest.raises(RawError, match="plot 2: truncated") as exc:
+        read_plots(bad)
+    assert str(bad) in str(exc.value)
+    # The first plot alone is whole
+    assert read_raw(bad).points == read_raw(pwl_raw).points
+
+
+def test_second_plot_cut_in_its_header(pwl_raw, tmp_path):
+    blob = pwl_raw.read_bytes()
+    bad = tmp_path / "head.raw"
+    bad.write_bytes(blob + blob[:blob.index(b"Variables:")])
+    with pytest.raises(RawError, match="plot 2: .*truncated"):
+        read_plots(bad)
+
+
+def test_empty_file_has_no_plot(tmp_path):
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    with pytest.raises(RawError, match="empty or truncated"):
+        read_plots(empty)
+    with pytest.raises(RawError, match="not found"):
+        read_plots(tmp_path / "nothere.raw")
 
 
 def test_complex_ac(ac_raw):

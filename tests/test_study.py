@@ -3,10 +3,12 @@ import tomllib
 import numpy as np
 import pytest
 
-from stave.characterize import Timing
 from stave.check import bound
-from stave.study import (Added, GridStudy, PointError, StepRow, StudyError, between_point_errors, grid_toml,
-                         halved, lattice, refinement, worst, worst_step, write_grids)
+from stave.driver import driver_from, read_driver
+from stave.study import (Added, DriverStudy, GridStudy, PointError, ResampleRow, StepRow, StudyError,
+                         between_point_errors, driver_stages, driver_toml, grid_toml, lattice, measured_driver,
+                         refinement, worst, worst_resample, worst_step, write_grids)
+from arc_runs import write_plots
 
 PS = 1e-12
 INDEX_1 = [0.0, 1.0, 2.0, 4.0]
@@ -37,14 +39,15 @@ def test_reported_error_against_hand_calculation():
 
 # TIME-STEP RULE
 
-def step_row(shift_ps, shift_half_ps):
-    return StepRow("sg13g2_inv_1", "A to Y", "slowest", 2.5074e-9, 0.3e-12, "rise_transition",
-                   shift_ps * PS, shift_half_ps * PS)
+def step_row(value_ps, value_half_ps, quantity="shift at 1 mV"):
+    return StepRow("sg13g2_inv_1", "A to Y", "slow slew, large load", 2.5074e-9, 0.3e-12, "rise_transition",
+                   quantity, value_ps * PS, value_half_ps * PS)
 
 
-@pytest.mark.parametrize("shift_half, passed", [(0.9499, True), (0.9501, False), (0.8501, True), (0.8499, False)])
-def test_step_rule_is_five_hundredths_of_a_ps(shift_half, passed):
-    assert step_row(0.9, shift_half).passed is passed
+@pytest.mark.parametrize("quantity", ["value", "shift at 1 mV", "shift at 50 mV"])
+@pytest.mark.parametrize("half, passed", [(0.9499, True), (0.9501, False), (0.8501, True), (0.8499, False)])
+def test_step_rule_is_five_hundredths_of_a_ps(quantity, half, passed):
+    assert step_row(0.9, half, quantity).passed is passed
 
 
 def test_worst_step_row_in_either_order():
@@ -53,11 +56,71 @@ def test_worst_step_row_in_either_order():
     assert worst_step([large, small]) is large
 
 
-def test_halved_timing_halves_the_step_where_the_floor_holds():
-    timing = Timing(step_fraction=1 / 800)
-    # 1 fF and 18.6 ps: (31 ps + 200 ps) / 800 is under the 0.5 ps floor
-    assert timing.step(18.6e-12, 1e-15) == pytest.approx(0.5e-12, rel=1e-9, abs=0)
-    assert halved(timing).step(18.6e-12, 1e-15) == pytest.approx(0.25e-12, rel=1e-9, abs=0)
+# DRIVER WAVEFORM
+
+def test_stages_load_every_node_at_a_fanout_of_four():
+    text, edge = driver_stages("sg13g2_inv_1", 3, 4)
+    lines = [line.split() for line in text.splitlines()]
+    assert edge == "stage_3"
+    assert all(words[3:] == ["VDD", "VSS", "sg13g2_inv_1"] for words in lines)
+    # 3 stages, 3 + 3 + 4 side loads and 4 sinks on each side load
+    assert len(lines) == 3 + 10 + 40
+    driven = {}
+    for words in lines:
+        driven[words[2]] = driven.get(words[2], 0) + 1
+    assert driven.pop("in") == 1
+    assert set(driven.values()) == {4}
+    assert len(driven) == 3 + 10
+
+
+def test_driver_edge_measured_by_hand(tmp_path):
+    # Straight edges, rising from 100 ps to 200 ps and falling from 2100 ps to 2250 ps,
+    # take 60 ps and 90 ps from 20% to 80%, and both give the straight shape
+    time = np.arange(0, 4001) * 1e-12
+    rise = np.clip((time - 100e-12) / 100e-12, 0, 1)
+    fall = np.clip((time - 2100e-12) / 150e-12, 0, 1)
+    write_plots(tmp_path / "point_0.raw", [{"time": time, "v(stage_3)": 1.2 * (rise - fall)}])
+    found = measured_driver(tmp_path, "stage_3", 1.2)
+    assert (found.rise, found.fall) == pytest.approx((60e-12, 90e-12), rel=1e-9)
+    assert found.difference == pytest.approx(0, abs=1e-9)
+    assert found.dense.times == pytest.approx([share / 0.6 for share in found.dense.shares], abs=1e-9)
+
+
+def test_driver_deck_without_both_edges_fails(tmp_path):
+    time = np.arange(0, 4001) * 1e-12
+    rise = np.clip((time - 100e-12) / 100e-12, 0, 1)
+    write_plots(tmp_path / "point_0.raw", [{"time": time, "v(stage_3)": 1.2 * rise}])
+    with pytest.raises(StudyError, match="driver deck"):
+        measured_driver(tmp_path, "stage_3", 1.2)
+
+
+def resample_row(value_ps, dense_ps):
+    return ResampleRow("sg13g2_inv_1", "A to Y", "slow slew, large load", 2.5074e-9, 0.3e-12, "cell_fall",
+                       value_ps * PS, dense_ps * PS)
+
+
+@pytest.mark.parametrize("dense, passed", [(0.9499, True), (0.9501, False), (0.8501, True), (0.8499, False)])
+def test_resampling_rule_is_five_hundredths_of_a_ps(dense, passed):
+    assert resample_row(0.9, dense).passed is passed
+
+
+def test_worst_resampling_row_in_either_order():
+    small, large = resample_row(0.9, 0.91), resample_row(0.9, 0.83)
+    assert worst_resample([small, large]) is large
+    assert worst_resample([large, small]) is large
+    with pytest.raises(StudyError):
+        worst_resample([])
+
+
+def test_driver_file_reads_back():
+    shape = read_driver()
+    result = DriverStudy(60e-12, 90e-12, 0.01, 0.5, shape, [(1e-5, 40, 80, [resample_row(0.9, 0.91)])], shape, 1e-5)
+    text = driver_toml(result, "stave study driver --cells cells.txt --write", "outside git", "not dated")
+    assert text.startswith("# Generated by `stave study driver --cells cells.txt --write` on outside git")
+    read = tomllib.loads(text)
+    assert driver_from(read["times"], read["shares"]) == shape
+    assert read["run"]["tolerance"] == 1e-5
+    assert read["run"]["resampling_ps"] == pytest.approx(0.01)
 
 
 # AXIS AND INTERVAL

@@ -5,8 +5,6 @@
 .option reltol=1e-4
 
 .param vdd=${vdd} slew=${slew} load=${load}
-.param ramp={slew/0.6}
-.param fall_start=${fall_start}
 .param dvt_a=${dvt_a} dvt_b=${dvt_b}
 
 * SUPPLIES AND SIDE INPUT
@@ -14,8 +12,8 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vb B 0 {vdd}
 
-* Straight falling ramp on A, 20% to 80% in slew, so Y rises
-Va A 0 PWL(0 {vdd} {fall_start} {vdd} {fall_start+ramp} 0)
+* Falling driver waveform on A, 20% to 80% in slew, so Y rises
+Va A 0 PWL(${edge})
 
 * SHIFT SOURCES
 * Each pMOS gate node sits dvt above its driving net, so its |Vt| grows by dvt

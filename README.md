@@ -11,7 +11,7 @@ Two commands do all the set-up and the work, from the project's root:
 | Command | What it does |
 |---|---|
 | `make` | Installs the package, runs the main job for the cells in `cells.txt` at tt (sim, fit, age and check) and merges the cells that passed the check, the fresh library into `build/lib/tt/` and the aged one into `build/lib/tt_10y_p058_k30/`. `signoff run signoff/stave.toml` then signs the two libraries off, and `make report` writes `build/report.md` with each cell's figures from signoff and from the check |
-| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`: inv_1, nand2_2 and buf_8) with its check and the pending-list test of its verdicts, the tests that read the sample build, the named-arc test and then `signoff run signoff/sample.toml` |
+| `make test` | Installs the package, runs the unit tests, runs the CI sample flow (`sample_cells.txt`: inv_1, nand2_2, o21ai_1 and buf_8) with its check and the pending-list test of its verdicts, the tests that read the sample build, the named-arc test and then `signoff run signoff/sample.toml` |
 
 `make` and `make test` install the package into a virtual environment in `build/venv`, made with the first `python3` on PATH, because Debian's own Python is externally managed and refuses `pip install`. The commands below run in that environment, so activate it first with `. build/venv/bin/activate`, which puts its `stave` and `python` ahead on PATH.
 
@@ -24,7 +24,7 @@ The steps behind `make` are
     stave age --cells cells.txt --years 10 --prob 0.58 --k-mv 30
     stave check --cells cells.txt
 
-- `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. A second run in a build folder that another run is using is refused, so give each run its own `--build`. Index lists come from `grids/<cell>.toml` where the between-point study wrote one, else from the kit, and `--grids DIR` reads them from another folder. Each edge gets its ramp plus 200 ps plus 12 kohm times the load to settle, or the cell's own time and resistance from `decks/settle.toml` (`doc/settling_study.md`).
+- `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. A second run in a build folder that another run is using is refused, so give each run its own `--build`. Index lists come from `grids/<cell>.toml` where the between-point study wrote one, else from the kit, and `--grids DIR` reads them from another folder. The input edge is the driver waveform of `decks/driver.toml`, scaled by the index slew, and each edge runs from its own DC operating point until the input edge is over and the output is within 1% of its rail (`doc/driver_study.md`). A coarse probe run of each arc at 0 mV sets the largest step of every edge to 1/400 of its output transition (`doc/timestep_study.md`).
 - `stave fit` fits the alpha-power law with its input-slope term at every index point of every table and prints, per table, the largest residual in ps and in percent, the points that ended on a bound and any point whose solver ran out of evaluations. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
 - `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. It prints the shift of every pMOS and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells.
 - `stave check` runs ngspice at points the fit never saw and compares them with what the libraries give. It judges the fit at the uniform shifts 1, 10, 15, 27 and 42 mV at every grid point, bilinear interpolation of the tables at 3 x 3 points per arc between the grid points at 0 and 10 mV, and every aged library under `build/age/` at its own per-pMOS shifts at the grid and off-grid points. The total error may be 5% of the simulated value or 2 ps, whichever is larger, and the aged-minus-fresh shift 10% of the simulated shift or 0.5 ps. It prints a histogram of each error kind and the ten worst points, writes `build/check/<library>/verdict.json`, `report.txt` and `histograms.png`, and exits with 1 when any point misses.
@@ -45,12 +45,12 @@ Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROO
 
 Three studies fix what every deck runs with, and four more measure the method. Their notes name the run that made each figure.
 
-- `python studies/settling.py CELL...` measures how long each cell's output takes to settle within 1% of its rail, with every pMOS at 0 and 50 mV, and gives the settling time and resistance that `decks/settle.toml` sets for the cells that need more than the deck rule (`doc/settling_study.md`).
-- `stave study timestep` fixes the largest time step so that the shift d(1 mV) - d(0) repeats within 0.05 ps when the step is halved (`doc/timestep_study.md`).
+- `stave study driver --write` takes the output edge of sg13g2_inv_1 in a chain of like stages at a fanout of four, normalises it to a 20% to 80% time of 1, and keeps as few of its points as leave every delay and slew of the CI sample within 0.05 ps of a shape with four times finer chords. It writes `decks/driver.toml` and the `[models] waveform` of both signoff configurations (`doc/driver_study.md`).
+- `stave study timestep` fixes the largest time step so that, when it is halved, the value at 0 mV and the shifts at 1 and 50 mV repeat within 0.05 ps at the four corners of every arc's grid (`doc/timestep_study.md`).
 - `stave study grid --write` measures the error of bilinear interpolation between index points. It adds index points where the fresh tables pass the bound of 5% or 2 ps, and reports the shift at 50 mV against 10% or 0.5 ps without refining on it. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`). `--no-shift-surface` leaves out the 50 mV lattice, which halves the runs.
 - `stave fit --dvt 0,5,20 --out build/study/spec_model` and `stave check --fit build/study/spec_model --dvt 1,10,15 --sets unseen` run the specification's own protocol, the plain alpha-power law on three shifts judged at three unseen ones (`doc/spec_model_study.md`).
 - `stave study exponent tests/fixtures/torino-table3.csv` fits the time exponent n to Table 3 of the Torino paper. The model keeps n = 1/6 and nothing gates on the fit (`doc/torino_exponent.md`).
-- `python studies/ramp_end.py` sweeps one transition shift across the end of the input ramp, where it turns sharply (`doc/grid_study.md`).
+- `python studies/ramp_end.py` sweeps one transition shift across the end of the input edge, where it turned sharply on the straight ramp (`doc/grid_study.md`).
 - `python studies/buf8_slow_rise.py` runs sg13g2_buf_8's rise at both ends of the slew axis at the shifts of probability 0.2 and 0.8, where the aged rise is faster than the fresh one at slow slews (`doc/full_run.md`).
 
 ## Tools the project needs
