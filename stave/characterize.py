@@ -37,7 +37,7 @@ class TimingError(Exception):
 # each. The backstop lets a shifted edge take ten times as long to arrive as the probe.
 @dataclass(frozen=True)
 class StepRule:
-    fraction: float = 1 / 400
+    fraction: float = 1 / 200
     floor: float = 0.05e-12
     backstop: float = 10.0
 

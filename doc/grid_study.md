@@ -122,6 +122,25 @@ The refined grids hold the fresh tables, but not the shift at 50 mV. Every shift
 - Splitting intervals across such a turn only about halves the error each round. A run that refined on both surfaces went from 13.7 to 7.8 times the bound in one round while the grid grew from 7 x 7 to 11 x 11. At that rate it would need about five more rounds, each splitting most intervals along the turn, so it was stopped after its second round.
 - The delay shifts miss by less, up to 2.0 times the bound (cell_fall shift, -1.0 to -1.2 ps at 1885.2 ps and 86 to 173 fF), and cell_rise shift only through the 0.5 ps floor at 38.1 ps.
 
+### On the driver edge
+
+The decks now drive every input with the driver waveform of `doc/driver_study.md` instead of the straight ramp. `python studies/ramp_end.py` runs the same sweep on it, and the table sets the two side by side at ten of its 25 loads. On the driver edge the shift grows evenly with the load, and linear interpolation between 200 and 260 fF is 0.24 ps off at 230 fF, where the straight ramp was 2.21 ps off.
+
+| Load (fF) | Straight ramp: rise_transition (ps) | Shift at 50 mV (ps) | Driver edge: rise_transition (ps) | Shift at 50 mV (ps) |
+|---|---|---|---|---|
+| 100 | 510.73 | 7.494 | 521.74 | 25.696 |
+| 140 | 581.94 | 5.648 | 613.82 | 34.636 |
+| 180 | 642.90 | 4.341 | 701.31 | 44.488 |
+| 200 | 670.82 | 3.839 | 744.21 | 49.559 |
+| 220 | 697.42 | 3.914 | 786.79 | 54.593 |
+| 230 | 710.30 | 4.775 | 807.99 | 57.055 |
+| 240 | 722.93 | 6.167 | 829.14 | 59.459 |
+| 260 | 747.89 | 10.125 | 871.28 | 64.065 |
+| 300 | 800.15 | 18.864 | 954.86 | 72.484 |
+| 340 | 855.54 | 28.159 | 1037.26 | 80.297 |
+
+The straight-ramp column is `python studies/ramp_end.py` on a checkout of b95bf0f, and the driver-edge column the same script on 5ead81e with the committed `decks/driver.toml`, both 2026-12-20. The transitions themselves grow too, since at this slew the output follows the driver edge's slow tail. The grids above were refined on the straight ramp, and their shift surface has not been measured again on the driver edge.
+
 `stave check` meets the same effect at its off-grid points of the aged condition, where nand2_2 misses at three points (`doc/check.md`). The finding stands in `signoff/pending` as `project:grid:shift_surface` until a grid or a driver waveform holds the shift bound between the points.
 
 ## Cost

@@ -1,0 +1,51 @@
+# Driver waveform study
+
+Every arc deck drives its input with one edge shape, the driver waveform in `decks/driver.toml`, scaled so that its 20% to 80% time is the index slew. A falling input takes the mirror image, 1 - share, on the same times. The Liberty header states the same points as a `normalized_driver_waveform`, and both signoff configurations give them as `[models] waveform`, so that signoff drives its own runs with our edge. `stave study driver --write` writes all three.
+
+## What we ran
+
+- The edge is taken from sg13g2_inv_1 at tt in a chain of three like stages after a 50 ps straight ramp (`decks/driver.sp`). Each stage output drives a fanout of four, the next stage and three side loads, and the last stage drives four side loads. Every side load drives four sinks of its own, so that it switches as slowly as a loaded gate and its Miller charge reaches the node as it would in a design. The deck runs one rising and one falling input with a fixed 0.05 ps step.
+- The output of the third stage is read at 1963 shares of the swing, every 0.0005 from 1% to 99%. Below 50% each share is read at its last crossing before the 50% point and above 50% at its first crossing after it, which steps over the Miller kick at the start of the edge.
+- Each edge is normalised to its own 20% to 80% time and centred on its 50% point. The shape is the mean of the two, taken straight from 1% to 0 and from 99% to 1 along its first and last interval.
+- The committed shape keeps the fewest points of that measured shape for which no point left out lies further than a chord tolerance from the line that replaces it. The 20%, 50% and 80% points are always kept, so the 20% to 80% time stays exactly 1.
+- A tolerance holds when the CI sample (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8) gives every delay and slew within 0.05 ps on that shape and on one with a four times finer tolerance, at the four corners of each arc's grid at 0 mV.
+
+## Results
+
+The third stage's rising output takes 66.38 ps and its falling output 56.73 ps from 20% to 80%. Normalised, they agree within 0.06 of the 20% to 80% time between 1% and 80% of the swing. Above 80% they part, by up to 0.825 at 97.8%, because the rising edge stalls near 95% while its four side loads switch.
+
+| Share of the swing | Rising edge | Falling edge | Committed shape |
+|---|---|---|---|
+| 0.01 | -0.812 | -0.912 | -0.862 |
+| 0.05 | -0.689 | -0.783 | -0.736 |
+| 0.2 | -0.419 | -0.478 | -0.449 |
+| 0.5 | 0 | 0 | 0 |
+| 0.8 | +0.581 | +0.522 | +0.551 |
+| 0.9 | +1.218 | +0.859 | +1.038 |
+| 0.95 | +1.660 | +1.396 | +1.528 |
+| 0.97 | +2.468 | +1.653 | +2.061 |
+| 0.99 | +2.913 | +3.254 | +3.083 |
+
+Times are in units of each edge's 20% to 80% time, from its 50% point. The whole committed edge lasts 4.40 of them, against 1.67 for a straight ramp of the same slew, so a 2.5074 ns input edge takes 11.0 ns.
+
+| Chord tolerance (share of the swing) | Points | Against | Largest move (ps) | Where | Rule |
+|---|---|---|---|---|---|
+| 1.5625e-5 | 166 | 3.90625e-6, 340 points | -0.0632 | sg13g2_o21ai_1 A2 to Y (A1=0 B1=1) cell_rise, 2507.4 ps, 300 fF | misses |
+| 3.90625e-6 | 340 | 9.765625e-7, 740 points | -0.0169 | sg13g2_nand2_2 A to Y (B=1) cell_fall, 2507.4 ps, 600 fF | holds |
+
+The committed shape has 340 points at a tolerance of 3.9e-6 of the swing, 4.7 uV at tt.
+
+- Every move past a few hundredths of a picosecond lies at the slowest slew and the largest load, where the output follows the input's own tail. There a voltage error of the edge turns into time through a slope of at most 0.29 mV/ps, so 20 uV moves a delay by about 0.07 ps.
+- Before settling on chords, the same study resampled the shape at even steps of share and at even steps of time, on the working tree of 3a3e40b. Even shares moved that o21ai_1 cell_rise by 46 ps between 15 and 25 points, since they leave the stalled tail near 95% almost empty. Even times still moved it by 0.07 ps between 260 and 516 points. Chords reach the rule with the fewest points.
+- The rising and the falling edge differ most in the last 10% of the swing, where the mean shape is slower than the falling edge and faster than the rising one. We use the mean for both directions, as the Liberty group and signoff's waveform each hold one shape.
+
+## Run
+
+| Item | Value |
+|---|---|
+| Command | `stave study driver --cells sample_cells.txt --tolerance 1.5625e-05`, then `stave study driver --cells sample_cells.txt --tolerance 3.90625e-06 --write` |
+| Commit | the study code of 5ead81e, run on the working tree of 3a3e40b before it was committed |
+| Date | 2026-12-20 |
+| Step | 1/400 of each output's 20% to 80% time (`doc/timestep_study.md`) |
+| Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt, 7 workers |
+| Time | 1 min 51 s for the two attempts, the driver deck from the cache |
