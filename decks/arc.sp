@@ -6,11 +6,17 @@
 
 .param vdd=${vdd} slew=${first_slew} load=${first_load} vfrom=0 vto=${vdd}
 
-* Driver waveform, scaled by the slew, from rail vfrom to rail vto
+* Driver waveform, scaled by the slew, from rail vfrom to rail vto. It is a
+* behavioural source, since each corner of a PWL source would cut ngspice's step.
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vin ${pin} 0 PWL(
-+ ${edge})
+Bdrive drive 0 V = {vfrom} + ({vto} - {vfrom}) * pwl(${edge})
+Vin ${pin} drive 0
+
+* Corners spread over the input edge on a source that drives nothing. ngspice
+* steps onto each corner and shortens its step after it, which resolves the edge.
+Vmark mark 0 PWL(${marks})
+Rmark mark 0 1meg
 ${side_sources}
 X1 ${ports} ${cell} ${shifts}
 Cload ${output} 0 {load}

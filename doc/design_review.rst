@@ -5,7 +5,9 @@ This is the project's own table of the design review of STAVE. The first
 review found twelve faults in the plan, each with a failing case. A second
 review of the plan and the specification added three cases, a third
 worked cases through a proposed change to the between-point study, and a
-fourth through the settling time of each cell. For each
+fourth through the settling time of each cell. The plan's own third review
+(findings 16 to 22) replaced the straight ramp and the settling window by
+the driver edge. For each
 we give the case in short, its severity, what the design does about it, and
 the test or run that now covers it. A row whose part is not built yet says so, and its
 test comes with that part. Every such part also stands in ``signoff/pending``.
@@ -217,8 +219,8 @@ each case stands in ``signoff/pending`` until its test exists.
      - The path shift is the aged worst path minus the same pins and edges
        timed in the fresh library.
 
-Third review
-------------
+Third review, of the between-point change
+-----------------------------------------
 
 ``stave check`` found nand2_2's aged transition shifts missing their bound
 between grid points (``doc/check.md``). The change proposed for it was to
@@ -302,8 +304,12 @@ that the runner committed a cache entry holding another deck's raw files.
 a cache entry is committed only when it holds no file that its own points
 did not write (``tests/test_cache.py``).
 
-Fourth review
--------------
+Fourth review, of the settling change
+-------------------------------------
+
+The settling window that this review judged has since been replaced by the
+driver edge (findings 16 and 18 below), and ``decks/settle.toml``,
+``studies/settling.py`` and its note are gone.
 
 The between-point study of sg13g2_o21ai_1 stopped on a point whose output
 had not come within 1% of its rail before the next edge. The change made for
@@ -391,3 +397,95 @@ so the figures below are the review's and were not run again here.
      - none
      - The rendered decks keep the same step lists at every setting.
      - Nothing to change.
+
+Findings 16 to 22 of the plan's third review
+--------------------------------------------
+
+The plan's third review traced the first full run's misses to the straight
+input ramp, the form of the fit and the settling window. Findings 16 and 18
+to 21 concern the decks and are built. Findings 17 and 22, the spline where
+the alpha-power law cannot follow a shift and the mean-shift form of several
+groups, change the fit and the ageing and come with that part; until then
+their misses stand in ``signoff/pending`` under ``project:check:``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 27
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The straight ramp puts a sharp turn into every transition and shift
+       table where the output's far threshold is crossed as the ramp ends.
+       nand2_2 A to Y at 1.574 ns and 50 mV: linear interpolation at 230 fF
+       is 2.2 ps off against a 0.5 ps floor.
+     - high
+     - Every deck drives its input with the driver waveform, the
+       normalised output edge of sg13g2_inv_1 at a fanout of four, stated
+       in every Liberty header as ``normalized_driver_waveform`` and given
+       to signoff as ``[models] waveform``.
+     - ``doc/driver_study.md`` (``stave study driver``).
+       ``python studies/ramp_end.py`` on both edges: 2.21 ps on the ramp,
+       0.24 ps on the driver edge (``doc/grid_study.md``).
+       ``tests/test_driver.py`` checks the slew of the scaled edge in both
+       directions, off the shape and off a real deck's input, and that the
+       deck file, the Liberty group and both signoff configurations hold
+       the same points. The grids have not been refined on the shift yet,
+       which stays as ``project:grid:shift_surface``.
+   * - 18
+     - The settling window made weak cells cost hours (o21ai_1 at 34 kohm)
+       and was too short at ss (inv_1 11.5 mV short of 1% of its rail).
+     - high
+     - Each input edge is its own transient from its own DC operating
+       point, with the side inputs at the arc's state, ended when the
+       output has arrived. There is no window.
+     - ``tests/test_characterize.py``: the rise edge of nand2_2 from its
+       operating point and the same edge after a settled fall agree to
+       0.0001 ps (0.3294 ns, 23.4 fF). ``tests/test_edges.py``: the two
+       inv_1 points at ss that did not settle now arrive within 1% of the
+       rail, which closes ``project:review:ss_settling``. The row
+       ``project:review:settling_values`` goes with the window. The same
+       comparison on mux2_1 X_A0_A10_S0 found that an internal node, net5,
+       keeps the charge of the edge before for microseconds, so a falling
+       edge 30 ns after a rising one shifts by 0.74 ps less at 50 mV than
+       one from the operating point. It is a listed miss,
+       ``project:review:floating_node_history``.
+   * - 19
+     - Stopping on the output alone ends a slow edge into a small load with
+       the input at two thirds of its swing, so the cache's rail test fails
+       and the input charge is cut short.
+     - high
+     - The stop needs the end of the input edge and the output within 1%
+       of its rail together, and the input charge integrates over the whole
+       input edge. A backstop in simulated time fails an edge that never
+       arrives, naming its slew, load and edge.
+     - ``tests/test_characterize.py``: nand2_2 at 2.5074 ns and 1 fF ends
+       after its input edge, with the input on both rails, and its input
+       charge agrees within 1% with a run that is not stopped early. An
+       edge that cannot arrive (nand2_2 with B = 0) fails its point with
+       slew, load and edge and leaves no cache entry.
+       ``tests/test_cache.py`` tests each rule of the runner's check of a
+       finished point just inside and just past its limit.
+   * - 20
+     - A step study at the fastest and slowest entries misses where the
+       input edge and the output transition disagree (mux2_1 at 2.507 ns
+       and 1 fF read its rise_transition 5.8 ps long).
+     - high
+     - The largest step is 1/200 of each edge's output transition at 0 mV,
+       from a probe run of the arc, and 24 marks spread over the input edge
+       give the edge its own steps. The study judges all four grid corners
+       of every arc on the value and on the 1 mV and 50 mV shifts.
+     - ``doc/timestep_study.md`` (``stave study timestep``): 912
+       comparisons over the six built cells, the largest move 0.024 ps.
+       Without the marks the same rule missed by 0.108 ps at a fast slew
+       and large load. The row ``project:timestep:new_cells`` goes.
+   * - 21
+     - The budgets still counted the old grids.
+     - medium
+     - The CI sample is held to 100 points a deck on average and now holds
+       inv_1, nand2_2, o21ai_1 and buf_8.
+     - CI_SAMPLE_FIGURES
+

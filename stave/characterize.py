@@ -32,9 +32,9 @@ class TimingError(Exception):
 
 
 # The largest step of an edge is a share of its output's 20% to 80% time at 0 mV,
-# the same at every shift of the point. The input edge needs no share of it, since
-# ngspice steps onto every corner of the driver waveform and shortens the step after
-# each. The backstop lets a shifted edge take ten times as long to arrive as the probe.
+# the same at every shift of the point. The input edge takes its own steps from the
+# marks that the deck spreads over it. The backstop lets a shifted edge take ten
+# times as long to arrive as the probe.
 @dataclass(frozen=True)
 class StepRule:
     fraction: float = 1 / 200
@@ -147,7 +147,7 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
         "arc", arc=arc.id, cell=cell.name, corner=corner.name, models=models, netlist="netlist.sp",
         temperature=spice_number(corner.temperature), vdd=spice_number(corner.vdd),
         first_slew=spice_number(six_digits(points[0][2])), first_load=spice_number(six_digits(points[0][3])),
-        edge=driver.pwl(*thresholds.driver_span()),
+        edge=driver.pwl(*thresholds.driver_span()), marks=_marks(driver.length(1.0, *thresholds.driver_span())),
         pin=arc.related_pin, output=arc.pin, side_sources=side, ports=" ".join(cell.ports),
         shifts=shift_text, rise_arrives=arrives["rise"], fall_arrives=arrives["fall"],
         slews=" ".join(spice_number(six_digits(p[2])) for p in points),
@@ -161,6 +161,14 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
                checks={"ends": ends, "stops": {edge: [scale.stops[edge] for scale in scales] for edge in EDGES},
                        "input": f"v({arc.related_pin.lower()})", "output": f"v({arc.pin.lower()})",
                        "finals": finals, "vdd": corner.vdd, "arrival": ARRIVAL})
+
+
+# Step marks spread evenly in time over the input edge, in the deck's parameter slew
+MARKS = 24
+
+
+def _marks(length: float) -> str:
+    return " ".join(f"{{slew*{length * k / MARKS:.9g}}} {k % 2}" for k in range(MARKS + 1))
 
 
 def _arrives(direction: str, vdd: float) -> str:

@@ -42,12 +42,14 @@ class Driver:
     def length(self, slew: float, lower_pct: float = 100 * LOWER, upper_pct: float = 100 * UPPER) -> float:
         return float(self.scaled(slew, lower_pct, upper_pct)[-1])
 
-    # PWL points in the deck's own parameters: slew scale, first and last rail, four
-    # points to a continuation line
+    # The arguments of a behavioural source's pwl() in the deck's own parameter slew,
+    # four points to a continuation line. Time is held at the last point, since pwl()
+    # would go on along its last segment past it.
     def pwl(self, lower_pct: float = 100 * LOWER, upper_pct: float = 100 * UPPER) -> str:
         unit = self.scaled(1.0, lower_pct, upper_pct)
-        points = [f"{{slew*{time:.12g}}} {{vfrom+(vto-vfrom)*{share:.12g}}}" for time, share in zip(unit, self.shares)]
-        return "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4))
+        points = [f"{time:.12g}, {share:.12g}" for time, share in zip(unit, self.shares)]
+        lines = [", ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+        return f"min(time/{{slew}}, {unit[-1]:.12g}),\n+ " + ",\n+ ".join(lines)
 
 
 def read_driver(path: Path = DRIVER_FILE) -> Driver:

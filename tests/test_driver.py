@@ -52,10 +52,11 @@ def test_arc_deck_input_takes_the_slew_from_20_to_80_percent(kit, cache, tmp_pat
             found = measure.transition(raw.time, raw.vector("v(a)"), VDD, direction, 0.0, 20.0, 80.0)
             assert found == pytest.approx(slew, rel=1e-3, abs=0), (slew, direction)
 
-            # The falling edge is 1 - share on the same times, not the rising edge turned round
+            # The falling edge is 1 - share on the same times, not the rising edge turned round.
+            # The deck's source evaluates the shape at every time step it takes.
             time, share = edge(driver, slew, direction)
-            volts = np.interp(time, raw.time, raw.vector("v(a)"))
-            assert volts == pytest.approx(VDD * share, abs=1e-5 * VDD), (slew, direction)
+            expected = np.interp(raw.time, time, share)
+            assert raw.vector("v(a)") == pytest.approx(VDD * expected, abs=1e-5 * VDD), (slew, direction)
 
 
 # READING THE WAVEFORM

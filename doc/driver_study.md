@@ -30,12 +30,13 @@ Times are in units of each edge's 20% to 80% time, from its 50% point. The whole
 
 | Chord tolerance (share of the swing) | Points | Against | Largest move (ps) | Where | Rule |
 |---|---|---|---|---|---|
-| 1.5625e-5 | 166 | 3.90625e-6, 340 points | -0.0632 | sg13g2_o21ai_1 A2 to Y (A1=0 B1=1) cell_rise, 2507.4 ps, 300 fF | misses |
-| 3.90625e-6 | 340 | 9.765625e-7, 740 points | -0.0169 | sg13g2_nand2_2 A to Y (B=1) cell_fall, 2507.4 ps, 600 fF | holds |
+| 1.5625e-5 | 166 | 3.90625e-6, 340 points | -0.0517 | sg13g2_o21ai_1 A2 to Y (A1=0 B1=1) cell_rise, 2507.4 ps, 300 fF | misses |
+| 3.90625e-6 | 340 | 9.765625e-7, 740 points | -0.0112 | sg13g2_o21ai_1 B1 to Y (A1=0 A2=1) cell_fall, 2507.4 ps, 300 fF | holds |
 
 The committed shape has 340 points at a tolerance of 3.9e-6 of the swing, 4.7 uV at tt.
 
 - Every move past a few hundredths of a picosecond lies at the slowest slew and the largest load, where the output follows the input's own tail. There a voltage error of the edge turns into time through a slope of at most 0.29 mV/ps, so 20 uV moves a delay by about 0.07 ps.
+- The decks evaluate the shape in a behavioural source at every time step (`doc/timestep_study.md`). The same study on decks with a PWL source of the shape's corners chose the same 340 points, with moves of -0.0632 and -0.0169 ps.
 - Before settling on chords, the same study resampled the shape at even steps of share and at even steps of time, on the working tree of 3a3e40b. Even shares moved that o21ai_1 cell_rise by 46 ps between 15 and 25 points, since they leave the stalled tail near 95% almost empty. Even times still moved it by 0.07 ps between 260 and 516 points. Chords reach the rule with the fewest points.
 - The rising and the falling edge differ most in the last 10% of the swing, where the mean shape is slower than the falling edge and faster than the rising one. We use the mean for both directions, as the Liberty group and signoff's waveform each hold one shape.
 
@@ -44,8 +45,10 @@ The committed shape has 340 points at a tolerance of 3.9e-6 of the swing, 4.7 uV
 | Item | Value |
 |---|---|
 | Command | `stave study driver --cells sample_cells.txt --tolerance 1.5625e-05`, then `stave study driver --cells sample_cells.txt --tolerance 3.90625e-06 --write` |
-| Commit | the study code of 5ead81e, run on the working tree of 3a3e40b before it was committed |
+| Commit | 53c48f3 with the behavioural source and the marks of the next commit in the working tree |
 | Date | 2026-12-20 |
-| Step | 1/400 of each output's 20% to 80% time (`doc/timestep_study.md`) |
-| Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt, 7 workers |
-| Time | 1 min 51 s for the two attempts, the driver deck from the cache |
+| Step | 1/200 of each output's 20% to 80% time (`doc/timestep_study.md`) |
+| Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt, 2 workers |
+| Time | 4 min 59 s for the two attempts, the driver deck from the cache |
+
+The PWL-deck figures come from the same commands on the working tree of 3a3e40b with the study code of 5ead81e and a step of 1/400.

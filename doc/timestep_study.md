@@ -1,73 +1,63 @@
 # Time-step study
 
-Every shift of a point runs with the same fixed largest step, which `Timing` sets as a share (the step fraction) of the shorter of two times at that point: the input ramp plus 200 ps, and 12 kohm times the load plus 200 ps. The deck also sets `reltol=1e-4`. The accuracy rule is on the shift and not on the delay:
+Every edge of an arc deck runs with a fixed largest step and `reltol=1e-4`. The step follows the edge's own time scale, the input edge and the output transition together, in two parts.
 
-- d(1 mV) - d(0) of each of the four tables must move by at most 0.05 ps when the largest step is halved.
-- It is judged at each cell's slowest entry (last slew, last load) and fastest entry (first slew, first load).
+- The output transition sets the largest step. A coarse probe run of each arc and grid at 0 mV first measures the 20% to 80% time of the output edge that each input edge causes at each point. The largest step of that edge is a share of it, the step fraction, and never less than 0.05 ps. Every shift of a point runs with the same step, since the probe is always at 0 mV.
+- The input edge sets its own steps. The deck spreads 24 marks evenly in time over the input edge on a PWL source that drives nothing. ngspice steps onto each mark and shortens its step after it, so a fast input edge into a large load is resolved without a fine step over the nanoseconds that its output takes.
 
-## What we ran
+The input itself is a behavioural source that evaluates the driver waveform at every time step. A PWL source with the waveform's 340 corners would cut the step at each of them and cost about 1,500 steps an edge whatever the output did.
 
-For sg13g2_inv_1 and sg13g2_nand2_2 at tt (mos_tt, 1.20 V, 25 C), every arc ran at uniform shifts of 0 and 1 mV, once at step fraction f and once at f/2. The halved run also halves the 0.5 ps step floor, so that the step really halves wherever the floor would hold it. The study starts at the current fraction and halves it until the rule holds, for at most three fractions.
+The accuracy rule is that, when the largest step is halved, three quantities each repeat within 0.05 ps:
 
-A deck with a single point fails in ngspice, because `compose` turns a single value into a scalar that `slews[k]` cannot index. Each deck of the study therefore covers the four corners of the grid, and we read the slowest and the fastest entries from it.
+- the value at 0 mV,
+- the shift d(1 mV) - d(0),
+- the shift d(50 mV) - d(0).
 
-| Entry | Slew | Load (inv_1, nand2_2) | Step at 1/200, 1/400, 1/800 (inv_1) | Step at 1/200, 1/400, 1/800 (nand2_2) |
-|---|---|---|---|---|
-| slowest | 2507.4 ps | 300 fF, 600 fF | 19, 9.5, 4.75 ps | 21.9, 10.9, 5.47 ps |
-| fastest | 18.6 ps | 1 fF, 1 fF | 1.06, 0.53, 0.265 ps | 1.06, 0.53, 0.265 ps |
+It is judged for all four tables of every arc at the four corners of its grid, since a rule can hold at the fastest and the slowest entries and fail where the input edge and the output transition disagree (third design review, finding 20). The study starts at a fraction and halves it until the rule holds.
 
 ## Results
 
-Each column gives d(1 mV) - d(0) in ps at one step fraction, and the last two columns give how far it moves when the step is halved. The 1/400 column is the same run in both attempts: it is f/2 of the first and f of the second, and the cache served it once.
+On the committed driver edge, 1/200 holds the rule for sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_mux2_1, 19 arcs and 912 comparisons. The largest move is -0.0242 ps, 0.48 of the rule.
 
-### sg13g2_inv_1
+| Entry | Quantity | Largest move from 1/200 to 1/400 (ps) | Where |
+|---|---|---|---|
+| fast slew, small load | value | -0.0005 | o21ai_1 A2 to Y (A1=0 B1=1) rise_transition, 18.6 ps, 1 fF |
+| fast slew, small load | shift at 1 mV | +0.0003 | o21ai_1 A2 to Y (A1=0 B1=1) rise_transition |
+| fast slew, small load | shift at 50 mV | +0.0004 | o21ai_1 A2 to Y (A1=0 B1=1) rise_transition |
+| fast slew, large load | value | -0.0225 | mux2_1 S to X (A0=0 A1=1) cell_rise, 18.6 ps, 300 fF |
+| fast slew, large load | shift at 1 mV | -0.0063 | o21ai_1 A2 to Y (A1=0 B1=1) rise_transition |
+| fast slew, large load | shift at 50 mV | -0.0064 | xnor2_1 A to Y (B=1) cell_fall |
+| slow slew, small load | value | -0.0030 | o21ai_1 B1 to Y (A1=1 A2=0) rise_transition, 2507 ps, 1 fF |
+| slow slew, small load | shift at 1 mV | -0.0016 | o21ai_1 A1 to Y (A2=0 B1=1) rise_transition |
+| slow slew, small load | shift at 50 mV | -0.0015 | xnor2_1 B to Y (A=0) cell_rise |
+| slow slew, large load | value | -0.0242 | o21ai_1 A1 to Y (A2=0 B1=1) rise_transition, 2507 ps, 300 fF |
+| slow slew, large load | shift at 1 mV | -0.0094 | o21ai_1 B1 to Y (A1=1 A2=0) rise_transition |
+| slow slew, large load | shift at 50 mV | +0.0173 | o21ai_1 A1 to Y (A2=0 B1=1) rise_transition |
 
-| Arc | Entry | Table | 1/200 (ps) | 1/400 (ps) | 1/800 (ps) | 1/200 to 1/400 (ps) | 1/400 to 1/800 (ps) |
-|---|---|---|---|---|---|---|---|
-| A to Y | slowest | cell_rise | 3.4140 | 3.4054 | 3.4080 | -0.0087 | +0.0026 |
-| A to Y | slowest | rise_transition | 0.9110 | 0.9112 | 0.9237 | +0.0002 | +0.0125 |
-| A to Y | slowest | cell_fall | -0.0604 | -0.0604 | -0.0602 | +0.0000 | +0.0001 |
-| A to Y | slowest | fall_transition | 0.0609 | 0.0602 | 0.0607 | -0.0007 | +0.0006 |
-| A to Y | fastest | cell_rise | 0.0310 | 0.0302 | 0.0306 | -0.0008 | +0.0004 |
-| A to Y | fastest | rise_transition | 0.0125 | 0.0109 | 0.0109 | -0.0016 | +0.0000 |
-| A to Y | fastest | cell_fall | 0.0014 | 0.0015 | 0.0015 | +0.0000 | +0.0000 |
-| A to Y | fastest | fall_transition | -0.0011 | -0.0009 | -0.0009 | +0.0001 | +0.0000 |
+| Cell | Largest move (ps) | Where |
+|---|---|---|
+| sg13g2_inv_1 | -0.0098 | A to Y rise_transition value, slow slew and large load |
+| sg13g2_nand2_2 | -0.0172 | B to Y (A=1) rise_transition value, slow slew and large load |
+| sg13g2_o21ai_1 | -0.0242 | A1 to Y (A2=0 B1=1) rise_transition value, slow slew and large load |
+| sg13g2_buf_8 | -0.0070 | A to X cell_rise value, slow slew and large load |
+| sg13g2_xnor2_1 | -0.0173 | A to Y (B=0) fall_transition value, slow slew and large load |
+| sg13g2_mux2_1 | -0.0225 | S to X (A0=0 A1=1) cell_rise value, fast slew and large load |
 
-### sg13g2_nand2_2
+- The values move most at the large loads, where the step is largest. The shifts move by less.
+- The small loads hardly move at all. Their output transitions are short, so the step there is already far below what the rule needs.
+- The marks matter. The same study on three of the cells without them, where only the output transition set the step, missed the rule at 1/200 by -0.108 ps on o21ai_1 A2 to Y cell_rise shift at 50 mV at the fast slew and large load, where the 82 ps input edge then took only a few steps.
+- A rule that let a quarter of the slew set the step where it is longer than the output transition missed by -0.138 ps on mux2_1 S to X rise_transition at the slow slew and small load, where the buffered output moves in tens of picoseconds inside an 11 ns input edge.
+- The step fraction depends on the driver shape and the marks. A change of either needs this study again.
 
-| Arc | Entry | Table | 1/200 (ps) | 1/400 (ps) | 1/800 (ps) | 1/200 to 1/400 (ps) | 1/400 to 1/800 (ps) |
-|---|---|---|---|---|---|---|---|
-| A to Y (B=1) | slowest | cell_rise | 3.4260 | 3.4159 | 3.4180 | -0.0101 | +0.0021 |
-| A to Y (B=1) | slowest | rise_transition | 0.8568 | 0.9261 | 0.9178 | +0.0693 | -0.0082 |
-| A to Y (B=1) | slowest | cell_fall | -0.0824 | -0.0823 | -0.0823 | +0.0001 | +0.0000 |
-| A to Y (B=1) | slowest | fall_transition | 0.0422 | 0.0419 | 0.0420 | -0.0003 | +0.0001 |
-| A to Y (B=1) | fastest | cell_rise | 0.0284 | 0.0274 | 0.0274 | -0.0010 | +0.0000 |
-| A to Y (B=1) | fastest | rise_transition | 0.0098 | 0.0086 | 0.0078 | -0.0011 | -0.0008 |
-| A to Y (B=1) | fastest | cell_fall | 0.0023 | 0.0023 | 0.0023 | -0.0000 | +0.0000 |
-| A to Y (B=1) | fastest | fall_transition | -0.0010 | -0.0011 | -0.0010 | -0.0001 | +0.0001 |
-| B to Y (A=1) | slowest | cell_rise | 3.4097 | 3.4197 | 3.4179 | +0.0099 | -0.0018 |
-| B to Y (A=1) | slowest | rise_transition | 0.9391 | 0.9203 | 0.9286 | -0.0189 | +0.0084 |
-| B to Y (A=1) | slowest | cell_fall | -0.0700 | -0.0699 | -0.0700 | +0.0001 | -0.0001 |
-| B to Y (A=1) | slowest | fall_transition | 0.0259 | 0.0250 | 0.0246 | -0.0009 | -0.0004 |
-| B to Y (A=1) | fastest | cell_rise | 0.0372 | 0.0372 | 0.0372 | -0.0000 | +0.0000 |
-| B to Y (A=1) | fastest | rise_transition | 0.0217 | 0.0251 | 0.0235 | +0.0034 | -0.0016 |
-| B to Y (A=1) | fastest | cell_fall | 0.0020 | 0.0019 | 0.0019 | -0.0000 | -0.0000 |
-| B to Y (A=1) | fastest | fall_transition | -0.0010 | -0.0011 | -0.0011 | -0.0001 | -0.0000 |
+## Cost
 
-## Verdict
-
-- At 1/200 the rule fails once. The slowest-entry rise_transition shift of nand2_2 A to Y moves by 0.069 ps when the step is halved to 10.9 ps.
-- At 1/400 the rule holds for every arc, entry and table of both cells. The largest move is 0.0125 ps (inv_1 slowest rise_transition), a quarter of the limit.
-- The step fraction is fixed at 1/400. At this fraction the 0.5 ps floor never holds, because the shorter time is over 200 ps at every point of the grid.
-- The delay shifts themselves move by at most 0.011 ps at either fraction. Only the slow rise transitions, whose 20% and 80% crossings are read between samples on a slow edge, need the finer step.
+The step sets most of a deck's cost. At the slowest slew and the smallest load the output of a buffered cell moves in tens of picoseconds while the input edge lasts 11 ns, so such a point takes tens of thousands of steps an edge at 1/200. Other points take one to three thousand. `python studies/edge_cost.py` gives the cost of two points of sg13g2_o21ai_1 against a bare transient, and `doc/full_run.md` gives the CI sample's time.
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Command | `stave study timestep --cells cells.txt --jobs 6` |
-| Commit | 54defdb |
+| Command | `stave study timestep --cells CELLS --fraction 1/200 --attempts 2 --jobs 5`, CELLS naming the six cells above |
+| Commit | 53c48f3 with the behavioural source and the marks of the next commit in the working tree |
 | Date | 2026-12-20 |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
-
-The same command on 894926d, before the decks gained their spare list entry, printed the same figures to the last digit shown.
