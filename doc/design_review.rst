@@ -489,3 +489,78 @@ their misses stand in ``signoff/pending`` under ``project:check:``.
        inv_1, nand2_2, o21ai_1 and buf_8.
      - CI_SAMPLE_FIGURES
 
+Review of the driver-edge change
+--------------------------------
+
+A reviewer with no part in the change worked cases through the driver edge
+as committed in 5ead81e (a 340-corner PWL source and a step of 1/400), with
+STAVE's own decks in clones of 5ead81e and of b95bf0f, at most two workers,
+2026-12-20. Its scripts were kept outside the project and are not
+committed, so the figures below are the review's and were not run again
+here. It found the probe's output transition within 0.999 to 1.041 of the
+real run's on seven full grids, no point moved by more than 0.0038 ps when
+the step was halved at mid-grid and off-grid points, no 50 mV run arriving
+later than 1.066 times its probe against a backstop of ten, no output level
+crossed twice on those grids, and the deck, both signoff configurations and
+the Liberty header holding the same 340 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 26
+
+   * - #
+     - Case
+     - Severity
+     - Finding
+     - What we did
+   * - 1
+     - Full grids at 0 mV cost 2.3 to 6.4 times as much as on the straight
+       ramp (buf_8 185 s against 28.8 s a deck). 40% to 60% of all time
+       points come after the output has arrived, while the input finishes
+       its 4.4-slew edge at the output's fine step.
+     - high
+     - The CI sample would take about three hours on two cores. The
+       review proposed stopping every point but the capacitance point once
+       the output has arrived and the input has passed 80%.
+     - The input is now a behavioural source with 24 step marks, which
+       removes the cost of the 340 corners (about 1,500 steps an edge), and
+       the step is 1/200, as the study on this deck shows. The early stop
+       was not adopted, since finding 19 requires each edge to run until
+       its input edge is over. The CI sample's time is in
+       ``doc/full_run.md``, and what is over the budget stands in
+       ``signoff/pending``.
+   * - 2
+     - No committed study backed the step of 1/400, and the project's own
+       study held at 1/200.
+     - medium
+     - At 1/200 the sample's nine arcs held with a largest move of
+       0.0247 ps.
+     - The step is 1/200 and ``doc/timestep_study.md`` gives the study on
+       the committed deck, over all six built cells.
+   * - 3
+     - The input charge ends with the input edge, while internal nodes of
+       buffered and stacked cells still move. At the first grid point
+       mux2_1 A0 reads 11.9% (rise) and 18.4% (fall) below the charge of a
+       run integrated to 2 ns, buf_8 A 3.2% and 8.8%, o21ai_1 up to 8.5%,
+       and rise and fall differ where the settled charges agree.
+     - medium
+     - signoff's factor of 1.35 on pin capacitance does not see it. The
+       review proposed integrating until the input current has died away.
+     - Kept as the architecture defines it, the charge over the whole
+       input edge, and listed as
+       ``project:review:input_capacitance_window`` with the review's
+       figures.
+   * - 4
+     - The mean of the rising and falling edge matches neither. On nand2_2
+       A to Y at 2.507 ns and 600 fF cell_rise is 2.5% longer on the mean
+       edge than on the falling edge that drives it, and its 50 mV shift
+       10.1% larger. The mean keeps two flat steps near 95% and 98.6% where
+       the real edges turn back by up to 1.5% of the swing.
+     - low
+     - No check fails, since the library, the check and signoff all use
+       the same edge, but the choice of edge moves slow-slew shifts by
+       about the shift bound. The bend the flat steps leave is soft (0.59
+       ps against 10.6 ps between 360 and 600 fF at 1.263 ns).
+     - Stated in ``doc/driver_study.md`` with the review's table. The shape
+       is unchanged.
+

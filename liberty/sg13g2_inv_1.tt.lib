@@ -27,6 +27,20 @@ library (stave_sg13g2_tt_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
+  lu_table_template (driver_waveform_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.0186, 2.5074");
+    index_2 ("0, 0.0105, 0.0115, 0.0125, 0.0135, 0.0145, 0.0155, 0.017, 0.0185, 0.02, 0.0215, 0.023, 0.0245, 0.026, 0.0275, 0.029, 0.0305, 0.032, 0.0335, 0.035, 0.0365, 0.038, 0.0395, 0.041, 0.0425, 0.044, 0.0455, 0.0475, 0.0495, 0.0515, 0.0535, 0.0555, 0.0575, 0.0595, 0.0615, 0.0635, 0.0655, 0.0675, 0.0695, 0.0715, 0.074, 0.0765, 0.079, 0.0815, 0.084, 0.0865, 0.089, 0.0915, 0.094, 0.0965, 0.099, 0.1015, 0.104, 0.107, 0.11, 0.113, 0.116, 0.119, 0.122, 0.125, 0.128, 0.131, 0.1345, 0.138, 0.1415, 0.145, 0.1485, 0.152, 0.1555, 0.159, 0.1625, 0.1665, 0.1705, 0.1745, 0.1785, 0.1825, 0.1865, 0.191, 0.1955, 0.2, 0.2045, 0.209, 0.214, 0.219, 0.224, 0.2295, 0.235, 0.2405, 0.2465, 0.2525, 0.259, 0.2655, 0.2725, 0.28, 0.2885, 0.298, 0.3095, 0.3255, 0.355, 0.3695, 0.382, 0.3935, 0.404, 0.414, 0.424, 0.4335, 0.4425, 0.4515, 0.46, 0.4685, 0.4765, 0.4845, 0.492, 0.4995, 0.5, 0.5075, 0.5145, 0.5215, 0.5285, 0.5355, 0.542, 0.5485, 0.555, 0.5615, 0.568, 0.5745, 0.581, 0.5875, 0.594, 0.6005, 0.607, 0.6135, 0.62, 0.6265, 0.633, 0.639, 0.645, 0.651, 0.6565, 0.662, 0.667, 0.6715, 0.676, 0.6805, 0.6845, 0.6885, 0.6925, 0.696, 0.6995, 0.703, 0.7065, 0.71, 0.713, 0.716, 0.719, 0.722, 0.725, 0.728, 0.731, 0.7335, 0.736, 0.7385, 0.741, 0.7435, 0.746, 0.7485, 0.751, 0.7535, 0.756, 0.7585, 0.761, 0.7635, 0.766, 0.7685, 0.771, 0.773, 0.775, 0.777, 0.779, 0.781, 0.783, 0.785, 0.787, 0.789, 0.791, 0.793, 0.795, 0.797, 0.799, 0.8, 0.802, 0.804, 0.806, 0.8075, 0.809, 0.8105, 0.812, 0.8135, 0.815, 0.8165, 0.818, 0.8195, 0.821, 0.8225, 0.824, 0.8255, 0.827, 0.8285, 0.83, 0.8315, 0.833, 0.8345, 0.836, 0.8375, 0.839, 0.8405, 0.842, 0.8435, 0.845, 0.8465, 0.848, 0.8495, 0.851, 0.8525, 0.854, 0.8555, 0.857, 0.8585, 0.86, 0.8615, 0.863, 0.8645, 0.866, 0.8675, 0.869, 0.8705, 0.872, 0.8735, 0.875, 0.8765, 0.878, 0.88, 0.882, 0.885, 0.896, 0.8995, 0.9025, 0.905, 0.907, 0.9085, 0.91, 0.9115, 0.913, 0.9145, 0.916, 0.917, 0.918, 0.919, 0.92, 0.921, 0.922, 0.923, 0.924, 0.925, 0.926, 0.927, 0.928, 0.929, 0.93, 0.931, 0.932, 0.933, 0.9345, 0.936, 0.9375, 0.939, 0.9405, 0.942, 0.9435, 0.945, 0.946, 0.947, 0.9475, 0.948, 0.9485, 0.949, 0.9495, 0.95, 0.9505, 0.951, 0.9515, 0.952, 0.953, 0.954, 0.9555, 0.957, 0.9585, 0.9615, 0.964, 0.9655, 0.967, 0.9685, 0.9695, 0.9705, 0.9715, 0.9725, 0.9735, 0.974, 0.9745, 0.975, 0.9755, 0.976, 0.9765, 0.977, 0.9775, 0.978, 0.9785, 0.979, 0.9795, 0.98, 0.9805, 0.981, 0.9815, 0.982, 0.9825, 0.983, 0.9835, 0.984, 0.9845, 0.985, 0.9855, 0.986, 0.9865, 0.987, 0.9875, 0.988, 0.9885, 0.989, 0.9895, 1");
+  }
+  normalized_driver_waveform (driver_waveform_template) {
+    index_1 ("0.0186, 2.5074");
+    index_2 ("0, 0.0105, 0.0115, 0.0125, 0.0135, 0.0145, 0.0155, 0.017, 0.0185, 0.02, 0.0215, 0.023, 0.0245, 0.026, 0.0275, 0.029, 0.0305, 0.032, 0.0335, 0.035, 0.0365, 0.038, 0.0395, 0.041, 0.0425, 0.044, 0.0455, 0.0475, 0.0495, 0.0515, 0.0535, 0.0555, 0.0575, 0.0595, 0.0615, 0.0635, 0.0655, 0.0675, 0.0695, 0.0715, 0.074, 0.0765, 0.079, 0.0815, 0.084, 0.0865, 0.089, 0.0915, 0.094, 0.0965, 0.099, 0.1015, 0.104, 0.107, 0.11, 0.113, 0.116, 0.119, 0.122, 0.125, 0.128, 0.131, 0.1345, 0.138, 0.1415, 0.145, 0.1485, 0.152, 0.1555, 0.159, 0.1625, 0.1665, 0.1705, 0.1745, 0.1785, 0.1825, 0.1865, 0.191, 0.1955, 0.2, 0.2045, 0.209, 0.214, 0.219, 0.224, 0.2295, 0.235, 0.2405, 0.2465, 0.2525, 0.259, 0.2655, 0.2725, 0.28, 0.2885, 0.298, 0.3095, 0.3255, 0.355, 0.3695, 0.382, 0.3935, 0.404, 0.414, 0.424, 0.4335, 0.4425, 0.4515, 0.46, 0.4685, 0.4765, 0.4845, 0.492, 0.4995, 0.5, 0.5075, 0.5145, 0.5215, 0.5285, 0.5355, 0.542, 0.5485, 0.555, 0.5615, 0.568, 0.5745, 0.581, 0.5875, 0.594, 0.6005, 0.607, 0.6135, 0.62, 0.6265, 0.633, 0.639, 0.645, 0.651, 0.6565, 0.662, 0.667, 0.6715, 0.676, 0.6805, 0.6845, 0.6885, 0.6925, 0.696, 0.6995, 0.703, 0.7065, 0.71, 0.713, 0.716, 0.719, 0.722, 0.725, 0.728, 0.731, 0.7335, 0.736, 0.7385, 0.741, 0.7435, 0.746, 0.7485, 0.751, 0.7535, 0.756, 0.7585, 0.761, 0.7635, 0.766, 0.7685, 0.771, 0.773, 0.775, 0.777, 0.779, 0.781, 0.783, 0.785, 0.787, 0.789, 0.791, 0.793, 0.795, 0.797, 0.799, 0.8, 0.802, 0.804, 0.806, 0.8075, 0.809, 0.8105, 0.812, 0.8135, 0.815, 0.8165, 0.818, 0.8195, 0.821, 0.8225, 0.824, 0.8255, 0.827, 0.8285, 0.83, 0.8315, 0.833, 0.8345, 0.836, 0.8375, 0.839, 0.8405, 0.842, 0.8435, 0.845, 0.8465, 0.848, 0.8495, 0.851, 0.8525, 0.854, 0.8555, 0.857, 0.8585, 0.86, 0.8615, 0.863, 0.8645, 0.866, 0.8675, 0.869, 0.8705, 0.872, 0.8735, 0.875, 0.8765, 0.878, 0.88, 0.882, 0.885, 0.896, 0.8995, 0.9025, 0.905, 0.907, 0.9085, 0.91, 0.9115, 0.913, 0.9145, 0.916, 0.917, 0.918, 0.919, 0.92, 0.921, 0.922, 0.923, 0.924, 0.925, 0.926, 0.927, 0.928, 0.929, 0.93, 0.931, 0.932, 0.933, 0.9345, 0.936, 0.9375, 0.939, 0.9405, 0.942, 0.9435, 0.945, 0.946, 0.947, 0.9475, 0.948, 0.9485, 0.949, 0.9495, 0.95, 0.9505, 0.951, 0.9515, 0.952, 0.953, 0.954, 0.9555, 0.957, 0.9585, 0.9615, 0.964, 0.9655, 0.967, 0.9685, 0.9695, 0.9705, 0.9715, 0.9725, 0.9735, 0.974, 0.9745, 0.975, 0.9755, 0.976, 0.9765, 0.977, 0.9775, 0.978, 0.9785, 0.979, 0.9795, 0.98, 0.9805, 0.981, 0.9815, 0.982, 0.9825, 0.983, 0.9835, 0.984, 0.9845, 0.985, 0.9855, 0.986, 0.9865, 0.987, 0.9875, 0.988, 0.9885, 0.989, 0.9895, 1");
+    values ( \
+      "0, 0.000787376, 0.000861364, 0.000934067, 0.00100556, 0.00107588, 0.0011451, 0.00124695, 0.00134658, 0.00144412, 0.0015397, 0.00163342, 0.0017254, 0.00181572, 0.00190449, 0.00199177, 0.00207764, 0.00216218, 0.00224544, 0.00232747, 0.00240835, 0.00248811, 0.00256681, 0.00264448, 0.00272118, 0.00279693, 0.00287179, 0.00297024, 0.00306723, 0.00316282, 0.00325708, 0.00335006, 0.00344183, 0.00353244, 0.00362194, 0.00371036, 0.00379777, 0.00388419, 0.00396967, 0.00405423, 0.00415872, 0.0042619, 0.00436384, 0.00446459, 0.00456419, 0.00466271, 0.00476018, 0.00485664, 0.00495214, 0.00504671, 0.00514038, 0.0052332, 0.00532519, 0.00543453, 0.00554277, 0.00564995, 0.00575613, 0.00586133, 0.00596561, 0.00606899, 0.0061715, 0.0062732, 0.00639083, 0.00650743, 0.00662303, 0.00673768, 0.00685141, 0.00696427, 0.00707628, 0.00718749, 0.00729792, 0.00742322, 0.00754758, 0.00767104, 0.00779366, 0.00791545, 0.00803647, 0.00817171, 0.00830606, 0.00843954, 0.0085722, 0.00870409, 0.00884976, 0.00899456, 0.00913855, 0.00929604, 0.00945267, 0.00960848, 0.00977759, 0.00994588, 0.0101273, 0.010308, 0.0105018, 0.0107086, 0.0109421, 0.0112023, 0.0115163, 0.0119523, 0.0127554, 0.0131508, 0.0134925, 0.0138077, 0.0140963, 0.0143719, 0.0146483, 0.0149118, 0.0151621, 0.0154133, 0.0156514, 0.0158902, 0.0161159, 0.0163423, 0.0165554, 0.0167693, 0.0167836, 0.0169984, 0.0171996, 0.0174017, 0.0176047, 0.0178085, 0.0179986, 0.0181895, 0.0183812, 0.0185738, 0.0187673, 0.0189617, 0.0191569, 0.0193531, 0.0195502, 0.0197482, 0.0199472, 0.020147, 0.0203478, 0.0205496, 0.0207523, 0.0209402, 0.0211291, 0.0213189, 0.0214938, 0.0216696, 0.0218304, 0.0219759, 0.0221223, 0.0222696, 0.0224015, 0.0225342, 0.022668, 0.0227859, 0.0229047, 0.0230244, 0.0231452, 0.023267, 0.0233723, 0.0234785, 0.0235857, 0.0236938, 0.0238029, 0.023913, 0.0240243, 0.0241179, 0.0242124, 0.0243076, 0.0244038, 0.024501, 0.024599, 0.0246981, 0.0247982, 0.0248994, 0.0250017, 0.0251051, 0.0252097, 0.0253156, 0.0254227, 0.0255312, 0.0256411, 0.0257301, 0.02582, 0.0259109, 0.0260028, 0.0260958, 0.0261899, 0.0262851, 0.0263815, 0.026479, 0.0265779, 0.026678, 0.0267795, 0.0268824, 0.0269868, 0.0270395, 0.0271462, 0.0272544, 0.0273644, 0.0274479, 0.0275325, 0.0276182, 0.0277048, 0.0277926, 0.0278816, 0.0279717, 0.028063, 0.0281556, 0.0282494, 0.0283446, 0.0284412, 0.0285391, 0.0286385, 0.0287394, 0.0288418, 0.0289457, 0.0290513, 0.0291585, 0.0292673, 0.0293779, 0.0294903, 0.0296045, 0.0297205, 0.0298385, 0.0299585, 0.0300805, 0.0302047, 0.0303311, 0.0304599, 0.0305911, 0.0307249, 0.0308613, 0.0310005, 0.0311425, 0.0312876, 0.0314359, 0.0315873, 0.0317421, 0.0319003, 0.032062, 0.0322271, 0.0323957, 0.0325677, 0.032743, 0.0329214, 0.0331028, 0.0332868, 0.0335357, 0.0337879, 0.0341703, 0.0355819, 0.0360338, 0.0364239, 0.0367523, 0.0370186, 0.037221, 0.0374265, 0.0376354, 0.0378483, 0.0380656, 0.0382879, 0.0384391, 0.0385928, 0.0387491, 0.0389082, 0.0390702, 0.0392352, 0.0394032, 0.0395745, 0.0397491, 0.0399271, 0.0401086, 0.0402937, 0.0404824, 0.0406747, 0.0408706, 0.0410701, 0.041273, 0.0415835, 0.041901, 0.0422245, 0.0425535, 0.0428874, 0.0432261, 0.04357, 0.0439202, 0.0441586, 0.0444023, 0.0445268, 0.0446536, 0.0447833, 0.0449167, 0.045055, 0.0452, 0.0453548, 0.0455261, 0.0457315, 0.0504635, 0.0507376, 0.0510064, 0.0514015, 0.0517889, 0.0521702, 0.0529227, 0.0535499, 0.0539306, 0.0543172, 0.0547118, 0.0549804, 0.0552543, 0.0555343, 0.0558213, 0.0561161, 0.0562669, 0.05642, 0.0565757, 0.0567341, 0.0568954, 0.0570598, 0.0572276, 0.0573989, 0.0575741, 0.0577535, 0.0579374, 0.0581262, 0.0583203, 0.0585202, 0.0587265, 0.05894, 0.0591615, 0.0593921, 0.0596332, 0.0598869, 0.0601561, 0.0604459, 0.0607671, 0.061155, 0.0713764, 0.0716843, 0.0720009, 0.0723269, 0.0726634, 0.0730111, 0.0733712, 0.0737451, 0.0819127", \
+      "0, 0.106143, 0.116117, 0.125918, 0.135555, 0.145036, 0.154366, 0.168097, 0.181528, 0.194677, 0.207561, 0.220195, 0.232595, 0.244771, 0.256737, 0.268503, 0.28008, 0.291476, 0.302699, 0.313758, 0.324661, 0.335413, 0.346022, 0.356493, 0.366832, 0.377045, 0.387136, 0.400408, 0.413483, 0.426369, 0.439075, 0.45161, 0.463982, 0.476196, 0.488261, 0.500181, 0.511964, 0.523614, 0.535136, 0.546537, 0.560622, 0.574532, 0.588274, 0.601855, 0.615283, 0.628563, 0.641703, 0.654706, 0.66758, 0.680329, 0.692957, 0.705469, 0.71787, 0.73261, 0.747201, 0.76165, 0.775963, 0.790145, 0.804202, 0.818138, 0.831959, 0.845667, 0.861525, 0.877243, 0.892827, 0.908282, 0.923614, 0.938829, 0.953929, 0.96892, 0.983807, 1.0007, 1.01746, 1.03411, 1.05064, 1.06705, 1.08337, 1.1016, 1.11971, 1.1377, 1.15559, 1.17337, 1.193, 1.21252, 1.23193, 1.25317, 1.27428, 1.29528, 1.31808, 1.34077, 1.36523, 1.38959, 1.41571, 1.44359, 1.47507, 1.51014, 1.55248, 1.61124, 1.7195, 1.77281, 1.81888, 1.86137, 1.90027, 1.93742, 1.97469, 2.0102, 2.04395, 2.07782, 2.1099, 2.14211, 2.17252, 2.20305, 2.23177, 2.26061, 2.26253, 2.29149, 2.31862, 2.34587, 2.37322, 2.4007, 2.42633, 2.45206, 2.47791, 2.50387, 2.52995, 2.55615, 2.58248, 2.60892, 2.63549, 2.66219, 2.68901, 2.71595, 2.74302, 2.77022, 2.79754, 2.82288, 2.84834, 2.87392, 2.8975, 2.92121, 2.94288, 2.9625, 2.98223, 3.00209, 3.01986, 3.03776, 3.05579, 3.07168, 3.0877, 3.10384, 3.12012, 3.13654, 3.15074, 3.16506, 3.1795, 3.19407, 3.20878, 3.22363, 3.23863, 3.25125, 3.26398, 3.27683, 3.2898, 3.30289, 3.31611, 3.32946, 3.34296, 3.3566, 3.37038, 3.38433, 3.39843, 3.4127, 3.42715, 3.44178, 3.45659, 3.46858, 3.4807, 3.49296, 3.50535, 3.51788, 3.53056, 3.5434, 3.55639, 3.56955, 3.58287, 3.59637, 3.61005, 3.62393, 3.63799, 3.6451, 3.65948, 3.67407, 3.68889, 3.70016, 3.71156, 3.72311, 3.73479, 3.74663, 3.75862, 3.77076, 3.78308, 3.79555, 3.80821, 3.82104, 3.83405, 3.84726, 3.86065, 3.87425, 3.88805, 3.90207, 3.9163, 3.93075, 3.94542, 3.96033, 3.97548, 3.99087, 4.00652, 4.02242, 4.0386, 4.05505, 4.07179, 4.08883, 4.10619, 4.12388, 4.14191, 4.1603, 4.17906, 4.19822, 4.21778, 4.23776, 4.25818, 4.27904, 4.30037, 4.32216, 4.34442, 4.36715, 4.39034, 4.41397, 4.43802, 4.46247, 4.48728, 4.52083, 4.55483, 4.60637, 4.79667, 4.85758, 4.91018, 4.95445, 4.99034, 5.01763, 5.04533, 5.07349, 5.10219, 5.13149, 5.16146, 5.18183, 5.20255, 5.22363, 5.24508, 5.26691, 5.28915, 5.31181, 5.3349, 5.35844, 5.38244, 5.4069, 5.43185, 5.45729, 5.48321, 5.50962, 5.53651, 5.56387, 5.60573, 5.64852, 5.69214, 5.73649, 5.7815, 5.82716, 5.87351, 5.92073, 5.95286, 5.98571, 6.0025, 6.0196, 6.03708, 6.05506, 6.0737, 6.09325, 6.11413, 6.13721, 6.1649, 6.80281, 6.83975, 6.87599, 6.92926, 6.98147, 7.03287, 7.13432, 7.21887, 7.27019, 7.3223, 7.3755, 7.41171, 7.44864, 7.48639, 7.52507, 7.56482, 7.58514, 7.60578, 7.62677, 7.64812, 7.66986, 7.69203, 7.71465, 7.73775, 7.76137, 7.78555, 7.81034, 7.83578, 7.86195, 7.8889, 7.91671, 7.94549, 7.97535, 8.00644, 8.03894, 8.07314, 8.10943, 8.1485, 8.1918, 8.24409, 9.622, 9.6635, 9.70618, 9.75014, 9.79549, 9.84237, 9.89092, 9.94131, 11.0424" \
+    );
+  }
   lu_table_template (delay_template_8x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -47,9 +61,9 @@ library (stave_sg13g2_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00374901;
-      rise_capacitance : 0.00374872;
-      fall_capacitance : 0.0037493;
+      capacitance : 0.00374604;
+      rise_capacitance : 0.00374695;
+      fall_capacitance : 0.00374514;
     }
     pin (Y) {
       direction : output;
@@ -65,56 +79,56 @@ library (stave_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194024, 0.0277223, 0.0357766, 0.0515481, 0.0826594, 0.125744, 0.196846, 0.315795, 0.513971, 0.844216", \
-            "0.0318426, 0.0437039, 0.0521983, 0.0679468, 0.0991763, 0.142391, 0.213611, 0.33265, 0.53089, 0.861176", \
-            "0.0393205, 0.0554559, 0.0671284, 0.0847619, 0.115941, 0.159174, 0.230444, 0.349538, 0.547823, 0.878144", \
-            "0.0492889, 0.0718894, 0.0884431, 0.113511, 0.149541, 0.192739, 0.264007, 0.383138, 0.581474, 0.91184", \
-            "0.0618581, 0.0934707, 0.117207, 0.153673, 0.206258, 0.259793, 0.331765, 0.450856, 0.649186, 0.979576", \
-            "0.076546, 0.120203, 0.153656, 0.206188, 0.283605, 0.362944, 0.461296, 0.587036, 0.785299, 1.11559", \
-            "0.0916674, 0.151191, 0.197478, 0.27133, 0.382894, 0.499981, 0.646712, 0.830165, 1.05767, 1.38805", \
-            "0.103204, 0.183265, 0.246398, 0.348313, 0.504943, 0.673001, 0.888594, 1.16262, 1.50332, 1.92456" \
+            "0.0214733, 0.0315493, 0.0406377, 0.0570959, 0.088394, 0.131475, 0.202572, 0.321516, 0.519701, 0.849973", \
+            "0.0319038, 0.0457145, 0.0572618, 0.0774646, 0.113291, 0.158935, 0.231254, 0.350344, 0.548605, 0.878909", \
+            "0.0389401, 0.0560358, 0.0695847, 0.0928047, 0.132556, 0.182119, 0.257888, 0.379084, 0.577483, 0.907854", \
+            "0.0485352, 0.0713157, 0.0886879, 0.116955, 0.163595, 0.21968, 0.302486, 0.431349, 0.634583, 0.965223", \
+            "0.0607383, 0.0920153, 0.115816, 0.15341, 0.211703, 0.278611, 0.375099, 0.517229, 0.737076, 1.0793", \
+            "0.0751535, 0.117939, 0.150962, 0.203314, 0.282434, 0.368295, 0.485472, 0.654411, 0.900539, 1.27558", \
+            "0.0903008, 0.148311, 0.193608, 0.266283, 0.377137, 0.495625, 0.650303, 0.85988, 1.15527, 1.58421", \
+            "0.102536, 0.18037, 0.241846, 0.341393, 0.49527, 0.661715, 0.87794, 1.16113, 1.53687, 2.05646" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0109373, 0.0219108, 0.0330981, 0.0554744, 0.100232, 0.162574, 0.265677, 0.438315, 0.726047, 1.2056", \
-            "0.0203345, 0.0276688, 0.0361379, 0.0560076, 0.100232, 0.162574, 0.265677, 0.438315, 0.726047, 1.2056", \
-            "0.0280256, 0.0378053, 0.0450029, 0.0613866, 0.101105, 0.162574, 0.265677, 0.438316, 0.726047, 1.2056", \
-            "0.0402566, 0.0540869, 0.0641148, 0.0796355, 0.111787, 0.165841, 0.265678, 0.438316, 0.726047, 1.2056", \
-            "0.0593899, 0.0796538, 0.0943494, 0.116501, 0.149059, 0.19166, 0.276713, 0.438775, 0.726047, 1.2056", \
-            "0.0897825, 0.118948, 0.14068, 0.173793, 0.221081, 0.269678, 0.337448, 0.471541, 0.731386, 1.2056", \
-            "0.139609, 0.18066, 0.211922, 0.260627, 0.331727, 0.403783, 0.493096, 0.609102, 0.817862, 1.23139", \
-            "0.225386, 0.28138, 0.325287, 0.394972, 0.499178, 0.607559, 0.741989, 0.908921, 1.11914, 1.44397" \
+            "0.0141002, 0.0251621, 0.035889, 0.0573271, 0.100854, 0.162618, 0.265678, 0.438316, 0.726048, 1.2056", \
+            "0.0214162, 0.033562, 0.0450394, 0.0672412, 0.110079, 0.169433, 0.268931, 0.439227, 0.72605, 1.2056", \
+            "0.0282176, 0.0410827, 0.0531198, 0.0761204, 0.12039, 0.179746, 0.277791, 0.444219, 0.727742, 1.2056", \
+            "0.0396015, 0.0550605, 0.0680172, 0.0922151, 0.138196, 0.199679, 0.298486, 0.462431, 0.7391, 1.20973", \
+            "0.0576743, 0.07862, 0.0947362, 0.121871, 0.170593, 0.235289, 0.337023, 0.504684, 0.777776, 1.23649", \
+            "0.0863207, 0.115683, 0.13798, 0.173305, 0.229535, 0.298467, 0.407143, 0.579847, 0.862244, 1.31771", \
+            "0.133069, 0.173856, 0.205229, 0.254778, 0.329677, 0.412209, 0.530196, 0.714729, 1.00797, 1.48017", \
+            "0.213057, 0.26838, 0.311924, 0.381544, 0.48712, 0.599724, 0.747741, 0.954826, 1.26779, 1.76595" \
           );
         }
         cell_fall (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0180535, 0.0247768, 0.0312055, 0.0437527, 0.0684955, 0.102774, 0.15936, 0.254037, 0.411789, 0.67468", \
-            "0.0306626, 0.0410324, 0.0484834, 0.061067, 0.0859408, 0.120328, 0.177001, 0.271741, 0.429533, 0.692451", \
-            "0.0387465, 0.0529756, 0.0632135, 0.0786397, 0.103574, 0.137983, 0.194694, 0.289471, 0.447292, 0.71023", \
-            "0.0501135, 0.0703367, 0.0850104, 0.107088, 0.138601, 0.173251, 0.229942, 0.324733, 0.482578, 0.745537", \
-            "0.0655248, 0.0944293, 0.11582, 0.148345, 0.1948, 0.241714, 0.301126, 0.39579, 0.553577, 0.816514", \
-            "0.0857694, 0.126576, 0.157391, 0.205135, 0.274492, 0.344813, 0.431301, 0.538935, 0.696368, 0.959068", \
-            "0.111722, 0.168413, 0.21195, 0.28054, 0.382475, 0.487864, 0.618482, 0.780341, 0.979546, 1.24498", \
-            "0.144558, 0.221934, 0.282349, 0.378872, 0.525053, 0.679459, 0.874691, 1.11973, 1.42134, 1.79124" \
+            "0.0199358, 0.0284511, 0.0358272, 0.0492483, 0.0744389, 0.108702, 0.165275, 0.259943, 0.417682, 0.680571", \
+            "0.0307583, 0.0427926, 0.052657, 0.0697561, 0.0991696, 0.136854, 0.195337, 0.290082, 0.447845, 0.710731", \
+            "0.0383594, 0.0534681, 0.0652718, 0.0851458, 0.118761, 0.159458, 0.222121, 0.320135, 0.478046, 0.740936", \
+            "0.0492551, 0.0697019, 0.0851136, 0.109853, 0.149826, 0.19736, 0.266128, 0.372652, 0.537041, 0.800941", \
+            "0.064109, 0.0927677, 0.114267, 0.14783, 0.19902, 0.256614, 0.338545, 0.457856, 0.638807, 0.916224", \
+            "0.0836843, 0.123746, 0.154221, 0.201893, 0.272841, 0.348628, 0.450225, 0.594068, 0.801916, 1.10925", \
+            "0.108855, 0.164188, 0.206865, 0.274478, 0.375941, 0.482729, 0.620154, 0.803186, 1.0561, 1.41978", \
+            "0.140758, 0.216086, 0.275004, 0.369435, 0.513282, 0.666462, 0.862571, 1.11571, 1.44614, 1.8942" \
           );
         }
         fall_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00819881, 0.0161711, 0.0244802, 0.0411008, 0.0743422, 0.120643, 0.197218, 0.325438, 0.539137, 0.895303", \
-            "0.0165884, 0.0222779, 0.0280067, 0.0420725, 0.0743427, 0.120643, 0.197219, 0.325438, 0.539137, 0.895303", \
-            "0.0237191, 0.0314144, 0.0371109, 0.0480206, 0.0760045, 0.120644, 0.197219, 0.325438, 0.539138, 0.895303", \
-            "0.0354127, 0.0465327, 0.054413, 0.0664761, 0.0880148, 0.125729, 0.197417, 0.325439, 0.539138, 0.895303", \
-            "0.0542015, 0.0709873, 0.0828042, 0.100292, 0.125432, 0.154099, 0.212345, 0.327697, 0.539138, 0.895304", \
-            "0.0844805, 0.109629, 0.127692, 0.154515, 0.191958, 0.229669, 0.277877, 0.367462, 0.550321, 0.895305", \
-            "0.134454, 0.171269, 0.19833, 0.239268, 0.297158, 0.354483, 0.424278, 0.512426, 0.649215, 0.93594", \
-            "0.220528, 0.272604, 0.312106, 0.373074, 0.461239, 0.550116, 0.65786, 0.789193, 0.951407, 1.17063" \
+            "0.0110062, 0.0194565, 0.0274294, 0.0433762, 0.0752901, 0.120945, 0.197219, 0.325439, 0.539139, 0.895306", \
+            "0.0177042, 0.0272304, 0.036183, 0.0528698, 0.0852434, 0.129238, 0.202201, 0.327171, 0.53914, 0.895308", \
+            "0.0240182, 0.0343129, 0.0436974, 0.0615801, 0.0947833, 0.139813, 0.21237, 0.334303, 0.542207, 0.895319", \
+            "0.0349069, 0.0474934, 0.0578091, 0.0766912, 0.112339, 0.158559, 0.233749, 0.354915, 0.557372, 0.902003", \
+            "0.0526854, 0.0701629, 0.083262, 0.104919, 0.142928, 0.193026, 0.270757, 0.397431, 0.599265, 0.935752", \
+            "0.0813081, 0.106716, 0.125368, 0.154241, 0.199197, 0.253146, 0.337066, 0.470059, 0.680897, 1.02151", \
+            "0.128365, 0.165003, 0.192249, 0.234113, 0.29559, 0.361869, 0.454808, 0.597509, 0.824139, 1.17778", \
+            "0.208984, 0.260456, 0.29969, 0.360765, 0.450503, 0.543522, 0.663226, 0.82751, 1.07086, 1.45556" \
           );
         }
       }

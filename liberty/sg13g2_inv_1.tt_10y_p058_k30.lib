@@ -28,6 +28,20 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
     voltage : 1.2;
   }
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
+  lu_table_template (driver_waveform_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.0186, 2.5074");
+    index_2 ("0, 0.0105, 0.0115, 0.0125, 0.0135, 0.0145, 0.0155, 0.017, 0.0185, 0.02, 0.0215, 0.023, 0.0245, 0.026, 0.0275, 0.029, 0.0305, 0.032, 0.0335, 0.035, 0.0365, 0.038, 0.0395, 0.041, 0.0425, 0.044, 0.0455, 0.0475, 0.0495, 0.0515, 0.0535, 0.0555, 0.0575, 0.0595, 0.0615, 0.0635, 0.0655, 0.0675, 0.0695, 0.0715, 0.074, 0.0765, 0.079, 0.0815, 0.084, 0.0865, 0.089, 0.0915, 0.094, 0.0965, 0.099, 0.1015, 0.104, 0.107, 0.11, 0.113, 0.116, 0.119, 0.122, 0.125, 0.128, 0.131, 0.1345, 0.138, 0.1415, 0.145, 0.1485, 0.152, 0.1555, 0.159, 0.1625, 0.1665, 0.1705, 0.1745, 0.1785, 0.1825, 0.1865, 0.191, 0.1955, 0.2, 0.2045, 0.209, 0.214, 0.219, 0.224, 0.2295, 0.235, 0.2405, 0.2465, 0.2525, 0.259, 0.2655, 0.2725, 0.28, 0.2885, 0.298, 0.3095, 0.3255, 0.355, 0.3695, 0.382, 0.3935, 0.404, 0.414, 0.424, 0.4335, 0.4425, 0.4515, 0.46, 0.4685, 0.4765, 0.4845, 0.492, 0.4995, 0.5, 0.5075, 0.5145, 0.5215, 0.5285, 0.5355, 0.542, 0.5485, 0.555, 0.5615, 0.568, 0.5745, 0.581, 0.5875, 0.594, 0.6005, 0.607, 0.6135, 0.62, 0.6265, 0.633, 0.639, 0.645, 0.651, 0.6565, 0.662, 0.667, 0.6715, 0.676, 0.6805, 0.6845, 0.6885, 0.6925, 0.696, 0.6995, 0.703, 0.7065, 0.71, 0.713, 0.716, 0.719, 0.722, 0.725, 0.728, 0.731, 0.7335, 0.736, 0.7385, 0.741, 0.7435, 0.746, 0.7485, 0.751, 0.7535, 0.756, 0.7585, 0.761, 0.7635, 0.766, 0.7685, 0.771, 0.773, 0.775, 0.777, 0.779, 0.781, 0.783, 0.785, 0.787, 0.789, 0.791, 0.793, 0.795, 0.797, 0.799, 0.8, 0.802, 0.804, 0.806, 0.8075, 0.809, 0.8105, 0.812, 0.8135, 0.815, 0.8165, 0.818, 0.8195, 0.821, 0.8225, 0.824, 0.8255, 0.827, 0.8285, 0.83, 0.8315, 0.833, 0.8345, 0.836, 0.8375, 0.839, 0.8405, 0.842, 0.8435, 0.845, 0.8465, 0.848, 0.8495, 0.851, 0.8525, 0.854, 0.8555, 0.857, 0.8585, 0.86, 0.8615, 0.863, 0.8645, 0.866, 0.8675, 0.869, 0.8705, 0.872, 0.8735, 0.875, 0.8765, 0.878, 0.88, 0.882, 0.885, 0.896, 0.8995, 0.9025, 0.905, 0.907, 0.9085, 0.91, 0.9115, 0.913, 0.9145, 0.916, 0.917, 0.918, 0.919, 0.92, 0.921, 0.922, 0.923, 0.924, 0.925, 0.926, 0.927, 0.928, 0.929, 0.93, 0.931, 0.932, 0.933, 0.9345, 0.936, 0.9375, 0.939, 0.9405, 0.942, 0.9435, 0.945, 0.946, 0.947, 0.9475, 0.948, 0.9485, 0.949, 0.9495, 0.95, 0.9505, 0.951, 0.9515, 0.952, 0.953, 0.954, 0.9555, 0.957, 0.9585, 0.9615, 0.964, 0.9655, 0.967, 0.9685, 0.9695, 0.9705, 0.9715, 0.9725, 0.9735, 0.974, 0.9745, 0.975, 0.9755, 0.976, 0.9765, 0.977, 0.9775, 0.978, 0.9785, 0.979, 0.9795, 0.98, 0.9805, 0.981, 0.9815, 0.982, 0.9825, 0.983, 0.9835, 0.984, 0.9845, 0.985, 0.9855, 0.986, 0.9865, 0.987, 0.9875, 0.988, 0.9885, 0.989, 0.9895, 1");
+  }
+  normalized_driver_waveform (driver_waveform_template) {
+    index_1 ("0.0186, 2.5074");
+    index_2 ("0, 0.0105, 0.0115, 0.0125, 0.0135, 0.0145, 0.0155, 0.017, 0.0185, 0.02, 0.0215, 0.023, 0.0245, 0.026, 0.0275, 0.029, 0.0305, 0.032, 0.0335, 0.035, 0.0365, 0.038, 0.0395, 0.041, 0.0425, 0.044, 0.0455, 0.0475, 0.0495, 0.0515, 0.0535, 0.0555, 0.0575, 0.0595, 0.0615, 0.0635, 0.0655, 0.0675, 0.0695, 0.0715, 0.074, 0.0765, 0.079, 0.0815, 0.084, 0.0865, 0.089, 0.0915, 0.094, 0.0965, 0.099, 0.1015, 0.104, 0.107, 0.11, 0.113, 0.116, 0.119, 0.122, 0.125, 0.128, 0.131, 0.1345, 0.138, 0.1415, 0.145, 0.1485, 0.152, 0.1555, 0.159, 0.1625, 0.1665, 0.1705, 0.1745, 0.1785, 0.1825, 0.1865, 0.191, 0.1955, 0.2, 0.2045, 0.209, 0.214, 0.219, 0.224, 0.2295, 0.235, 0.2405, 0.2465, 0.2525, 0.259, 0.2655, 0.2725, 0.28, 0.2885, 0.298, 0.3095, 0.3255, 0.355, 0.3695, 0.382, 0.3935, 0.404, 0.414, 0.424, 0.4335, 0.4425, 0.4515, 0.46, 0.4685, 0.4765, 0.4845, 0.492, 0.4995, 0.5, 0.5075, 0.5145, 0.5215, 0.5285, 0.5355, 0.542, 0.5485, 0.555, 0.5615, 0.568, 0.5745, 0.581, 0.5875, 0.594, 0.6005, 0.607, 0.6135, 0.62, 0.6265, 0.633, 0.639, 0.645, 0.651, 0.6565, 0.662, 0.667, 0.6715, 0.676, 0.6805, 0.6845, 0.6885, 0.6925, 0.696, 0.6995, 0.703, 0.7065, 0.71, 0.713, 0.716, 0.719, 0.722, 0.725, 0.728, 0.731, 0.7335, 0.736, 0.7385, 0.741, 0.7435, 0.746, 0.7485, 0.751, 0.7535, 0.756, 0.7585, 0.761, 0.7635, 0.766, 0.7685, 0.771, 0.773, 0.775, 0.777, 0.779, 0.781, 0.783, 0.785, 0.787, 0.789, 0.791, 0.793, 0.795, 0.797, 0.799, 0.8, 0.802, 0.804, 0.806, 0.8075, 0.809, 0.8105, 0.812, 0.8135, 0.815, 0.8165, 0.818, 0.8195, 0.821, 0.8225, 0.824, 0.8255, 0.827, 0.8285, 0.83, 0.8315, 0.833, 0.8345, 0.836, 0.8375, 0.839, 0.8405, 0.842, 0.8435, 0.845, 0.8465, 0.848, 0.8495, 0.851, 0.8525, 0.854, 0.8555, 0.857, 0.8585, 0.86, 0.8615, 0.863, 0.8645, 0.866, 0.8675, 0.869, 0.8705, 0.872, 0.8735, 0.875, 0.8765, 0.878, 0.88, 0.882, 0.885, 0.896, 0.8995, 0.9025, 0.905, 0.907, 0.9085, 0.91, 0.9115, 0.913, 0.9145, 0.916, 0.917, 0.918, 0.919, 0.92, 0.921, 0.922, 0.923, 0.924, 0.925, 0.926, 0.927, 0.928, 0.929, 0.93, 0.931, 0.932, 0.933, 0.9345, 0.936, 0.9375, 0.939, 0.9405, 0.942, 0.9435, 0.945, 0.946, 0.947, 0.9475, 0.948, 0.9485, 0.949, 0.9495, 0.95, 0.9505, 0.951, 0.9515, 0.952, 0.953, 0.954, 0.9555, 0.957, 0.9585, 0.9615, 0.964, 0.9655, 0.967, 0.9685, 0.9695, 0.9705, 0.9715, 0.9725, 0.9735, 0.974, 0.9745, 0.975, 0.9755, 0.976, 0.9765, 0.977, 0.9775, 0.978, 0.9785, 0.979, 0.9795, 0.98, 0.9805, 0.981, 0.9815, 0.982, 0.9825, 0.983, 0.9835, 0.984, 0.9845, 0.985, 0.9855, 0.986, 0.9865, 0.987, 0.9875, 0.988, 0.9885, 0.989, 0.9895, 1");
+    values ( \
+      "0, 0.000787376, 0.000861364, 0.000934067, 0.00100556, 0.00107588, 0.0011451, 0.00124695, 0.00134658, 0.00144412, 0.0015397, 0.00163342, 0.0017254, 0.00181572, 0.00190449, 0.00199177, 0.00207764, 0.00216218, 0.00224544, 0.00232747, 0.00240835, 0.00248811, 0.00256681, 0.00264448, 0.00272118, 0.00279693, 0.00287179, 0.00297024, 0.00306723, 0.00316282, 0.00325708, 0.00335006, 0.00344183, 0.00353244, 0.00362194, 0.00371036, 0.00379777, 0.00388419, 0.00396967, 0.00405423, 0.00415872, 0.0042619, 0.00436384, 0.00446459, 0.00456419, 0.00466271, 0.00476018, 0.00485664, 0.00495214, 0.00504671, 0.00514038, 0.0052332, 0.00532519, 0.00543453, 0.00554277, 0.00564995, 0.00575613, 0.00586133, 0.00596561, 0.00606899, 0.0061715, 0.0062732, 0.00639083, 0.00650743, 0.00662303, 0.00673768, 0.00685141, 0.00696427, 0.00707628, 0.00718749, 0.00729792, 0.00742322, 0.00754758, 0.00767104, 0.00779366, 0.00791545, 0.00803647, 0.00817171, 0.00830606, 0.00843954, 0.0085722, 0.00870409, 0.00884976, 0.00899456, 0.00913855, 0.00929604, 0.00945267, 0.00960848, 0.00977759, 0.00994588, 0.0101273, 0.010308, 0.0105018, 0.0107086, 0.0109421, 0.0112023, 0.0115163, 0.0119523, 0.0127554, 0.0131508, 0.0134925, 0.0138077, 0.0140963, 0.0143719, 0.0146483, 0.0149118, 0.0151621, 0.0154133, 0.0156514, 0.0158902, 0.0161159, 0.0163423, 0.0165554, 0.0167693, 0.0167836, 0.0169984, 0.0171996, 0.0174017, 0.0176047, 0.0178085, 0.0179986, 0.0181895, 0.0183812, 0.0185738, 0.0187673, 0.0189617, 0.0191569, 0.0193531, 0.0195502, 0.0197482, 0.0199472, 0.020147, 0.0203478, 0.0205496, 0.0207523, 0.0209402, 0.0211291, 0.0213189, 0.0214938, 0.0216696, 0.0218304, 0.0219759, 0.0221223, 0.0222696, 0.0224015, 0.0225342, 0.022668, 0.0227859, 0.0229047, 0.0230244, 0.0231452, 0.023267, 0.0233723, 0.0234785, 0.0235857, 0.0236938, 0.0238029, 0.023913, 0.0240243, 0.0241179, 0.0242124, 0.0243076, 0.0244038, 0.024501, 0.024599, 0.0246981, 0.0247982, 0.0248994, 0.0250017, 0.0251051, 0.0252097, 0.0253156, 0.0254227, 0.0255312, 0.0256411, 0.0257301, 0.02582, 0.0259109, 0.0260028, 0.0260958, 0.0261899, 0.0262851, 0.0263815, 0.026479, 0.0265779, 0.026678, 0.0267795, 0.0268824, 0.0269868, 0.0270395, 0.0271462, 0.0272544, 0.0273644, 0.0274479, 0.0275325, 0.0276182, 0.0277048, 0.0277926, 0.0278816, 0.0279717, 0.028063, 0.0281556, 0.0282494, 0.0283446, 0.0284412, 0.0285391, 0.0286385, 0.0287394, 0.0288418, 0.0289457, 0.0290513, 0.0291585, 0.0292673, 0.0293779, 0.0294903, 0.0296045, 0.0297205, 0.0298385, 0.0299585, 0.0300805, 0.0302047, 0.0303311, 0.0304599, 0.0305911, 0.0307249, 0.0308613, 0.0310005, 0.0311425, 0.0312876, 0.0314359, 0.0315873, 0.0317421, 0.0319003, 0.032062, 0.0322271, 0.0323957, 0.0325677, 0.032743, 0.0329214, 0.0331028, 0.0332868, 0.0335357, 0.0337879, 0.0341703, 0.0355819, 0.0360338, 0.0364239, 0.0367523, 0.0370186, 0.037221, 0.0374265, 0.0376354, 0.0378483, 0.0380656, 0.0382879, 0.0384391, 0.0385928, 0.0387491, 0.0389082, 0.0390702, 0.0392352, 0.0394032, 0.0395745, 0.0397491, 0.0399271, 0.0401086, 0.0402937, 0.0404824, 0.0406747, 0.0408706, 0.0410701, 0.041273, 0.0415835, 0.041901, 0.0422245, 0.0425535, 0.0428874, 0.0432261, 0.04357, 0.0439202, 0.0441586, 0.0444023, 0.0445268, 0.0446536, 0.0447833, 0.0449167, 0.045055, 0.0452, 0.0453548, 0.0455261, 0.0457315, 0.0504635, 0.0507376, 0.0510064, 0.0514015, 0.0517889, 0.0521702, 0.0529227, 0.0535499, 0.0539306, 0.0543172, 0.0547118, 0.0549804, 0.0552543, 0.0555343, 0.0558213, 0.0561161, 0.0562669, 0.05642, 0.0565757, 0.0567341, 0.0568954, 0.0570598, 0.0572276, 0.0573989, 0.0575741, 0.0577535, 0.0579374, 0.0581262, 0.0583203, 0.0585202, 0.0587265, 0.05894, 0.0591615, 0.0593921, 0.0596332, 0.0598869, 0.0601561, 0.0604459, 0.0607671, 0.061155, 0.0713764, 0.0716843, 0.0720009, 0.0723269, 0.0726634, 0.0730111, 0.0733712, 0.0737451, 0.0819127", \
+      "0, 0.106143, 0.116117, 0.125918, 0.135555, 0.145036, 0.154366, 0.168097, 0.181528, 0.194677, 0.207561, 0.220195, 0.232595, 0.244771, 0.256737, 0.268503, 0.28008, 0.291476, 0.302699, 0.313758, 0.324661, 0.335413, 0.346022, 0.356493, 0.366832, 0.377045, 0.387136, 0.400408, 0.413483, 0.426369, 0.439075, 0.45161, 0.463982, 0.476196, 0.488261, 0.500181, 0.511964, 0.523614, 0.535136, 0.546537, 0.560622, 0.574532, 0.588274, 0.601855, 0.615283, 0.628563, 0.641703, 0.654706, 0.66758, 0.680329, 0.692957, 0.705469, 0.71787, 0.73261, 0.747201, 0.76165, 0.775963, 0.790145, 0.804202, 0.818138, 0.831959, 0.845667, 0.861525, 0.877243, 0.892827, 0.908282, 0.923614, 0.938829, 0.953929, 0.96892, 0.983807, 1.0007, 1.01746, 1.03411, 1.05064, 1.06705, 1.08337, 1.1016, 1.11971, 1.1377, 1.15559, 1.17337, 1.193, 1.21252, 1.23193, 1.25317, 1.27428, 1.29528, 1.31808, 1.34077, 1.36523, 1.38959, 1.41571, 1.44359, 1.47507, 1.51014, 1.55248, 1.61124, 1.7195, 1.77281, 1.81888, 1.86137, 1.90027, 1.93742, 1.97469, 2.0102, 2.04395, 2.07782, 2.1099, 2.14211, 2.17252, 2.20305, 2.23177, 2.26061, 2.26253, 2.29149, 2.31862, 2.34587, 2.37322, 2.4007, 2.42633, 2.45206, 2.47791, 2.50387, 2.52995, 2.55615, 2.58248, 2.60892, 2.63549, 2.66219, 2.68901, 2.71595, 2.74302, 2.77022, 2.79754, 2.82288, 2.84834, 2.87392, 2.8975, 2.92121, 2.94288, 2.9625, 2.98223, 3.00209, 3.01986, 3.03776, 3.05579, 3.07168, 3.0877, 3.10384, 3.12012, 3.13654, 3.15074, 3.16506, 3.1795, 3.19407, 3.20878, 3.22363, 3.23863, 3.25125, 3.26398, 3.27683, 3.2898, 3.30289, 3.31611, 3.32946, 3.34296, 3.3566, 3.37038, 3.38433, 3.39843, 3.4127, 3.42715, 3.44178, 3.45659, 3.46858, 3.4807, 3.49296, 3.50535, 3.51788, 3.53056, 3.5434, 3.55639, 3.56955, 3.58287, 3.59637, 3.61005, 3.62393, 3.63799, 3.6451, 3.65948, 3.67407, 3.68889, 3.70016, 3.71156, 3.72311, 3.73479, 3.74663, 3.75862, 3.77076, 3.78308, 3.79555, 3.80821, 3.82104, 3.83405, 3.84726, 3.86065, 3.87425, 3.88805, 3.90207, 3.9163, 3.93075, 3.94542, 3.96033, 3.97548, 3.99087, 4.00652, 4.02242, 4.0386, 4.05505, 4.07179, 4.08883, 4.10619, 4.12388, 4.14191, 4.1603, 4.17906, 4.19822, 4.21778, 4.23776, 4.25818, 4.27904, 4.30037, 4.32216, 4.34442, 4.36715, 4.39034, 4.41397, 4.43802, 4.46247, 4.48728, 4.52083, 4.55483, 4.60637, 4.79667, 4.85758, 4.91018, 4.95445, 4.99034, 5.01763, 5.04533, 5.07349, 5.10219, 5.13149, 5.16146, 5.18183, 5.20255, 5.22363, 5.24508, 5.26691, 5.28915, 5.31181, 5.3349, 5.35844, 5.38244, 5.4069, 5.43185, 5.45729, 5.48321, 5.50962, 5.53651, 5.56387, 5.60573, 5.64852, 5.69214, 5.73649, 5.7815, 5.82716, 5.87351, 5.92073, 5.95286, 5.98571, 6.0025, 6.0196, 6.03708, 6.05506, 6.0737, 6.09325, 6.11413, 6.13721, 6.1649, 6.80281, 6.83975, 6.87599, 6.92926, 6.98147, 7.03287, 7.13432, 7.21887, 7.27019, 7.3223, 7.3755, 7.41171, 7.44864, 7.48639, 7.52507, 7.56482, 7.58514, 7.60578, 7.62677, 7.64812, 7.66986, 7.69203, 7.71465, 7.73775, 7.76137, 7.78555, 7.81034, 7.83578, 7.86195, 7.8889, 7.91671, 7.94549, 7.97535, 8.00644, 8.03894, 8.07314, 8.10943, 8.1485, 8.1918, 8.24409, 9.622, 9.6635, 9.70618, 9.75014, 9.79549, 9.84237, 9.89092, 9.94131, 11.0424" \
+    );
+  }
   lu_table_template (delay_template_8x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -48,9 +62,9 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00374901;
-      rise_capacitance : 0.00374872;
-      fall_capacitance : 0.0037493;
+      capacitance : 0.00374604;
+      rise_capacitance : 0.00374695;
+      fall_capacitance : 0.00374514;
     }
     pin (Y) {
       direction : output;
@@ -66,56 +80,56 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0206271, 0.0296919, 0.038444, 0.0555692, 0.0893393, 0.136102, 0.213272, 0.342372, 0.557458, 0.915881", \
-            "0.0349066, 0.0468179, 0.0555509, 0.0726672, 0.106583, 0.153496, 0.2308, 0.360001, 0.575159, 0.93363", \
-            "0.0441856, 0.060518, 0.0722493, 0.0902272, 0.124088, 0.17103, 0.248396, 0.377662, 0.592873, 0.951384", \
-            "0.0573215, 0.0805502, 0.097341, 0.122596, 0.15922, 0.206104, 0.283476, 0.412795, 0.62807, 0.986637", \
-            "0.0754317, 0.108542, 0.133035, 0.170205, 0.223282, 0.27704, 0.354322, 0.483593, 0.698881, 1.05749", \
-            "0.100076, 0.146463, 0.181627, 0.23619, 0.315378, 0.395647, 0.494576, 0.626063, 0.841212, 1.19974", \
-            "0.133597, 0.197477, 0.246771, 0.324767, 0.441079, 0.561352, 0.71035, 0.895255, 1.12639, 1.4847", \
-            "0.179955, 0.266545, 0.334396, 0.443276, 0.609118, 0.785062, 1.00781, 1.28725, 1.63149, 2.05484" \
+            "0.0232715, 0.0340781, 0.0438184, 0.0615951, 0.0954187, 0.142173, 0.219335, 0.348429, 0.563524, 0.921977", \
+            "0.0352718, 0.0499483, 0.0623211, 0.0838485, 0.122432, 0.171551, 0.249532, 0.378758, 0.593925, 0.95241", \
+            "0.0438849, 0.0618331, 0.0762235, 0.101079, 0.143458, 0.196976, 0.278338, 0.409042, 0.624318, 0.982859", \
+            "0.0564157, 0.080235, 0.0984538, 0.128376, 0.178263, 0.238025, 0.327486, 0.465365, 0.684515, 1.04325", \
+            "0.073828, 0.106844, 0.131755, 0.17112, 0.232706, 0.304196, 0.407113, 0.559539, 0.795009, 1.16414", \
+            "0.097554, 0.143285, 0.178244, 0.233206, 0.316033, 0.406485, 0.531234, 0.711865, 0.974425, 1.37809", \
+            "0.129831, 0.192393, 0.24091, 0.318165, 0.43482, 0.558844, 0.72128, 0.943504, 1.25957, 1.71677", \
+            "0.174384, 0.258901, 0.325285, 0.432211, 0.596161, 0.771812, 0.998396, 1.29518, 1.692, 2.2467" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0115011, 0.0235302, 0.0355639, 0.059631, 0.107767, 0.174814, 0.285701, 0.471372, 0.780823, 1.29657", \
-            "0.0202944, 0.0280039, 0.0376027, 0.0597325, 0.107767, 0.174815, 0.285701, 0.471373, 0.780825, 1.29658", \
-            "0.0282101, 0.0378332, 0.0452938, 0.0638311, 0.107983, 0.174815, 0.285702, 0.471373, 0.780825, 1.29658", \
-            "0.0410066, 0.0545787, 0.0644134, 0.0799603, 0.116223, 0.176357, 0.285702, 0.471373, 0.780825, 1.29658", \
-            "0.0609928, 0.081301, 0.0957419, 0.117416, 0.149567, 0.197521, 0.292426, 0.471338, 0.780826, 1.29658", \
-            "0.0923608, 0.122336, 0.144252, 0.177015, 0.223277, 0.270992, 0.344411, 0.494483, 0.782263, 1.29658", \
-            "0.143145, 0.186048, 0.21831, 0.267867, 0.338593, 0.40916, 0.496587, 0.615988, 0.850025, 1.30956", \
-            "0.229398, 0.288774, 0.334795, 0.407096, 0.513622, 0.622146, 0.754357, 0.917541, 1.12468, 1.48622" \
+            "0.0148094, 0.0266549, 0.0382819, 0.0612756, 0.108296, 0.174813, 0.285702, 0.471373, 0.780825, 1.29658", \
+            "0.0222002, 0.0353964, 0.0476668, 0.0716056, 0.117463, 0.181228, 0.28838, 0.471858, 0.780827, 1.29658", \
+            "0.029022, 0.0428822, 0.0559836, 0.0806074, 0.128155, 0.191797, 0.297074, 0.476235, 0.781829, 1.29658", \
+            "0.0408013, 0.0569079, 0.0708044, 0.0971119, 0.146405, 0.212803, 0.318157, 0.494199, 0.791727, 1.29964", \
+            "0.0597239, 0.0812311, 0.0979348, 0.126721, 0.179562, 0.249034, 0.358715, 0.537167, 0.830295, 1.32415", \
+            "0.0894925, 0.119983, 0.142906, 0.179318, 0.238581, 0.313062, 0.43041, 0.615235, 0.917748, 1.40635", \
+            "0.137495, 0.180446, 0.213128, 0.264266, 0.341365, 0.427669, 0.554127, 0.754236, 1.06836, 1.57754", \
+            "0.218574, 0.277567, 0.323536, 0.396394, 0.505658, 0.621454, 0.774982, 0.994808, 1.33384, 1.86933" \
           );
         }
         cell_fall (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0181113, 0.0248218, 0.0312311, 0.0437531, 0.0684734, 0.10274, 0.159317, 0.253989, 0.411737, 0.674626", \
-            "0.0306683, 0.0410779, 0.0485248, 0.0611024, 0.0859543, 0.120322, 0.176978, 0.271706, 0.42949, 0.692402", \
-            "0.038536, 0.0529308, 0.0632152, 0.0786599, 0.103591, 0.137987, 0.194682, 0.289445, 0.447255, 0.710185", \
-            "0.049133, 0.0698792, 0.0847529, 0.106983, 0.138572, 0.173237, 0.229926, 0.324709, 0.482545, 0.745495", \
-            "0.0622508, 0.0924452, 0.114479, 0.147602, 0.194464, 0.24155, 0.301036, 0.395725, 0.553522, 0.816461", \
-            "0.0767516, 0.120028, 0.15235, 0.201847, 0.27272, 0.343824, 0.43078, 0.538667, 0.696184, 0.958936", \
-            "0.0896916, 0.15047, 0.196769, 0.269085, 0.37517, 0.483304, 0.615851, 0.778914, 0.978801, 1.24451", \
-            "0.0944171, 0.178113, 0.243005, 0.346013, 0.500565, 0.661942, 0.863385, 1.11306, 1.41764, 1.78926" \
+            "0.0200189, 0.0285016, 0.0358537, 0.0492462, 0.074415, 0.108666, 0.165231, 0.259895, 0.417631, 0.680517", \
+            "0.0307807, 0.0428556, 0.0527197, 0.0697987, 0.0991822, 0.136845, 0.195312, 0.290046, 0.447802, 0.710682", \
+            "0.0381815, 0.0534385, 0.0652848, 0.0851773, 0.118781, 0.159461, 0.222105, 0.320107, 0.478008, 0.740891", \
+            "0.0483776, 0.0692903, 0.0848774, 0.109751, 0.149794, 0.197344, 0.266109, 0.372624, 0.537004, 0.800898", \
+            "0.0611446, 0.0909657, 0.113038, 0.147127, 0.198673, 0.256422, 0.338434, 0.457783, 0.638746, 0.916169", \
+            "0.0754828, 0.117784, 0.149621, 0.198867, 0.271153, 0.347623, 0.449634, 0.593716, 0.801703, 1.10911", \
+            "0.0887685, 0.14783, 0.193015, 0.264002, 0.369205, 0.478429, 0.617541, 0.801627, 1.05516, 1.41922", \
+            "0.0949617, 0.176087, 0.239094, 0.339427, 0.490865, 0.650343, 0.852007, 1.10923, 1.44225, 1.89185" \
           );
         }
         fall_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00816202, 0.0161599, 0.0244695, 0.0410903, 0.0743317, 0.120633, 0.197208, 0.325428, 0.539127, 0.895292", \
-            "0.0165441, 0.0222123, 0.0279557, 0.0420484, 0.0743322, 0.120633, 0.197208, 0.325428, 0.539127, 0.895292", \
-            "0.0238286, 0.0314206, 0.0370818, 0.0479842, 0.0759858, 0.120633, 0.197209, 0.325428, 0.539127, 0.895293", \
-            "0.0359289, 0.046879, 0.0546249, 0.0665557, 0.0880183, 0.12572, 0.197407, 0.325428, 0.539127, 0.895293", \
-            "0.0553873, 0.072215, 0.0838541, 0.100994, 0.125765, 0.154234, 0.21238, 0.327696, 0.539128, 0.895293", \
-            "0.0864199, 0.112244, 0.13045, 0.157021, 0.193694, 0.230722, 0.278415, 0.36765, 0.550363, 0.895294", \
-            "0.137, 0.175441, 0.203351, 0.244967, 0.30258, 0.358779, 0.427104, 0.513994, 0.649873, 0.936139", \
-            "0.222994, 0.278085, 0.319442, 0.382668, 0.472721, 0.561711, 0.667773, 0.79619, 0.955538, 1.17262" \
+            "0.010961, 0.0194275, 0.0274098, 0.0433643, 0.0752809, 0.120936, 0.197208, 0.325428, 0.539129, 0.895295", \
+            "0.0176477, 0.0271702, 0.0361326, 0.0528363, 0.0852248, 0.129227, 0.202193, 0.327162, 0.539129, 0.895297", \
+            "0.0240738, 0.0342947, 0.0436599, 0.0615422, 0.0947582, 0.139797, 0.21236, 0.334294, 0.542197, 0.895308", \
+            "0.0352973, 0.0477394, 0.0579468, 0.0767304, 0.112334, 0.158548, 0.23374, 0.354908, 0.557365, 0.901994", \
+            "0.0536246, 0.0711437, 0.0840854, 0.105443, 0.143154, 0.193118, 0.270791, 0.397441, 0.599267, 0.935748", \
+            "0.0828268, 0.108844, 0.127629, 0.156276, 0.200556, 0.253921, 0.337437, 0.470224, 0.680963, 1.02154", \
+            "0.130242, 0.168334, 0.196345, 0.238831, 0.300061, 0.365332, 0.456984, 0.598629, 0.824661, 1.17801", \
+            "0.210407, 0.264586, 0.305478, 0.368584, 0.460045, 0.553175, 0.67136, 0.833052, 1.07393, 1.45704" \
           );
         }
       }

@@ -38,7 +38,22 @@ The committed shape has 340 points at a tolerance of 3.9e-6 of the swing, 4.7 uV
 - Every move past a few hundredths of a picosecond lies at the slowest slew and the largest load, where the output follows the input's own tail. There a voltage error of the edge turns into time through a slope of at most 0.29 mV/ps, so 20 uV moves a delay by about 0.07 ps.
 - The decks evaluate the shape in a behavioural source at every time step (`doc/timestep_study.md`). The same study on decks with a PWL source of the shape's corners chose the same 340 points, with moves of -0.0632 and -0.0169 ps.
 - Before settling on chords, the same study resampled the shape at even steps of share and at even steps of time, on the working tree of 3a3e40b. Even shares moved that o21ai_1 cell_rise by 46 ps between 15 and 25 points, since they leave the stalled tail near 95% almost empty. Even times still moved it by 0.07 ps between 260 and 516 points. Chords reach the rule with the fewest points.
-- The rising and the falling edge differ most in the last 10% of the swing, where the mean shape is slower than the falling edge and faster than the rising one. We use the mean for both directions, as the Liberty group and signoff's waveform each hold one shape.
+- The rising and the falling edge differ most in the last 10% of the swing. We use the mean for both directions, as signoff's waveform holds one shape.
+
+## What the choice of edge moves
+
+The library, `stave check` and signoff all drive with this one edge, so no check depends on the choice. The tables do. The design review of this change (`doc/design_review.rst`) ran sg13g2_nand2_2 A to Y (B=1) on the mean edge and on the edge of its own direction, a falling input for cell_rise and rise_transition and a rising one for cell_fall and fall_transition.
+
+| Table, slew, load | Mean edge (ps) | Own edge (ps) | Difference | 50 mV shift, mean and own (ps) |
+|---|---|---|---|---|
+| cell_rise, 0.6408 ns, 216 fF | 654.86 | 633.31 | +3.4% | 76.63 and 70.50 |
+| cell_rise, 2.507 ns, 600 fF | 2056.09 | 2005.51 | +2.5% | 254.02 and 230.66 |
+| rise_transition, 2.507 ns, 216 fF | 958.02 | 935.62 | +2.4% | 53.16 and 38.68 |
+| rise_transition, 2.507 ns, 600 fF | 1767.17 | 1676.35 | +5.4% | 138.82 and 124.88 |
+| cell_fall, 2.507 ns, 600 fF | 2512.47 | 2565.84 | -2.1% | -3.97 and -4.04 |
+| fall_transition, 2.507 ns, 600 fF | 2166.32 | 2253.29 | -3.9% | 1.61 and 1.60 |
+
+At 1 fF and 46.8 fF the values agree within 6 ps. At slow slews into large loads the choice of edge moves the aged shift by about the check's 10% shift bound. The mean also keeps two flat steps, near 95% and 98.6% of the swing, where the real edges turn back by up to 1.5% of the swing as the fanout's Miller charge arrives. They bend the shift surface only softly.
 
 ## Run
 

@@ -1,6 +1,6 @@
 # Full run at tt
 
-`make` runs the cells of `cells.txt` through sim, fit, age and check at the typical corner and merges the cells that passed into the fresh library `stave_sg13g2_tt_1p20V_25C` and the aged library `stave_sg13g2_tt_1p20V_25C_10y_p058_k30` (10 years, static probability 0.58 at every input, K = 30 mV). `signoff run signoff/stave.toml` then simulates both libraries again, and `make report` puts signoff's figures and those of `stave check` side by side in `build/report.md`. This note gives the figures of the last such run.
+`make` runs the cells of `cells.txt` through sim, fit, age and check at the typical corner and merges the cells that passed into the fresh library `stave_sg13g2_tt_1p20V_25C` and the aged library `stave_sg13g2_tt_1p20V_25C_10y_p058_k30` (10 years, static probability 0.58 at every input, K = 30 mV). `signoff run signoff/stave.toml` then simulates both libraries again, and `make report` puts signoff's figures and those of `stave check` side by side in `build/report.md`. This note gives the figures of the last such run. It was made on the straight input ramp with each cell's settling window, before the decks took the driver edge (`doc/driver_study.md`), and has not been made again since.
 
 ## Cells
 

@@ -106,6 +106,16 @@ mux2_1 first stopped at 7 x 8 with its worst midpoint at 0.95 of the bound, and 
 
 sg13g2_a221oi_1 has no grid of its own yet. Its first lattice round, 21 arcs at two shifts with a 45 kohm settling resistance, was stopped unfinished for its cost, and the cell keeps the kit's lists until its own run.
 
+On the driver edge `stave check` found sg13g2_buf_8's fresh cell_rise 1.20 times past the bound at the geometric midpoint of its first slew and load intervals (-4.02 ps at 42.39 ps and 9.7 fF), so buf_8 ran the study again on the driver edge with `--target 0.8`. It added 47.55 fF and 57.6 ps and left every midpoint within 0.67 of the bound.
+
+| Round | Axis | Added | Interval | Called for by | At | % | ps |
+|---|---|---|---|---|---|---|---|
+| 1 | index_2 | 0.0941 pF | 0.001 to 0.1872 | A to X cell_fall | 57.6 ps, 94.1 fF | -6.36 | -7.10 |
+| 2 | index_2 | 0.04755 pF | 0.001 to 0.0941 | A to X cell_fall | 57.6 ps, 47.55 fF | -5.81 | -5.62 |
+| 3 | index_1 | 0.0576 ns | 0.0186 to 0.0966 | A to X cell_rise | 57.6 ps, 24.275 fF | -4.88 | -3.92 |
+
+Its grid is now 8 x 9. The run was `stave study grid --cells grids/driver_edge_cells.txt --no-shift-surface --target 0.8 --write --jobs 7` on 040d67f, 2026-12-20, 10 min 33 s on 7 workers. The other cells keep the grids that the straight ramp gave them, and the off-grid points of `stave check` hold them on the driver edge for inv_1, nand2_2 and o21ai_1 in the CI sample.
+
 ## Findings
 
 - On the kit grid 46 of 480 midpoints of inv_1 and 81 of 960 of nand2_2 miss the bound. All of them lie in the first slew interval or the first load interval, and all but 7 are negative, so the kit grid reads delays too short between points.

@@ -51,7 +51,16 @@ On the committed driver edge, 1/200 holds the rule for sg13g2_inv_1, sg13g2_nand
 
 ## Cost
 
-The step sets most of a deck's cost. At the slowest slew and the smallest load the output of a buffered cell moves in tens of picoseconds while the input edge lasts 11 ns, so such a point takes tens of thousands of steps an edge at 1/200. Other points take one to three thousand. `python studies/edge_cost.py` gives the cost of two points of sg13g2_o21ai_1 against a bare transient, and `doc/full_run.md` gives the CI sample's time.
+The step sets most of a deck's cost. At the slowest slew and the smallest load the output of a buffered cell moves in tens of picoseconds while the input edge lasts 11 ns, so such a point takes tens of thousands of steps an edge at 1/200. Other points take one to three thousand. `doc/full_run.md` gives the CI sample's time.
+
+`python studies/edge_cost.py --before CHECKOUT` runs one point of sg13g2_o21ai_1 A1 to Y (A2=0 B1=1) a deck, from an empty cache on one worker, on this deck and on the straight-ramp deck of an earlier checkout, each against one bare ngspice transient of its own rising edge with the same step. The straight-ramp deck ran both edges in one transient with o21ai_1's 34 kohm settling window. The new deck's time holds its probe and both edges.
+
+| Point | Straight ramp (s) | Against its bare edge | Driver edge (s) | Against its bare edge |
+|---|---|---|---|---|
+| 18.6 ps, 300 fF | 3.881 | 1.45 | 0.694 | 1.69 |
+| 2.5074 ns, 1 fF | 3.743 | 1.79 | 3.085 | 1.92 |
+
+The largest load costs 0.22 times the smallest on the driver edge, within the architecture's three times, and 1.04 times on the straight ramp. The run was on 040d67f against a checkout of b95bf0f, 2026-12-20, on one core while CI ran on four others.
 
 ## Run
 
