@@ -26,9 +26,10 @@ from stave.states import arcs as find_arcs
 
 # TIME-STEP RULE
 # The value at 0 mV and its shifts at 1 and 50 mV must each repeat within 0.05 ps
-# when the largest step is halved
+# when the largest step is halved, and every value when the driver waveform is
+# resampled finer
 STEP_SHIFTS_MV = (1.0, 50.0)
-STEP_RULE = 0.05e-12
+REPEAT_RULE = 0.05e-12
 
 # BETWEEN-POINT SURFACES
 # The shift surface is taken at the top of the fit grid, where its error is the
@@ -98,8 +99,9 @@ def _measure(entry, arc: Arc, index_1, index_2, setup: Setup) -> dict:
 
 # TIME-STEP STUDY
 
+# A quantity at one entry, and again with the finer step or the finer waveform
 @dataclass(frozen=True)
-class StepRow:
+class RepeatRow:
     cell: str
     arc: str
     entry: str
@@ -108,15 +110,21 @@ class StepRow:
     table: str
     quantity: str
     value: float
-    value_half: float
+    repeat: float
 
     @property
     def difference(self) -> float:
-        return self.value_half - self.value
+        return self.repeat - self.value
 
     @property
     def passed(self) -> bool:
-        return abs(self.difference) <= STEP_RULE
+        return abs(self.difference) <= REPEAT_RULE
+
+
+def worst_repeat(rows: list[RepeatRow]) -> RepeatRow:
+    if not rows:
+        raise StudyError("no repeated value to rank")
+    return max(rows, key=lambda row: abs(row.difference))
 
 
 # Entries by their position on both axes: the four corners of each grid
@@ -124,15 +132,18 @@ STUDY_ENTRIES = (("fast slew, small load", 0, 0), ("fast slew, large load", 0, -
                  ("slow slew, small load", -1, 0), ("slow slew, large load", -1, -1))
 
 
+# The four corners of a grid are the four points of one small deck
+def grid_corners(cell: CellArcs) -> tuple[tuple[float, float], tuple[float, float]]:
+    return (cell.index_1[0], cell.index_1[-1]), (cell.index_2[0], cell.index_2[-1])
+
+
 def timestep_study(setup: Setup, cells: list[CellArcs], rule: StepRule, workers: int,
-                   progress: bool = True) -> list[StepRow]:
+                   progress: bool = True) -> list[RepeatRow]:
     corner = setup.corner
     thresholds = Thresholds.from_kit(setup.liberty.thresholds)
     plan = []
     for cell in cells:
-        # The four corners of the grid are the four points of one small deck
-        slews = (cell.index_1[0], cell.index_1[-1])
-        loads = (cell.index_2[0], cell.index_2[-1])
+        slews, loads = grid_corners(cell)
         for arc in cell.arcs:
             for shift in (0.0, *STEP_SHIFTS_MV):
                 plan.append((cell, arc, slews, loads, shift,
@@ -153,23 +164,17 @@ def timestep_study(setup: Setup, cells: list[CellArcs], rule: StepRule, workers:
                 for table in TABLES:
                     def value(number, shift):
                         return float(values[(cell.name, arc.id, number, shift)][table][i, j])
-                    rows.append(StepRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
+                    rows.append(RepeatRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
                                         "value", value(0, 0.0), value(1, 0.0)))
                     for shift in STEP_SHIFTS_MV:
-                        rows.append(StepRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j],
+                        rows.append(RepeatRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j],
                                             table, f"shift at {shift:g} mV", value(0, shift) - value(0, 0.0),
                                             value(1, shift) - value(1, 0.0)))
     return rows
 
 
-def worst_step(rows: list[StepRow]) -> StepRow:
-    if not rows:
-        raise StudyError("no time-step row to rank")
-    return max(rows, key=lambda row: abs(row.difference))
-
-
 def fix_step(setup: Setup, cells: list[CellArcs], fraction: float, attempts: int, workers: int,
-             progress: bool = True) -> tuple[float | None, list[tuple[float, list[StepRow]]]]:
+             progress: bool = True) -> tuple[float | None, list[tuple[float, list[RepeatRow]]]]:
     tried = []
     for _ in range(attempts):
         rows = timestep_study(setup, cells, replace(StepRule(), fraction=fraction), workers, progress)
@@ -180,7 +185,7 @@ def fix_step(setup: Setup, cells: list[CellArcs], fraction: float, attempts: int
     return None, tried
 
 
-def step_report(fraction: float, rows: list[StepRow]) -> str:
+def step_report(fraction: float, rows: list[RepeatRow]) -> str:
     lines = []
     for cell in dict.fromkeys(row.cell for row in rows):
         own = [row for row in rows if row.cell == cell]
@@ -197,13 +202,13 @@ def step_report(fraction: float, rows: list[StepRow]) -> str:
             where = f"{row.entry} ({row.slew * 1e12:.4g} ps, {row.load * 1e15:.4g} fF)"
             lines.append(
                 f"| {row.arc} | {where} | {row.table} | {row.quantity} | {row.value * 1e12:.4f} "
-                f"| {row.value_half * 1e12:.4f} | {row.difference * 1e12:+.4f}{'' if row.passed else ' (misses)'} |"
+                f"| {row.repeat * 1e12:.4f} | {row.difference * 1e12:+.4f}{'' if row.passed else ' (misses)'} |"
             )
         lines.append("")
-    worst = worst_step(rows)
+    worst = worst_repeat(rows)
     lines.append(
         f"Largest difference {worst.difference * 1e12:+.4f} ps ({worst.cell} {worst.arc} {worst.entry} "
-        f"{worst.table} {worst.quantity}), rule {STEP_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}."
+        f"{worst.table} {worst.quantity}), rule {REPEAT_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}."
     )
     return "\n".join(lines)
 
@@ -217,29 +222,6 @@ DRIVER_STEP = 0.05e-12
 DRIVER_TOLERANCE = 1.5625e-5
 DRIVER_ATTEMPTS = 4
 DENSE_INTERVALS = 2000
-RESAMPLE_RULE = 0.05e-12
-
-
-@dataclass(frozen=True)
-class ResampleRow:
-    cell: str
-    arc: str
-    entry: str
-    slew: float
-    load: float
-    table: str
-    value: float
-    value_dense: float
-
-    @property
-    def difference(self) -> float:
-        return self.value_dense - self.value
-
-    @property
-    def passed(self) -> bool:
-        return abs(self.difference) <= RESAMPLE_RULE
-
-
 @dataclass
 class DriverStudy:
     rise: float
@@ -307,12 +289,11 @@ def measured_driver(entry: Path, edge: str, vdd: float) -> DriverStudy:
 
 
 def resampling_rows(setup: Setup, cells: list[CellArcs], coarse: Driver, fine: Driver, workers: int,
-                    progress: bool) -> list[ResampleRow]:
+                    progress: bool) -> list[RepeatRow]:
     thresholds = Thresholds.from_kit(setup.liberty.thresholds)
     plan = []
     for cell in cells:
-        slews = (cell.index_1[0], cell.index_1[-1])
-        loads = (cell.index_2[0], cell.index_2[-1])
+        slews, loads = grid_corners(cell)
         for arc in cell.arcs:
             plan.append((cell, arc, slews, loads,
                          ArcRun(cell.subcircuit, cell.netlist, arc, setup.corner, slews, loads, {})))
@@ -327,8 +308,9 @@ def resampling_rows(setup: Setup, cells: list[CellArcs], coarse: Driver, fine: D
     for number, (cell, arc, slews, loads, _) in enumerate(plan):
         for entry, i, j in STUDY_ENTRIES:
             for table in TABLES:
-                rows.append(ResampleRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
-                                        float(values[0][number][table][i, j]), float(values[1][number][table][i, j])))
+                rows.append(RepeatRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
+                                      "value", float(values[0][number][table][i, j]),
+                                      float(values[1][number][table][i, j])))
     return rows
 
 
@@ -350,28 +332,22 @@ def driver_study(setup: Setup, cells: list[CellArcs], tolerance: float, workers:
     return result
 
 
-def worst_resample(rows: list[ResampleRow]) -> ResampleRow:
-    if not rows:
-        raise StudyError("no resampling row to rank")
-    return max(rows, key=lambda row: abs(row.difference))
-
-
 def driver_report(result: DriverStudy) -> str:
     lines = [f"Edge taken: rise {result.rise * 1e12:.2f} ps and fall {result.fall * 1e12:.2f} ps from 20% to 80%.",
              f"Normalised rise and fall differ by up to {result.difference:.3f} of the 20% to 80% time, "
              f"at {100 * result.difference_share:g}% of the swing.", ""]
     for tolerance, count, finer, rows in result.tried:
-        worst = worst_resample(rows)
+        worst = worst_repeat(rows)
         lines.append(f"Chord tolerance {tolerance:g} of the swing ({count} points) against {tolerance / 4:g} "
                      f"({finer} points): "
                      f"largest move {worst.difference * 1e12:+.4f} ps ({worst.cell} {worst.arc} {worst.entry} "
-                     f"{worst.table}), rule {RESAMPLE_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}.")
+                     f"{worst.table}), rule {REPEAT_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}.")
     return "\n".join(lines)
 
 
 def driver_toml(result: DriverStudy, command: str, commit: str, date: str) -> str:
     shape = result.shape
-    worst = worst_resample(result.tried[-1][-1])
+    worst = worst_repeat(result.tried[-1][-1])
     return "\n".join([
         f"# Generated by `{command}` on {commit}, {date}; rerun it to change this file.",
         f"# The output edge of {DRIVER_CELL} in a chain of like stages at a fanout of {DRIVER_FANOUT}, the mean of",

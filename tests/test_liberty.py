@@ -334,19 +334,24 @@ def test_single_input_cell_with_empty_when(kit):
 
 # OTHER READERS
 
-def test_opensta_reads_library(merged, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(
-        f"read_liberty {merged}\n"
-        f"report_lib_cell {LIBRARY}/sg13g2_nand2_2\n"
-        f"puts \"cells [llength [get_lib_cells {LIBRARY}/*]]\"\n"
-        "puts done\n")
+# OpenSTA runs the script and must print no warning or error
+def opensta(folder, text: str) -> str:
+    script = folder / "read.tcl"
+    script.write_text(text)
     run = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
                          capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not [line for line in output.splitlines()
-                if "Warning" in line or "Error" in line], output
+                if "warning" in line.lower() or "error" in line.lower()], output
+    return output
+
+
+def test_opensta_reads_library(merged, tmp_path):
+    output = opensta(tmp_path, f"read_liberty {merged}\n"
+                               f"report_lib_cell {LIBRARY}/sg13g2_nand2_2\n"
+                               f"puts \"cells [llength [get_lib_cells {LIBRARY}/*]]\"\n"
+                               "puts done\n")
     assert "cells 2" in output
     assert "when B" in output and "when A" in output
     assert output.rstrip().endswith("done")
@@ -403,17 +408,9 @@ def one_cell(kit, tmp_path_factory):
 
 
 def test_opensta_reads_the_driver_waveform_quietly(one_cell, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(
-        f"read_liberty {one_cell}\n"
-        f"report_lib_cell {LIBRARY}/sg13g2_inv_1\n"
-        "puts done\n")
-    run = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert not [line for line in output.splitlines()
-                if "warning" in line.lower() or "error" in line.lower()], output
+    output = opensta(tmp_path, f"read_liberty {one_cell}\n"
+                               f"report_lib_cell {LIBRARY}/sg13g2_inv_1\n"
+                               "puts done\n")
     assert "sg13g2_inv_1" in output
     assert output.rstrip().endswith("done")
 

@@ -5,9 +5,9 @@ import pytest
 
 from stave.check import bound
 from stave.driver import driver_from, read_driver
-from stave.study import (Added, DriverStudy, GridStudy, PointError, ResampleRow, StepRow, StudyError,
+from stave.study import (Added, DriverStudy, GridStudy, PointError, RepeatRow, StudyError,
                          between_point_errors, driver_stages, driver_toml, grid_toml, lattice, measured_driver,
-                         refinement, worst, worst_resample, worst_step, write_grids)
+                         refinement, worst, worst_repeat, write_grids)
 from arc_runs import write_plots
 
 PS = 1e-12
@@ -40,7 +40,7 @@ def test_reported_error_against_hand_calculation():
 # TIME-STEP RULE
 
 def step_row(value_ps, value_half_ps, quantity="shift at 1 mV"):
-    return StepRow("sg13g2_inv_1", "A to Y", "slow slew, large load", 2.5074e-9, 0.3e-12, "rise_transition",
+    return RepeatRow("sg13g2_inv_1", "A to Y", "slow slew, large load", 2.5074e-9, 0.3e-12, "rise_transition",
                    quantity, value_ps * PS, value_half_ps * PS)
 
 
@@ -52,8 +52,8 @@ def test_step_rule_is_five_hundredths_of_a_ps(quantity, half, passed):
 
 def test_worst_step_row_in_either_order():
     small, large = step_row(0.9, 0.91), step_row(0.9, 0.83)
-    assert worst_step([small, large]) is large
-    assert worst_step([large, small]) is large
+    assert worst_repeat([small, large]) is large
+    assert worst_repeat([large, small]) is large
 
 
 # DRIVER WAVEFORM
@@ -95,8 +95,8 @@ def test_driver_deck_without_both_edges_fails(tmp_path):
 
 
 def resample_row(value_ps, dense_ps):
-    return ResampleRow("sg13g2_inv_1", "A to Y", "slow slew, large load", 2.5074e-9, 0.3e-12, "cell_fall",
-                       value_ps * PS, dense_ps * PS)
+    return RepeatRow("sg13g2_inv_1", "A to Y", "slow slew, large load", 2.5074e-9, 0.3e-12, "cell_fall", "value",
+                     value_ps * PS, dense_ps * PS)
 
 
 @pytest.mark.parametrize("dense, passed", [(0.9499, True), (0.9501, False), (0.8501, True), (0.8499, False)])
@@ -106,10 +106,10 @@ def test_resampling_rule_is_five_hundredths_of_a_ps(dense, passed):
 
 def test_worst_resampling_row_in_either_order():
     small, large = resample_row(0.9, 0.91), resample_row(0.9, 0.83)
-    assert worst_resample([small, large]) is large
-    assert worst_resample([large, small]) is large
+    assert worst_repeat([small, large]) is large
+    assert worst_repeat([large, small]) is large
     with pytest.raises(StudyError):
-        worst_resample([])
+        worst_repeat([])
 
 
 def test_driver_file_reads_back():

@@ -66,14 +66,25 @@ The table comes from `python3 studies/buf8_slow_rise.py` as committed with this 
 
 ## CI sample
 
-The CI sample is inv_1, nand2_2 and buf_8. o21ai_1 is built and judged here but left out of the sample, because its long settling makes its 86 decks cost more than CI has on two cores (`project:ci:sample_o21ai_1`).
+The CI sample is inv_1, nand2_2, o21ai_1 and buf_8 on the driver edge. Its grids hold 80, 88, 80 and 72 points a deck. The sample sim runs 65 decks (o21ai_1 41 of them, with its group runs) and its check 81.
 
 | Run | Cores | Wall time | Of which |
 |---|---|---|---|
-| `.ci/run` on a fresh clone of b53407a, `taskset -c 6,7`, while `make` ran on all eight cores | 2 | 20 min 55 s | unit tests 1 min 54 s, sample sim 24 decks 7 min 40 s, sample check 36 decks 4 min 38 s, the four faults 3 min 9 s |
-| `.ci/run` on a fresh clone of 600e0b2, nothing else running | 8 | 10 min 25 s | unit tests 1 min 37 s, sample sim 24 decks 1 min 24 s, sample check 36 decks 1 min 41 s, the four faults 3 min 2 s |
+| `.ci/run` on a fresh clone of c4d7a72, nothing else running | 8 | 28 min 51 s | unit tests 2 min 50 s, probes 10 s, sample sim 65 decks 7 min 31 s, sample check 81 decks 7 min 16 s, the four faults 4 min 54 s |
+| `.ci/run` on a fresh clone of 040d67f, `taskset -c 4-7` while a study ran on other cores, stopped by a pending row that named a cell that then passed | 4 | 34 min 26 s up to the stop | sample sim 65 decks 14 min 42 s |
+| `.ci/run` on a fresh clone of b53407a, on the straight ramp with inv_1, nand2_2 and buf_8, `taskset -c 6,7` while `make` ran on all eight cores | 2 | 20 min 55 s | unit tests 1 min 54 s, sample sim 24 decks 7 min 40 s, sample check 36 decks 4 min 38 s, the four faults 3 min 9 s |
+| `.ci/run` on a fresh clone of 600e0b2, on the straight ramp with the same three cells, nothing else running | 8 | 10 min 25 s | unit tests 1 min 37 s, sample sim 24 decks 1 min 24 s, sample check 36 decks 1 min 41 s, the four faults 3 min 2 s |
 
-Both runs ended in SIGNOFF OPEN for the sample, with nand2_2's aged library as the one open item, and exit status 0. The two-core run shared the machine's memory and caches with a full `make`, so a quiet two-core machine should take less.
+The eight-core run on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. It used 135 core-minutes, against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores.
+
+| Cell | Kit median error, straight ramp (full run above) | Kit median error, driver edge (CI sample) |
+|---|---|---|
+| sg13g2_inv_1 | 5.94% | 3.81% over 320 rows |
+| sg13g2_nand2_2 | 5.97% | 2.94% over 704 rows |
+| sg13g2_o21ai_1 | 4.44% | 4.33% over 1600 rows |
+| sg13g2_buf_8 | 5.62% | 5.56% over 288 rows |
+
+Over all 2912 rows of the sample the kit median error is 3.94% on the driver edge, signoff's `kit_median_error_tt_plain_pct` of the eight-core run. signoff passes all 115 of its arc items there.
 
 ## Run
 
