@@ -487,7 +487,10 @@ their misses stand in ``signoff/pending`` under ``project:check:``.
      - medium
      - The CI sample is held to 100 points a deck on average and now holds
        inv_1, nand2_2, o21ai_1 and buf_8.
-     - CI_SAMPLE_FIGURES
+     - The sample's grids hold 80, 88, 80 and 72 points a deck. ``.ci/run``
+       took 28 min 51 s on eight cores and 83 min 18 s on two
+       (``doc/full_run.md``), over the 60-minute limit. The miss stands in
+       ``signoff/pending`` as ``project:budget:ci_two_cores``.
 
 Review of the driver-edge change
 --------------------------------

@@ -71,11 +71,12 @@ The CI sample is inv_1, nand2_2, o21ai_1 and buf_8 on the driver edge. Its grids
 | Run | Cores | Wall time | Of which |
 |---|---|---|---|
 | `.ci/run` on a fresh clone of c4d7a72, nothing else running | 8 | 28 min 51 s | unit tests 2 min 50 s, probes 10 s, sample sim 65 decks 7 min 31 s, sample check 81 decks 7 min 16 s, the four faults 4 min 54 s |
+| `.ci/run` on a fresh clone of cc7d082, `taskset -c 6,7`, nothing else running | 2 | 83 min 18 s | unit tests 3 min 4 s, probes 31 s, sample sim 65 decks 33 min 35 s, sample check 81 decks 28 min 0 s, the four faults 7 min 11 s |
 | `.ci/run` on a fresh clone of 040d67f, `taskset -c 4-7` while a study ran on other cores, stopped by a pending row that named a cell that then passed | 4 | 34 min 26 s up to the stop | sample sim 65 decks 14 min 42 s |
 | `.ci/run` on a fresh clone of b53407a, on the straight ramp with inv_1, nand2_2 and buf_8, `taskset -c 6,7` while `make` ran on all eight cores | 2 | 20 min 55 s | unit tests 1 min 54 s, sample sim 24 decks 7 min 40 s, sample check 36 decks 4 min 38 s, the four faults 3 min 9 s |
 | `.ci/run` on a fresh clone of 600e0b2, on the straight ramp with the same three cells, nothing else running | 8 | 10 min 25 s | unit tests 1 min 37 s, sample sim 24 decks 1 min 24 s, sample check 36 decks 1 min 41 s, the four faults 3 min 2 s |
 
-The eight-core run on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. It used 135 core-minutes, against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores.
+Both runs on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. The eight-core run used 135 core-minutes, against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores, and the two-core run took 83 minutes against the 60-minute limit. That miss stands in `signoff/pending` as `project:budget:ci_two_cores`.
 
 | Cell | Kit median error, straight ramp (full run above) | Kit median error, driver edge (CI sample) |
 |---|---|---|
