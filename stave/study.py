@@ -32,9 +32,11 @@ STEP_SHIFTS_MV = (1.0, 50.0)
 REPEAT_RULE = 0.05e-12
 
 # BETWEEN-POINT SURFACES
-# The shift surface is taken at the top of the fit grid, where its error is the
-# largest share of the shift bound's fixed 0.5 ps floor
-SHIFT_SURFACE_MV = 50.0
+# The shift surface is taken at 40 mV with every pMOS alike, near the largest
+# group shift of the specification's condition
+SHIFT_SURFACE_MV = 40.0
+# A refined axis longer than this is named in the report with its cost
+AXIS_POINTS_NOTED = 12
 # Refinement stops only when every midpoint is within this share of the bound
 TARGET = 1.0
 # Lattice decks are split by slew rows so that more of them run side by side
@@ -469,12 +471,9 @@ def worst(errors: list[PointError]) -> PointError:
 
 
 def refinement(errors: list[PointError], share: float = TARGET) -> dict[tuple[str, tuple[float, float]], PointError]:
-    # Only the fresh surface is refined on. The shift surface bends sharply where the
-    # output's far threshold meets the end of the input ramp, and splitting intervals
-    # there only halves its error each round, so it is measured and reported instead.
     chosen = {}
     for error in errors:
-        if error.kind != "total" or error.ratio <= share:
+        if error.ratio <= share:
             continue
         key = (error.axis, error.interval)
         if key not in chosen or worst([chosen[key], error]) is error:
@@ -630,6 +629,14 @@ def grid_report(study: GridStudy) -> str:
     rounds = len(study.rounds)
     state = "every midpoint within the target" if study.done else "midpoints still outside the target"
     lines.append(f"{rounds} lattice round(s), {len(study.index_1)} x {len(study.index_2)} grid, {state}.")
+    long_axes = [f"{axis} has {len(index)} points" for axis, index in (("index_1", study.index_1),
+                                                                        ("index_2", study.index_2))
+                 if len(index) > AXIS_POINTS_NOTED]
+    if long_axes:
+        points = len(study.index_1) * len(study.index_2)
+        kit = len(study.kit_index_1) * len(study.kit_index_2)
+        lines.append(f"Past {AXIS_POINTS_NOTED} points on an axis: {' and '.join(long_axes)}, so each deck of "
+                     f"the cell runs {points} points, {points / kit:.2f} times the kit grid's {kit}.")
     return "\n".join(lines)
 
 

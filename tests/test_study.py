@@ -6,8 +6,8 @@ import pytest
 from stave.check import bound
 from stave.driver import driver_from, read_driver
 from stave.study import (Added, DriverStudy, GridStudy, PointError, RepeatRow, StudyError,
-                         between_point_errors, driver_stages, driver_toml, grid_toml, lattice, measured_driver,
-                         refinement, worst, worst_repeat, write_grids)
+                         between_point_errors, driver_stages, driver_toml, grid_report, grid_toml, lattice,
+                         measured_driver, refinement, worst, worst_repeat, write_grids)
 from arc_runs import write_plots
 
 PS = 1e-12
@@ -228,10 +228,11 @@ def test_shift_surface_takes_ten_percent_or_half_a_ps(simulated, interpolated, p
     assert (shift_point(simulated, interpolated).ratio > 1) is past
 
 
-def test_shift_surface_is_reported_and_not_refined():
+def test_shift_surface_is_refined_past_its_bound_and_not_inside():
     error = shift_point(3.65, 7.49)
     assert error.ratio > 1
-    assert refinement([error]) == {}
+    assert list(refinement([error]).values()) == [error]
+    assert refinement([shift_point(2, 2.49)]) == {}
     assert worst([point(100, 104), error]) is error
     assert worst([error, point(100, 104)]) is error
 
@@ -245,3 +246,17 @@ def test_shift_lattice_uses_the_shift_bound():
     assert (top.slew, top.load) == (3.0, 0.0)
     assert top.error == pytest.approx(1.0 * PS)
     assert top.ratio == pytest.approx(1.0 / 0.9)
+
+
+def _grid(points_1: int) -> GridStudy:
+    index_1 = [0.01 * (k + 1) for k in range(points_1)]
+    study = GridStudy("sg13g2_inv_1", index_1, [0.001, 0.01], index_1[:7], [0.001, 0.01], done=True)
+    study.rounds.append([point(100, 101)])
+    return study
+
+
+def test_an_axis_past_twelve_points_is_named_with_its_cost():
+    assert "Past 12 points" not in grid_report(_grid(12))
+    note = grid_report(_grid(13)).splitlines()[-1]
+    assert note == ("Past 12 points on an axis: index_1 has 13 points, so each deck of the cell runs 26 points, "
+                    "1.86 times the kit grid's 14.")
