@@ -50,6 +50,19 @@ def test_last_entry_inside_window_counts():
     assert largest_ratio([arc("Y_A")], {"Y_A": fresh}, {"Y_A": aged}, (4, 4)).value == pytest.approx(1.3)
 
 
+def test_window_of_one_entry_takes_that_entry():
+    fresh, aged = tables(rise_ratio=((0, 0), 1.3))
+    ratio = largest_ratio([arc("Y_A")], {"Y_A": fresh}, {"Y_A": aged}, (1, 1))
+    assert ratio.value == pytest.approx(1.3)
+    assert (ratio.slew, ratio.load) == (SLEWS[0], LOADS[0])
+
+
+def test_empty_window_fails():
+    fresh, aged = tables()
+    with pytest.raises(DerateError, match="empty"):
+        largest_ratio([arc("Y_A")], {"Y_A": fresh}, {"Y_A": aged}, (0, 4))
+
+
 @pytest.mark.parametrize("bad", [np.nan, 0.0])
 def test_bad_fresh_table_fails(bad):
     fresh, aged = tables()

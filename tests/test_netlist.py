@@ -103,6 +103,12 @@ def test_garbled_subcircuit_is_refused(text):
         shifted_netlist(text)
 
 
+def test_a_device_of_another_kind_is_named_with_its_cell():
+    with pytest.raises(NetlistError) as refused:
+        shifted_netlist(INV.replace("sg13_lv_pmos", "sg13_hv_pmos"))
+    assert str(refused.value) == "inv: device XP0 has model sg13_hv_pmos, not a low-voltage MOSFET"
+
+
 @pytest.mark.parametrize("shifts", [{"XP7": 0.01}, {"XN0": 0.01}, {"XP0": 0.01, "xp0": 0.01}])
 def test_shift_for_a_missing_pmos_is_refused(shifts):
     assert parse_subcircuit(INV).pmos[0].name == "XP0"
