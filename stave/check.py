@@ -7,6 +7,7 @@ import numpy as np
 
 from stave import kit as kitmod
 from stave.age import library_of_aged_corner
+from stave.bounds import shift_bound, total_bound
 from stave.characterize import TABLES, ArcRun, Thresholds, TimingError, measure_arc, run_arcs
 from stave.files import save_figure, write_atomic
 from stave.fit import FitError, predict, read_record
@@ -17,12 +18,6 @@ from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.raw import RawError
 from stave.sim import library_name, uniform_shifts
 from stave.states import Arc
-
-# BOUNDS
-TOTAL_SHARE = 0.05
-TOTAL_FLOOR = 2e-12
-SHIFT_SHARE = 0.10
-SHIFT_FLOOR = 0.5e-12
 
 # JUDGED SETS
 UNSEEN_MV = (1.0, 10.0, 15.0, 27.0, 42.0)
@@ -36,14 +31,6 @@ BIN_WIDTH = 0.1
 
 class CheckError(Exception):
     pass
-
-
-def total_bound(simulated: float) -> float:
-    return max(TOTAL_SHARE * abs(simulated), TOTAL_FLOOR)
-
-
-def shift_bound(simulated_shift: float) -> float:
-    return max(SHIFT_SHARE * abs(simulated_shift), SHIFT_FLOOR)
 
 
 def bound(simulated: float, kind: str) -> float:
@@ -286,6 +273,10 @@ def _fit_arcs(fit: dict, record: dict, path: Path) -> dict:
                     values = np.asarray(table[key], dtype=float)
                     if values.shape != (len(arc["index_1"]), len(arc["index_2"])) or not np.all(np.isfinite(values)):
                         raise CheckError(f"{path}: {arc['id']} {name} {key} is not a finite table of the grid")
+                try:
+                    predict(table, arc["index_1"], 0.0, float(record["vdd"]))
+                except FitError as error:
+                    raise CheckError(f"{path}: {arc['id']} {name}: {error}") from None
     except (KeyError, TypeError, ValueError) as error:
         raise CheckError(f"{path}: garbled fit ({type(error).__name__}: {error})") from None
     if not shifts or min(shifts) != 0:

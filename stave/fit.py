@@ -6,8 +6,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
+from stave.bounds import shift_bound
 from stave.characterize import TABLES
 from stave.files import save_figure, write_atomic
 
@@ -31,6 +33,13 @@ ON_BOUND_SHARE = 1e-3
 # depend on where it gave up. We run it to the constrained minimum instead.
 TOLERANCE = 1e-14
 MAX_EVALUATIONS = 10000
+
+# A point takes the spline where the law misses any simulated shift by more than this share of the shift bound
+SPLINE_SHARE = 0.25
+SPLINE_FIELDS = ("spline", "knots_mv", "knot_values")
+
+# Volts to millivolts and back may round a shift just past a knot
+KNOT_ROUNDING_MV = 1e-9
 
 
 def bounds(vdd: float) -> dict[str, tuple[float, float]]:
@@ -56,6 +65,7 @@ class PointFit:
     residual_pct: float
     on_bound: bool
     converged: bool = True
+    spline: bool = False
 
 
 def fit_point(shifts_v, values, d0: float, slew: float, vdd: float, hold_kappa: bool) -> PointFit:
@@ -117,16 +127,62 @@ def fit_point(shifts_v, values, d0: float, slew: float, vdd: float, hold_kappa: 
         min(value - low, high - value) <= ON_BOUND_SHARE * (high - low)
         for value, low, high in zip(result.x, lower, upper)
     )
+    spline = any(abs(miss) > SPLINE_SHARE * shift_bound(value - d0) for miss, value in zip(absolute, simulated))
     return PointFit(vt0, alpha, kappa, float(absolute[np.argmax(np.abs(absolute))]),
-                    float(100 * relative[np.argmax(np.abs(relative))]), bool(on_bound), result.status > 0)
+                    float(100 * relative[np.argmax(np.abs(relative))]), bool(on_bound), result.status > 0,
+                    bool(spline))
+
+
+def _spline_fields(table_fit: dict, d0: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    missing = [key for key in SPLINE_FIELDS if key not in table_fit]
+    if missing:
+        raise FitError(f"the fit table has no {', '.join(missing)}; it was written before the spline, "
+                       "run stave fit again")
+    try:
+        spline = np.asarray(table_fit["spline"])
+        knots = np.asarray(table_fit["knots_mv"], dtype=float)
+        values = np.asarray(table_fit["knot_values"], dtype=float)
+    except (TypeError, ValueError):
+        raise FitError("the fit table's spline, knots_mv or knot_values is not a regular table of numbers") from None
+    if spline.dtype != bool or spline.shape != d0.shape:
+        raise FitError(f"spline must be a table of true and false of shape {d0.shape}, "
+                       f"not {spline.dtype} of shape {spline.shape}")
+    if knots.ndim != 1 or len(knots) < 3 or not np.all(np.isfinite(knots)):
+        raise FitError(f"knots_mv must list three or more finite shifts, not {knots.tolist()}")
+    if knots[0] != 0 or np.any(np.diff(knots) <= 0):
+        raise FitError(f"knots_mv must rise strictly from 0 mV, not {knots.tolist()}")
+    if values.shape != (*d0.shape, len(knots)):
+        raise FitError(f"knot_values has shape {values.shape} but {d0.shape} points at {len(knots)} knots "
+                       f"need {(*d0.shape, len(knots))}")
+    if not np.all(np.isfinite(values)):
+        i, j, k = (int(n) for n in np.argwhere(~np.isfinite(values))[0])
+        raise FitError(f"knot_values[{i}][{j}] at {knots[k]:g} mV is {values[i, j, k]:g}, not a finite time")
+    if not np.array_equal(values[..., 0], d0):
+        raise FitError("knot_values at 0 mV differ from d0")
+    return spline, knots, values
 
 
 def predict(table_fit: dict, index_1, v_volts: float, vdd: float) -> np.ndarray:
+    missing = [key for key in ("d0", "vt0", "alpha", "kappa") if key not in table_fit]
+    if missing:
+        raise FitError(f"the fit table has no {', '.join(missing)}")
     d0, vt0, alpha, kappa = (np.asarray(table_fit[key], dtype=float) for key in ("d0", "vt0", "alpha", "kappa"))
     slews = np.asarray(index_1, dtype=float)
     if d0.ndim != 2 or d0.shape[0] != len(slews) or not d0.shape == vt0.shape == alpha.shape == kappa.shape:
         raise FitError(f"fit tables of shape {d0.shape} do not match {len(slews)} slews")
-    return model(v_volts, d0, vt0, alpha, kappa, slews[:, None], vdd)
+    spline, knots, values = _spline_fields(table_fit, d0)
+
+    # No form is carried past the simulated shifts, the law included
+    millivolts = float(v_volts) * 1e3
+    if not knots[0] - KNOT_ROUNDING_MV <= millivolts <= knots[-1] + KNOT_ROUNDING_MV:
+        raise FitError(f"a shift of {millivolts:g} mV lies outside the fitted {knots[0]:g} to {knots[-1]:g} mV; "
+                       "it would be extrapolated")
+
+    law = model(v_volts, d0, vt0, alpha, kappa, slews[:, None], vdd)
+    if not spline.any():
+        return law
+    curve = CubicSpline(knots, values, axis=2, bc_type="natural")(min(max(millivolts, knots[0]), knots[-1]))
+    return np.where(spline, curve, law)
 
 
 # RECORDS
@@ -263,31 +319,31 @@ def fit_record(record: dict, shifts_mv: list[float] | None = None,
 
 
 def _fit_table(task) -> dict:
-    cell, arc, name, nonzero, vdd, hold_kappa = task
+    cell, arc, name, chosen, vdd, hold_kappa = task
+    nonzero = [value for value in chosen if value != 0]
     shifts_v = np.array(nonzero) * 1e-3
     d0 = arc.tables[0.0][name]
     fields = {key: np.zeros(d0.shape) for key in ("vt0", "alpha", "kappa", "residual_s", "residual_pct")}
-    on_bound = np.zeros(d0.shape, dtype=bool)
-    converged = np.ones(d0.shape, dtype=bool)
+    flags = {key: np.zeros(d0.shape, dtype=bool) for key in ("on_bound", "converged", "spline")}
+    knot_values = np.stack([arc.tables[value][name] for value in chosen], axis=-1)
     for i, slew in enumerate(arc.index_1):
         for j in range(len(arc.index_2)):
-            values = [arc.tables[value][name][i, j] for value in nonzero]
             try:
-                point = fit_point(shifts_v, values, float(d0[i, j]), slew, vdd, hold_kappa)
+                point = fit_point(shifts_v, knot_values[i, j, 1:], float(d0[i, j]), slew, vdd, hold_kappa)
             except FitError as error:
                 raise FitError(f"{cell} {arc.id} {name}[{i}][{j}]: {error}") from error
             for key in fields:
                 fields[key][i, j] = getattr(point, key)
-            on_bound[i, j] = point.on_bound
-            converged[i, j] = point.converged
-    return {"d0": d0.tolist(), **{key: table.tolist() for key, table in fields.items()}, "on_bound": on_bound.tolist(),
-            "converged": converged.tolist()}
+            for key in flags:
+                flags[key][i, j] = getattr(point, key)
+    return {"d0": d0.tolist(), **{key: table.tolist() for key, table in fields.items()},
+            **{key: table.tolist() for key, table in flags.items()},
+            "knots_mv": list(chosen), "knot_values": knot_values.tolist()}
 
 
 def _fit(record: dict, vdd: float, chosen: list[float], arcs: list[_Arc], advance, jobs: int = 1) -> dict:
-    nonzero = [value for value in chosen if value != 0]
-    hold_kappa = len(nonzero) < 3
-    tasks = [(record["cell"], arc, name, nonzero, vdd, hold_kappa) for arc in arcs for name in TABLES]
+    hold_kappa = len([value for value in chosen if value != 0]) < 3
+    tasks = [(record["cell"], arc, name, chosen, vdd, hold_kappa) for arc in arcs for name in TABLES]
 
     # Tables are fitted side by side, one process a core, in a fixed order
     results = []
@@ -383,10 +439,20 @@ def _worst(table_fit: dict, key: str) -> tuple[float, int, int]:
     return float(values[i, j]), int(i), int(j)
 
 
-# Each residual is signed, model minus simulated, and picked by its magnitude
+def _count(table_fit: dict, key: str) -> str:
+    if key not in table_fit:
+        raise FitError(f"the fit table has no {key}; run stave fit again")
+    flags = np.asarray(table_fit[key])
+    if flags.dtype != bool:
+        raise FitError(f"{key} is not a table of true and false")
+    return f"{int(flags.sum())} of {flags.size}"
+
+
+# Each residual is signed, model minus simulated, and picked by its magnitude. The residuals
+# are the law's at every point, spline or not.
 def report(fits: list[dict]) -> str:
     header = ("cell", "arc", "table", "residual ps", "slew ns", "load pF", "residual %", "slew ns", "load pF",
-              "on bound", "unconverged")
+              "on bound", "unconverged", "spline")
     rows = []
     for fit in fits:
         for arc in fit["arcs"]:
@@ -401,6 +467,7 @@ def report(fits: list[dict]) -> str:
                     f"{percent:+.3f}", f"{arc['index_1'][i_p] * 1e9:.4g}", f"{arc['index_2'][j_p] * 1e12:.4g}",
                     f"{int(flags.sum())} of {flags.size}",
                     f"{int(np.size(flags) - np.sum(table_fit['converged']))}",
+                    _count(table_fit, "spline"),
                 ))
     widths = [max(len(row[k]) for row in [header, *rows]) for k in range(len(header))]
     lines = ["  ".join(text.ljust(width) if k < 3 else text.rjust(width)
@@ -436,14 +503,22 @@ def plot_fit(record: dict, fit: dict, path: Path) -> Path:
         curve = model(span * 1e-3, table_fit["d0"][i][j], table_fit["vt0"][i][j], table_fit["alpha"][i][j],
                       table_fit["kappa"][i][j], slew, vdd)
 
-        axis.plot(span, curve * 1e12, color="tab:blue", label="fit")
+        # The law is drawn dashed where the point took the spline, since the library does not use it there
+        taken = bool(table_fit["spline"][i][j])
+        axis.plot(span, curve * 1e12, "--" if taken else "-", color="tab:blue", label="law")
+        if taken:
+            knots = np.asarray(table_fit["knots_mv"], dtype=float)
+            knot_span = np.linspace(knots[0], knots[-1], 200)
+            spline = CubicSpline(knots, table_fit["knot_values"][i][j], bc_type="natural")(knot_span)
+            axis.plot(knot_span, spline * 1e12, color="tab:green", label="spline")
         axis.plot([s for s, _ in used], [v * 1e12 for _, v in used], "o", color="tab:orange", label="fitted run")
         if unused:
             axis.plot([s for s, _ in unused], [v * 1e12 for _, v in unused], "o", mfc="none", color="tab:red",
                       label="run not fitted")
         bound = ", on a bound" if table_fit["on_bound"][i][j] else ""
+        form = ", spline" if taken else ""
         axis.set_title(f"{worst['id']} {name}\n{slew * 1e9:.4g} ns, {load * 1e12:.4g} pF, "
-                       f"largest residual {percent:+.3g}%{bound}", fontsize=9)
+                       f"law residual {percent:+.3g}%{bound}{form}", fontsize=9)
         axis.set_xlabel("uniform pMOS shift (mV)")
         axis.set_ylabel("ps")
         axis.grid(alpha=0.3)

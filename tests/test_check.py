@@ -508,8 +508,12 @@ def literal_fit(record):
     arcs = []
     for arc in record["arcs"]:
         shape = (len(arc["index_1"]), len(arc["index_2"]))
+        # Law points only; the knot values repeat d0, which the law does not read
         tables = {name: {"d0": arc["shifts"]["0"][name], "vt0": np.full(shape, 0.4).tolist(),
-                         "alpha": np.full(shape, 1.3).tolist(), "kappa": np.full(shape, 0.1).tolist()}
+                         "alpha": np.full(shape, 1.3).tolist(), "kappa": np.full(shape, 0.1).tolist(),
+                         "spline": np.zeros(shape, dtype=bool).tolist(), "knots_mv": FIT_SHIFTS_MV,
+                         "knot_values": np.repeat(np.asarray(arc["shifts"]["0"][name], dtype=float)[..., None],
+                                                  len(FIT_SHIFTS_MV), axis=2).tolist()}
                   for name in TABLES}
         arcs.append({"id": arc["id"], "index_1": arc["index_1"], "index_2": arc["index_2"], "tables": tables})
     return {"cell": record["cell"], "corner": record["corner"], "vdd": record["vdd"], "shifts_mv": FIT_SHIFTS_MV,
@@ -560,6 +564,13 @@ def stale_fit(build):
     write_json(path, fit)
 
 
+def fit_before_the_spline(build):
+    path = build / "fit" / "tt" / f"{INVERTER}.json"
+    fit = json.loads(path.read_text())
+    del fit["arcs"][0]["tables"]["rise_transition"]["knot_values"]
+    write_json(path, fit)
+
+
 def sim_record_without_fresh_tables(build):
     path = build / "sim" / "tt" / f"{INVERTER}.json"
     record = json.loads(path.read_text())
@@ -573,6 +584,8 @@ BROKEN = {
     "garbled fit": (lambda build: write_json(build / "fit" / "tt" / f"{INVERTER}.json", "{ not json"),
                     r"fit .*fit/tt/sg13g2_inv_1\.json: not valid JSON"),
     "stale fit": (stale_fit, r"sg13g2_inv_1\.json: Y_A cell_fall d0 differs from the sim record; run stave fit again"),
+    "fit before the spline": (fit_before_the_spline,
+                              r"sg13g2_inv_1\.json: Y_A rise_transition: the fit table has no knot_values"),
     "garbled sim record": (lambda build: write_json(build / "sim" / "tt" / f"{INVERTER}.json", "{ not json"),
                            r"sim record .*sim/tt/sg13g2_inv_1\.json: not valid JSON"),
     "sim record without fresh tables": (sim_record_without_fresh_tables,

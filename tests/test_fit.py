@@ -1,3 +1,4 @@
+import copy
 import json
 
 import numpy as np
@@ -302,6 +303,183 @@ def test_sample_run_left_out_is_predicted(tmp_path):
         assert within_shift_bound(predicted, simulated, fresh).all(), name
 
 
+# SPLINE
+
+def bumped(params, size):
+    d0, vt0, alpha, kappa, slew = params
+    values = model(SHIFTS_V, d0, vt0, alpha, kappa, slew, VDD)
+    values[0] += size
+    point = fit_point(SHIFTS_V, values, d0, slew, VDD, hold_kappa=False)
+    misses = model(SHIFTS_V, d0, point.vt0, point.alpha, point.kappa, slew, VDD) - values
+    quarters = np.maximum(0.025 * np.abs(values - d0), 0.125e-12)
+    return point, np.abs(misses) / quarters, quarters
+
+
+# The law takes up part of any bump, so the bump at 5 mV is scaled until the law's own
+# residual lands at the wanted share of a quarter of the shift bound
+def landed(params, share):
+    size = 0.2e-12
+    for _ in range(10):
+        point, shares, quarters = bumped(params, size)
+        if abs(shares.max() - share) < 0.002:
+            return point, shares, quarters
+        size *= share / shares.max()
+    raise AssertionError(f"the bump never brought the residual to {share} of the quarter bound")
+
+
+# The simulated shift at 5 mV is 0.30 ps on the floor and 14.8 ps on the share side
+@pytest.mark.parametrize("params, quarter", [
+    ((20e-12, 0.40, 1.3, 0.0, 2e-11), 0.125e-12),
+    ((70e-12, 0.30, 1.2, 0.8, 2.5e-9), 0.369e-12),
+], ids=["floor", "share"])
+@pytest.mark.parametrize("share, expected", [(1.01, True), (0.99, False)], ids=["past", "inside"])
+def test_spline_just_past_a_quarter_of_the_shift_bound(params, quarter, share, expected):
+    point, shares, quarters = landed(params, share)
+    assert np.argmax(shares) == 0
+    assert quarters[0] == pytest.approx(quarter, rel=2e-3)
+    assert point.spline is expected
+
+
+def test_points_on_the_law_keep_the_law():
+    fit = fit_record(synthetic_record())
+    arc = fit["arcs"][0]
+    for name in TABLES:
+        table = arc["tables"][name]
+        assert not np.any(table["spline"])
+        law = model(0.027, table["d0"], table["vt0"], table["alpha"], table["kappa"],
+                    np.array(arc["index_1"])[:, None], VDD)
+        assert np.array_equal(predict(table, arc["index_1"], 0.027, VDD), law)
+
+
+# The mux2_1 kind of shift: up by 2.08 ps at 20 mV, below d0 at 50 mV
+BUMP_PS = [0.0, 0.6, 2.08, 1.2, -0.61]
+BUMPED = ("Y_A_B1", "fall_transition", 2, 0)
+
+
+def mixed_record():
+    record = json.loads(json.dumps(synthetic_record()))
+    arc_id, name, i, j = BUMPED
+    arc = next(arc for arc in record["arcs"] if arc["id"] == arc_id)
+    d0 = arc["shifts"]["0"][name][i][j]
+    for shift, bump in zip(("0", "5", "20", "35", "50"), BUMP_PS):
+        arc["shifts"][shift][name][i][j] = d0 + bump * 1e-12
+    return record
+
+
+@pytest.fixture(scope="module")
+def mixed_fit():
+    return fit_record(mixed_record())
+
+
+def bumped_table(fit):
+    arc_id, name, _, _ = BUMPED
+    arc = next(arc for arc in fit["arcs"] if arc["id"] == arc_id)
+    return arc, arc["tables"][name]
+
+
+# Second derivatives M from the tridiagonal system of a natural spline, M = 0 at both ends
+def natural_spline_by_hand(knots, values, v):
+    knots, values = np.asarray(knots, dtype=float), np.asarray(values, dtype=float)
+    h = np.diff(knots)
+    inner = len(knots) - 2
+    matrix = np.zeros((inner, inner))
+    right = np.zeros(inner)
+    for row in range(inner):
+        k = row + 1
+        matrix[row, row] = 2 * (h[k - 1] + h[k])
+        if row > 0:
+            matrix[row, row - 1] = h[k - 1]
+        if row < inner - 1:
+            matrix[row, row + 1] = h[k]
+        right[row] = 6 * ((values[k + 1] - values[k]) / h[k] - (values[k] - values[k - 1]) / h[k - 1])
+    m = np.concatenate([[0.0], np.linalg.solve(matrix, right), [0.0]])
+
+    k = min(np.searchsorted(knots, v, side="right") - 1, len(h) - 1)
+    left, right_side = knots[k + 1] - v, v - knots[k]
+    return ((m[k] * left ** 3 + m[k + 1] * right_side ** 3) / (6 * h[k])
+            + (values[k] / h[k] - m[k] * h[k] / 6) * left + (values[k + 1] / h[k] - m[k + 1] * h[k] / 6) * right_side)
+
+
+def test_spline_point_meets_every_run(mixed_fit):
+    arc, table = bumped_table(mixed_fit)
+    _, _, i, j = BUMPED
+    assert table["spline"][i][j] is True
+    assert table["knots_mv"] == [0.0, 5.0, 20.0, 35.0, 50.0]
+    for shift, bump in zip(table["knots_mv"], BUMP_PS):
+        predicted = predict(table, arc["index_1"], shift * 1e-3, VDD)[i, j]
+        assert predicted == pytest.approx(table["d0"][i][j] + bump * 1e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("millivolts", [10.0, 42.0], ids=["second interval", "last interval"])
+def test_spline_between_knots_by_hand(mixed_fit, millivolts):
+    arc, table = bumped_table(mixed_fit)
+    _, _, i, j = BUMPED
+    by_hand = natural_spline_by_hand(table["knots_mv"], np.array(BUMP_PS), millivolts)
+    predicted = predict(table, arc["index_1"], millivolts * 1e-3, VDD)[i, j]
+    assert (predicted - table["d0"][i][j]) * 1e12 == pytest.approx(by_hand, abs=1e-9)
+
+
+def test_mixed_table_predicts_each_point_by_its_form(mixed_fit):
+    arc, table = bumped_table(mixed_fit)
+    _, _, i, j = BUMPED
+    spline = np.array(table["spline"])
+    assert spline.sum() == 1 and spline[i, j]
+    predicted = predict(table, arc["index_1"], 0.042, VDD)
+    law = model(0.042, table["d0"], table["vt0"], table["alpha"], table["kappa"], np.array(arc["index_1"])[:, None], VDD)
+    assert np.array_equal(predicted[~spline], law[~spline])
+    by_hand = natural_spline_by_hand(table["knots_mv"], np.array(BUMP_PS), 42.0)
+    assert (predicted[i, j] - table["d0"][i][j]) * 1e12 == pytest.approx(by_hand, abs=1e-9)
+    assert abs(predicted[i, j] - law[i, j]) > 0.2e-12
+
+
+@pytest.mark.parametrize("name", ["fall_transition", "cell_rise"], ids=["mixed", "law only"])
+@pytest.mark.parametrize("v_volts, refused", [
+    (-1e-3, True), (-1e-9, True), (0.0, False), (0.05, False), (0.05 + 1e-9, True), (0.0505, True),
+])
+def test_predict_refuses_shifts_outside_the_knots(mixed_fit, name, v_volts, refused):
+    arc = next(arc for arc in mixed_fit["arcs"] if arc["id"] == BUMPED[0])
+    if not refused:
+        assert np.all(np.isfinite(predict(arc["tables"][name], arc["index_1"], v_volts, VDD)))
+        return
+    with pytest.raises(FitError, match=r"outside the fitted 0 to 50 mV; it would be extrapolated"):
+        predict(arc["tables"][name], arc["index_1"], v_volts, VDD)
+
+
+def _set(key, value):
+    def change(table):
+        table[key] = value
+    return change
+
+
+def _knot_value(i, j, k, value):
+    def change(table):
+        table["knot_values"][i][j][k] = value
+    return change
+
+
+@pytest.mark.parametrize("garble, words", [
+    (lambda table: table.pop("spline"), "the fit table has no spline; it was written before the spline"),
+    (lambda table: table.pop("knots_mv"), "the fit table has no knots_mv"),
+    (lambda table: table.pop("knot_values"), "the fit table has no knot_values"),
+    (_set("spline", [[False, False]] * 2), "spline must be a table of true and false of shape (3, 2)"),
+    (_set("spline", [[0, 1]] * 3), "spline must be a table of true and false"),
+    (_set("knots_mv", [0.0, 20.0, 5.0, 35.0, 50.0]), "knots_mv must rise strictly from 0 mV"),
+    (_set("knots_mv", [5.0, 20.0, 35.0, 50.0, 65.0]), "knots_mv must rise strictly from 0 mV"),
+    (_set("knots_mv", [0.0, 5.0, float("nan"), 35.0, 50.0]), "knots_mv must list three or more finite shifts"),
+    (_set("knots_mv", [0.0, 5.0, 20.0, 35.0]), "knot_values has shape (3, 2, 5) but (3, 2) points at 4 knots"),
+    (lambda table: table["knot_values"][2].pop(), "not a regular table of numbers"),
+    (_knot_value(1, 0, 3, float("inf")), "knot_values[1][0] at 35 mV is inf, not a finite time"),
+    (_knot_value(0, 1, 0, 1e-12), "knot_values at 0 mV differ from d0"),
+])
+def test_garbled_spline_fields_fail(mixed_fit, garble, words):
+    arc, table = bumped_table(mixed_fit)
+    table = copy.deepcopy(table)
+    garble(table)
+    with pytest.raises(FitError) as caught:
+        predict(table, arc["index_1"], 0.027, VDD)
+    assert words in str(caught.value)
+
+
 # REPORT
 
 @pytest.mark.parametrize("seconds, percent, expected", [
@@ -311,8 +489,20 @@ def test_sample_run_left_out_is_predicted(tmp_path):
 ])
 def test_report_picks_the_largest_magnitude(seconds, percent, expected):
     table = {"residual_s": seconds, "residual_pct": percent, "on_bound": [[True, False]],
-             "converged": [[True, False]]}
+             "converged": [[True, False]], "spline": [[False, False]]}
     fit = {"cell": "sg13g2_inv_1", "arcs": [{"id": "Y_A", "index_1": [1e-10], "index_2": [1e-15, 2e-15],
                                               "tables": {name: table for name in TABLES}}]}
     words = report([fit]).splitlines()[1].split()
-    assert words[3:] == expected + ["1", "of", "2", "1"]
+    assert words[3:] == expected + ["1", "of", "2", "1", "0", "of", "2"]
+
+
+def test_report_counts_spline_points_per_table(tmp_path):
+    write_sim(tmp_path, mixed_record())
+    written = fit_cells(tmp_path, "tt", None)
+    assert (tmp_path / "plots" / "tt" / "sg13g2_nand2_2_fit.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    lines = report([read_record(path) for path in written]).splitlines()
+    assert lines[0].split()[-1] == "spline"
+    counts = {tuple(line.split()[1:3]): line.split()[-3:] for line in lines[1:]}
+    assert counts.pop(BUMPED[:2]) == ["1", "of", "6"]
+    assert len(counts) == 2 * len(TABLES) - 1
+    assert all(count == ["0", "of", "6"] for count in counts.values())
