@@ -54,7 +54,7 @@ fit: sim
 # A cell that fails to age is left out and the merge goes on; signoff and the
 # pending list then decide
 age: fit
-	-$(STAVE) age --cells $(CELLS) --corner $(CORNER) --years $(YEARS) --prob $(PROB) --k-mv $(K_MV) \
+	-$(STAVE) age --cells $(CELLS) --corner $(CORNER) --years $(YEARS) --prob $(PROB) --k-mv $(K_MV) --plots \
 		--build $(BUILD)
 
 # The merge runs whatever the check returned and leaves out each cell whose

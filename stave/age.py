@@ -21,6 +21,15 @@ from stave.stress import (StressError, cell_probabilities, condition_name, parse
 # may print a hair above it
 GRID_SLACK_MV = 1e-9
 
+# An arc whose active groups all lie within this of their mean shift takes the
+# uniform fit at the mean with each group's own correction, any other the plain
+# sum of the group curves
+MEAN_SHIFT_REACH_MV = 10.0
+
+UNIFORM_FIT = "uniform fit"
+MEAN_SHIFT = "mean shift"
+PLAIN_SUM = "plain sum"
+
 
 class AgeError(Exception):
     pass
@@ -94,12 +103,35 @@ def _refuse_past(record: dict, shifts: dict[str, Shift], largest: float, what: s
 
 # TABLES
 
+@dataclass(frozen=True)
+class Form:
+    kind: str
+    group_shifts_mv: dict[str, float]
+    mean_mv: float | None = None
+    farthest_mv: float | None = None
+
+    def summary(self) -> dict:
+        fields = {"form": self.kind, "group_shifts_mv": self.group_shifts_mv}
+        if self.mean_mv is not None:
+            fields.update(mean_mv=self.mean_mv, farthest_mv=self.farthest_mv)
+        return fields
+
+
 def _tables(shift_entry: dict) -> dict[str, np.ndarray]:
     return {name: np.asarray(shift_entry[name], dtype=float) for name in TABLES}
 
 
-def _quadratic_response(record: dict, arc: dict, group: str, shifts: dict[str, Shift]) -> dict[str, np.ndarray]:
-    millivolts = _group_shift(record, group, shifts)
+# R(v) = a v + b v^2 through zero and the group's two runs, per entry
+@dataclass(frozen=True)
+class _GroupCurve:
+    a: dict[str, np.ndarray]
+    b: dict[str, np.ndarray]
+
+    def at(self, name: str, millivolts: float) -> np.ndarray:
+        return self.a[name] * millivolts + self.b[name] * millivolts ** 2
+
+
+def _group_curve(record: dict, arc: dict, group: str, shifts: dict[str, Shift]) -> _GroupCurve:
     runs = arc.get("groups", {}).get(group)
     if not runs or len(runs) != 2:
         raise AgeError(f"{record['cell']} {arc['id']}: group {group} needs two sensitivity runs, "
@@ -107,46 +139,74 @@ def _quadratic_response(record: dict, arc: dict, group: str, shifts: dict[str, S
     (first, first_tables), (second, second_tables) = sorted((float(key), value) for key, value in runs.items())
     _refuse_past(record, shifts, second, f"{group} sensitivity", group.split("+"))
     fresh = _tables(arc["shifts"]["0"])
-    response = {}
+    a, b = {}, {}
     for name in TABLES:
-        # R(v) = a v + b v^2 through the two runs, solved per entry
         r1 = np.asarray(first_tables[name]) - fresh[name]
         r2 = np.asarray(second_tables[name]) - fresh[name]
-        b = (r2 / second - r1 / first) / (second - first)
-        a = r1 / first - b * first
-        response[name] = a * millivolts + b * millivolts ** 2
-    return response
+        b[name] = (r2 / second - r1 / first) / (second - first)
+        a[name] = r1 / first - b[name] * first
+    return _GroupCurve(a, b)
 
 
-def aged_tables(record: dict, fit: dict, shifts: dict[str, Shift]) -> dict[str, dict[str, np.ndarray]]:
+# The mean is taken from the least shift, so that groups at one shift give that
+# shift exactly and the mean-shift form is m(v) itself on the diagonal
+def mean_and_farthest(millivolts: list[float]) -> tuple[float, float]:
+    least = min(millivolts)
+    mean = least + sum(value - least for value in millivolts) / len(millivolts)
+    return mean, max(abs(value - mean) for value in millivolts)
+
+
+def _uniform(record: dict, arc: dict, arc_fit: dict, millivolts: float) -> dict[str, np.ndarray]:
+    return {name: predict(arc_fit[name], arc["index_1"], millivolts * 1e-3, record["vdd"]) for name in TABLES}
+
+
+def aged_arcs(record: dict, fit: dict, shifts: dict[str, Shift]) -> tuple[dict[str, dict[str, np.ndarray]],
+                                                                          dict[str, Form]]:
     largest = max(fit["shifts_mv"])
     fits = {arc["id"]: arc for arc in fit["arcs"]}
-    aged = {}
+    aged, forms = {}, {}
     for arc in record["arcs"]:
         if arc["id"] not in fits:
             raise AgeError(f"{record['cell']}: the fit has no arc {arc['id']}")
         active = arc.get("active_groups")
         if active is None:
             raise AgeError(f"{record['cell']} {arc['id']}: the sim record names no active stress groups")
-        fresh = _tables(arc["shifts"]["0"])
+        arc_fit = fits[arc["id"]]["tables"]
 
         # One active group follows the uniform fit m(v)
         if len(active) <= 1:
             millivolts = _group_shift(record, active[0], shifts) if active else 0.0
             _refuse_past(record, shifts, largest, "uniform", active[0].split("+") if active else [])
-            aged[arc["id"]] = {
-                name: predict(fits[arc["id"]]["tables"][name], arc["index_1"], millivolts * 1e-3, record["vdd"])
-                for name in TABLES
-            }
+            aged[arc["id"]] = _uniform(record, arc, arc_fit, millivolts)
+            forms[arc["id"]] = Form(UNIFORM_FIT, {group: millivolts for group in active})
             continue
 
-        # Several groups add their own curves
-        total = {name: fresh[name].copy() for name in TABLES}
-        for group in active:
-            response = _quadratic_response(record, arc, group, shifts)
-            for name in TABLES:
-                total[name] += response[name]
-        aged[arc["id"]] = total
+        # Several groups take the form that their spread about the mean calls for
+        group_shifts = {group: _group_shift(record, group, shifts) for group in active}
+        curves = {group: _group_curve(record, arc, group, shifts) for group in active}
+        mean, farthest = mean_and_farthest(list(group_shifts.values()))
+        if farthest <= MEAN_SHIFT_REACH_MV:
+            if mean > largest + GRID_SLACK_MV:
+                devices = ", ".join(device for group in active for device in group.split("+"))
+                raise AgeError(
+                    f"{record['cell']} {arc['id']}: {devices} would shift by {mean:.3f} mV on average, past the "
+                    f"largest simulated uniform shift of {largest:g} mV; stave age never extrapolates")
+            at_mean = _uniform(record, arc, arc_fit, mean)
+            aged[arc["id"]] = {
+                name: at_mean[name] + sum(curves[group].at(name, millivolts) - curves[group].at(name, mean)
+                                          for group, millivolts in group_shifts.items())
+                for name in TABLES
+            }
+            kind = MEAN_SHIFT
+        else:
+            fresh = _tables(arc["shifts"]["0"])
+            aged[arc["id"]] = {
+                name: fresh[name] + sum(curves[group].at(name, millivolts)
+                                        for group, millivolts in group_shifts.items())
+                for name in TABLES
+            }
+            kind = PLAIN_SUM
+        forms[arc["id"]] = Form(kind, group_shifts, mean, farthest)
 
     # A delay may go negative at a slow ramp, a transition may not
     for arc_id, tables in aged.items():
@@ -154,7 +214,11 @@ def aged_tables(record: dict, fit: dict, shifts: dict[str, Shift]) -> dict[str, 
             if not np.all(np.isfinite(values)) or (name.endswith("transition") and np.any(values <= 0)):
                 raise AgeError(f"{record['cell']} {arc_id} {name}: an aged value is not a finite time, "
                                "or a transition is not positive")
-    return aged
+    return aged, forms
+
+
+def aged_tables(record: dict, fit: dict, shifts: dict[str, Shift]) -> dict[str, dict[str, np.ndarray]]:
+    return aged_arcs(record, fit, shifts)[0]
 
 
 # WRITING
@@ -164,6 +228,7 @@ class CellResult:
     cell: str
     shifts: dict[str, Shift] | None = None
     derate: tuple[Ratio, Ratio] | None = None
+    forms: dict[str, Form] | None = None
     error: str | None = None
 
 
@@ -174,9 +239,9 @@ def _read_json(path: Path, what: str) -> dict:
         raise AgeError(f"{what} {error}") from None
 
 
-
 def age_cells(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, cells: list[str],
-              condition: Condition, build: Path, window: tuple[int, int] = WINDOW) -> list[CellResult]:
+              condition: Condition, build: Path, window: tuple[int, int] = WINDOW,
+              plots: bool = False) -> list[CellResult]:
     corner_name = aged_corner(corner.name, condition)
     fresh_name = library_name(corner)
     library = aged_library(corner, condition)
@@ -208,16 +273,16 @@ def age_cells(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, cells
                 raise record
             fit = _read_json(build / "fit" / corner.name / f"{cell}.json", "fit")
             shifts = cell_shifts(record, condition, probabilities)
-            aged = aged_tables(record, fit, shifts)
+            aged, forms = aged_arcs(record, fit, shifts)
             fresh = fresh_tables(record)
             result.derate = (largest_ratio(record["arcs"], fresh, aged, window),
                              largest_ratio(record["arcs"], fresh, aged, None))
             volts = {name: shift.millivolts * 1e-3 for name, shift in shifts.items()}
             texts = (cell_fragment(record, aged, liberty), shifted_netlist(kitmod.subcircuit(kit, cell), volts),
-                     json.dumps(_summary(record, condition, shifts, result.derate), indent=1) + "\n")
+                     json.dumps(_summary(record, condition, shifts, result.derate, forms), indent=1) + "\n")
         except KeyError as error:
             failure = f"the sim or fit record lacks {error}"
-        except (AgeError, DerateError, StressError, ValueError) as error:
+        except (AgeError, DerateError, FitError, StressError, ValueError) as error:
             failure = str(error)
         if failure is not None:
             # A failed cell leaves nothing of this condition behind, so no stale file is merged
@@ -228,8 +293,10 @@ def age_cells(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, cells
             continue
         for path, text in zip(outputs, texts):
             write_atomic(path, text)
-        plot_shift(record, aged, build / "plots" / corner_name / f"{cell}.png", condition.describe())
+        if plots:
+            plot_shift(record, aged, build / "plots" / corner_name / f"{cell}.png", condition.describe())
         result.shifts = shifts
+        result.forms = forms
         results.append(result)
 
     factors = {result.cell: result.derate for result in results if result.error is None}
@@ -240,7 +307,8 @@ def age_cells(kit: kitmod.Kit, corner: kitmod.Corner, liberty: KitLiberty, cells
     return results
 
 
-def _summary(record: dict, condition: Condition, shifts: dict[str, Shift], derate: tuple[Ratio, Ratio]) -> dict:
+def _summary(record: dict, condition: Condition, shifts: dict[str, Shift], derate: tuple[Ratio, Ratio],
+             forms: dict[str, Form]) -> dict:
     inside, whole = derate
     return {
         "cell": record["cell"],
@@ -249,6 +317,7 @@ def _summary(record: dict, condition: Condition, shifts: dict[str, Shift], derat
         "shifts_mv": {name: shift.millivolts for name, shift in shifts.items()},
         "stress_probability": {name: shift.delta for name, shift in shifts.items()},
         "groups": record.get("groups", []),
+        "arcs": {arc_id: form.summary() for arc_id, form in forms.items()},
         "derate": {"window": inside.value, "window_at": inside.where(),
                    "whole_table": whole.value, "whole_table_at": whole.where()},
     }
@@ -261,6 +330,18 @@ def report(results: list[CellResult]) -> str:
             continue
         for name, shift in result.shifts.items():
             lines.append(f"{result.cell:<18} {name:<6} {shift.delta:>7.4f} {shift.millivolts:>8.3f}")
+    lines.append("")
+    # Arcs of one group print their shift, arcs of several their mean and farthest group from it
+    aged = [result for result in results if not result.error]
+    width = max([len("arc")] + [len(arc_id) for result in aged for arc_id in result.forms])
+    lines.append(f"{'cell':<18} {'arc':<{width}} {'form':<11} {'dVt mV':>8} {'mean mV':>8} {'farthest mV':>11}")
+    for result in aged:
+        for arc_id, form in result.forms.items():
+            start = f"{result.cell:<18} {arc_id:<{width}} {form.kind:<11}"
+            if form.mean_mv is None:
+                lines.append(f"{start} {next(iter(form.group_shifts_mv.values()), 0.0):>8.3f}")
+            else:
+                lines.append(f"{start} {'':>8} {form.mean_mv:>8.3f} {form.farthest_mv:>11.3f}")
     lines.append("")
     lines.append(f"{'cell':<18} {'derate':>7}  {'whole table':>11}  where (window / whole table)")
     for result in results:

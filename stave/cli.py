@@ -147,6 +147,10 @@ def parser() -> argparse.ArgumentParser:
             command.add_argument("--window", type=_window, default=agemod.WINDOW,
                                  help="derate window, first slew x load indices (default 4x4)")
             command.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
+            command.add_argument("--plots", action="store_true",
+                                 help="draw each cell's aged-minus-fresh shift of every table, in percent of the fresh "
+                                      "value against load at each slew, into BUILD/plots/<aged corner>/<cell>.png "
+                                      "(default no plot)")
 
     judge = commands.add_parser("check", help="judge the fit and the libraries at points the fit never saw")
     judge.add_argument("--cells", type=Path, help="file with one cell name a line (default every simulated cell)")
@@ -249,12 +253,15 @@ def _age(arguments) -> int:
     condition = agemod.Condition(arguments.years, arguments.prob, arguments.k_mv)
     liberty = read_kit_liberty(kit_liberty_path(kit.root, corner.name))
     print(f"ageing {len(cells)} cell(s) at {corner.name} for {condition.describe()}")
-    results = agemod.age_cells(kit, corner, liberty, cells, condition, arguments.build, arguments.window)
+    results = agemod.age_cells(kit, corner, liberty, cells, condition, arguments.build, arguments.window,
+                               arguments.plots)
     print(agemod.report(results))
     library = agemod.aged_library(corner, condition)
     print(f"wrote {arguments.build / 'lib' / library}, "
           f"{arguments.build / 'netlist' / agemod.aged_corner(corner.name, condition)} and "
           f"{arguments.build / 'sdc' / (library + '.sdc')} (derates {library_name(corner)})")
+    if arguments.plots and any(result.error is None for result in results):
+        print(f"wrote the shift plots to {arguments.build / 'plots' / agemod.aged_corner(corner.name, condition)}")
     return 1 if any(result.error for result in results) else 0
 
 

@@ -1,9 +1,13 @@
 import functools
+import hashlib
+import json
+import os
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from stave.runner import cache_root
 
 
 class KitLibertyError(Exception):
@@ -97,8 +101,38 @@ def read_kit_liberty(path) -> KitLiberty:
 @functools.lru_cache(maxsize=None)
 def _read_cached(path: str, mtime_ns: int, size: int) -> KitLiberty:
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
+        content = Path(path).read_bytes()
+    except OSError as error:
+        raise KitLibertyError(f"{path}: cannot read: {error}") from error
+    entry = header_cache_path(content)
+    try:
+        return _load_entry(entry, content)
+    except FileNotFoundError:
+        pass
+    except _GarbledEntry as error:
+        print(f"stave: kit Liberty cache entry {entry} is unreadable ({error}); "
+              f"parsing {path} again and rewriting it", file=sys.stderr)
+    liberty = _parse(path, content)
+    try:
+        _write_entry(entry, content, liberty)
+    except OSError as error:
+        print(f"stave: cannot write kit Liberty cache entry {entry} ({error}); "
+              "going on without it", file=sys.stderr)
+    return liberty
+
+
+# Importing the parser alone takes half a second, so it is loaded only when the
+# cache has no header
+def parse_liberty(text: str):
+    from liberty.parser import parse_liberty as parse
+
+    return parse(text)
+
+
+def _parse(path: str, content: bytes) -> KitLiberty:
+    try:
+        text = content.decode()
+    except UnicodeDecodeError as error:
         raise KitLibertyError(f"{path}: cannot read: {error}") from error
     try:
         library = parse_liberty(text)
@@ -257,3 +291,126 @@ def _number(group, key) -> float:
         return float(plain(value))
     except ValueError as error:
         raise KitLibertyError(f"{key} is not a number: {value}") from error
+
+
+# HEADER CACHE
+
+# Parsing the kit Liberty takes seconds, so each process reads the parsed header
+# back from the cache. Raise the format when KitLiberty or KitCell changes.
+HEADER_FORMAT = 1
+HEADER_FOLDER = "kit_liberty"
+
+
+class _GarbledEntry(Exception):
+    pass
+
+
+def header_cache_path(content: bytes) -> Path:
+    digest = hashlib.sha256(f"stave kit Liberty header {HEADER_FORMAT}\n".encode())
+    digest.update(content)
+    return cache_root() / HEADER_FOLDER / f"{digest.hexdigest()}.json"
+
+
+# The entry is the SHA-256 of its body on one line, then the body, so that a
+# damaged entry is found before any of it is used
+def _write_entry(entry: Path, content: bytes, liberty: KitLiberty) -> None:
+    body = json.dumps({"format": HEADER_FORMAT, "liberty_sha256": hashlib.sha256(content).hexdigest(),
+                       "header": _header_fields(liberty)}, separators=(",", ":")).encode()
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    partial = entry.with_name(f".{entry.name}.{os.getpid()}")
+    try:
+        partial.write_bytes(hashlib.sha256(body).hexdigest().encode() + b"\n" + body)
+        partial.replace(entry)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def _load_entry(entry: Path, content: bytes) -> KitLiberty:
+    try:
+        data = entry.read_bytes()
+    except FileNotFoundError:
+        raise
+    except OSError as error:
+        raise _GarbledEntry(f"cannot read: {error.strerror or error}") from None
+    digest, _, body = data.partition(b"\n")
+    if not body or digest != hashlib.sha256(body).hexdigest().encode():
+        raise _GarbledEntry("its checksum does not match its body")
+    try:
+        fields = json.loads(body)
+        if fields["format"] != HEADER_FORMAT or fields["liberty_sha256"] != hashlib.sha256(content).hexdigest():
+            raise _GarbledEntry("it was written for another format or another Liberty file")
+        return _header_from_fields(fields["header"])
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise _GarbledEntry(f"its body does not hold a kit header: {error!r}") from None
+
+
+def _header_fields(liberty: KitLiberty) -> dict:
+    return {
+        "name": liberty.name,
+        "time_unit_s": liberty.time_unit_s,
+        "capacitance_unit_f": liberty.capacitance_unit_f,
+        "voltage_unit_v": liberty.voltage_unit_v,
+        "thresholds": liberty.thresholds,
+        "nominal": liberty.nominal,
+        "operating_conditions": liberty.operating_conditions,
+        "operating_conditions_name": liberty.operating_conditions_name,
+        "units": liberty.units,
+        "cells": [{
+            "name": cell.name,
+            "pins": cell.pins,
+            "functions": cell.functions,
+            "grids": [[related, pin, list(slews), list(loads)]
+                      for (related, pin), (slews, loads) in cell.grids.items()],
+            "mixed_grids": sorted([related, pin] for related, pin in cell.mixed_grids),
+        } for cell in liberty.cells.values()],
+    }
+
+
+def _header_from_fields(fields: dict) -> KitLiberty:
+    cells = {}
+    for cell in fields["cells"]:
+        grids = {}
+        for related, pin, slews, loads in cell["grids"]:
+            grids[(_text(related), _text(pin))] = (_numbers(slews), _numbers(loads))
+        mixed = frozenset((_text(related), _text(pin)) for related, pin in cell["mixed_grids"])
+        name = _text(cell["name"])
+        cells[name] = KitCell(name=name, pins=_texts(cell["pins"]), functions=_texts(cell["functions"]),
+                              grids=grids, mixed_grids=mixed)
+    return KitLiberty(
+        name=_text(fields["name"]),
+        time_unit_s=_number_field(fields["time_unit_s"]),
+        capacitance_unit_f=_number_field(fields["capacitance_unit_f"]),
+        voltage_unit_v=_number_field(fields["voltage_unit_v"]),
+        thresholds=_number_map(fields["thresholds"], THRESHOLD_KEYS),
+        nominal=_number_map(fields["nominal"], CONDITION_KEYS),
+        operating_conditions=_number_map(fields["operating_conditions"], CONDITION_KEYS),
+        operating_conditions_name=_text(fields["operating_conditions_name"]),
+        cells=cells,
+        units=_texts(fields["units"]),
+    )
+
+
+def _text(value) -> str:
+    if not isinstance(value, str):
+        raise TypeError(f"{value!r} is not text")
+    return value
+
+
+def _texts(values: dict) -> dict[str, str]:
+    return {_text(key): _text(value) for key, value in values.items()}
+
+
+def _number_field(value) -> float:
+    if not isinstance(value, float):
+        raise TypeError(f"{value!r} is not a number")
+    return value
+
+
+def _numbers(values: list) -> tuple[float, ...]:
+    return tuple(_number_field(value) for value in values)
+
+
+def _number_map(values: dict, keys) -> dict[str, float]:
+    if sorted(values) != sorted(keys):
+        raise KeyError(f"keys {sorted(values)}, expected {sorted(keys)}")
+    return {_text(key): _number_field(value) for key, value in values.items()}

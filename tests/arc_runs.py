@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -6,7 +7,7 @@ import stave.kit
 from stave import runner
 from stave.characterize import ArcRun, StepRule, Thresholds, arc_job, probe_scales, scales_from_probe
 from stave.driver import Driver
-from stave.kit_liberty import kit_liberty_path, read_kit_liberty
+from stave.kit_liberty import HEADER_FOLDER, kit_liberty_path, read_kit_liberty
 from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.states import Arc
 
@@ -81,3 +82,9 @@ def synthetic_plot(input_rises: bool, output_rises: bool, output_end: float, end
             "v(a)": VDD * (ramp if input_rises else 1 - ramp),
             "v(y)": VDD * (output if output_rises else 1 - output),
             "i(vin)": np.full(time.shape, -1e-6 if input_rises else 1e-6)}
+
+
+# The kit header entry is not a deck's, and the first reader of the kit in a process writes it
+def deck_files(cache: Path) -> list[Path]:
+    return [path for path in cache.rglob("*") if (path.is_file() or path.name.startswith("."))
+            and path.relative_to(cache).parts[0] != HEADER_FOLDER]

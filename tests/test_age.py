@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -8,9 +9,10 @@ import pytest
 
 from stave import age as agemod
 from stave import kit as kitmod
-from stave.age import AgeError, Condition, aged_tables, age_cells, cell_shifts
+from stave.age import (MEAN_SHIFT, MEAN_SHIFT_REACH_MV, PLAIN_SUM, UNIFORM_FIT, AgeError, Condition, Shift,
+                       aged_arcs, aged_tables, age_cells, cell_shifts)
 from stave.characterize import TABLES
-from stave.fit import fit_record, model
+from stave.fit import fit_record, model, predict
 from stave.kit_liberty import kit_liberty_path, read_kit_liberty
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -18,6 +20,7 @@ SLEWS = [2e-11, 1e-10, 5e-10]
 LOADS = [1e-15, 1e-14, 1e-13, 4e-13]
 SHIFTS_MV = (0, 5, 20, 35, 50)
 VDD = 1.2
+PS = 1e-12
 
 
 # SYNTHETIC RECORDS
@@ -119,17 +122,136 @@ def test_refusal_past_a_sensitivity_run():
         aged_tables(record, fit_record(record), shifts)
 
 
-# SUPERPOSITION
+# SEVERAL GROUPS
 
-def test_group_curves_add():
+# Fresh values at (slew, load), unequal at every corner of the grid
+GROUP_SLEWS = [2e-11, 5e-10]
+GROUP_LOADS = [1e-15, 1e-13]
+FRESH_PS = [[100.0, 140.0], [120.0, 190.0]]
+
+# Own curves R(v) = a v + b v^2 in ps per mV and ps per mV^2
+CURVES = {"XP0": (0.4, 0.002), "XP1": (-0.1, 0.001), "XP2": (0.25, -0.003)}
+
+
+def own_curve(group, millivolts):
+    a, b = CURVES[group]
+    return a * millivolts + b * millivolts ** 2
+
+
+def uniform_ps(millivolts):
+    # The law with Vt0 = 0.2 V, alpha = 1 and kappa = 0 at 1.2 V: m(v) = d0 / (1 - v)
+    return np.asarray(FRESH_PS) / (1 - millivolts * 1e-3)
+
+
+def group_record(groups, runs_mv=None):
+    runs_mv = runs_mv or {}
+    fresh = np.asarray(FRESH_PS) * PS
+    arc = {"id": "Y_A", "index_1": GROUP_SLEWS, "index_2": GROUP_LOADS, "active_groups": list(groups),
+           "shifts": {"0": {name: fresh.tolist() for name in TABLES}},
+           "groups": {group: {f"{v:g}": {name: (fresh + own_curve(group, v) * PS).tolist() for name in TABLES}
+                              for v in runs_mv.get(group, (20.0, 50.0))}
+                      for group in groups}}
+    return {"cell": "sg13g2_test", "vdd": VDD, "arcs": [arc]}
+
+
+def law_fit(shifts_mv=SHIFTS_MV):
+    shape = np.shape(FRESH_PS)
+    table_fit = {"d0": (np.asarray(FRESH_PS) * PS).tolist(), "vt0": np.full(shape, 0.2).tolist(),
+                 "alpha": np.full(shape, 1.0).tolist(), "kappa": np.zeros(shape).tolist(),
+                 "spline": np.zeros(shape, dtype=bool).tolist(), "knots_mv": list(shifts_mv),
+                 "knot_values": np.stack([uniform_ps(v) * PS for v in shifts_mv], axis=-1).tolist()}
+    return {"shifts_mv": list(shifts_mv),
+            "arcs": [{"id": "Y_A", "index_1": GROUP_SLEWS, "index_2": GROUP_LOADS,
+                      "tables": {name: table_fit for name in TABLES}}]}
+
+
+def group_shifts(millivolts: dict[str, float]) -> dict[str, Shift]:
+    return {group: Shift(group, 0.5, value) for group, value in millivolts.items()}
+
+
+def m_of_v(fit, millivolts):
+    return predict(fit["arcs"][0]["tables"]["cell_rise"], GROUP_SLEWS, millivolts * 1e-3, VDD)
+
+
+def test_the_uniform_law_by_hand():
+    # 120 ps / (1 - 0.030) = 123.7113 ps
+    assert m_of_v(law_fit(), 30.0)[1][0] / PS == pytest.approx(123.7113, abs=1e-4)
+
+
+# In floating point (v + v + v) / 3 is not v at 43.96028039170186 mV
+@pytest.mark.parametrize("groups", [("XP0", "XP1"), ("XP0", "XP1", "XP2")])
+@pytest.mark.parametrize("millivolts", [14.142135623730951, 43.96028039170186, 50.0])
+def test_groups_at_one_shift_give_the_uniform_fit(groups, millivolts):
+    fit = law_fit()
+    aged, forms = aged_arcs(group_record(groups), fit, group_shifts({group: millivolts for group in groups}))
+    assert forms["Y_A"].kind == MEAN_SHIFT
+    assert forms["Y_A"].mean_mv == millivolts and forms["Y_A"].farthest_mv == 0
+    for name in TABLES:
+        assert np.array_equal(aged["Y_A"][name], m_of_v(fit, millivolts))
+
+
+def test_one_group_takes_the_uniform_fit():
+    fit = law_fit()
+    aged, forms = aged_arcs(group_record(["XP2"]), fit, group_shifts({"XP2": 27.5}))
+    assert forms["Y_A"].kind == UNIFORM_FIT and forms["Y_A"].mean_mv is None
+    assert np.array_equal(aged["Y_A"]["cell_fall"], m_of_v(fit, 27.5))
+
+
+def test_two_groups_about_their_mean_by_hand():
+    aged, forms = aged_arcs(group_record(["XP0", "XP1"]), law_fit(), group_shifts({"XP0": 26.0, "XP1": 34.0}))
+    assert (forms["Y_A"].kind, forms["Y_A"].mean_mv, forms["Y_A"].farthest_mv) == (MEAN_SHIFT, 30.0, 4.0)
+    # At 120 ps fresh, m(30 mV) = 123.7113 ps
+    # XP0: 0.4 (26 - 30) + 0.002 (26^2 - 30^2) = -1.6 - 0.448 = -2.048 ps
+    # XP1: -0.1 (34 - 30) + 0.001 (34^2 - 30^2) = -0.4 + 0.256 = -0.144 ps
+    # 123.7113 - 2.048 - 0.144 = 121.5193 ps
+    assert aged["Y_A"]["rise_transition"][1][0] / PS == pytest.approx(121.5193, abs=1e-4)
+
+
+def test_group_curves_add_far_from_the_mean():
     record = nand_record(multi_group=True)
-    shifts = cell_shifts(record, Condition(10, "0.2", 10))
-    aged = aged_tables(record, fit_record(record), shifts)
-    v = 14.142135623730951
+    shifts = group_shifts({"XP0": 40.0, "XP1": 14.0})
+    aged, forms = aged_arcs(record, literal_fit(record), shifts)
+    assert (forms["Y_A_B1"].kind, forms["Y_A_B1"].mean_mv, forms["Y_A_B1"].farthest_mv) == (PLAIN_SUM, 27.0, 13.0)
     fresh = np.asarray(record["arcs"][0]["shifts"]["0"]["cell_rise"])
-    # 0.4 v + 0.002 v^2 - 0.1 v + 0.001 v^2 = 0.3 v + 0.003 v^2 = 4.2426 + 0.6 = 4.8426 ps
-    assert (aged["Y_A_B1"]["cell_rise"] - fresh) * 1e12 == pytest.approx(np.full(fresh.shape, 4.8426), abs=1e-4)
-    assert 0.3 * v + 0.003 * v * v == pytest.approx(4.8426, abs=1e-4)
+    # XP0: 0.4 * 40 + 0.002 * 40^2 = 16 + 3.2 = 19.2 ps; XP1: -0.1 * 14 + 0.001 * 14^2 = -1.4 + 0.196 = -1.204 ps
+    assert (aged["Y_A_B1"]["cell_rise"] - fresh) / PS == pytest.approx(np.full(fresh.shape, 17.996), abs=1e-4)
+
+
+# Three groups, so that one lies farthest from the mean, above it or below it, first or last
+@pytest.mark.parametrize("far, kind", [(45.0015, PLAIN_SUM), (44.9985, MEAN_SHIFT),
+                                       (14.9985, PLAIN_SUM), (15.0015, MEAN_SHIFT)])
+@pytest.mark.parametrize("far_group", ["XP0", "XP2"])
+def test_form_switches_just_past_the_reach_of_the_mean(far, kind, far_group):
+    millivolts = {group: far if group == far_group else 30.0 for group in ("XP0", "XP1", "XP2")}
+    mean = sum(millivolts.values()) / 3
+    assert abs(far - mean) == pytest.approx(MEAN_SHIFT_REACH_MV + (0.001 if kind == PLAIN_SUM else -0.001))
+
+    aged, forms = aged_arcs(group_record(millivolts), law_fit(), group_shifts(millivolts))
+    assert forms["Y_A"].kind == kind
+    assert forms["Y_A"].farthest_mv == pytest.approx(abs(far - mean), abs=1e-9)
+    plain = np.asarray(FRESH_PS) + sum(own_curve(group, v) for group, v in millivolts.items())
+    about_mean = uniform_ps(mean) + sum(own_curve(group, v) - own_curve(group, mean) for group, v in millivolts.items())
+    taken, other = (plain, about_mean) if kind == PLAIN_SUM else (about_mean, plain)
+    assert aged["Y_A"]["cell_fall"] / PS == pytest.approx(taken, rel=1e-9, abs=0)
+    assert np.all(np.abs(aged["Y_A"]["cell_fall"] / PS - other) > 1.0)
+
+
+# XP1 was run alone at 20 and 40 mV and the uniform fit reaches 35 mV
+@pytest.mark.parametrize("xp0, xp1, refusal", [
+    (29.999, 39.999, None),
+    (29.999, 40.001, "XP1 would shift by 40.001 mV, past the largest simulated XP1 sensitivity shift of 40 mV"),
+    (30.003, 39.999, "XP0, XP1 would shift by 35.001 mV on average, past the largest simulated uniform shift of 35 mV"),
+])
+def test_refusal_past_the_group_runs_and_the_uniform_fit(xp0, xp1, refusal):
+    record = group_record(["XP0", "XP1"], {"XP1": (20.0, 40.0)})
+    fit = law_fit((0, 5, 20, 35))
+    shifts = group_shifts({"XP0": xp0, "XP1": xp1})
+    if refusal is None:
+        aged, forms = aged_arcs(record, fit, shifts)
+        assert forms["Y_A"].kind == MEAN_SHIFT and forms["Y_A"].mean_mv == pytest.approx(34.999, abs=1e-9)
+        return
+    with pytest.raises(AgeError, match=re.escape(refusal)):
+        aged_arcs(record, fit, shifts)
 
 
 def test_unequal_shifts_in_one_group_fail():
@@ -197,6 +319,83 @@ def test_two_conditions_keep_their_own_files(kit, liberty, tmp_path):
     assert "dvt_XP0=0.0141" in second_netlist.read_text()
     for sdc in ("stave_sg13g2_tt_1p20V_25C_10y_p058_k30.sdc", "stave_sg13g2_tt_1p20V_25C_10y_p020_k10.sdc"):
         assert (tmp_path / "sdc" / sdc).is_file()
+
+
+def literal_fit(record):
+    arcs = []
+    for arc in record["arcs"]:
+        shape = np.shape(arc["shifts"]["0"]["cell_rise"])
+        tables = {}
+        for name in TABLES:
+            tables[name] = {"d0": arc["shifts"]["0"][name], "vt0": np.full(shape, 0.4).tolist(),
+                            "alpha": np.full(shape, 1.3).tolist(), "kappa": np.full(shape, 0.1).tolist(),
+                            "spline": np.zeros(shape, dtype=bool).tolist(), "knots_mv": list(SHIFTS_MV),
+                            "knot_values": np.stack([arc["shifts"][f"{v:g}"][name] for v in SHIFTS_MV],
+                                                    axis=-1).tolist()}
+        arcs.append({"id": arc["id"], "index_1": arc["index_1"], "index_2": arc["index_2"], "tables": tables})
+    return {"cell": record["cell"], "corner": record["corner"], "vdd": VDD, "shifts_mv": list(SHIFTS_MV),
+            "kappa_held": False, "arcs": arcs}
+
+
+def inverter_record():
+    shifts = {f"{shift:g}": {name: table(15 + 4 * k, shift).tolist() for k, name in enumerate(TABLES)}
+              for shift in SHIFTS_MV}
+    arc = {"id": "Y_A", "pin": "Y", "related_pin": "A", "side": {}, "when": "", "sdf_cond": "",
+           "timing_sense": "negative_unate", "timing_type": "combinational", "index_1": SLEWS, "index_2": LOADS,
+           "active_groups": ["XP0"], "shifts": shifts, "groups": {}}
+    return {"cell": "sg13g2_inv_1", "corner": "tt", "vdd": VDD, "temperature": 25.0, "area": 5.4432,
+            "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "!A"}, "pmos": ["XP0"],
+            "stressing": {"XP0": ["0"]}, "groups": [["XP0"]], "capacitance": {"A": {"rise": 3e-15, "fall": 3e-15}},
+            "arcs": [arc]}
+
+
+@pytest.fixture
+def sample_build(tmp_path):
+    build = tmp_path / "build"
+    for record in (inverter_record(), nand_record(multi_group=True)):
+        for folder, content in (("sim", record), ("fit", literal_fit(record))):
+            path = build / folder / "tt" / f"{record['cell']}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(content))
+    return build
+
+
+# 30 mV * (0.42 * 10) ** (1/6) = 38.106 mV on both nand2_2 groups. With A at 0.01 and B at 0.99,
+# 30 mV * (0.99 * 10) ** (1/6) = 43.960 mV on XP0 and 30 mV * (0.01 * 10) ** (1/6) = 20.439 mV on XP1,
+# a mean of 32.200 mV and 11.761 mV either side
+@pytest.mark.parametrize("probability, kind, mean, farthest", [
+    ("0.58", MEAN_SHIFT, 38.106, 0.0),
+    ("A=0.01,B=0.99", PLAIN_SUM, 32.200, 11.761),
+])
+def test_age_reports_the_form_of_each_arc(kit, liberty, sample_build, probability, kind, mean, farthest, capsys):
+    condition = Condition(10, probability, 30)
+    results = age_cells(kit, kitmod.corner("tt"), liberty, ["sg13g2_inv_1", "sg13g2_nand2_2"], condition,
+                        sample_build)
+    assert [result.error for result in results] == [None, None]
+    summary = json.loads((sample_build / "age" / f"tt_{condition.name}" / "sg13g2_nand2_2.json").read_text())
+    grouped, single = summary["arcs"]["Y_A_B1"], summary["arcs"]["Y_B_A1"]
+    assert (grouped["form"], single["form"]) == (kind, UNIFORM_FIT)
+    assert (grouped["mean_mv"], grouped["farthest_mv"]) == pytest.approx((mean, farthest), abs=0.0005)
+    assert sorted(grouped["group_shifts_mv"]) == ["XP0", "XP1"] and "mean_mv" not in single
+
+    printed = agemod.report(results)
+    assert re.search(rf"sg13g2_nand2_2 +Y_A_B1 +{kind} +{mean:.3f} +{farthest:.3f}\n", printed), printed
+    assert re.search(r"sg13g2_nand2_2 +Y_B_A1 +uniform fit +\d+\.\d{3}\n", printed), printed
+    assert re.search(r"sg13g2_inv_1 +Y_A +uniform fit +\d+\.\d{3}\n", printed), printed
+
+
+def test_plots_only_when_asked(cache, sample_build, stave_cli):
+    plots = sample_build / "plots" / "tt_10y_p058_k30"
+    command = ["age", "--years", "10", "--prob", "0.58", "--k-mv", "30", "--build", sample_build]
+    done = stave_cli(command, dict(os.environ), sample_build.parent)
+    assert done.returncode == 0, done.stderr
+    assert "Y_A_B1" in done.stdout and MEAN_SHIFT in done.stdout
+    assert not plots.exists()
+
+    done = stave_cli([*command, "--plots"], dict(os.environ), sample_build.parent)
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in plots.iterdir()) == ["sg13g2_inv_1.png", "sg13g2_nand2_2.png"]
+    assert all(path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" for path in plots.iterdir())
 
 
 def test_each_signoff_corner_reads_its_own_folders():

@@ -13,7 +13,7 @@ from stave.characterize import arc_job, edge_ends, probe_scales, six_digits
 from stave.driver import read_driver
 from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.states import Arc
-from arc_runs import PS, VDD, synthetic_plot, thresholds, write_plots
+from arc_runs import PS, VDD, deck_files, synthetic_plot, thresholds, write_plots
 
 JOB = runner.Job("states", "sg13g2_inv_1", "states", "* deck\n", "* netlist\n")
 INVERTER_ARC = Arc("Y", "A", {}, "negative_unate")
@@ -99,7 +99,7 @@ def test_failed_point_leaves_nothing(kit, cache, tmp_path):
         runner.run_job(broken, kit, tmp_path / "run")
 
     assert not runner.entry_path(runner.job_key(broken, kit)).exists()
-    assert not [path for path in cache.rglob("*") if path.is_file() or path.name.startswith(".")]
+    assert not deck_files(cache)
 
 
 # RESUME

@@ -12,8 +12,8 @@ from stave.driver import read_driver
 from stave.netlist import shift_parameter
 from stave.raw import read_plots, read_raw
 from stave.states import Arc
-from arc_runs import (NAND, NAND_ARC, VDD, arc_run, deck_list, probe_job, real_job, synthetic_plot, thresholds,
-                      write_plots)
+from arc_runs import (NAND, NAND_ARC, VDD, arc_run, deck_files, deck_list, probe_job, real_job, synthetic_plot,
+                      thresholds, write_plots)
 
 PS = 1e-12
 FASTEST = 18.6e-12
@@ -189,7 +189,7 @@ def test_edge_that_never_arrives_fails_its_point_and_leaves_nothing(kit, cache, 
     assert [float(value) for value in found.groups()] == pytest.approx([FASTEST, SMALLEST, backstop], rel=1e-6)
 
     assert runner.cached(probe_job(run, limits, driver), kit) is None
-    assert not [path for path in cache.rglob("*") if path.is_file() or path.name.startswith(".")]
+    assert not deck_files(cache)
 
 
 # A SECOND SIMULATION AT ONE POINT
