@@ -192,7 +192,7 @@ def parser() -> argparse.ArgumentParser:
     driver.add_argument("--write", action="store_true", help="write decks/driver.toml")
     grid.add_argument("--rounds", type=_count, default=6, help="lattice rounds at most (default 6)")
     grid.add_argument("--no-shift-surface", action="store_true",
-                      help="leave out the lattice at 50 mV, which is reported and never refined on")
+                      help=f"leave out the lattice at {study.SHIFT_SURFACE_MV:g} mV and refine on the fresh tables alone")
     grid.add_argument("--target", type=_share, default=study.TARGET,
                       help=f"largest midpoint error as a share of the bound (default {study.TARGET:g})")
     grid.add_argument("--write", action="store_true", help="write grids/<cell>.toml for each refined cell")

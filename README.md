@@ -25,8 +25,8 @@ The steps behind `make` are
     stave check --cells cells.txt
 
 - `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. A second run in a build folder that another run is using is refused, so give each run its own `--build`. Index lists come from `grids/<cell>.toml` where the between-point study wrote one, else from the kit, and `--grids DIR` reads them from another folder. The input edge is the driver waveform of `decks/driver.toml`, scaled by the index slew, and each edge runs from its own DC operating point until the input edge is over and the output is within 1% of its rail (`doc/driver_study.md`). A coarse probe run of each arc at 0 mV sets the largest step of every edge to 1/200 of its output transition (`doc/timestep_study.md`).
-- `stave fit` fits the alpha-power law with its input-slope term at every index point of every table and prints, per table, the largest residual in ps and in percent, the points that ended on a bound and any point whose solver ran out of evaluations. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
-- `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. It prints the shift of every pMOS and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells.
+- `stave fit` fits the alpha-power law with its input-slope term at every index point of every table. Where the law misses any simulated shift of a point by more than a quarter of the shift bound (2.5% of the shift or 0.125 ps, whichever is larger), that point takes a natural cubic spline in the shift through its runs instead, since the law is monotonic and some transition shifts are not. It prints, per table, the law's largest residual in ps and in percent, the points that ended on a bound, any point whose solver ran out of evaluations and the points that took the spline. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
+- `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. An arc with one active stress group takes the fitted model at that group's shift. An arc with several takes the model at their mean shift with each group's own correction for its distance from the mean, or, where a group lies more than 10 mV from the mean, the plain sum of the groups' own curves (`doc/ageing.md`). It prints the shift of every pMOS, the form each arc took and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells. `--plots` draws each cell's aged-minus-fresh shift into `build/plots/<aged corner>/`, which `make` asks for. The parsed kit Liberty is kept in `$STAVE_CACHE/kit_liberty/`, so a new condition costs seconds.
 - `stave check` runs ngspice at points the fit never saw and compares them with what the libraries give. It judges the fit at the uniform shifts 1, 10, 15, 27 and 42 mV at every grid point, bilinear interpolation of the tables at 3 x 3 points per arc between the grid points at 0 and 10 mV, and every aged library under `build/age/` at its own per-pMOS shifts at the grid and off-grid points. The total error may be 5% of the simulated value or 2 ps, whichever is larger, and the aged-minus-fresh shift 10% of the simulated shift or 0.5 ps. It prints a histogram of each error kind and the ten worst points, writes `build/check/<library>/verdict.json`, `report.txt` and `histograms.png`, and exits with 1 when any point misses.
 - The merge (`python -m stave.merge --verdict`) reads the verdict and leaves out every cell that failed, naming it and its worst error, and writes the other cells. `python -m stave.pending` then fails when a left-out cell has no row `project:check:<corner>/<cell>` in `signoff/pending`, or when such a row names a cell that passed.
 - `--prob` takes one probability for every input (`0.58`) or one per pin (`A=0.3,B=0.7`). Each condition is a corner of its own, such as `tt_10y_p020_k10`, so a second condition never overwrites the first.
@@ -47,7 +47,7 @@ Three studies fix what every deck runs with, and four more measure the method. T
 
 - `stave study driver --write` takes the output edge of sg13g2_inv_1 in a chain of like stages at a fanout of four, normalises it to a 20% to 80% time of 1, and keeps as few of its points as leave every delay and slew of the CI sample within 0.05 ps of a shape with four times finer chords. It writes `decks/driver.toml` and the `[models] waveform` of both signoff configurations (`doc/driver_study.md`).
 - `stave study timestep` fixes the largest time step so that, when it is halved, the value at 0 mV and the shifts at 1 and 50 mV repeat within 0.05 ps at the four corners of every arc's grid (`doc/timestep_study.md`).
-- `stave study grid --write` measures the error of bilinear interpolation between index points. It adds index points where the fresh tables pass the bound of 5% or 2 ps, and reports the shift at 50 mV against 10% or 0.5 ps without refining on it. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`). `--no-shift-surface` leaves out the 50 mV lattice, which halves the runs.
+- `stave study grid --write` measures the error of bilinear interpolation between index points. It adds index points where the fresh tables pass the bound of 5% or 2 ps, or the shift at 40 mV, every pMOS alike, passes 10% or 0.5 ps. The refined lists are committed in `grids/<cell>.toml` with the error behind every added point, and `stave sim` reads them in place of the kit's lists (`doc/grid_study.md`). `--no-shift-surface` leaves out the 40 mV lattice, which halves the runs.
 - `stave fit --dvt 0,5,20 --out build/study/spec_model` and `stave check --fit build/study/spec_model --dvt 1,10,15 --sets unseen` run the specification's own protocol, the plain alpha-power law on three shifts judged at three unseen ones (`doc/spec_model_study.md`).
 - `stave study exponent tests/fixtures/torino-table3.csv` fits the time exponent n to Table 3 of the Torino paper. The model keeps n = 1/6 and nothing gates on the fit (`doc/torino_exponent.md`).
 - `python studies/ramp_end.py` sweeps one transition shift across the end of the input edge, where it turned sharply on the straight ramp (`doc/grid_study.md`).
