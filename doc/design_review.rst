@@ -7,7 +7,8 @@ review of the plan and the specification added three cases, a third
 worked cases through a proposed change to the between-point study, and a
 fourth through the settling time of each cell. The plan's own third review
 (findings 16 to 22) replaced the straight ramp and the settling window by
-the driver edge. For each
+the driver edge and changed the fit and the ageing of several groups, and
+a review of each change followed. For each
 we give the case in short, its severity, what the design does about it, and
 the test or run that now covers it. A row whose part is not built yet says so, and its
 test comes with that part. Every such part also stands in ``signoff/pending``.
@@ -403,10 +404,8 @@ Findings 16 to 22 of the plan's third review
 
 The plan's third review traced the first full run's misses to the straight
 input ramp, the form of the fit and the settling window. Findings 16 and 18
-to 21 concern the decks and are built. Findings 17 and 22, the spline where
-the alpha-power law cannot follow a shift and the mean-shift form of several
-groups, change the fit and the ageing and come with that part; until then
-their misses stand in ``signoff/pending`` under ``project:check:``.
+to 21 concern the decks, and findings 17 and 22 the fit and the ageing of
+several groups. All seven are built.
 
 .. list-table::
    :header-rows: 1
@@ -433,8 +432,29 @@ their misses stand in ``signoff/pending`` under ``project:check:``.
        ``tests/test_driver.py`` checks the slew of the scaled edge in both
        directions, off the shape and off a real deck's input, and that the
        deck file, the Liberty group and both signoff configurations hold
-       the same points. The grids have not been refined on the shift yet,
-       which stays as ``project:grid:shift_surface``.
+       the same points. The grid study refines on the shift at 40 mV
+       beside the fresh tables, and the four cells of the CI sample
+       converged within the bound on both surfaces
+       (``doc/grid_study.md``). xnor2_1 and mux2_1 were stopped after two
+       rounds for their cost and stay in ``project:grid:shift_surface``.
+   * - 17
+     - The alpha-power law is monotonic in the shift and cannot follow a
+       shift that turns (mux2_1 A0 to X, A1 = 0, S = 0, fall_transition at
+       2.507 ns and 1 fF, +2.08 ps at 20 mV and -0.61 ps at 50 mV), and the
+       plain sum of the group curves drops the groups' interaction at the
+       full shift (0.89 ps off against 0.5 ps there).
+     - high
+     - A point whose law misses a simulated shift by more than a quarter
+       of the shift bound takes a natural cubic spline through its runs.
+       An arc whose active groups lie within 10 mV of their mean takes the
+       uniform fit at the mean with each group's own correction.
+     - ``tests/test_fit.py``: the spline just past a quarter of the bound
+       and not just inside, on the 0.125 ps floor and on the 2.5% side, a
+       law point that keeps the law, and the spline between knots against
+       a hand solution of its tridiagonal system. ``tests/test_age.py``:
+       the diagonal gives m(v) exactly for two and three groups, two groups
+       about their mean against a hand calculation, and the refusals.
+       FULL_RUN_17
    * - 18
      - The settling window made weak cells cost hours (o21ai_1 at 34 kohm)
        and was too short at ss (inv_1 11.5 mV short of 1% of its rail).
@@ -491,6 +511,19 @@ their misses stand in ``signoff/pending`` under ``project:check:``.
        took 28 min 51 s on eight cores and 83 min 18 s on two
        (``doc/full_run.md``), over the 60-minute limit. The miss stands in
        ``signoff/pending`` as ``project:budget:ci_two_cores``.
+   * - 22
+     - The mean-shift form gives a group far below the others the
+       interaction of the full shift. At ``--prob S=0`` mux2_1's XP4 is at
+       0 mV and the others near 41 mV, and the mean-shift form is 0.62 ps
+       off against 0.58 ps where the plain sum is 0.11 ps off.
+     - low
+     - An arc with any active group farther than 10 mV from the mean takes
+       the plain sum of the own curves, and ``stave age`` prints the form
+       each arc took.
+     - ``tests/test_age.py``: the form switches just past 10 mV from the
+       mean and not just inside, with the far group above or below the
+       mean and first or last, and the printed form is the one taken.
+       FULL_RUN_22
 
 Review of the driver-edge change
 --------------------------------
@@ -567,3 +600,101 @@ the Liberty header holding the same 340 points.
      - Stated in ``doc/driver_study.md`` with the review's table. The shape
        is unchanged.
 
+
+Review of the spline and the mean-shift form
+--------------------------------------------
+
+A reviewer with no part in the change worked cases through the spline of
+fcf2d3e and the forms of several groups of f475b07, with STAVE's own fit,
+age and check on the sim records of a CI sample build made on the driver
+edge at cc7d082, and with single points run through ``run_arcs``, at most
+two workers, 2026-12-21. Its scripts and logs were kept outside the project
+and are not committed, so the figures below are the review's and were not
+run again here. It found the plain sum's miss on o21ai_1 closed by the
+mean-shift form (-0.047 ps against 0.641 ps at 1.263 ns and 1 fF, where the
+plain sum was -1.233 ps), the spline within 0.054 ps of direct runs at ten
+unseen shifts on five mux2_1 fall_transition points whose law missed by up
+to 2.58 times the bound, no overshoot of the spline where those shifts turn,
+and the refusals past 50 mV as specified.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 26
+
+   * - #
+     - Case
+     - Severity
+     - Finding
+     - What we did
+   * - 1
+     - In o21ai_1 Y_B1_A11_A20 the gate of XP0 stays at 1, so the arc has
+       no curve for it, yet XP0 alone at 44 mV moves rise_transition by
+       +1.99 ps at 2.507 ns and 1 fF. In mux2_1 X_A0_A10_S0, XP3 moves
+       fall_transition by +1.27 ps the same way. With XP0 left at 0 mV the
+       aged library misses by +2.23 ps against 0.82 ps (mean shift) and by
+       -2.11 ps against 0.50 ps (plain sum).
+     - high
+     - Activity by gate state alone misses a pMOS that sets a floating
+       node's charge before the edge. The review proposed one run per arc
+       with all gate-inactive pMOS at 50 mV, and a group of its own for any
+       that moves an entry past a quarter of the bound. With XP0 as a third
+       group the mean-shift form passed at all eight conditions it ran.
+     - Not built. It changes the runs of every stacked cell and the
+       budgets, so it stands in ``signoff/pending`` as
+       ``project:review:inactive_pmos`` with these figures. The
+       specification's own condition keeps XP0 within 1.3 mV of the other
+       groups, and the check judges it there.
+   * - 2
+     - Between ``--prob A1=0,A2=0,B1=0.97`` and ``0.98`` the farthest
+       group of o21ai_1 Y_B1_A11_A20 crosses 10 mV from the mean, and the
+       aged rise_transition at 2.507 ns and 1 fF falls by 1.95 ps where
+       the simulated one falls by 0.42 ps. The switch alone moves it by
+       1.48 ps, 2.97 times the bound.
+     - high
+     - The jump comes with finding 1, since XP0 stays at 44 mV there while
+       the mean is 34 mV. In 30 of 31 arc and condition pairs on o21ai_1
+       and buf_8 the mean-shift form was at least as close as the plain
+       sum. The review proposed dropping the switch once finding 1's groups
+       are in, or blending the two forms over a band.
+     - The switch is kept as the architecture states it for finding 22.
+       The jump stands in ``signoff/pending`` as
+       ``project:review:form_switch``, to be decided with finding 1.
+   * - 3
+     - o21ai_1 at the specification's condition still missed off the grid
+       in the last slew interval on the cc7d082 grid (cell_fall at 1.78 ns
+       and 30.21 fF, -0.974 ps against 0.828 ps).
+     - medium
+     - Neither form causes it. The grid study refined on the shift added
+       1.8852 ns to o21ai_1's grid (fcd9c31), which the review did not run.
+     - SAMPLE_VERDICT_3
+   * - 4
+     - No point of the CI sample takes the spline (largest law residual
+       0.041 ps against the 0.125 ps floor of the rule), so CI runs the
+       spline only on synthetic data.
+     - low
+     - mux2_1 is the cell whose shifts turn. The review proposed a
+       committed case of mux2_1 runs at unseen shifts that a test fits.
+     - ``python studies/turning_shift.py`` runs mux2_1 A0 to X at three
+       slow slews and three light loads at the fit's and the check's
+       shifts into ``tests/cases/mux2_1_turning_shift.json``.
+       ``tests/test_fit.py`` fits it in CI: 5 of the 9 fall_transition
+       points take the spline, and every point meets the five unseen runs
+       within 0.23 of the shift bound, where the law alone misses by up to
+       2.58 times.
+   * - 5
+     - The rule that picks the spline never measures the spline, whose
+       residual at the knots is zero by construction.
+     - low
+     - The check judges every point at five unseen shifts, whichever form
+       it took, and would catch an overshoot between knots. The review
+       proposed reporting a leave-one-out miss of each spline point.
+     - Not built. The check at the unseen shifts stands in for it.
+   * - 6
+     - The architecture calls the law monotonic in the shift. With the
+       signed input-slope term it can turn once, as buf_8 cell_rise does
+       at 1.263 ns and 312 fF, and the law follows that within 0.04 ps.
+     - low
+     - Wording only.
+     - Our notes now say that the law bends at most once and that some
+       transition shifts turn more sharply than it can follow. The
+       architecture note, from which the project started, is not changed here.

@@ -1,9 +1,11 @@
 import copy
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from stave.bounds import shift_bound
 from stave.characterize import TABLES
 from stave.fit import BOUNDS, START, FitError, fit_cells, fit_point, fit_record, model, predict, read_record, report
 
@@ -506,3 +508,34 @@ def test_report_counts_spline_points_per_table(tmp_path):
     assert counts.pop(BUMPED[:2]) == ["1", "of", "6"]
     assert len(counts) == 2 * len(TABLES) - 1
     assert all(count == ["0", "of", "6"] for count in counts.values())
+
+
+# TURNING SHIFT OF MUX2_1
+
+TURNING = Path(__file__).parent / "cases" / "mux2_1_turning_shift.json"
+
+
+def test_turning_shifts_of_mux2_1_take_the_spline_and_meet_the_unseen_runs():
+    case = json.loads(TURNING.read_text())
+    record = {"cell": case["cell"], "corner": "tt", "vdd": case["vdd"],
+              "arcs": [{"id": case["arc"], "index_1": case["index_1"], "index_2": case["index_2"],
+                        "shifts": case["shifts"]}]}
+    fit = fit_record(record, case["fit_mv"])
+    tables = fit["arcs"][0]["tables"]
+    assert np.asarray(tables["fall_transition"]["spline"])[2, 0]
+
+    # Every point meets the unseen runs within the shift bound, and the law alone would not
+    law_misses = 0
+    for name in TABLES:
+        table = tables[name]
+        fresh = np.asarray(case["shifts"]["0"][name])
+        law = {key: np.asarray(table[key]) for key in ("d0", "vt0", "alpha", "kappa")}
+        slews = np.asarray(case["index_1"])[:, None]
+        for shift in case["unseen_mv"]:
+            simulated = np.asarray(case["shifts"][f"{shift:g}"][name]) - fresh
+            predicted = predict(table, case["index_1"], shift * 1e-3, case["vdd"]) - fresh
+            bounds = np.vectorize(shift_bound)(simulated)
+            assert np.all(np.abs(predicted - simulated) <= bounds), (name, shift)
+            by_law = model(shift * 1e-3, law["d0"], law["vt0"], law["alpha"], law["kappa"], slews, case["vdd"]) - fresh
+            law_misses += int(np.sum(np.abs(by_law - simulated) > bounds))
+    assert law_misses > 0

@@ -6,8 +6,18 @@ This note describes how STAVE turns an ageing condition into aged tables, and gi
 
 - `stave sim --dvt 0,5,20,35,50` runs every arc with every pMOS shifted by the same amount. Where an arc has more than one active stress group, each group also runs alone at 20 and 50 mV.
 - `stave fit` fits d(v) = d0 ((Vdd - Vt0) / (Vdd - Vt0 - v))^alpha + kappa tT v / Vdd at every index point of every table, with d0 held at the 0 mV value. The residuals are taken relative to d0 rather than to the shifted value, because a slow-ramp delay may cross zero as the shift grows. A point whose solver runs out of evaluations keeps its best fit and is counted in the report.
+- The law bends at most once, and some transition shifts rise and fall back more sharply than it can follow. Where the law misses any of a point's simulated shifts by more than a quarter of the shift bound, that is 2.5% of the simulated shift or 0.125 ps, whichever is larger, the point takes a natural cubic spline in v through its five runs instead. We call the result m(v) in either form. It is never evaluated outside 0 to 50 mV.
 - `stave age` reads the stressing vectors of each pMOS from the sim record. A pMOS is stressed when its gate node is 0 and conducting pMOS join one of its channel terminals to VDD. We take either terminal because the kit's netlists do not order drain and source by potential. Its stress probability is the sum over those vectors, and its shift is K (delta t)^(1/6).
-- An arc with one active group takes the uniform fit at that group's shift. An arc with several adds each group's own curve a v + b v^2, solved from its 20 and 50 mV runs. Shifts past the largest simulated shift are refused, naming the transistor.
+- The aged value of an arc depends on how many stress groups are active in it, as the table below gives. R_g(v) = a_g v + b_g v^2 is the group's own curve, solved per entry from its 20 and 50 mV runs with the other groups at 0, and vbar is the mean of the active groups' shifts.
+
+| Active groups | Form | Aged value |
+|---|---|---|
+| one | uniform fit | m(v) at the group's shift |
+| several, each within 10 mV of vbar | mean shift | m(vbar) + sum over g of (R_g(v_g) - R_g(vbar)) |
+| several, one farther than 10 mV from vbar | plain sum | d0 + sum over g of R_g(v_g) |
+
+- On the diagonal, where every group carries the same shift, the mean-shift form is m(v) itself, which holds every interaction between the groups. Off it, only the few millivolts by which the groups differ go through their own curves. Each own curve was measured with the other groups at 0, so where one group sits far below the others, as mux2_1's XP4 does at `--prob S=0`, the plain sum is the closer of the two.
+- `stave age` prints the form of every arc with vbar and the farthest group's distance from it, and writes the same into `build/age/<aged corner>/<cell>.json`. It refuses any group shift past its group runs' 50 mV and any vbar past the uniform runs' 50 mV, naming the transistors.
 - The aged fragment keeps the input capacitance of the 0 mV run. We do not simulate capacitance at the aged shifts, and signoff compares it with its own charge measurement on the aged netlist.
 - The derate SDC takes, per cell, the largest aged-to-fresh delay ratio over the first four slew and the first four load indices. It states that window and the whole-table largest ratio in its comments.
 
