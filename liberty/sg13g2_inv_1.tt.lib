@@ -41,10 +41,10 @@ library (stave_sg13g2_tt_1p20V_25C) {
       "0, 0.106143, 0.116117, 0.125918, 0.135555, 0.145036, 0.154366, 0.168097, 0.181528, 0.194677, 0.207561, 0.220195, 0.232595, 0.244771, 0.256737, 0.268503, 0.28008, 0.291476, 0.302699, 0.313758, 0.324661, 0.335413, 0.346022, 0.356493, 0.366832, 0.377045, 0.387136, 0.400408, 0.413483, 0.426369, 0.439075, 0.45161, 0.463982, 0.476196, 0.488261, 0.500181, 0.511964, 0.523614, 0.535136, 0.546537, 0.560622, 0.574532, 0.588274, 0.601855, 0.615283, 0.628563, 0.641703, 0.654706, 0.66758, 0.680329, 0.692957, 0.705469, 0.71787, 0.73261, 0.747201, 0.76165, 0.775963, 0.790145, 0.804202, 0.818138, 0.831959, 0.845667, 0.861525, 0.877243, 0.892827, 0.908282, 0.923614, 0.938829, 0.953929, 0.96892, 0.983807, 1.0007, 1.01746, 1.03411, 1.05064, 1.06705, 1.08337, 1.1016, 1.11971, 1.1377, 1.15559, 1.17337, 1.193, 1.21252, 1.23193, 1.25317, 1.27428, 1.29528, 1.31808, 1.34077, 1.36523, 1.38959, 1.41571, 1.44359, 1.47507, 1.51014, 1.55248, 1.61124, 1.7195, 1.77281, 1.81888, 1.86137, 1.90027, 1.93742, 1.97469, 2.0102, 2.04395, 2.07782, 2.1099, 2.14211, 2.17252, 2.20305, 2.23177, 2.26061, 2.26253, 2.29149, 2.31862, 2.34587, 2.37322, 2.4007, 2.42633, 2.45206, 2.47791, 2.50387, 2.52995, 2.55615, 2.58248, 2.60892, 2.63549, 2.66219, 2.68901, 2.71595, 2.74302, 2.77022, 2.79754, 2.82288, 2.84834, 2.87392, 2.8975, 2.92121, 2.94288, 2.9625, 2.98223, 3.00209, 3.01986, 3.03776, 3.05579, 3.07168, 3.0877, 3.10384, 3.12012, 3.13654, 3.15074, 3.16506, 3.1795, 3.19407, 3.20878, 3.22363, 3.23863, 3.25125, 3.26398, 3.27683, 3.2898, 3.30289, 3.31611, 3.32946, 3.34296, 3.3566, 3.37038, 3.38433, 3.39843, 3.4127, 3.42715, 3.44178, 3.45659, 3.46858, 3.4807, 3.49296, 3.50535, 3.51788, 3.53056, 3.5434, 3.55639, 3.56955, 3.58287, 3.59637, 3.61005, 3.62393, 3.63799, 3.6451, 3.65948, 3.67407, 3.68889, 3.70016, 3.71156, 3.72311, 3.73479, 3.74663, 3.75862, 3.77076, 3.78308, 3.79555, 3.80821, 3.82104, 3.83405, 3.84726, 3.86065, 3.87425, 3.88805, 3.90207, 3.9163, 3.93075, 3.94542, 3.96033, 3.97548, 3.99087, 4.00652, 4.02242, 4.0386, 4.05505, 4.07179, 4.08883, 4.10619, 4.12388, 4.14191, 4.1603, 4.17906, 4.19822, 4.21778, 4.23776, 4.25818, 4.27904, 4.30037, 4.32216, 4.34442, 4.36715, 4.39034, 4.41397, 4.43802, 4.46247, 4.48728, 4.52083, 4.55483, 4.60637, 4.79667, 4.85758, 4.91018, 4.95445, 4.99034, 5.01763, 5.04533, 5.07349, 5.10219, 5.13149, 5.16146, 5.18183, 5.20255, 5.22363, 5.24508, 5.26691, 5.28915, 5.31181, 5.3349, 5.35844, 5.38244, 5.4069, 5.43185, 5.45729, 5.48321, 5.50962, 5.53651, 5.56387, 5.60573, 5.64852, 5.69214, 5.73649, 5.7815, 5.82716, 5.87351, 5.92073, 5.95286, 5.98571, 6.0025, 6.0196, 6.03708, 6.05506, 6.0737, 6.09325, 6.11413, 6.13721, 6.1649, 6.80281, 6.83975, 6.87599, 6.92926, 6.98147, 7.03287, 7.13432, 7.21887, 7.27019, 7.3223, 7.3755, 7.41171, 7.44864, 7.48639, 7.52507, 7.56482, 7.58514, 7.60578, 7.62677, 7.64812, 7.66986, 7.69203, 7.71465, 7.73775, 7.76137, 7.78555, 7.81034, 7.83578, 7.86195, 7.8889, 7.91671, 7.94549, 7.97535, 8.00644, 8.03894, 8.07314, 8.10943, 8.1485, 8.1918, 8.24409, 9.622, 9.6635, 9.70618, 9.75014, 9.79549, 9.84237, 9.89092, 9.94131, 11.0424" \
     );
   }
-  lu_table_template (delay_template_8x10) {
+  lu_table_template (delay_template_10x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
     index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (sg13g2_inv_1) {
@@ -75,8 +75,8 @@ library (stave_sg13g2_tt_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        cell_rise (delay_template_10x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0214733, 0.0315493, 0.0406377, 0.0570959, 0.088394, 0.131475, 0.202572, 0.321516, 0.519701, 0.849973", \
@@ -85,12 +85,14 @@ library (stave_sg13g2_tt_1p20V_25C) {
             "0.0485352, 0.0713157, 0.0886879, 0.116955, 0.163595, 0.21968, 0.302486, 0.431349, 0.634583, 0.965223", \
             "0.0607383, 0.0920153, 0.115816, 0.15341, 0.211703, 0.278611, 0.375099, 0.517229, 0.737076, 1.0793", \
             "0.0751535, 0.117939, 0.150962, 0.203314, 0.282434, 0.368295, 0.485472, 0.654411, 0.900539, 1.27558", \
+            "0.0840906, 0.13527, 0.175054, 0.238586, 0.334934, 0.438032, 0.574477, 0.76407, 1.03751, 1.43679", \
             "0.0903008, 0.148311, 0.193608, 0.266283, 0.377137, 0.495625, 0.650303, 0.85988, 1.15527, 1.58421", \
+            "0.0981841, 0.16719, 0.221416, 0.308903, 0.443457, 0.588155, 0.775728, 1.02357, 1.35973, 1.83765", \
             "0.102536, 0.18037, 0.241846, 0.341393, 0.49527, 0.661715, 0.87794, 1.16113, 1.53687, 2.05646" \
           );
         }
-        rise_transition (delay_template_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        rise_transition (delay_template_10x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0141002, 0.0251621, 0.035889, 0.0573271, 0.100854, 0.162618, 0.265678, 0.438316, 0.726048, 1.2056", \
@@ -99,12 +101,14 @@ library (stave_sg13g2_tt_1p20V_25C) {
             "0.0396015, 0.0550605, 0.0680172, 0.0922151, 0.138196, 0.199679, 0.298486, 0.462431, 0.7391, 1.20973", \
             "0.0576743, 0.07862, 0.0947362, 0.121871, 0.170593, 0.235289, 0.337023, 0.504684, 0.777776, 1.23649", \
             "0.0863207, 0.115683, 0.13798, 0.173305, 0.229535, 0.298467, 0.407143, 0.579847, 0.862244, 1.31771", \
+            "0.110737, 0.146396, 0.173647, 0.216589, 0.28224, 0.357308, 0.469887, 0.650079, 0.934864, 1.40226", \
             "0.133069, 0.173856, 0.205229, 0.254778, 0.329677, 0.412209, 0.530196, 0.714729, 1.00797, 1.48017", \
+            "0.174335, 0.223282, 0.261378, 0.321927, 0.413373, 0.511409, 0.643658, 0.837553, 1.14252, 1.62549", \
             "0.213057, 0.26838, 0.311924, 0.381544, 0.48712, 0.599724, 0.747741, 0.954826, 1.26779, 1.76595" \
           );
         }
-        cell_fall (delay_template_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        cell_fall (delay_template_10x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0199358, 0.0284511, 0.0358272, 0.0492483, 0.0744389, 0.108702, 0.165275, 0.259943, 0.417682, 0.680571", \
@@ -113,12 +117,14 @@ library (stave_sg13g2_tt_1p20V_25C) {
             "0.0492551, 0.0697019, 0.0851136, 0.109853, 0.149826, 0.19736, 0.266128, 0.372652, 0.537041, 0.800941", \
             "0.064109, 0.0927677, 0.114267, 0.14783, 0.19902, 0.256614, 0.338545, 0.457856, 0.638807, 0.916224", \
             "0.0836843, 0.123746, 0.154221, 0.201893, 0.272841, 0.348628, 0.450225, 0.594068, 0.801916, 1.10925", \
+            "0.0976619, 0.146129, 0.183303, 0.24189, 0.329309, 0.421452, 0.541541, 0.705286, 0.937672, 1.27366", \
             "0.108855, 0.164188, 0.206865, 0.274478, 0.375941, 0.482729, 0.620154, 0.803186, 1.0561, 1.41978", \
+            "0.126609, 0.193021, 0.24465, 0.327009, 0.451716, 0.583709, 0.752395, 0.971962, 1.26439, 1.67213", \
             "0.140758, 0.216086, 0.275004, 0.369435, 0.513282, 0.666462, 0.862571, 1.11571, 1.44614, 1.8942" \
           );
         }
-        fall_transition (delay_template_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        fall_transition (delay_template_10x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0110062, 0.0194565, 0.0274294, 0.0433762, 0.0752901, 0.120945, 0.197219, 0.325439, 0.539139, 0.895306", \
@@ -127,7 +133,9 @@ library (stave_sg13g2_tt_1p20V_25C) {
             "0.0349069, 0.0474934, 0.0578091, 0.0766912, 0.112339, 0.158559, 0.233749, 0.354915, 0.557372, 0.902003", \
             "0.0526854, 0.0701629, 0.083262, 0.104919, 0.142928, 0.193026, 0.270757, 0.397431, 0.599265, 0.935752", \
             "0.0813081, 0.106716, 0.125368, 0.154241, 0.199197, 0.253146, 0.337066, 0.470059, 0.680897, 1.02151", \
+            "0.105864, 0.137408, 0.160704, 0.196445, 0.249707, 0.309355, 0.39708, 0.536261, 0.754508, 1.10616", \
             "0.128365, 0.165003, 0.192249, 0.234113, 0.29559, 0.361869, 0.454808, 0.597509, 0.824139, 1.17778", \
+            "0.169966, 0.214864, 0.248678, 0.300979, 0.377518, 0.457476, 0.563283, 0.71536, 0.950679, 1.32312", \
             "0.208984, 0.260456, 0.29969, 0.360765, 0.450503, 0.543522, 0.663226, 0.82751, 1.07086, 1.45556" \
           );
         }

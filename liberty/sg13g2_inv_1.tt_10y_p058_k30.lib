@@ -42,10 +42,10 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
       "0, 0.106143, 0.116117, 0.125918, 0.135555, 0.145036, 0.154366, 0.168097, 0.181528, 0.194677, 0.207561, 0.220195, 0.232595, 0.244771, 0.256737, 0.268503, 0.28008, 0.291476, 0.302699, 0.313758, 0.324661, 0.335413, 0.346022, 0.356493, 0.366832, 0.377045, 0.387136, 0.400408, 0.413483, 0.426369, 0.439075, 0.45161, 0.463982, 0.476196, 0.488261, 0.500181, 0.511964, 0.523614, 0.535136, 0.546537, 0.560622, 0.574532, 0.588274, 0.601855, 0.615283, 0.628563, 0.641703, 0.654706, 0.66758, 0.680329, 0.692957, 0.705469, 0.71787, 0.73261, 0.747201, 0.76165, 0.775963, 0.790145, 0.804202, 0.818138, 0.831959, 0.845667, 0.861525, 0.877243, 0.892827, 0.908282, 0.923614, 0.938829, 0.953929, 0.96892, 0.983807, 1.0007, 1.01746, 1.03411, 1.05064, 1.06705, 1.08337, 1.1016, 1.11971, 1.1377, 1.15559, 1.17337, 1.193, 1.21252, 1.23193, 1.25317, 1.27428, 1.29528, 1.31808, 1.34077, 1.36523, 1.38959, 1.41571, 1.44359, 1.47507, 1.51014, 1.55248, 1.61124, 1.7195, 1.77281, 1.81888, 1.86137, 1.90027, 1.93742, 1.97469, 2.0102, 2.04395, 2.07782, 2.1099, 2.14211, 2.17252, 2.20305, 2.23177, 2.26061, 2.26253, 2.29149, 2.31862, 2.34587, 2.37322, 2.4007, 2.42633, 2.45206, 2.47791, 2.50387, 2.52995, 2.55615, 2.58248, 2.60892, 2.63549, 2.66219, 2.68901, 2.71595, 2.74302, 2.77022, 2.79754, 2.82288, 2.84834, 2.87392, 2.8975, 2.92121, 2.94288, 2.9625, 2.98223, 3.00209, 3.01986, 3.03776, 3.05579, 3.07168, 3.0877, 3.10384, 3.12012, 3.13654, 3.15074, 3.16506, 3.1795, 3.19407, 3.20878, 3.22363, 3.23863, 3.25125, 3.26398, 3.27683, 3.2898, 3.30289, 3.31611, 3.32946, 3.34296, 3.3566, 3.37038, 3.38433, 3.39843, 3.4127, 3.42715, 3.44178, 3.45659, 3.46858, 3.4807, 3.49296, 3.50535, 3.51788, 3.53056, 3.5434, 3.55639, 3.56955, 3.58287, 3.59637, 3.61005, 3.62393, 3.63799, 3.6451, 3.65948, 3.67407, 3.68889, 3.70016, 3.71156, 3.72311, 3.73479, 3.74663, 3.75862, 3.77076, 3.78308, 3.79555, 3.80821, 3.82104, 3.83405, 3.84726, 3.86065, 3.87425, 3.88805, 3.90207, 3.9163, 3.93075, 3.94542, 3.96033, 3.97548, 3.99087, 4.00652, 4.02242, 4.0386, 4.05505, 4.07179, 4.08883, 4.10619, 4.12388, 4.14191, 4.1603, 4.17906, 4.19822, 4.21778, 4.23776, 4.25818, 4.27904, 4.30037, 4.32216, 4.34442, 4.36715, 4.39034, 4.41397, 4.43802, 4.46247, 4.48728, 4.52083, 4.55483, 4.60637, 4.79667, 4.85758, 4.91018, 4.95445, 4.99034, 5.01763, 5.04533, 5.07349, 5.10219, 5.13149, 5.16146, 5.18183, 5.20255, 5.22363, 5.24508, 5.26691, 5.28915, 5.31181, 5.3349, 5.35844, 5.38244, 5.4069, 5.43185, 5.45729, 5.48321, 5.50962, 5.53651, 5.56387, 5.60573, 5.64852, 5.69214, 5.73649, 5.7815, 5.82716, 5.87351, 5.92073, 5.95286, 5.98571, 6.0025, 6.0196, 6.03708, 6.05506, 6.0737, 6.09325, 6.11413, 6.13721, 6.1649, 6.80281, 6.83975, 6.87599, 6.92926, 6.98147, 7.03287, 7.13432, 7.21887, 7.27019, 7.3223, 7.3755, 7.41171, 7.44864, 7.48639, 7.52507, 7.56482, 7.58514, 7.60578, 7.62677, 7.64812, 7.66986, 7.69203, 7.71465, 7.73775, 7.76137, 7.78555, 7.81034, 7.83578, 7.86195, 7.8889, 7.91671, 7.94549, 7.97535, 8.00644, 8.03894, 8.07314, 8.10943, 8.1485, 8.1918, 8.24409, 9.622, 9.6635, 9.70618, 9.75014, 9.79549, 9.84237, 9.89092, 9.94131, 11.0424" \
     );
   }
-  lu_table_template (delay_template_8x10) {
+  lu_table_template (delay_template_10x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
     index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (sg13g2_inv_1) {
@@ -76,8 +76,8 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        cell_rise (delay_template_10x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0232715, 0.0340781, 0.0438184, 0.0615951, 0.0954187, 0.142173, 0.219335, 0.348429, 0.563524, 0.921977", \
@@ -86,12 +86,14 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
             "0.0564157, 0.080235, 0.0984538, 0.128376, 0.178263, 0.238025, 0.327486, 0.465365, 0.684515, 1.04325", \
             "0.073828, 0.106844, 0.131755, 0.17112, 0.232706, 0.304196, 0.407113, 0.559539, 0.795009, 1.16414", \
             "0.097554, 0.143285, 0.178244, 0.233206, 0.316033, 0.406485, 0.531234, 0.711865, 0.974425, 1.37809", \
+            "0.115201, 0.170212, 0.212637, 0.279816, 0.380809, 0.488825, 0.632832, 0.835092, 1.12703, 1.55399", \
             "0.129831, 0.192393, 0.24091, 0.318165, 0.43482, 0.558844, 0.72128, 0.943504, 1.25957, 1.71677", \
+            "0.154069, 0.228794, 0.287171, 0.380783, 0.523423, 0.67539, 0.87175, 1.13241, 1.48965, 2.00098", \
             "0.174384, 0.258901, 0.325285, 0.432211, 0.596161, 0.771812, 0.998396, 1.29518, 1.692, 2.2467" \
           );
         }
-        rise_transition (delay_template_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        rise_transition (delay_template_10x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0148094, 0.0266549, 0.0382819, 0.0612756, 0.108296, 0.174813, 0.285702, 0.471373, 0.780825, 1.29658", \
@@ -100,12 +102,14 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
             "0.0408013, 0.0569079, 0.0708044, 0.0971119, 0.146405, 0.212803, 0.318157, 0.494199, 0.791727, 1.29964", \
             "0.0597239, 0.0812311, 0.0979348, 0.126721, 0.179562, 0.249034, 0.358715, 0.537167, 0.830295, 1.32415", \
             "0.0894925, 0.119983, 0.142906, 0.179318, 0.238581, 0.313062, 0.43041, 0.615235, 0.917748, 1.40635", \
+            "0.114639, 0.151981, 0.180199, 0.22435, 0.292348, 0.372, 0.493924, 0.687847, 0.993986, 1.4922", \
             "0.137495, 0.180446, 0.213128, 0.264266, 0.341365, 0.427669, 0.554127, 0.754236, 1.06836, 1.57754", \
+            "0.179454, 0.231377, 0.271384, 0.334385, 0.428578, 0.529688, 0.66855, 0.877178, 1.20717, 1.72405", \
             "0.218574, 0.277567, 0.323536, 0.396394, 0.505658, 0.621454, 0.774982, 0.994808, 1.33384, 1.86933" \
           );
         }
-        cell_fall (delay_template_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        cell_fall (delay_template_10x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0200189, 0.0285016, 0.0358537, 0.0492462, 0.074415, 0.108666, 0.165231, 0.259895, 0.417631, 0.680517", \
@@ -114,12 +118,14 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
             "0.0483776, 0.0692903, 0.0848774, 0.109751, 0.149794, 0.197344, 0.266109, 0.372624, 0.537004, 0.800898", \
             "0.0611446, 0.0909657, 0.113038, 0.147127, 0.198673, 0.256422, 0.338434, 0.457783, 0.638746, 0.916169", \
             "0.0754828, 0.117784, 0.149621, 0.198867, 0.271153, 0.347623, 0.449634, 0.593716, 0.801703, 1.10911", \
+            "0.0836603, 0.135179, 0.174341, 0.235471, 0.325441, 0.419065, 0.540113, 0.704437, 0.93716, 1.27335", \
             "0.0887685, 0.14783, 0.193015, 0.264002, 0.369205, 0.478429, 0.617541, 0.801627, 1.05516, 1.41922", \
+            "0.093866, 0.16513, 0.22013, 0.307242, 0.437777, 0.574211, 0.746414, 0.968353, 1.26223, 1.67082", \
             "0.0949617, 0.176087, 0.239094, 0.339427, 0.490865, 0.650343, 0.852007, 1.10923, 1.44225, 1.89185" \
           );
         }
-        fall_transition (delay_template_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        fall_transition (delay_template_10x10) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.010961, 0.0194275, 0.0274098, 0.0433643, 0.0752809, 0.120936, 0.197208, 0.325428, 0.539129, 0.895295", \
@@ -128,7 +134,9 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
             "0.0352973, 0.0477394, 0.0579468, 0.0767304, 0.112334, 0.158548, 0.23374, 0.354908, 0.557365, 0.901994", \
             "0.0536246, 0.0711437, 0.0840854, 0.105443, 0.143154, 0.193118, 0.270791, 0.397441, 0.599267, 0.935748", \
             "0.0828268, 0.108844, 0.127629, 0.156276, 0.200556, 0.253921, 0.337437, 0.470224, 0.680963, 1.02154", \
+            "0.107644, 0.140254, 0.164026, 0.199945, 0.2526, 0.311336, 0.398182, 0.536783, 0.754744, 1.10626", \
             "0.130242, 0.168334, 0.196345, 0.238831, 0.300061, 0.365332, 0.456984, 0.598629, 0.824661, 1.17801", \
+            "0.171743, 0.218759, 0.253821, 0.307513, 0.384804, 0.46412, 0.568253, 0.718356, 0.952186, 1.32382", \
             "0.210407, 0.264586, 0.305478, 0.368584, 0.460045, 0.553175, 0.67136, 0.833052, 1.07393, 1.45704" \
           );
         }
