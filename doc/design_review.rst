@@ -454,7 +454,12 @@ several groups. All seven are built.
        a hand solution of its tridiagonal system. ``tests/test_age.py``:
        the diagonal gives m(v) exactly for two and three groups, two groups
        about their mean against a hand calculation, and the refusals.
-       FULL_RUN_17
+       The full run (``doc/full_run.md``): mux2_1's fall_transition at
+       2.507 ns and 1 fF, which missed by +1.30 ps, takes the spline and
+       passes at every grid point, and o21ai_1 B1 to Y (A1=1 A2=0), which
+       the plain sum missed by -1.23 ps, passes with the mean-shift form.
+       ``tests/cases/mux2_1_turning_shift.json`` holds mux2_1's turning
+       points for the fit's test.
    * - 18
      - The settling window made weak cells cost hours (o21ai_1 at 34 kohm)
        and was too short at ss (inv_1 11.5 mV short of 1% of its rail).
@@ -523,7 +528,10 @@ several groups. All seven are built.
      - ``tests/test_age.py``: the form switches just past 10 mV from the
        mean and not just inside, with the far group above or below the
        mean and first or last, and the printed form is the one taken.
-       FULL_RUN_22
+       ``doc/check.md`` runs mux2_1 at ``--prob A0=0.58,A1=0.58,S=0``.
+       The arcs with XP3 at 0 mV take the plain sum and miss by up to
+       +1.44 ps against 0.50 ps, which stands in ``signoff/pending`` as
+       ``project:ageing:mux2_1_prob_s0``.
 
 Review of the driver-edge change
 --------------------------------
@@ -666,7 +674,12 @@ and the refusals past 50 mV as specified.
      - medium
      - Neither form causes it. The grid study refined on the shift added
        1.8852 ns to o21ai_1's grid (fcd9c31), which the review did not run.
-     - SAMPLE_VERDICT_3
+     - The sample on the grids of fcd9c31 (``doc/check.md``) passes at
+       1.78 ns, which is now inside the refined grid. o21ai_1 still misses
+       one point, B1 to Y (A1=1 A2=1) cell_fall at the geometric midpoint
+       of the new last slew interval, 2.174 ns and 2.569 fF, by -6.83 ps
+       against 6.62 ps. It stands in ``signoff/pending`` under
+       ``project:check:``.
    * - 4
      - No point of the CI sample takes the spline (largest law residual
        0.041 ps against the 0.125 ps floor of the rule), so CI runs the

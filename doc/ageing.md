@@ -23,30 +23,38 @@ This note describes how STAVE turns an ageing condition into aged tables, and gi
 
 ## Figures of the sample run
 
-All figures below come from `.ci/run` on a clean clone of commit 85d8d5c (2026-12-20), which runs `make test`. The named-arc rows come from `tests/test_named_arc.py` run on that clone's `build/named_arc` with `-s`.
+The figures below come from `make CELLS=sample_cells.txt JOBS=4` on fcd9c31, 2026-12-21, with the CI sample inv_1, nand2_2, o21ai_1 and buf_8 on the grids refined on the shift (`doc/grid_study.md`). The signoff and named-arc rows come from `.ci/run` on a clean clone of 4c5d7f1 (2026-12-21, `make report SIGNOFF_NAME=sample CELLS=sample_cells.txt` on that clone for the per-cell figures).
 
-Largest fit residual per cell, over all arcs and the four tables:
+Largest law residual per cell, over all arcs and the four tables:
 
-| Cell | Largest residual | Where | Points on a bound | Unconverged |
+| Cell | Largest residual | Where | Points on a bound | Points on the spline |
 |---|---|---|---|---|
-| sg13g2_inv_1 | +0.181 ps (+0.016%) | rise_transition, 2.507 ns, 0.18 pF | 184 of 320 | 0 |
-| sg13g2_nand2_2 | +0.174 ps (+0.016%) | rise_transition, 2.507 ns, 0.36 pF | 407 of 704 | 0 |
+| sg13g2_inv_1 | -0.018 ps (-0.006%) | A to Y cell_rise, 0.174 ns, 64.8 fF | 238 of 400 | 0 of 400 |
+| sg13g2_nand2_2 | -0.017 ps (-0.006%) | A to Y cell_rise, 0.174 ns, 129.6 fF | 468 of 800 | 0 of 800 |
+| sg13g2_o21ai_1 | -0.089 ps (-0.005%) | B1 to Y (A1=1 A2=1) cell_rise, 0.9519 ns, 300 fF | 996 of 1800 | 0 of 1800 |
+| sg13g2_buf_8 | -0.003 ps (-0.000%) | A to X rise_transition, 18.6 ps, 2.4 pF | 135 of 320 | 0 of 320 |
 
-The parameters lie along a flat valley, so a point on a bound says nothing about the quality of its fit. Only the residual and the check at unseen shifts judge it.
+No point of the sample takes the spline, since the law follows every one of its shifts within 0.09 ps. The parameters lie along a flat valley, so a point on a bound says nothing about the quality of its fit. Only the residual and the check at unseen shifts judge it. mux2_1 is the cell whose shifts turn, and `tests/cases/mux2_1_turning_shift.json` holds its turning points for the fit's test.
 
-Shifts and derate factors at 10 years, probability 0.58, K = 30 mV:
+Shifts, forms and derate factors at 10 years, probability 0.58, K = 30 mV:
 
-| Cell | pMOS | Stress probability | Shift (mV) | Derate factor in the window | Whole-table largest ratio |
-|---|---|---|---|---|---|
-| sg13g2_inv_1 | XP0 | 0.42 | 38.106 | 1.1630 (cell_rise, 0.174 ns, 1 fF) | 1.7437 (cell_rise, 2.507 ns, 1 fF) |
-| sg13g2_nand2_2 | XP0, XP1 | 0.42 | 38.106 | 1.1756 (A to Y cell_rise, 0.174 ns, 1 fF) | 2.1579 (A to Y cell_rise, 2.507 ns, 1 fF) |
+| Cell | pMOS and shift (mV) | Arcs and form | Derate factor in the window | Whole-table largest ratio |
+|---|---|---|---|---|
+| sg13g2_inv_1 | XP0 38.106 | A to Y, uniform fit | 1.1624 (cell_rise, 0.174 ns, 1 fF) | 1.7007 (cell_rise, 2.507 ns, 1 fF) |
+| sg13g2_nand2_2 | XP0, XP1 38.106 | both arcs, uniform fit | 1.1737 (A to Y cell_rise, 0.174 ns, 1 fF) | 2.0514 (A to Y cell_rise, 2.507 ns, 1 fF) |
+| sg13g2_o21ai_1 | XP0, XP2 38.106, XP1 35.589 | four arcs mean shift (vbar 36.848 or 38.106 mV, farthest 1.259 mV), B1 to Y (A1=1 A2=1) uniform fit | 1.1287 (B1 to Y (A1=0 A2=1) cell_rise, 0.174 ns, 1 fF) | 1.4039 (the same, 2.507 ns, 1 fF) |
+| sg13g2_buf_8 | XP0 38.106, XP1 40.212 | A to X mean shift (vbar 39.159 mV, farthest 1.053 mV) | 1.1072 (cell_fall, 0.3294 ns, 1 fF) | 1.2595 (cell_fall, 2.507 ns, 1 fF) |
 
-Signoff's arcs check on the sample (`signoff run signoff/sample.toml`, 54 of 54 items passed, SIGNOFF PASS):
+At this condition every multi-group arc of the sample takes the mean-shift form, and o21ai_1 B1 to Y (A1=1 A2=0), where the plain sum missed by -1.23 ps on the last grid, now passes at every grid point (`doc/check.md`).
 
-| Corner | Worst error in % | Largest error in ps |
+signoff's arcs check on the sample passed all 115 of its items, and its liberty check is open only on o21ai_1's aged library, which the check left out. The worst arc error per cell and corner, table minus ngspice over ngspice at the item furthest off:
+
+| Cell | tt | tt_10y_p058_k30 |
 |---|---|---|
-| tt | -2.79% (nand2_2 B to Y cell_rise, between points at 951.9 ps and 35.35 fF) | -12.45 ps (nand2_2 B to Y cell_fall, between points at 1885 ps and 62.4 fF) |
-| tt_10y_p058_k30 | -2.64% (nand2_2 B to Y cell_fall, between points at 951.9 ps and 35.35 fF) | -29.25 ps, -2.31% (nand2_2 A to Y cell_rise, between points at 1885 ps and 288 fF) |
+| sg13g2_inv_1 | -1.12% (A to Y fall delay, between points) | -2.18% (A to Y rise delay, between points, 238.3 ps against 243.6 ps) |
+| sg13g2_nand2_2 | -0.95% (B to Y rise delay, between points) | -2.02% (B to Y fall delay, between points) |
+| sg13g2_o21ai_1 | -1.66% (B1 to Y rise delay, between points) | left out by the check |
+| sg13g2_buf_8 | -0.59% (A to X rise delay, between points) | -0.76% (A to X fall delay, between points) |
 
 ## The named arc
 
@@ -54,25 +62,26 @@ The named-arc test ages sg13g2_nand2_2 at 10 years, probability 0.2 and K = 10 m
 
 | Slew (ns) | STAVE (ps) | ngspice (ps) | Bound (ps) |
 |---|---|---|---|
-| 0.0186 | 25.346 | 25.346 | 2.535 |
-| 0.0576 | 25.639 | 25.641 | 2.564 |
-| 0.0966 | 25.933 | 25.935 | 2.594 |
-| 0.174 | 26.517 | 26.518 | 2.652 |
-| 0.3294 | 27.681 | 27.685 | 2.769 |
-| 0.6408 | 30.020 | 30.019 | 3.002 |
-| 1.263 | 34.710 | 34.717 | 3.472 |
-| 2.5074 | 48.390 | 48.388 | 4.839 |
+| 0.0186 | 25.469 | 25.467 | 2.547 |
+| 0.0576 | 26.019 | 26.019 | 2.602 |
+| 0.0966 | 26.574 | 26.573 | 2.657 |
+| 0.174 | 27.685 | 27.687 | 2.769 |
+| 0.3294 | 30.330 | 30.325 | 3.032 |
+| 0.6408 | 36.840 | 36.837 | 3.684 |
+| 1.263 | 47.690 | 47.690 | 4.769 |
+| 2.5074 | 68.640 | 68.642 | 6.864 |
 
 Each planted fault moves every row past its bound. The table gives STAVE's shift at the fastest and the slowest slew, from signoff's fault logs of the same run.
 
 | Patch | 0.0186 ns | 2.5074 ns |
 |---|---|---|
-| `nmos_shift` | 0.046 ps | 0.980 ps |
-| `flipped_sign` | -23.175 ps | -48.280 ps |
-| `exponent_quarter` | 30.301 ps | 57.560 ps |
-| `probability_complement` | 20.001 ps | 38.400 ps |
+| `nmos_shift` | 0.031 ps | 1.180 ps |
+| `flipped_sign` | -24.112 ps | -66.340 ps |
+| `exponent_quarter` | 30.449 ps | 81.900 ps |
+| `probability_complement` | 20.100 ps | 54.280 ps |
 
 ## Not covered yet
 
-- No multi-group arc is in the sample. The per-group curves are tested on synthetic tables and the group runs are planned for sg13g2_buf_8, but no aged multi-group table has been judged against ngspice.
-- `stave check` does not exist yet, so nothing judges the fit at shifts it never saw except signoff's aged corner and the named arc.
+- A pMOS whose gate stays at 1 through an arc has no curve of its own, though it can move the arc through the charge of a floating node. The design review of this form found o21ai_1 XP0 and mux2_1 XP3 doing so by up to 2 ps at slow slews, so conditions that put such a pMOS far from the others are not followed (`project:review:inactive_pmos`).
+- Between neighbouring conditions on either side of 10 mV from the mean, an aged entry can jump by more than the shift bound (`project:review:form_switch`).
+- Recovery, HCI and per-node probabilities from a VCD are planned for the next release.

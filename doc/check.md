@@ -24,43 +24,52 @@
 
 ## The sample
 
-Both cells pass the fresh library and the model. nand2_2 misses the aged library at three off-grid points, all on transition shifts, so the merge leaves it out of `stave_sg13g2_tt_1p20V_25C_10y_p058_k30` and it stands in `signoff/pending`.
+Every cell of the CI sample passes the fresh library and the model at the unseen shifts. inv_1, nand2_2 and buf_8 pass the aged library. o21ai_1 misses it at one of its 22320 points, so the merge leaves it out of `stave_sg13g2_tt_1p20V_25C_10y_p058_k30` and it stands in `signoff/pending`.
 
 | Cell | Set | Place | Worst total error (ps) | Bound (ps) | Worst shift error (ps) | Bound (ps) |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | unseen shifts | grid | +0.014 | 2.000 | -0.183 | 0.500 |
-| sg13g2_inv_1 | 0 mV | off grid | -4.770 | 6.215 | | |
-| sg13g2_inv_1 | 10 mV | off grid | -4.894 | 6.974 | +0.737 | 0.861 |
-| sg13g2_inv_1 | tt_10y_p058_k30 | grid | +0.191 | 56.224 | +0.192 | 0.535 |
-| sg13g2_inv_1 | tt_10y_p058_k30 | off grid | -5.325 | 6.041 | -1.106 | 1.137 |
-| sg13g2_nand2_2 | unseen shifts | grid | -0.017 | 2.000 | -0.183 | 0.500 |
-| sg13g2_nand2_2 | 0 mV | off grid | -3.096 | 4.428 | | |
-| sg13g2_nand2_2 | 10 mV | off grid | +1.298 | 2.000 | +0.704 | 0.858 |
-| sg13g2_nand2_2 | tt_10y_p058_k30 | grid | -0.025 | 2.000 | +0.185 | 0.500 |
-| sg13g2_nand2_2 | tt_10y_p058_k30 | off grid | +1.321 | 2.000 | **+1.108** | **0.500** |
+| sg13g2_inv_1 | unseen shifts | grid | -0.007 | 2.000 | +0.014 | 0.500 |
+| sg13g2_inv_1 | 0 mV | off grid | -2.689 | 4.084 |  |  |
+| sg13g2_inv_1 | 10 mV | off grid | -2.727 | 4.253 | -0.124 | 0.500 |
+| sg13g2_inv_1 | tt_10y_p058_k30 | grid | -0.006 | 2.000 | -0.015 | 0.967 |
+| sg13g2_inv_1 | tt_10y_p058_k30 | off grid | -2.919 | 4.096 | -0.254 | 0.500 |
+| sg13g2_nand2_2 | unseen shifts | grid | -0.006 | 2.000 | +0.016 | 0.500 |
+| sg13g2_nand2_2 | 0 mV | off grid | -2.842 | 3.637 |  |  |
+| sg13g2_nand2_2 | 10 mV | off grid | -2.908 | 3.868 | -0.145 | 0.500 |
+| sg13g2_nand2_2 | tt_10y_p058_k30 | grid | -0.007 | 2.000 | -0.012 | 0.500 |
+| sg13g2_nand2_2 | tt_10y_p058_k30 | off grid | -3.111 | 4.532 | -0.409 | 0.500 |
+| sg13g2_o21ai_1 | unseen shifts | grid | +0.030 | 5.322 | +0.035 | 0.500 |
+| sg13g2_o21ai_1 | 0 mV | off grid | -4.475 | 5.154 |  |  |
+| sg13g2_o21ai_1 | 10 mV | off grid | -4.564 | 5.099 | -0.120 | 0.503 |
+| sg13g2_o21ai_1 | tt_10y_p058_k30 | grid | -0.022 | 2.636 | -0.041 | 0.547 |
+| sg13g2_o21ai_1 | tt_10y_p058_k30 | off grid | **-6.825** | **6.619** | -0.386 | 0.500 |
+| sg13g2_buf_8 | unseen shifts | grid | +0.002 | 2.208 | -0.005 | 0.500 |
+| sg13g2_buf_8 | 0 mV | off grid | -2.791 | 3.198 |  |  |
+| sg13g2_buf_8 | 10 mV | off grid | -2.803 | 3.217 | -0.150 | 0.500 |
+| sg13g2_buf_8 | tt_10y_p058_k30 | grid | -0.002 | 2.000 | -0.003 | 0.500 |
+| sg13g2_buf_8 | tt_10y_p058_k30 | off grid | -2.831 | 3.276 | -0.338 | 0.500 |
 
-Each figure is the worst of its row by share of its bound, so the total and the shift of one row may come from different points. The three misses are
+Each figure is the worst of its row by share of its bound, so the total and the shift of one row may come from different points. The one miss is B1 to Y (A1=1 A2=1) cell_fall at 2.174 ns and 2.569 fF, the geometric midpoint of the last slew interval and the first load interval, where the aged library reads 125.56 ps against 132.39 ps simulated. The same point reads -6.28 ps at 0 mV, 0.75 of its bound. Ageing shortens this fall by 35 ps, which shrinks the 5% bound more than the interpolation error, so the miss comes from the grid and not from the model. Every grid point and every shift of the cell passes.
 
-| Arc | Table | Slew (ns) | Load (pF) | Simulated shift (ps) | Library shift (ps) | Error (ps) |
-|---|---|---|---|---|---|---|
-| A to Y (B=1) | rise_transition | 0.2394 | 0.03344 | 0.381 | 1.489 | +1.108 |
-| B to Y (A=1) | rise_transition | 0.2394 | 0.03344 | 0.745 | 1.748 | +1.003 |
-| A to Y (B=1) | fall_transition | 1.780 | 0.4648 | 0.749 | 1.271 | +0.521 |
+On the grids of the straight ramp the sample's misses were shifts between grid points (nand2_2 +1.108 ps against 0.500 ps) and the plain sum of o21ai_1's groups (-1.233 ps against 0.641 ps at 1.263 ns and 1 fF). Both are gone on the grids refined on the shift and with the mean-shift form. The largest aged shift error off the grid is now nand2_2's -0.409 ps against 0.500 ps.
 
-The model is not at fault there. At the grid points of the same condition the worst shift error of nand2_2 is 0.185 ps. The misses come from the shape of the shift between grid points, which bilinear interpolation cannot follow. Runs at half and a quarter of the time step moved the first point's simulated shift by less than 0.003 ps.
+## mux2_1 at --prob S=0
 
-## Why transition shifts bend between points
+`stave age --cells <mux2_1> --prob A0=0.58,A1=0.58,S=0 --k-mv 30` ages mux2_1 with S held at 0. XP3, whose gate Sb then stays at 1, takes 0 mV, XP0 and XP1 take 44.034 mV, and the others 33.0 to 40.2 mV. The two arcs under S = 0 take the mean-shift form (farthest group 5.9 and 3.3 mV from the mean), since XP3 is not active in them, and the four arcs where XP3 is active take the plain sum. `stave check` then judged that condition at every grid point and the 3 x 3 off-grid points of each arc.
 
-The input is a straight ramp whose slope stops at once. Where the output's far slew threshold is crossed near the end of the ramp, the transition and its shift turn sharply along a line of the slew and load plane. `python3 studies/ramp_end.py`, run at 7f4695e, sweeps nand2_2 A to Y at 1.574 ns and 50 mV. The rise_transition shift falls from 7.49 ps at 100 fF to 3.65 ps at 210 fF, where the 80% crossing comes 91 ps before the ramp ends, and from 250 fF on, where it comes after, the shift climbs by 0.21 to 0.24 ps per fF to 28.16 ps at 340 fF.
+| Arc | Form | Worst shift error (ps) | Bound (ps) | At |
+|---|---|---|---|---|
+| A1 to X (A0=0 S=1) | plain sum | +1.444 | 0.500 | fall_transition, 2.507 ns, 1 fF |
+| A0 to X (A1=0 S=0) | mean shift | +0.983 | 0.827 | fall_transition, 2.507 ns, 3.8 fF |
 
-A turn this sharp only about halves its interpolation error for each halving of the interval, where a smooth bend would quarter it. `stave study grid` now measures the shift surface at 50 mV on its lattice beside the fresh surface and reports it, but refines only on the fresh surface. In the grid study run of `doc/grid_study.md` the shift surface misses its bound between the points of the committed grids, as that note gives in figures. The finding stands in `signoff/pending` as `project:grid:shift_surface`.
+12 of its 1896 points miss. The ten worst are fall_transition of these two arcs at slews of 0.64 ns and above into loads up to 12.2 fF, where the shift turns. The plain sum misses by more than the mean-shift form here, unlike the case that led to the switch. The miss stays listed in `signoff/pending` as `project:ageing:mux2_1_prob_s0`, and the design review of the form (`doc/design_review.rst`) traces such misses to a pMOS whose gate stays at 1 and that has no curve of its own. The run was the check of xnor2_1 and mux2_1 in `doc/full_run.md`, on de0dcbe, 2026-12-21.
 
 ## The run
 
 | Item | Value |
 |---|---|
-| Command | `stave check` on the sample build of `make sample` (`sample_cells.txt`, tt, condition 10 years, p = 0.58, K = 30 mV) |
-| Decks | 27: 15 at the unseen shifts, 6 off-grid at 0 and 10 mV, 6 at the condition |
-| Commit | 7f4695e |
-| Date | 2026-12-20 |
-| Wall time | 2 min 28 s on 6 workers for the first run of the check's 27 decks, on 56ee18e with the check's code not yet committed; later runs at 7f4695e read the same decks from the cache and gave the same figures |
+| Command | `make CELLS=sample_cells.txt JOBS=4`, whose check is `stave check --cells sample_cells.txt --corner tt --jobs 4` on the condition 10 years, p = 0.58, K = 30 mV |
+| Decks | 81 for the check: the unseen shifts, the off-grid points at 0 and 10 mV and the condition |
+| Commit | fcd9c31 |
+| Date | 2026-12-21 |
+| Wall time | 53 min 11 s for the whole `make` on four workers, with a run of xnor2_1 and mux2_1 on the other four |

@@ -1,57 +1,57 @@
 # Full run at tt
 
-`make` runs the cells of `cells.txt` through sim, fit, age and check at the typical corner and merges the cells that passed into the fresh library `stave_sg13g2_tt_1p20V_25C` and the aged library `stave_sg13g2_tt_1p20V_25C_10y_p058_k30` (10 years, static probability 0.58 at every input, K = 30 mV). `signoff run signoff/stave.toml` then simulates both libraries again, and `make report` puts signoff's figures and those of `stave check` side by side in `build/report.md`. This note gives the figures of the last such run. It was made on the straight input ramp with each cell's settling window, before the decks took the driver edge (`doc/driver_study.md`), and has not been made again since.
+`make` runs the cells of `cells.txt` through sim, fit, age and check at the typical corner and merges the cells that passed into the fresh library `stave_sg13g2_tt_1p20V_25C` and the aged library `stave_sg13g2_tt_1p20V_25C_10y_p058_k30` (10 years, static probability 0.58 at every input, K = 30 mV). This note gives the figures of the last such run, on the driver edge, with the spline and the mean-shift form of several groups, and with the grids of the four CI sample cells refined on the shift.
 
 ## Cells
 
-| Cell | Arcs | Grid | Settling | Fresh library | Aged library |
+| Cell | Arcs | Grid | Points on the spline | Fresh library | Aged library |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 8 x 10 | rule | in | in |
-| sg13g2_nand2_2 | 2 | 8 x 11 | rule | in | left out |
-| sg13g2_o21ai_1 | 5 | 8 x 10 | 34 kohm | in | left out |
-| sg13g2_buf_8 | 1 | 7 x 8 | 2 kohm | in | in |
-| sg13g2_xnor2_1 | 4 | 8 x 9 | 29 kohm | in | left out |
-| sg13g2_mux2_1 | 6 | 7 x 10 | 24 kohm | in | left out |
+| sg13g2_inv_1 | 1 | 10 x 10 | 0 of 400 | in | in |
+| sg13g2_nand2_2 | 2 | 10 x 10 | 0 of 800 | in | in |
+| sg13g2_o21ai_1 | 5 | 10 x 9 | 0 of 1800 | in | left out |
+| sg13g2_buf_8 | 1 | 8 x 10 | 0 of 320 | in | in |
+| sg13g2_xnor2_1 | 4 | 8 x 9 | 0 of 1152 | in | left out |
+| sg13g2_mux2_1 | 6 | 7 x 10 | 10 of 1680 | in | left out |
 
-sg13g2_a221oi_1 is not in `cells.txt`. Its 21 arcs need the longest settling of the seven cells (`doc/settling_study.md`), and its first between-point round was stopped for its cost, so it keeps the kit grid and stands in `signoff/pending` until a run of its own.
+The grids of xnor2_1 and mux2_1 are still the ones refined on the fresh surface alone on the straight ramp (`doc/grid_study.md`). mux2_1's ten spline points are fall_transition at slow slews and light loads of A0 to X (A1=0 S=0) and A1 to X (A0=0 S=1), where the shift rises to about 2 ps at 20 mV and falls back below zero at 50 mV. sg13g2_a221oi_1 is not in `cells.txt` and stands in `signoff/pending` until a run of its own.
 
 ## Figures
 
-Errors are table minus ngspice. The check columns give the error, its bound and the share of the bound used.
+Errors are table minus ngspice, or predicted minus simulated for the check. The check columns give the worst point of each kind by share of its bound, over every point `stave check` judged in the cell: the 0 mV off-grid points for the fresh library, and the unseen shifts, the 10 mV off-grid points and the condition for the aged one.
 
-| Cell | Kit median error, tt | signoff worst arc, tt | signoff worst arc, aged | check worst total, tt | check worst total, aged | check worst shift, aged |
-|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 5.94% | -2.40%, slew A-Y fall between points | -2.46%, slew A-Y rise between points | -4.77 of 6.21 ps (0.77) | -5.33 of 6.04 ps (0.88) | -1.11 of 1.14 ps (0.97) |
-| sg13g2_nand2_2 | 5.97% | -2.79%, delay B-Y rise between points | left out | -3.10 of 4.43 ps (0.70) | +1.32 of 2.00 ps (0.66) | +1.11 of 0.50 ps (2.22), miss |
-| sg13g2_o21ai_1 | 4.44% | -3.90%, slew B1-Y (A1=1 A2=0) rise | left out | +1.59 of 2.00 ps (0.80) | -5.14 of 5.83 ps (0.88) | -1.10 of 0.91 ps (1.21), miss |
-| sg13g2_buf_8 | 5.62% | -1.81%, delay A-X fall between points | -1.06%, delay A-X fall between points | -4.57 of 6.27 ps (0.73) | -4.67 of 6.36 ps (0.73) | +0.39 of 0.50 ps (0.77) |
-| sg13g2_xnor2_1 | 1.58% | -2.69%, delay B-Y (A=1) fall between points | left out | -8.81 of 11.33 ps (0.78) | -9.39 of 10.31 ps (0.91) | -1.18 of 0.80 ps (1.48), miss |
-| sg13g2_mux2_1 | 1.85% | -3.26%, slew A1-X (A0=0 S=1) fall between points | left out | -1.95 of 4.24 ps (0.46) | -1.45 of 2.90 ps (0.50) | +1.30 of 0.50 ps (2.61), miss |
+| Cell | Kit median error, tt | check worst total, tt | check worst total, aged | check worst shift, aged |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 3.58% | -2.69 of 4.08 ps (0.66) | -2.92 of 4.10 ps (0.71) | -0.25 of 0.50 ps (0.51) |
+| sg13g2_nand2_2 | 2.94% | -2.84 of 3.64 ps (0.78) | -2.91 of 3.87 ps (0.75) | -0.41 of 0.50 ps (0.82) |
+| sg13g2_o21ai_1 | 3.57% | -4.47 of 5.15 ps (0.87) | **-6.83 of 6.62 ps (1.03), miss** | -0.39 of 0.50 ps (0.77) |
+| sg13g2_buf_8 | 6.32% | -2.79 of 3.20 ps (0.87) | -2.80 of 3.22 ps (0.87) | -0.34 of 0.50 ps (0.68) |
+| sg13g2_xnor2_1 | not run | -8.36 of 11.09 ps (0.75) | -8.97 of 10.18 ps (0.88) | **-1.07 of 0.74 ps (1.45), miss** |
+| sg13g2_mux2_1 | not run | -2.52 of 4.55 ps (0.55) | -2.67 of 4.52 ps (0.59) | **-0.75 of 0.50 ps (1.50), miss** |
 
-Over all 5680 rows of the fresh library the kit median error is 2.85%, the same figure signoff gives as `kit_median_error_tt_plain_pct`. signoff passes every one of its 182 arc items.
+The kit median error and signoff's arc figures of the four sample cells come from signoff's run in `.ci/run` on 4c5d7f1, where all 115 arc items pass, with the worst arc error per cell and corner in `doc/ageing.md`. Over the sample's 3320 rows the kit median error is 3.61%. `signoff run signoff/stave.toml` was not run on the six-cell library of this run, so xnor2_1 and mux2_1 have no signoff figures here.
 
-- The kit median error is the median over the cell's rows of signoff's reference table of |ours - kit| / kit, at tt only, since the kit has no aged tables.
-- signoff's worst arc error is the table value minus the slowest side state's ngspice value at the item furthest off, over the grid and between-point items of its arcs check.
-- The check errors are the worst of each kind over every point that `stave check` judged in the cell: unseen shifts, off-grid points and the aged condition for the aged library, the 0 mV off-grid points for the fresh one. The bounds are 5% or 2 ps on the total and 10% or 0.5 ps on the shift.
+o21ai_1 misses at one off-grid point of the condition, B1 to Y (A1=1 A2=1) cell_fall at 2.174 ns and 2.569 fF, through interpolation of a fall that ageing shortens by 35 ps (`doc/check.md`). Every one of its grid points and shifts passes, and so does the arc B1 to Y (A1=1 A2=0) that missed with the plain sum. xnor2_1 and mux2_1 miss by their shift between grid points, two points each, on the grids that are not yet refined on the shift: xnor2_1 A to Y (B=0) cell_fall at 1.78 ns and 30.21 fF, and mux2_1 A1 to X (A0=0 S=1) fall_transition at 1.78 ns and 1.95 fF. At every grid point both pass, and mux2_1's fall_transition at 2.507 ns and 1 fF, which missed by +1.30 ps on the straight ramp, now reads -0.11 ps at most against its bound, since its turning shift takes the spline. Each left-out cell stands in `signoff/pending` under `project:check:<corner>/<cell>` with its measured error, and under signoff's own `stave:liberty:<cell>/<corner>/present`.
 
-nand2_2, o21ai_1 and xnor2_1 miss by their shift between grid points, where the transition and delay shifts turn sharply as the output's far threshold nears the end of the input ramp (`doc/grid_study.md`, the shift surface). mux2_1 misses on the grid itself. Its fall_transition shift at 2.507 ns and 1 fF is +1.30 ps off at the condition and -0.62 ps off at the unseen 15 mV, so the fitted model does not follow that entry's shift. Each left-out cell stands in `signoff/pending` under `project:check:<corner>/<cell>` with its measured error, and under signoff's own `stave:liberty:<cell>/<corner>/present`.
+## Forms of several groups
 
-## Derate factors
-
-The derate SDC gives each cell the largest aged-to-fresh delay ratio inside the window of the first four slews and loads, and `stave age` reports the whole-table ratio beside it.
+At the condition every multi-group arc of the six cells takes the mean-shift form. The groups lie within 3.42 mV of their mean (xnor2_1 A to Y (B=0) and B to Y (A=0)), so no arc reaches the 10 mV switch.
 
 | Cell | Derate | Whole table | Where the whole-table ratio lies |
 |---|---|---|---|
-| sg13g2_inv_1 | 1.1630 | 1.7437 | Y_A cell_rise, 2.507 ns, 1 fF |
-| sg13g2_nand2_2 | 1.1756 | 2.1579 | Y_A_B1 cell_rise, 2.507 ns, 1 fF |
-| sg13g2_o21ai_1 | 1.1266 | 1.4170 | Y_B1_A10_A21 cell_rise, 2.507 ns, 1 fF |
-| sg13g2_buf_8 | 1.1037 | 1.2678 | X_A cell_fall, 2.507 ns, 1 fF |
-| sg13g2_xnor2_1 | 1.1099 | 1.3606 | Y_A_B0 cell_rise, 2.507 ns, 1 fF |
-| sg13g2_mux2_1 | 1.0991 | 1.2542 | X_S_A01_A10 cell_rise, 2.507 ns, 1 fF |
+| sg13g2_inv_1 | 1.1624 | 1.7007 | Y_A cell_rise, 2.507 ns, 1 fF |
+| sg13g2_nand2_2 | 1.1737 | 2.0514 | Y_A_B1 cell_rise, 2.507 ns, 1 fF |
+| sg13g2_o21ai_1 | 1.1287 | 1.4039 | Y_B1_A10_A21 cell_rise, 2.507 ns, 1 fF |
+| sg13g2_buf_8 | 1.1072 | 1.2595 | X_A cell_fall, 2.507 ns, 1 fF |
+| sg13g2_xnor2_1 | 1.1192 | 1.3499 | Y_A_B0 cell_rise, 2.507 ns, 1 fF |
+| sg13g2_mux2_1 | 1.1074 | 1.2428 | X_S_A01_A10 cell_rise, 2.507 ns, 1 fF |
 
-The SDC is written for every cell aged, including those the check then leaves out of the aged library.
+The table gives the derate SDC's factor per cell, the largest aged-to-fresh delay ratio inside the window of the first four slews and loads, and the whole-table ratio that `stave age` reports beside it. The SDC is written for every cell aged, including those the check then leaves out of the aged library.
 
-## buf_8 at slow slews
+## A new condition
+
+A new condition costs `stave age` and nothing else before the check. On the four sample cells `stave age --prob 0.3` took 1.95 s with the kit header read from its cache, and the check's 27 decks of that condition (`stave check --sets aged --jobs 3`) took 5 min 37 s, so ageing a condition costs 0.0058 of simulating it directly. The check of that condition found the same single o21ai_1 miss as at 0.58 (-6.87 ps against 6.47 ps at the same point). Both ran on fcd9c31 with the sim and fit records of the sample run below, on 2026-12-21, while the check of xnor2_1 and mux2_1 ran on five other workers. We did not time the six cells this way.
+
+## buf_8 at slow slews, on the straight ramp
 
 At the fast end of the slew axis buf_8's rise ages as expected, and more at probability 0.8 than at 0.2, since the output pMOS XP1 is stressed while A = 1. At the slow end the aged rise is faster than the fresh one at both probabilities. The input pMOS XP0 fights the input nMOS less on a slow rising A, so the inner node falls sooner, and that gain outweighs the slower XP1. `python3 studies/buf8_slow_rise.py` runs the two ends directly with the shifts of both probabilities.
 
@@ -62,21 +62,22 @@ At the fast end of the slew axis buf_8's rise ages as expected, and more at prob
 | 2.507 | 1 | 332.03 | -27.180 | -37.448 |
 | 2.507 | 187.2 | 458.30 | -20.904 | -31.848 |
 
-The table comes from `python3 studies/buf8_slow_rise.py` as committed with this note, 2026-12-20, with buf_8's own settling. The specification's order (less ageing at 0.2) holds at every entry, and `tests/test_built.py` tests it on the CI sample. An aged buf_8 can thus be faster than a fresh one, which matters wherever a hold check takes the aged library as the slow one.
+The table comes from `python3 studies/buf8_slow_rise.py` as committed with the earlier full run, 2026-12-20, on the straight ramp with buf_8's own settling, and was not run again on the driver edge. The specification's order (less ageing at 0.2) holds at every entry, and `tests/test_built.py` tests it on the CI sample. An aged buf_8 can thus be faster than a fresh one, which matters wherever a hold check takes the aged library as the slow one.
 
 ## CI sample
 
-The CI sample is inv_1, nand2_2, o21ai_1 and buf_8 on the driver edge. Its grids hold 80, 88, 80 and 72 points a deck. The sample sim runs 65 decks (o21ai_1 41 of them, with its group runs) and its check 81.
+The CI sample is inv_1, nand2_2, o21ai_1 and buf_8 on the driver edge. On the grids refined on the shift they hold 100, 100, 90 and 80 points a deck, 92.5 on average, against 80, 88, 80 and 72 before. The sample sim runs 65 decks (o21ai_1 41 of them, with its group runs) and its check 81.
 
 | Run | Cores | Wall time | Of which |
 |---|---|---|---|
+| `.ci/run` on a fresh clone of 4c5d7f1, on the grids refined on the shift, while a check of xnor2_1 and mux2_1 ran on five workers | 8 | 44 min 43 s | unit tests 3 min 39 s |
 | `.ci/run` on a fresh clone of c4d7a72, nothing else running | 8 | 28 min 51 s | unit tests 2 min 50 s, probes 10 s, sample sim 65 decks 7 min 31 s, sample check 81 decks 7 min 16 s, the four faults 4 min 54 s |
 | `.ci/run` on a fresh clone of cc7d082, `taskset -c 6,7`, nothing else running | 2 | 83 min 18 s | unit tests 3 min 4 s, probes 31 s, sample sim 65 decks 33 min 35 s, sample check 81 decks 28 min 0 s, the four faults 7 min 11 s |
 | `.ci/run` on a fresh clone of 040d67f, `taskset -c 4-7` while a study ran on other cores, stopped by a pending row that named a cell that then passed | 4 | 34 min 26 s up to the stop | sample sim 65 decks 14 min 42 s |
 | `.ci/run` on a fresh clone of b53407a, on the straight ramp with inv_1, nand2_2 and buf_8, `taskset -c 6,7` while `make` ran on all eight cores | 2 | 20 min 55 s | unit tests 1 min 54 s, sample sim 24 decks 7 min 40 s, sample check 36 decks 4 min 38 s, the four faults 3 min 9 s |
 | `.ci/run` on a fresh clone of 600e0b2, on the straight ramp with the same three cells, nothing else running | 8 | 10 min 25 s | unit tests 1 min 37 s, sample sim 24 decks 1 min 24 s, sample check 36 decks 1 min 41 s, the four faults 3 min 2 s |
 
-Both runs on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. The eight-core run used 135 core-minutes, against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores, and the two-core run took 83 minutes against the 60-minute limit. That miss stands in `signoff/pending` as `project:budget:ci_two_cores`.
+Every run on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. The eight-core run used 135 core-minutes, against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores, and the two-core run took 83 minutes against the 60-minute limit. That miss stands in `signoff/pending` as `project:budget:ci_two_cores`.
 
 | Cell | Kit median error, straight ramp (full run above) | Kit median error, driver edge (CI sample) |
 |---|---|---|
@@ -91,12 +92,10 @@ Over all 2912 rows of the sample the kit median error is 3.94% on the driver edg
 
 | Item | Value |
 |---|---|
-| Commands | `make JOBS=8`, `signoff run signoff/stave.toml`, `make report` |
-| Commit | the code, grids and settling as committed in 88da557 |
-| Date | 2026-12-20 |
-| Machine | 8 cores, `STAVE_CACHE` shared with the studies of the same day |
-| Wall time | 24 min 39 s for the last `make`, which ran mux2_1 again on its refined grid and took every other deck from the cache |
+| Commands | `make CELLS=sample_cells.txt JOBS=4`, and beside it `make CELLS=<xnor2_1 and mux2_1> JOBS=4 BUILD=<own folder>` whose check ran as `stave check --jobs 5` after its sim, fit and age; then `make JOBS=3 CELLS=cells.txt age` and `make JOBS=8 lib verdicts` with every deck from the shared cache |
+| Commit | fcd9c31 for the sample cells and de0dcbe for xnor2_1 and mux2_1, which differ only in the sample cells' grids, with the code unchanged to 4c5d7f1 |
+| Date | 2026-12-21 |
+| Machine | 8 cores, one `STAVE_CACHE` shared by all runs, with `.ci/run` on 4c5d7f1 and a design review beside them for part of the time |
+| Wall time | 53 min 11 s for the sample cells on four workers; about 2 h 4 min for the sim, fit and age of xnor2_1 and mux2_1 on four workers and 54 min 28 s for their check on five, both the condition of 0.58 and mux2_1 at S = 0; 7 min 2 s for the six cells' fit and age from the cache |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
-| signoff | 1.6c, SIGNOFF OPEN, with every open item in `signoff/pending` |
-
-The six cells came through in four passes of `make JOBS=8`, each reusing the cache of the ones before. The first was stopped during sim to lower buf_8's settling and the second to raise mux2_1's (`doc/settling_study.md`). The third ran to the end in 31 min 30 s, with the CI run above on two of the cores for its last 14 minutes. The fourth ran mux2_1 again on its refined grid. Decks that a pass did not change came from the cache.
+| signoff | not run on the six-cell library; 1.6c on the CI sample, SIGNOFF OPEN with every open item in `signoff/pending` |
