@@ -2,7 +2,7 @@
 
 STAVE writes Liberty timing for IHP sg13g2_stdcell cells from our own ngspice runs on the kit's transistor netlists, and grows it into NBTI-aged libraries. It is meant for sign-off engineers who will not trust an aged library that nobody simulated. Every table value comes from a deck in `decks/` that STAVE runs; no value of the kit's Liberty enters our libraries. The design is described in the architecture note that the project was started from, and the project's own table of its design review is in `doc/design_review.rst`.
 
-Today STAVE characterises six of the specification's cells at the typical corner (tt, 1.20 V, 25 C): sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_mux2_1 (`cells.txt`). It writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts and at two shifts of each stress group alone, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. A cell that misses its bound is left out of the library it missed in and stands in `signoff/pending` with its measured error. In the last full run, on the driver edge, all six cells passed into the fresh library, and inv_1, nand2_2 and buf_8 into the aged one. o21ai_1 misses its total bound at one point between grid points, and xnor2_1 and mux2_1 their shift bound at two each, and each stands in `signoff/pending` with its measured error (`doc/full_run.md`). signoff was run on the CI sample of that run and not on the six-cell library. The CI sample is inv_1, nand2_2, o21ai_1 and buf_8. sg13g2_a221oi_1, the slow and fast corners and the path check are not built yet, and each stands in `signoff/pending` with its reason.
+Today STAVE characterises six of the specification's cells at the typical corner (tt, 1.20 V, 25 C): sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_mux2_1 (`cells.txt`). It writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts and at two shifts of each stress group alone, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. A cell that misses its bound is left out of the library it missed in and stands in `signoff/pending` with its measured error. In the last full run, on the driver edge, all six cells passed into the fresh library, and inv_1, nand2_2 and buf_8 into the aged one. o21ai_1 misses its total bound at one point between grid points, and xnor2_1 and mux2_1 their shift bound at two each, and each stands in `signoff/pending` with its measured error, so signoff of the full library ends in SIGNOFF OPEN with all 200 of its arc items passed (`doc/full_run.md`). The CI sample is inv_1, nand2_2, o21ai_1 and buf_8. sg13g2_a221oi_1, the slow and fast corners and the path check are not built yet, and each stands in `signoff/pending` with its reason.
 
 ## Commands
 

@@ -25,14 +25,14 @@ Errors are table minus ngspice, or predicted minus simulated for the check. The 
 | sg13g2_nand2_2 | 2.94% | -2.84 of 3.64 ps (0.78) | -2.91 of 3.87 ps (0.75) | -0.41 of 0.50 ps (0.82) |
 | sg13g2_o21ai_1 | 3.57% | -4.47 of 5.15 ps (0.87) | **-6.83 of 6.62 ps (1.03), miss** | -0.39 of 0.50 ps (0.77) |
 | sg13g2_buf_8 | 6.32% | -2.79 of 3.20 ps (0.87) | -2.80 of 3.22 ps (0.87) | -0.34 of 0.50 ps (0.68) |
-| sg13g2_xnor2_1 | not run | -8.36 of 11.09 ps (0.75) | -8.97 of 10.18 ps (0.88) | **-1.07 of 0.74 ps (1.45), miss** |
-| sg13g2_mux2_1 | not run | -2.52 of 4.55 ps (0.55) | -2.67 of 4.52 ps (0.59) | **-0.75 of 0.50 ps (1.50), miss** |
+| sg13g2_xnor2_1 | 1.33% | -8.36 of 11.09 ps (0.75) | -8.97 of 10.18 ps (0.88) | **-1.07 of 0.74 ps (1.45), miss** |
+| sg13g2_mux2_1 | 1.52% | -2.52 of 4.55 ps (0.55) | -2.67 of 4.52 ps (0.59) | **-0.75 of 0.50 ps (1.50), miss** |
 
-The kit median error and signoff's arc figures of the four sample cells come from signoff's run in `.ci/run` on 4c5d7f1, where all 115 arc items pass, with the worst arc error per cell and corner in `doc/ageing.md`. Over the sample's 3320 rows the kit median error is 3.61%. `signoff run signoff/stave.toml` was not run on the six-cell library of this run, so xnor2_1 and mux2_1 have no signoff figures here.
+`signoff run signoff/stave.toml` on the six-cell library ends in SIGNOFF OPEN. Its arcs check passes all 200 items, and its liberty check is open only on the listed items: the three cells left out of the aged library, a221oi_1, and the ss and ff corners. Over the library's 6152 rows the kit median error is 2.315%, signoff's `kit_median_error_tt_plain_pct`. The worst fresh arc errors of xnor2_1 and mux2_1 are -1.48% (B to Y rise delay, between points) and -1.77% (A0 to X rise delay, between points). The figures of the four sample cells above come from signoff's run in `.ci/run` on 4c5d7f1, with the worst arc error per cell and corner in `doc/ageing.md`. `make report` puts both sets of figures beside the check's in `build/report.md`.
 
-o21ai_1 misses at one off-grid point of the condition, B1 to Y (A1=1 A2=1) cell_fall at 2.174 ns and 2.569 fF, through interpolation of a fall that ageing shortens by 35 ps (`doc/check.md`). Every one of its grid points and shifts passes, and so does the arc B1 to Y (A1=1 A2=0) that missed with the plain sum. xnor2_1 and mux2_1 miss by their shift between grid points, two points each, on the grids that are not yet refined on the shift: xnor2_1 A to Y (B=0) cell_fall at 1.78 ns and 30.21 fF, and mux2_1 A1 to X (A0=0 S=1) fall_transition at 1.78 ns and 1.95 fF. At every grid point both pass, and mux2_1's fall_transition at 2.507 ns and 1 fF, which missed by +1.30 ps on the straight ramp, now reads -0.11 ps at most against its bound, since its turning shift takes the spline. Each left-out cell stands in `signoff/pending` under `project:check:<corner>/<cell>` with its measured error, and under signoff's own `stave:liberty:<cell>/<corner>/present`.
+o21ai_1 misses at one off-grid point of the condition, B1 to Y (A1=1 A2=1) cell_fall at 2.174 ns and 2.569 fF, through interpolation of a fall that ageing shortens by 35 ps (`doc/check.md`). Every one of its grid points and shifts passes, and so does the arc B1 to Y (A1=1 A2=0) that missed with the plain sum. xnor2_1 and mux2_1 miss by their shift between grid points, two points each, on the grids that are not yet refined on the shift: xnor2_1 A to Y (B=0) cell_fall at 1.78 ns and 30.21 fF, and mux2_1 A1 to X (A0=0 S=1) fall_transition at 1.78 ns and 1.95 fF. At every grid point both pass, and mux2_1's fall_transition at 2.507 ns and 1 fF, which missed by +1.30 ps on the straight ramp, is now within 0.112 ps, the worst of all its grid points, since its turning shift takes the spline. Each left-out cell stands in `signoff/pending` under `project:check:<corner>/<cell>` with its measured error, and under signoff's own `stave:liberty:<cell>/<corner>/present`.
 
-## Forms of several groups
+## Forms and derate factors
 
 At the condition every multi-group arc of the six cells takes the mean-shift form. The groups lie within 3.42 mV of their mean (xnor2_1 A to Y (B=0) and B to Y (A=0)), so no arc reaches the 10 mV switch.
 
@@ -98,4 +98,4 @@ Over all 2912 rows of the sample the kit median error is 3.94% on the driver edg
 | Machine | 8 cores, one `STAVE_CACHE` shared by all runs, with `.ci/run` on 4c5d7f1 and a design review beside them for part of the time |
 | Wall time | 53 min 11 s for the sample cells on four workers; about 2 h 4 min for the sim, fit and age of xnor2_1 and mux2_1 on four workers and 54 min 28 s for their check on five, both the condition of 0.58 and mux2_1 at S = 0; 7 min 2 s for the six cells' fit and age from the cache |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
-| signoff | not run on the six-cell library; 1.6c on the CI sample, SIGNOFF OPEN with every open item in `signoff/pending` |
+| signoff | 1.6c, `signoff run signoff/stave.toml` on 51e1e34 after the last `make`, SIGNOFF OPEN with every open item in `signoff/pending` |
