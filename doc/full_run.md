@@ -49,7 +49,7 @@ The table gives the derate SDC's factor per cell, the largest aged-to-fresh dela
 
 ## A new condition
 
-A new condition costs `stave age` and nothing else before the check. On the four sample cells `stave age --prob 0.3` took 1.95 s with the kit header read from its cache, and the check's 27 decks of that condition (`stave check --sets aged --jobs 3`) took 5 min 37 s, so ageing a condition costs 0.0058 of simulating it directly. The check of that condition found the same single o21ai_1 miss as at 0.58 (-6.87 ps against 6.47 ps at the same point). Both ran on fcd9c31 with the sim and fit records of the sample run below, on 2026-12-21, while the check of xnor2_1 and mux2_1 ran on five other workers. We did not time the six cells this way.
+A new condition costs `stave age` and nothing else before the check. On the six cells `stave age --prob 0.3` took 1.69 s with the kit header read from its cache and no plots. The check's decks of that condition alone (`stave check --sets aged --jobs 8`, 38 probes and 57 decks from an empty deck cache) took 10 min 55 s, so ageing a condition costs 0.0026 of simulating it directly. That check found the same three cells missing at the same points as at 0.58. An earlier run of the same pair on the four sample cells gave 1.95 s against 5 min 37 s on three workers, a ratio of 0.0058. Both ran on the sim and fit records of this run with the code of 4c5d7f1, on 2026-12-21.
 
 ## buf_8 at slow slews, on the straight ramp
 
