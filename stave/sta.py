@@ -3,8 +3,10 @@ import datetime
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from typing import NamedTuple
 from pathlib import Path
@@ -107,17 +109,8 @@ def map_design(verilog: Path, mapping_liberty: Path, timed_liberties: list[Path]
         raise MappingError(f"{MAP_SCRIPT.name} needs field {error}") from error
     write_atomic(folder / "map.ys", script)
 
-    # ABC caches each converted library under TMPDIR by path and modification time
-    # alone. Each mapping gets its own TMPDIR, so that a library rebuilt in place is
-    # never read stale
-    environment = dict(os.environ, TMPDIR=str((folder / "tmp").resolve()))
-    (folder / "tmp").mkdir(exist_ok=True)
     log = folder / "yosys.log"
-    try:
-        run = subprocess.run(["yosys", "-q", "-l", log.name, "-s", "map.ys"], cwd=folder, env=environment,
-                             capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise MappingError("yosys is not on PATH") from error
+    run = run_yosys(["-q", "-l", log.name, "-s", "map.ys"], folder)
     text = log.read_text() if log.is_file() else ""
     errors = [line for line in (text + run.stderr).splitlines() if "ERROR" in line]
     if run.returncode != 0 or errors:
@@ -133,6 +126,42 @@ def map_design(verilog: Path, mapping_liberty: Path, timed_liberties: list[Path]
         if missing:
             raise MappingError(f"{netlist} uses {', '.join(missing)}, missing from timed library {path}")
     return netlist
+
+
+# YOSYS RUNS
+
+# ABC echoes "source <TMPDIR>/yosys-abc-XXXXXX/abc.script" back to Yosys, and where
+# TERM is unset its readline wraps an echo past 80 columns, so the word "source"
+# never arrives and Yosys waits for it forever. Here a TMPDIR of 35 characters
+# passed and one of 40 hung, so every run takes a fresh folder of at most 30.
+LONGEST_TEMPORARY = 30
+
+
+# mkdtemp adds eight characters to its prefix
+def short_temporary_folder() -> Path:
+    for base in dict.fromkeys([tempfile.gettempdir(), "/tmp"]):
+        if len(os.path.join(base, "ys")) + 8 > LONGEST_TEMPORARY or not os.access(base, os.W_OK | os.X_OK):
+            continue
+        folder = Path(tempfile.mkdtemp(prefix="ys", dir=base))
+        if len(str(folder)) <= LONGEST_TEMPORARY:
+            return folder
+        shutil.rmtree(folder, ignore_errors=True)
+    raise MappingError(f"no writable temporary folder gives a path of {LONGEST_TEMPORARY} characters or fewer, "
+                       f"which ABC needs; set TMPDIR to a short folder such as /tmp")
+
+
+# ABC also caches each converted library under TMPDIR by path and modification time
+# alone, so a folder of its own for every run keeps a library rebuilt in place from
+# being read stale
+def run_yosys(arguments: list[str], folder: Path) -> subprocess.CompletedProcess:
+    temporary = short_temporary_folder()
+    try:
+        return subprocess.run(["yosys", *arguments], cwd=folder, env=dict(os.environ, TMPDIR=str(temporary)),
+                              capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise MappingError("yosys is not on PATH") from error
+    finally:
+        shutil.rmtree(temporary, ignore_errors=True)
 
 
 def map_with_each(verilog: Path, liberties: list[Path], folder: Path) -> dict[Path, Path]:

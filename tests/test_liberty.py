@@ -13,6 +13,7 @@ from stave.kit_liberty import (KitLibertyError, kit_liberty_path,
                                read_kit_liberty)
 from stave.liberty import cell_fragment, fresh_tables, library_header
 from stave.merge import MergeError, main, merge
+from stave.sta import run_yosys
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -384,8 +385,7 @@ def test_opensta_delay_at_grid_point(merged, kit, tmp_path):
 
 
 def test_yosys_reads_library(merged):
-    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {merged}"],
-                         capture_output=True, text=True, timeout=120)
+    run = run_yosys(["-p", f"read_liberty -lib {merged}"], merged.parent)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "ERROR" not in output and "warning" not in output.lower(), output
@@ -416,8 +416,7 @@ def test_opensta_reads_the_driver_waveform_quietly(one_cell, tmp_path):
 
 
 def test_yosys_reads_the_driver_waveform_quietly(one_cell):
-    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {one_cell}"],
-                         capture_output=True, text=True, timeout=120)
+    run = run_yosys(["-p", f"read_liberty -lib {one_cell}"], one_cell.parent)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "error" not in output.lower() and "warning" not in output.lower(), output

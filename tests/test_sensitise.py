@@ -1,7 +1,6 @@
 import itertools
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ from stave.sensitise import (
     FunctionError, LibraryError, NetlistError, SensitisationError, compile_function, read_functions, read_netlist,
     sensitise, side_vectors, simulate, spread,
 )
+from stave.sta import run_yosys
 
 PROJECT = Path(__file__).resolve().parent.parent
 CASES = PROJECT / "tests" / "cases" / "sensitise"
@@ -288,7 +288,7 @@ def mapped_adder(folder: Path, build: Path) -> tuple:
         f"write_verilog -noattr -noexpr {folder / 'adder_mapped.v'}",
     ])
     (folder / "map.ys").write_text(script + "\n")
-    done = subprocess.run(["yosys", "-q", "-s", "map.ys"], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = run_yosys(["-q", "-s", "map.ys"], folder)
     assert done.returncode == 0, f"yosys exited {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
     return read_netlist((folder / "adder_mapped.v").read_text()), library
 

@@ -1,5 +1,11 @@
 import os
 import re
+import shutil
+import signal
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -323,6 +329,74 @@ def test_inherited_settings_do_not_reach_sta(chain, tmp_path, monkeypatch):
 def test_inverter_alone_cannot_map_the_adder(tmp_path):
     with pytest.raises(MappingError, match="sg13g2_inv_1.tt.lib"):
         map_with_each(ADDER, [SAMPLE_FRESH], tmp_path)
+
+
+# Each mapping runs in a child process without TERM, as under CI, where ABC's echo
+# wraps. A mapping takes under a second here, so a child still running after two
+# minutes has stalled, and it is ended by its own process group.
+WORK_FOLDER_LENGTHS = range(40, 201)
+STALL_SECONDS = 120
+MAP_ALONE = """
+import sys
+from pathlib import Path
+from stave.sta import ADDER, MappingError, map_with_each
+try:
+    map_with_each(ADDER, [Path(sys.argv[1])], Path(sys.argv[2]))
+except MappingError as error:
+    print(error)
+    sys.exit(3)
+"""
+
+
+def map_in_child(folder: Path) -> str:
+    environment = {key: value for key, value in os.environ.items() if key != "TERM"}
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(PROJECT), environment.get("PYTHONPATH")]))
+    child = subprocess.Popen([sys.executable, "-c", MAP_ALONE, str(SAMPLE_FRESH), str(folder)], env=environment,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    try:
+        output, _ = child.communicate(timeout=STALL_SECONDS)
+    except subprocess.TimeoutExpired:
+        os.killpg(child.pid, signal.SIGKILL)
+        child.communicate()
+        return "stalled"
+    return "refused" if child.returncode == 3 and "sg13g2_inv_1.tt.lib" in output else output.strip()[-300:]
+
+
+def test_no_work_folder_length_stalls_yosys():
+    base = Path(tempfile.mkdtemp(prefix="len"))
+    try:
+        folders = [base / ("w" * (length - len(str(base)) - 1)) for length in WORK_FOLDER_LENGTHS]
+        assert [len(str(folder)) for folder in folders] == list(WORK_FOLDER_LENGTHS)
+        with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+            outcomes = dict(zip(WORK_FOLDER_LENGTHS, pool.map(map_in_child, folders)))
+    finally:
+        shutil.rmtree(base, ignore_errors=True)
+    wrong = {length: outcome for length, outcome in outcomes.items() if outcome != "refused"}
+    assert not wrong, f"{len(wrong)} of {len(outcomes)} work folder lengths went wrong: {wrong}"
+
+
+def test_yosys_temporary_folder_is_short_and_removed(tmp_path, monkeypatch):
+    monkeypatch.setenv("TMPDIR", str(tmp_path / ("t" * 60)))
+    (tmp_path / ("t" * 60)).mkdir()
+    tempfile.tempdir = None
+    try:
+        folder = stave.sta.short_temporary_folder()
+    finally:
+        tempfile.tempdir = None
+    assert len(str(folder)) <= stave.sta.LONGEST_TEMPORARY
+    folder.rmdir()
+
+    seen = []
+    monkeypatch.setattr(stave.sta, "short_temporary_folder", lambda: seen.append(Path(tempfile.mkdtemp())) or seen[-1])
+    run = stave.sta.run_yosys(["-q", "-p", "help"], tmp_path)
+    assert run.returncode == 0 and seen and not seen[0].exists()
+
+
+def test_no_short_temporary_folder_fails(monkeypatch):
+    monkeypatch.setattr(stave.sta.tempfile, "gettempdir", lambda: "/" + "t" * 60)
+    monkeypatch.setattr(stave.sta.os, "access", lambda path, mode: False)
+    with pytest.raises(MappingError, match="set TMPDIR to a short folder"):
+        stave.sta.short_temporary_folder()
 
 
 def test_garbled_verilog_fails(tmp_path):
