@@ -3,33 +3,40 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from stave import kit as kitmod
-from stave.characterize import TABLES, ArcRun, StepRule, Thresholds, measure_arc, run_arcs
+from stave.characterize import EDGES, TABLES, ArcRun, Thresholds, measure_arc, output_edge, refine_entries, run_arcs
 from stave.check import bound
 from stave.decks import render, spice_number
 from stave.driver import (DRIVER_FILE, Driver, DriverError, edge_times, mean_shape, read_driver,
                           resample_to_tolerance, sample_shares, signoff_waveform)
-from stave.files import write_atomic
+from stave.files import read_text, write_atomic
 from stave.interpolate import bilinear
 from stave.measure import MeasureError, transition
 from stave.netlist import Subcircuit
-from stave.raw import RawError, read_raw
+from stave.raw import RawError, read_plots, read_raw
 from stave.runner import RAW_DIR, Job, run_jobs
+from stave.schedule import StepRule
 from stave.sim import PROJECT, Setup, cell_logic, kit_grid, uniform_shifts
 from stave.states import Arc
 from stave.states import arcs as find_arcs
 
 # TIME-STEP RULE
 # The value at 0 mV and its shifts at 1 and 50 mV must each repeat within 0.05 ps
-# when the largest step is halved, and every value when the driver waveform is
-# resampled finer
+# when the fine step is halved, when the margin or the spacing of the marks is
+# doubled, and on a plain run at the output's fine step throughout; and every value
+# when the driver waveform is resampled finer
 STEP_SHIFTS_MV = (1.0, 50.0)
 REPEAT_RULE = 0.05e-12
+STEP_VARIANTS = (("fine step halved", StepRule.halved), ("margin doubled", StepRule.wider_margin),
+                 ("spacing doubled", StepRule.wider_spacing), ("fixed step", StepRule.fixed))
+# The second probe must give each output transition within this share of the run's
+PROBE_RESOLUTION = 0.03
 
 # BETWEEN-POINT SURFACES
 # The shift surface is taken at 40 mV with every pMOS alike, near the largest
@@ -101,7 +108,8 @@ def _measure(entry, arc: Arc, index_1, index_2, setup: Setup) -> dict:
 
 # TIME-STEP STUDY
 
-# A quantity at one entry, and again with the finer step or the finer waveform
+# A quantity at one entry, and again under a variant of the step rule or with the
+# finer waveform
 @dataclass(frozen=True)
 class RepeatRow:
     cell: str
@@ -113,6 +121,7 @@ class RepeatRow:
     quantity: str
     value: float
     repeat: float
+    variant: str = "fine step halved"
 
     @property
     def difference(self) -> float:
@@ -139,8 +148,38 @@ def grid_corners(cell: CellArcs) -> tuple[tuple[float, float], tuple[float, floa
     return (cell.index_1[0], cell.index_1[-1]), (cell.index_2[0], cell.index_2[-1])
 
 
+# Steps an edge at one entry, the rule's and the fixed step's, and the second probe's
+# output transition against the rule's own at 0 mV
+@dataclass(frozen=True)
+class EdgeCost:
+    cell: str
+    arc: str
+    entry: str
+    edge: str
+    steps: int
+    fixed_steps: int
+    probe_transition: float
+    transition: float
+
+    @property
+    def resolution(self) -> float:
+        return self.probe_transition / self.transition - 1
+
+
+@dataclass
+class StepStudy:
+    fraction: float
+    rows: list
+    costs: list
+
+    @property
+    def passed(self) -> bool:
+        return all(row.passed for row in self.rows) and all(abs(cost.resolution) <= PROBE_RESOLUTION
+                                                            for cost in self.costs)
+
+
 def timestep_study(setup: Setup, cells: list[CellArcs], rule: StepRule, workers: int,
-                   progress: bool = True) -> list[RepeatRow]:
+                   progress: bool = True) -> StepStudy:
     corner = setup.corner
     thresholds = Thresholds.from_kit(setup.liberty.thresholds)
     plan = []
@@ -151,49 +190,85 @@ def timestep_study(setup: Setup, cells: list[CellArcs], rule: StepRule, workers:
                 plan.append((cell, arc, slews, loads, shift,
                              ArcRun(cell.subcircuit, cell.netlist, arc, corner, slews, loads, _uniform(cell, shift))))
 
-    values = {}
-    for number, step_rule in enumerate((rule, rule.halved())):
+    names = ["rule", *(name for name, _ in STEP_VARIANTS)]
+    values, steps = {}, {}
+    for name, step_rule in zip(names, (rule, *(variant(rule) for _, variant in STEP_VARIANTS))):
         entries, errors = run_arcs([item[-1] for item in plan], setup.kit, setup.build / "run", workers, thresholds,
                                    progress, step_rule)
         _raise(errors)
         for (cell, arc, slews, loads, shift, _), entry in zip(plan, entries):
-            values[(cell.name, arc.id, number, shift)] = _measure(entry, arc, slews, loads, setup)
+            values[(cell.name, arc.id, name, shift)] = _measure(entry, arc, slews, loads, setup)
+            if shift == 0.0:
+                steps[(cell.name, arc.id, name)] = edge_steps(entry, len(slews) * len(loads))
 
-    rows = []
+    rows, costs = [], []
     for cell in cells:
+        slews, loads = grid_corners(cell)
         for arc in cell.arcs:
+            probes = _probe_values(setup, cell, arc, slews, loads, thresholds, rule)
             for entry, i, j in STUDY_ENTRIES:
+                point = (i % 2) * 2 + (j % 2)
+                for edge_number, edge in enumerate(EDGES):
+                    table = f"{output_edge(arc, edge)}_transition"
+                    costs.append(EdgeCost(cell.name, arc_label(arc), entry, edge,
+                                          steps[(cell.name, arc.id, "rule")][point][edge_number],
+                                          steps[(cell.name, arc.id, "fixed step")][point][edge_number],
+                                          float(probes[table][i, j]),
+                                          float(values[(cell.name, arc.id, "rule", 0.0)][table][i, j])))
                 for table in TABLES:
-                    def value(number, shift):
-                        return float(values[(cell.name, arc.id, number, shift)][table][i, j])
-                    rows.append(RepeatRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
-                                        "value", value(0, 0.0), value(1, 0.0)))
-                    for shift in STEP_SHIFTS_MV:
+                    def value(name, shift):
+                        return float(values[(cell.name, arc.id, name, shift)][table][i, j])
+                    for variant, _ in STEP_VARIANTS:
                         rows.append(RepeatRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j],
-                                            table, f"shift at {shift:g} mV", value(0, shift) - value(0, 0.0),
-                                            value(1, shift) - value(1, 0.0)))
-    return rows
+                                              table, "value", value("rule", 0.0), value(variant, 0.0), variant))
+                        for shift in STEP_SHIFTS_MV:
+                            rows.append(RepeatRow(cell.name, arc_label(arc), entry, cell.index_1[i],
+                                                  cell.index_2[j], table, f"shift at {shift:g} mV",
+                                                  value("rule", shift) - value("rule", 0.0),
+                                                  value(variant, shift) - value(variant, 0.0), variant))
+    return StepStudy(rule.fraction, rows, costs)
+
+
+# Accepted time points of the rising and the falling edge of each point
+def edge_steps(entry: Path, points: int) -> list[tuple[int, int]]:
+    found = []
+    for number in range(points):
+        plots = read_plots(Path(entry) / f"point_{number}.raw")
+        if len(plots) != len(EDGES):
+            raise StudyError(f"{entry} point {number} holds {len(plots)} plots, not one for each input edge")
+        found.append(tuple(len(plot.time) for plot in plots))
+    return found
+
+
+# The 0 mV second probe that set the rule's schedule, read back from the cache
+def _probe_values(setup: Setup, cell: CellArcs, arc: Arc, slews, loads, thresholds, rule: StepRule) -> dict:
+    run = ArcRun(cell.subcircuit, cell.netlist, arc, setup.corner, slews, loads, {})
+    entry = refine_entries(run, setup.kit, thresholds, read_driver())[0]
+    if entry is None:
+        raise StudyError(f"{cell.name} {arc.id}: the second probe at 0 mV is not in the cache")
+    return _measure(entry, arc, slews, loads, setup)
 
 
 def fix_step(setup: Setup, cells: list[CellArcs], fraction: float, attempts: int, workers: int,
-             progress: bool = True) -> tuple[float | None, list[tuple[float, list[RepeatRow]]]]:
+             progress: bool = True) -> tuple[float | None, list[StepStudy]]:
     tried = []
     for _ in range(attempts):
-        rows = timestep_study(setup, cells, replace(StepRule(), fraction=fraction), workers, progress)
-        tried.append((fraction, rows))
-        if all(row.passed for row in rows):
+        result = timestep_study(setup, cells, replace(StepRule(), fraction=fraction), workers, progress)
+        tried.append(result)
+        if result.passed:
             return fraction, tried
         fraction /= 2
     return None, tried
 
 
-def step_report(fraction: float, rows: list[RepeatRow]) -> str:
+def step_report(result: StepStudy) -> str:
+    rows, fraction = result.rows, result.fraction
     lines = []
     for cell in dict.fromkeys(row.cell for row in rows):
         own = [row for row in rows if row.cell == cell]
         lines += [f"#### {cell}, step fraction 1/{1 / fraction:g}", ""]
-        lines.append("| Arc | Entry | Table | Quantity | At f (ps) | At f/2 (ps) | Difference (ps) |")
-        lines.append("|---|---|---|---|---|---|---|")
+        lines.append("| Arc | Entry | Table | Quantity | Variant | Rule (ps) | Variant (ps) | Difference (ps) |")
+        lines.append("|---|---|---|---|---|---|---|---|")
         # Only the largest difference of each arc, entry and quantity is printed
         kept = {}
         for row in own:
@@ -203,14 +278,39 @@ def step_report(fraction: float, rows: list[RepeatRow]) -> str:
         for row in kept.values():
             where = f"{row.entry} ({row.slew * 1e12:.4g} ps, {row.load * 1e15:.4g} fF)"
             lines.append(
-                f"| {row.arc} | {where} | {row.table} | {row.quantity} | {row.value * 1e12:.4f} "
+                f"| {row.arc} | {where} | {row.table} | {row.quantity} | {row.variant} | {row.value * 1e12:.4f} "
                 f"| {row.repeat * 1e12:.4f} | {row.difference * 1e12:+.4f}{'' if row.passed else ' (misses)'} |"
             )
         lines.append("")
+
+    lines += ["| Variant | Largest difference (ps) | Where |", "|---|---|---|"]
+    for variant, _ in STEP_VARIANTS:
+        worst = worst_repeat([row for row in rows if row.variant == variant])
+        lines.append(f"| {variant} | {worst.difference * 1e12:+.4f} | {worst.cell} {worst.arc} {worst.entry} "
+                     f"{worst.table} {worst.quantity} |")
+    lines.append("")
+
+    lines += ["| Entry | Steps an edge, rule (mean / most) | Fixed step (mean / most) | Probe transition, "
+              "largest error |", "|---|---|---|---|"]
+    for entry, _, _ in STUDY_ENTRIES:
+        own = [cost for cost in result.costs if cost.entry == entry]
+        if not own:
+            continue
+        rule_steps = [cost.steps for cost in own]
+        fixed_steps = [cost.fixed_steps for cost in own]
+        resolution = max(own, key=lambda cost: abs(cost.resolution))
+        lines.append(f"| {entry} | {np.mean(rule_steps):.0f} / {max(rule_steps)} | {np.mean(fixed_steps):.0f} / "
+                     f"{max(fixed_steps)} | {100 * resolution.resolution:+.2f}% ({resolution.cell} "
+                     f"{resolution.arc} {resolution.edge}) |")
+    lines.append("")
+
     worst = worst_repeat(rows)
+    resolution = max(result.costs, key=lambda cost: abs(cost.resolution))
     lines.append(
         f"Largest difference {worst.difference * 1e12:+.4f} ps ({worst.cell} {worst.arc} {worst.entry} "
-        f"{worst.table} {worst.quantity}), rule {REPEAT_RULE * 1e12:g} ps: {'holds' if worst.passed else 'fails'}."
+        f"{worst.table} {worst.quantity}, {worst.variant}), rule {REPEAT_RULE * 1e12:g} ps; largest probe "
+        f"transition error {100 * resolution.resolution:+.2f}%, rule {100 * PROBE_RESOLUTION:g}%: "
+        f"{'holds' if result.passed else 'fails'}."
     )
     return "\n".join(lines)
 
@@ -312,7 +412,7 @@ def resampling_rows(setup: Setup, cells: list[CellArcs], coarse: Driver, fine: D
             for table in TABLES:
                 rows.append(RepeatRow(cell.name, arc_label(arc), entry, cell.index_1[i], cell.index_2[j], table,
                                       "value", float(values[0][number][table][i, j]),
-                                      float(values[1][number][table][i, j])))
+                                      float(values[1][number][table][i, j]), "finer waveform"))
     return rows
 
 
@@ -376,15 +476,43 @@ SIGNOFF_CONFIGURATIONS = ("signoff/sample.toml", "signoff/stave.toml")
 SIGNOFF_WAVEFORM = re.compile(r"^waveform = \[.*?^\]$", re.MULTILINE | re.DOTALL)
 
 
+# Only the waveform block is replaced, as text, so that comments and every other key
+# of the file stay as they were. The rewritten file must read back as the old one
+# with the new waveform and nothing else changed.
+def rewrite_waveform(text: str, driver: Driver, name: str) -> str:
+    if len(SIGNOFF_WAVEFORM.findall(text)) != 1:
+        raise StudyError(f"{name} needs one [models] waveform block of one point a line to rewrite")
+    try:
+        old = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{name} is garbled: {error}") from error
+    rewritten = SIGNOFF_WAVEFORM.sub(lambda _: signoff_waveform(driver), text)
+    try:
+        new = tomllib.loads(rewritten)
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{name}: the rewritten waveform does not read back: {error}") from error
+    models = new.get("models", {})
+    expected = np.column_stack([driver.times, driver.shares])
+    try:
+        points = np.asarray(models.get("waveform"), dtype=float)
+    except (TypeError, ValueError):
+        points = None
+    if points is None or points.shape != expected.shape or not np.allclose(points, expected, rtol=1e-8, atol=0):
+        raise StudyError(f"{name}: the rewritten [models] waveform does not read back as the new edge")
+    kept = {**new, "models": {key: value for key, value in models.items() if key != "waveform"}}
+    before = {**old, "models": {key: value for key, value in old.get("models", {}).items() if key != "waveform"}}
+    if kept != before:
+        raise StudyError(f"{name}: rewriting the waveform would change another key of the file")
+    return rewritten
+
+
 def write_driver(result: DriverStudy, command: str, path: Path = DRIVER_FILE, project: Path = PROJECT) -> list[str]:
     done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=project, capture_output=True, text=True)
     commit = done.stdout.strip() if done.returncode == 0 else "outside git"
     configurations = {}
     for name in SIGNOFF_CONFIGURATIONS:
-        text = (project / name).read_text()
-        if len(SIGNOFF_WAVEFORM.findall(text)) != 1:
-            raise StudyError(f"{name} needs one [models] waveform block of one point a line to rewrite")
-        configurations[name] = SIGNOFF_WAVEFORM.sub(signoff_waveform(result.shape), text)
+        text = read_text(project / name, "signoff configuration", StudyError)
+        configurations[name] = rewrite_waveform(text, result.shape, name)
     write_atomic(path, driver_toml(result, command, commit, datetime.date.today().isoformat()))
     read_driver(path)
     for name, text in configurations.items():

@@ -7,9 +7,10 @@ import pytest
 
 from stave import kit as kitmod
 from stave.characterize import TABLES
-from stave.check import (OFF_GRID_MV, SETS, UNSEEN_MV, WORST_COUNT, CellInputs, CheckError, Judged, Point,
-                         cell_summary, compare, histogram, interpolated, judged_groups, load_inputs, middle_interval,
-                         off_grid_axis, read_library_tables, shift_bound, total_bound, verdict, worst)
+from stave.check import (OFF_GRID_MV, SETS, UNSEEN_MV, WORST_COUNT, CellInputs, CheckError, Judged, Point, Run,
+                         cell_summary, compare, histogram, interpolated, judge, judged_groups, load_inputs,
+                         middle_interval, off_grid_axis, off_grid_points, read_library_tables, shift_bound,
+                         total_bound, verdict, worst)
 from stave.files import write_atomic
 from stave.kit_liberty import kit_liberty_path, read_kit_liberty
 from stave.liberty import cell_fragment, library_header
@@ -618,6 +619,63 @@ def test_cell_without_an_ageing_summary_is_left_out(build):
 
     assert inputs[INVERTER].aged == {AGED: {"XP0": 38.1}}
     assert inputs[NAND].aged == {AGED: None}
+
+
+# FRESH LIBRARY OFF THE GRID
+
+# The fresh library reads 2 ps above the sim record's 0 mV tables, so judging against the record would show
+LIBRARY_OFFSET = 2e-12
+
+
+def write_fresh_library(build, liberty):
+    record = inv_record()
+    tables = {arc["id"]: {name: np.asarray(arc["shifts"]["0"][name]) + LIBRARY_OFFSET for name in TABLES}
+              for arc in record["arcs"]}
+    folder = build / "lib" / FRESH
+    write_atomic(folder / "header.lib", library_header(liberty, FRESH))
+    write_atomic(folder / "cells" / f"{INVERTER}.lib", cell_fragment(record, tables, liberty))
+    return folder
+
+
+def judge_fresh_off_grid(build):
+    inputs = load_inputs(build, "tt", [INVERTER], build / "fit", ("off_grid",), UNSEEN_MV, (0.0,))
+    arc = inputs[INVERTER].record["arcs"][0]
+    off = off_grid_points(arc)
+    library = {name: interpolated(arc["index_1"], arc["index_2"],
+                                  np.asarray(arc["shifts"]["0"][name]) + LIBRARY_OFFSET, *off)
+               for name in TABLES}
+
+    # Synthetic runs 1 ps below the library, and 2.5 ps below at the first cell_rise point, past its 2 ps floor
+    runs = {name: table - 1e-12 for name, table in library.items()}
+    runs["cell_rise"][0, 0] -= 1.5e-12
+    measured = {Run(INVERTER, "Y_A", "0 mV off", *off): runs}
+
+    points = judge(inputs, measured, ("off_grid",), UNSEEN_MV, (0.0,), build, "tt")[INVERTER]
+    return points, library, off
+
+
+def test_fresh_points_off_the_grid_are_judged_against_the_fresh_library(build, liberty):
+    write_fresh_library(build, liberty)
+
+    points, library, off = judge_fresh_off_grid(build)
+
+    # two slew and three load midpoints of the 3 x 4 grid
+    assert len(points) == 2 * 3 * len(TABLES)
+    assert {(found.judged, found.kind, found.shift) for found in points} == {("off_grid", "total", "0 mV")}
+    assert [found.predicted for found in points] == pytest.approx(
+        np.concatenate([library[name].ravel() for name in TABLES]), rel=1e-12, abs=0)
+    misses = [found for found in points if not found.passed]
+    assert [(found.table, found.slew, found.load) for found in misses] == [("cell_rise", off[0][0], off[1][0])]
+    assert misses[0].error == pytest.approx(2.5e-12, abs=1e-18)
+    assert all(found.error == pytest.approx(1e-12, abs=1e-18) for found in points if found.passed)
+
+
+@pytest.mark.parametrize("missing, message", [(f"cells/{INVERTER}.lib", "no cell fragment"),
+                                              ("header.lib", "no library header")])
+def test_fresh_points_off_the_grid_without_the_fresh_library_fail(build, liberty, missing, message):
+    (write_fresh_library(build, liberty) / missing).unlink()
+    with pytest.raises(CheckError, match=f"{message} .*lib/{FRESH}/"):
+        judge_fresh_off_grid(build)
 
 
 # VERDICTS

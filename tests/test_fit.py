@@ -7,7 +7,8 @@ import pytest
 
 from stave.bounds import shift_bound
 from stave.characterize import TABLES
-from stave.fit import BOUNDS, START, FitError, fit_cells, fit_point, fit_record, model, predict, read_record, report
+from stave.fit import (BOUNDS, START, FitError, fit_cells, fit_point, fit_record, model, plot_fit, predict,
+                        read_record, report)
 
 VDD = 1.2
 SHIFTS_V = np.array([5.0, 20.0, 35.0, 50.0]) * 1e-3
@@ -159,6 +160,10 @@ def _key(record):
     record["arcs"][0]["shifts"]["5mV"] = record["arcs"][0]["shifts"].pop("5")
 
 
+def _no_arc(record):
+    record["arcs"] = []
+
+
 @pytest.mark.parametrize("garble, words", [
     (_no_zero, "no 0 mV shift"),
     (_missing_row, "has shape (2, 2) but the index lists give (3, 2)"),
@@ -168,6 +173,7 @@ def _key(record):
     (_value(0.0), "not a finite positive time"),
     (_value(-3e-12), "not a finite positive time"),
     (_key, "'5mV' is not a number"),
+    (_no_arc, "sg13g2_nand2_2: the record holds no arc"),
 ])
 def test_garbled_record_fails_naming_the_file(tmp_path, garble, words):
     record = synthetic_record()
@@ -206,6 +212,20 @@ def test_fit_out_of_evaluations_is_kept_and_counted(monkeypatch):
     assert point.residual_s == pytest.approx(residuals[np.argmax(np.abs(residuals))], rel=1e-9, abs=0)
     monkeypatch.setattr("stave.fit.MAX_EVALUATIONS", 10000)
     assert fit_point(SHIFTS_V, values, 300e-12, 0.5e-9, VDD, hold_kappa=False).converged is True
+
+
+@pytest.mark.parametrize("stem, corner, words", [
+    ("sg13g2_inv_1", "tt", "holds sg13g2_nand2_2 at tt, not sg13g2_inv_1 at tt"),
+    ("sg13g2_nand2_2", "ss", "holds sg13g2_nand2_2 at ss, not sg13g2_nand2_2 at tt"),
+], ids=["other cell at the same corner", "same cell at another corner"])
+def test_record_of_another_cell_or_corner_fails(tmp_path, stem, corner, words):
+    path = tmp_path / "sim" / "tt" / f"{stem}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(dict(synthetic_record(), corner=corner)))
+    with pytest.raises(FitError) as caught:
+        fit_cells(tmp_path, "tt", [stem])
+    assert str(caught.value) == f"{path}: {words}"
+    assert not (tmp_path / "fit").exists()
 
 
 def test_missing_file_and_bad_json_fail(tmp_path):
@@ -419,6 +439,28 @@ def test_spline_between_knots_by_hand(mixed_fit, millivolts):
     by_hand = natural_spline_by_hand(table["knots_mv"], np.array(BUMP_PS), millivolts)
     predicted = predict(table, arc["index_1"], millivolts * 1e-3, VDD)[i, j]
     assert (predicted - table["d0"][i][j]) * 1e12 == pytest.approx(by_hand, abs=1e-9)
+
+
+def test_plotted_spline_runs_from_the_first_knot_to_the_last(tmp_path, monkeypatch, mixed_fit):
+    import matplotlib.pyplot as plt
+
+    drawn = []
+    monkeypatch.setattr("stave.fit.save_figure", lambda figure, path: drawn.append(figure) or path)
+    plot_fit(mixed_record(), mixed_fit, tmp_path / "fit.png")
+    (figure,) = drawn
+    lines = [(axis.get_title(), line) for axis in figure.axes for line in axis.get_lines()
+             if line.get_label() == "spline"]
+    plt.close(figure)
+
+    # Only the bumped point took the spline, and it is the worst of its table
+    _, table = bumped_table(mixed_fit)
+    _, _, i, j = BUMPED
+    ((title, line),) = lines
+    assert title.startswith("Y_A_B1 fall_transition") and title.endswith(", spline")
+    shifts, picoseconds = line.get_xydata().T
+    assert (shifts[0], shifts[-1]) == (0.0, 50.0)
+    d0 = table["d0"][i][j] * 1e12
+    assert (picoseconds[0], picoseconds[-1]) == pytest.approx((d0, d0 + BUMP_PS[-1]), rel=1e-12, abs=0)
 
 
 def test_mixed_table_predicts_each_point_by_its_form(mixed_fit):

@@ -91,6 +91,14 @@ def test_crossing_missing_raises_with_context():
         crossing(T, VIN, 0.6, "up")
 
 
+@pytest.mark.parametrize("v", [[0.2, 0.9, 0.4], [0.9, 0.2, 0.4]],
+                         ids=["least first", "greatest first"])
+def test_crossing_missing_names_the_span(v):
+    with pytest.raises(MeasureError) as exc:
+        crossing(np.array([0.0, 1.0, 2.0]), np.array(v), 1.0, "rise")
+    assert "(waveform spans 0.2 to 0.9 over 0 to 2 s)" in str(exc.value)
+
+
 def test_crossing_rejects_garbled_input():
     with pytest.raises(MeasureError):
         crossing(T, VIN[:-1], 0.6, "rise")

@@ -1,4 +1,5 @@
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,9 +8,11 @@ from stave.check import bound
 from stave.driver import driver_from, read_driver
 from stave.study import (Added, DriverStudy, GridStudy, PointError, RepeatRow, StudyError,
                          between_point_errors, driver_stages, driver_toml, grid_report, grid_toml, lattice,
-                         measured_driver, refinement, worst, worst_repeat, write_grids)
+                         measured_driver, refinement, rewrite_waveform, worst, worst_repeat, write_driver,
+                         write_grids)
 from arc_runs import write_plots
 
+PROJECT = Path(__file__).resolve().parent.parent
 PS = 1e-12
 INDEX_1 = [0.0, 1.0, 2.0, 4.0]
 INDEX_2 = [0.0, 1.0, 3.0]
@@ -121,6 +124,99 @@ def test_driver_file_reads_back():
     assert driver_from(read["times"], read["shares"]) == shape
     assert read["run"]["tolerance"] == 1e-5
     assert read["run"]["resampling_ps"] == pytest.approx(0.01)
+
+
+# SIGNOFF WAVEFORM
+
+# A straight edge reaches share s at s / 0.6 of its 20% to 80% time
+STRAIGHT = driver_from([0, 1 / 3, 5 / 6, 4 / 3, 5 / 3], [0, 0.2, 0.5, 0.8, 1])
+
+CONFIGURATION = """include = "signoff/sample.limits.toml"
+
+[[corner]]
+name = "tt"
+lib = ["build/lib/tt/*.lib"]
+
+[models]
+differs = {capacitance = "taken between the input's 20% and 80% crossings"}
+
+# The driver edge of decks/driver.toml
+waveform = [
+    [0, 0], [0.5, 0.3], [1.0, 0.7], [1.5, 1],
+]
+no_liberty = "kept after the waveform"
+
+[[fault]]
+patch = "tests/faults/nmos_shift.patch"
+command = "make named-arc"
+says = "named arc: shift outside the bound"
+"""
+
+
+def driver_project(tmp_path, configuration: str) -> Path:
+    for name in ("sample.toml", "stave.toml"):
+        (tmp_path / "signoff").mkdir(exist_ok=True)
+        (tmp_path / "signoff" / name).write_text(configuration)
+    return tmp_path
+
+
+def straight_study() -> DriverStudy:
+    return DriverStudy(60e-12, 90e-12, 0.01, 0.5, STRAIGHT, [(1e-5, 40, 80, [resample_row(0.9, 0.91)])],
+                       STRAIGHT, 1e-5)
+
+
+def test_waveform_writer_keeps_every_other_key_of_models(tmp_path):
+    project = driver_project(tmp_path, CONFIGURATION)
+    lines = write_driver(straight_study(), "stave study driver --write", project / "decks" / "driver.toml", project)
+    assert lines[1:] == ["wrote the [models] waveform of signoff/sample.toml",
+                         "wrote the [models] waveform of signoff/stave.toml"]
+    for name in ("sample.toml", "stave.toml"):
+        text = (project / "signoff" / name).read_text()
+        read = tomllib.loads(text)
+        assert read["models"]["differs"] == {"capacitance": "taken between the input's 20% and 80% crossings"}
+        assert read["models"]["no_liberty"] == "kept after the waveform"
+        assert np.asarray(read["models"]["waveform"]).ravel() == pytest.approx(
+            [0, 0, 1 / 3, 0.2, 5 / 6, 0.5, 4 / 3, 0.8, 5 / 3, 1], rel=1e-8)
+        assert read["fault"][0]["says"] == "named arc: shift outside the bound"
+        assert "# The driver edge of decks/driver.toml\nwaveform = [\n" in text
+
+
+def test_waveform_writer_refuses_a_rewrite_that_eats_another_key(tmp_path):
+    # A waveform on one line lets the block run on to the closing bracket of the
+    # list below it, which would swallow the differs key and the corner
+    garbled = CONFIGURATION.replace("waveform = [\n    [0, 0], [0.5, 0.3], [1.0, 0.7], [1.5, 1],\n]",
+                                    "waveform = [[0, 0], [0.5, 0.3], [1.0, 0.7], [1.5, 1]]")
+    garbled += '\n[[corner]]\nname = "tt_10y_p058_k30"\nlib = [\n    "build/lib/tt_10y_p058_k30/*.lib",\n]\n'
+    garbled = garbled.replace('no_liberty = "kept after the waveform"\n', "")
+    project = driver_project(tmp_path, garbled)
+    path = project / "decks" / "driver.toml"
+    with pytest.raises(StudyError, match="signoff/sample.toml"):
+        write_driver(straight_study(), "stave study driver --write", path, project)
+    assert not path.exists()
+    assert (project / "signoff" / "sample.toml").read_text() == garbled
+
+
+def test_waveform_writer_needs_a_waveform_block(tmp_path):
+    project = driver_project(tmp_path, CONFIGURATION.replace("waveform", "edge"))
+    with pytest.raises(StudyError, match="needs one \\[models\\] waveform block"):
+        write_driver(straight_study(), "stave study driver --write", project / "decks" / "driver.toml", project)
+
+
+def test_waveform_writer_refuses_a_garbled_or_missing_configuration(tmp_path):
+    project = driver_project(tmp_path, CONFIGURATION.replace('name = "tt"', 'name = "tt'))
+    path = project / "decks" / "driver.toml"
+    with pytest.raises(StudyError, match="signoff/sample.toml is garbled"):
+        write_driver(straight_study(), "stave study driver --write", path, project)
+    (project / "signoff" / "sample.toml").unlink()
+    with pytest.raises(StudyError, match="missing signoff configuration"):
+        write_driver(straight_study(), "stave study driver --write", path, project)
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("name", ["signoff/sample.toml", "signoff/stave.toml"])
+def test_committed_configuration_rewrites_to_itself(name):
+    text = (PROJECT / name).read_text()
+    assert rewrite_waveform(text, read_driver(), name) == text
 
 
 # AXIS AND INTERVAL
