@@ -2,7 +2,9 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 CELLS ?= cells.txt
 CORNER ?= tt
-JOBS ?= $(shell nproc)
+# Cores from the CPU affinity, since nproc honours the OMP_NUM_THREADS=1 that
+# signoff gives every fault command
+JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 BUILD ?= build
 STAVE = $(PYTHON) -m stave.cli
 
@@ -27,7 +29,7 @@ AGED = $(shell $(STAVE) condition --corner $(CORNER) --years $(YEARS) --prob $(P
 AGED_CORNER = $(word 1,$(AGED))
 AGED_LIBRARY = $(word 2,$(AGED))
 
-.PHONY: all setup sim fit age check lib verdicts report sample test unit built named-arc paths path-shift signoff
+.PHONY: all setup sim fit age check lib verdicts report sample test unit built capacitance named-arc paths path-shift signoff
 
 all: lib
 
@@ -101,6 +103,12 @@ unit: setup
 built: sample
 	$(PYTHON) -m pytest -q -m built
 
+# signoff leaves pin capacitance to our own definition, so every input pin of the
+# sample's fresh library is held here against the kit's Liberty. The aged pins meet
+# a receiver deck of their own in the built tests.
+capacitance: sample
+	$(PYTHON) -m stave.capacitance --cells sample_cells.txt --corner tt --build $(BUILD)
+
 # The named arc is aged at 10 years, p = 0.2 and K = 10 mV in a build of its own
 named-arc: setup
 	$(STAVE) sim --cells tests/cases/named_arc_cells.txt --grids tests/cases/named_arc_grids --dvt $(SHIFTS) \
@@ -134,4 +142,4 @@ path-shift: setup
 signoff:
 	signoff run signoff/sample.toml
 
-test: unit sample built named-arc paths signoff
+test: unit sample built capacitance named-arc paths signoff

@@ -17,6 +17,12 @@ Vin ${pin} drive 0
 * steps onto each corner and shortens its step after it, which resolves the edge.
 Vmark mark 0 PWL(${marks})
 Rmark mark 0 1meg
+
+* Marks of each edge's fine region, on a second source that drives nothing. The
+* control block sets its corners for every edge after the reset, which would
+* clear them.
+Vwindow window 0 PWL(0 0 1 1)
+Rwindow window 0 1meg
 ${side_sources}
 X1 ${ports} ${cell} ${shifts}
 Cload ${output} 0 {load}
@@ -33,6 +39,17 @@ compose rise_steps values ${rise_steps} 0
 compose rise_stops values ${rise_stops} 0
 compose fall_steps values ${fall_steps} 0
 compose fall_stops values ${fall_stops} 0
+compose rise_firsts values ${rise_firsts} 0
+compose rise_segments values ${rise_segments} 0
+compose rise_window_starts values ${rise_window_starts} 0
+compose rise_marks values ${rise_marks} 0
+compose fall_firsts values ${fall_firsts} 0
+compose fall_segments values ${fall_segments} 0
+compose fall_window_starts values ${fall_window_starts} 0
+compose fall_marks values ${fall_marks} 0
+compose spacings values ${spacings} 0
+compose counts values ${counts} 0
+compose offsets values ${offsets} 0
 let k = 0
 while k < ${points}
   let slew_k = slews[k]
@@ -49,7 +66,27 @@ while k < ${points}
   reset
   let step_k = rise_steps[k]
   let stop_k = rise_stops[k]
-  save v(${pin}) v(${output}) i(vin)
+  let first_k = rise_firsts[k]
+  let last_k = first_k + rise_segments[k]
+  let entry_k = vector(2 * rise_marks[k] + 2)
+  let start_k = rise_window_starts[k]
+* Mark m of the window lies at its start plus every spacing times the intervals
+* of its segment before m; the PWL entries alternate time and level
+  let mark_k = floor(entry_k / 2)
+  let at_k = start_k + 0 * mark_k
+  let segment_k = first_k
+  while segment_k < last_k
+    let past_k = mark_k - offsets[segment_k]
+    let past_k = (past_k + abs(past_k)) / 2
+    let over_k = counts[segment_k] - past_k
+    let past_k = counts[segment_k] - (over_k + abs(over_k)) / 2
+    let at_k = at_k + spacings[segment_k] * past_k
+    let segment_k = segment_k + 1
+  end
+  let odd_k = entry_k - 2 * mark_k
+  let corners_k = (1 - odd_k) * at_k + odd_k * (mark_k - 2 * floor(mark_k / 2))
+  alter @vwindow[pwl] = corners_k
+  save ${saved}
   stop when time > $$&end_k when v(${output}) ${rise_arrives}
   echo "STAVE point $$&k rise"
   tran $$&step_k $$&stop_k 0 $$&step_k
@@ -62,7 +99,7 @@ while k < ${points}
     echo "STAVE failed point $$&k: rise edge at slew $$&slew_k s, load $$&load_k F, output not at its rail by $$&stop_k s"
     quit 1
   end
-  write {$$point_file}.raw v(${pin}) v(${output}) i(vin)
+  write {$$point_file}.raw ${saved}
   delete all
 
   alterparam vfrom = ${vdd}
@@ -70,7 +107,27 @@ while k < ${points}
   reset
   let step_k = fall_steps[k]
   let stop_k = fall_stops[k]
-  save v(${pin}) v(${output}) i(vin)
+  let first_k = fall_firsts[k]
+  let last_k = first_k + fall_segments[k]
+  let entry_k = vector(2 * fall_marks[k] + 2)
+  let start_k = fall_window_starts[k]
+* Mark m of the window lies at its start plus every spacing times the intervals
+* of its segment before m; the PWL entries alternate time and level
+  let mark_k = floor(entry_k / 2)
+  let at_k = start_k + 0 * mark_k
+  let segment_k = first_k
+  while segment_k < last_k
+    let past_k = mark_k - offsets[segment_k]
+    let past_k = (past_k + abs(past_k)) / 2
+    let over_k = counts[segment_k] - past_k
+    let past_k = counts[segment_k] - (over_k + abs(over_k)) / 2
+    let at_k = at_k + spacings[segment_k] * past_k
+    let segment_k = segment_k + 1
+  end
+  let odd_k = entry_k - 2 * mark_k
+  let corners_k = (1 - odd_k) * at_k + odd_k * (mark_k - 2 * floor(mark_k / 2))
+  alter @vwindow[pwl] = corners_k
+  save ${saved}
   stop when time > $$&end_k when v(${output}) ${fall_arrives}
   echo "STAVE point $$&k fall"
   tran $$&step_k $$&stop_k 0 $$&step_k
@@ -83,7 +140,7 @@ while k < ${points}
     echo "STAVE failed point $$&k: fall edge at slew $$&slew_k s, load $$&load_k F, output not at its rail by $$&stop_k s"
     quit 1
   end
-  write {$$point_file}.raw v(${pin}) v(${output}) i(vin)
+  write {$$point_file}.raw ${saved}
   delete all
 
   let k = k + 1

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -7,7 +7,9 @@ from stave.decks import render, spice_number
 from stave.driver import Driver, read_driver
 from stave.netlist import Subcircuit, shift_parameter
 from stave.raw import RawError, read_plots
-from stave.runner import RAW_DIR, Job, run_jobs
+from stave.runner import RAW_DIR, Job, cached, run_jobs
+from stave.schedule import (REFINE, ScheduleError, StepRule, cell_nodes, empty_window, finest, probe_segments,
+                            six_digits, window_of)
 from stave.states import Arc
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -16,45 +18,25 @@ EDGES = ("rise", "fall")
 # An edge has arrived when its output is this close to the rail, as a share of the swing
 ARRIVAL = 0.01
 
-# PROBE
-# Every arc and grid is first run once at 0 mV with a coarse step, only to learn how
-# long each output transition takes and when each edge arrives. Its step follows the
-# input edge plus 12 kohm times the load, and its backstop allows 50 kohm.
+# PROBES
+# Every arc and grid is first run twice at 0 mV and twice with every pMOS at 50 mV,
+# the top of the simulated range, saving every node of the cell, only to learn when
+# each node moves and how fast. The first probe's step follows the input edge plus
+# 12 kohm times the load, and its backstop allows 50 kohm. Its coarse picture places
+# the fine region of the second probe, which resolves each node's transition. The
+# second probes at both shifts set the schedule of every run of the point, since a
+# shift moves the edge in time.
 PROBE_FRACTION = 1 / 40
 PROBE_OHMS = 12e3
 PROBE_BACKSTOP_OHMS = 50e3
 PROBE_BACKSTOP_SHARE = 40
 PROBE_BACKSTOP_FLOOR = 2e-9
+PROBE_KINDS = ("probe", "refine")
+PROBE_SHIFTS = (0.0, 50e-3)
 
 
 class TimingError(Exception):
     pass
-
-
-# The largest step of an edge is a share of its output's 20% to 80% time at 0 mV,
-# the same at every shift of the point. The input edge takes its own steps from the
-# marks that the deck spreads over it. The backstop lets a shifted edge take ten
-# times as long to arrive as the probe.
-@dataclass(frozen=True)
-class StepRule:
-    fraction: float = 1 / 200
-    floor: float = 0.05e-12
-    backstop: float = 10.0
-
-    def step(self, transition: float) -> float:
-        return six_digits(max(self.floor, self.fraction * transition))
-
-    def stop(self, arrival: float) -> float:
-        return six_digits(self.backstop * arrival)
-
-    def halved(self) -> "StepRule":
-        return replace(self, fraction=self.fraction / 2, floor=self.floor / 2)
-
-
-# ngspice substitutes a vector into a command with six digits, so every per-point
-# time is rounded to six digits before both the deck and the measurement use it
-def six_digits(value: float) -> float:
-    return float(f"{value:.6g}")
 
 
 # The end of the input edge is rounded up, so that the deck never stops before it
@@ -105,10 +87,12 @@ class Thresholds:
 
 # DECKS
 
+# The largest step, the backstop and the marks of each edge of one point
 @dataclass(frozen=True)
-class Scale:
+class Schedule:
     steps: dict
     stops: dict
+    windows: dict
 
 
 def edge_ends(driver: Driver, thresholds: Thresholds, slews) -> list[float]:
@@ -116,23 +100,24 @@ def edge_ends(driver: Driver, thresholds: Thresholds, slews) -> list[float]:
     return [six_digits_up(driver.length(six_digits(slew), *span)) for slew in slews]
 
 
-def probe_scales(driver: Driver, thresholds: Thresholds, index_1, index_2) -> list[Scale]:
+def probe_schedules(driver: Driver, thresholds: Thresholds, index_1, index_2) -> list[Schedule]:
     span = thresholds.driver_span()
-    scales = []
+    schedules = []
     for _, _, slew, load in grid_points(index_1, index_2):
         length = driver.length(slew, *span)
         step = six_digits(PROBE_FRACTION * (length + PROBE_OHMS * load))
         stop = six_digits(PROBE_BACKSTOP_SHARE * (length + PROBE_BACKSTOP_OHMS * load) + PROBE_BACKSTOP_FLOOR)
-        scales.append(Scale({edge: step for edge in EDGES}, {edge: stop for edge in EDGES}))
-    return scales
+        schedules.append(Schedule({edge: step for edge in EDGES}, {edge: stop for edge in EDGES},
+                                  {edge: empty_window(stop) for edge in EDGES}))
+    return schedules
 
 
 def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index_1, index_2,
-            shifts: dict[str, float], scales: list[Scale], thresholds: Thresholds, driver: Driver,
+            shifts: dict[str, float], schedules: list[Schedule], thresholds: Thresholds, driver: Driver,
             kind: str = "arc") -> Job:
     points = grid_points(index_1, index_2)
-    if len(scales) != len(points):
-        raise TimingError(f"{arc.id}: {len(scales)} step scales for {len(points)} points")
+    if len(schedules) != len(points):
+        raise TimingError(f"{arc.id}: {len(schedules)} step schedules for {len(points)} points")
     ends = edge_ends(driver, thresholds, [slew for _, _, slew, _ in points])
     side = "\n".join(
         f"V_{name} {name} 0 {spice_number(corner.vdd * value)}" for name, value in arc.side.items()
@@ -141,8 +126,12 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
         f"{shift_parameter(device.name)}={spice_number(shifts.get(device.name, 0.0))}" for device in cell.pmos
     )
     arrives = {edge: _arrives(output_edge(arc, edge), corner.vdd) for edge in EDGES}
-    lists = {f"{edge}_{what}": " ".join(spice_number(getattr(scale, what)[edge]) for scale in scales)
+    lists = {f"{edge}_{what}": " ".join(spice_number(getattr(schedule, what)[edge]) for schedule in schedules)
              for edge in EDGES for what in ("steps", "stops")}
+    lists.update(_window_lists(schedules))
+    saved = [f"v({arc.related_pin.lower()})", f"v({arc.pin.lower()})", "i(vin)"]
+    if kind in PROBE_KINDS:
+        saved += [node for node in cell_nodes(cell, arc) if node not in saved]
     deck = render(
         "arc", arc=arc.id, cell=cell.name, corner=corner.name, models=models, netlist="netlist.sp",
         temperature=spice_number(corner.temperature), vdd=spice_number(corner.vdd),
@@ -153,18 +142,48 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
         slews=" ".join(spice_number(six_digits(p[2])) for p in points),
         loads=" ".join(spice_number(six_digits(p[3])) for p in points),
         ends=" ".join(spice_number(value) for value in ends),
-        raw_dir=RAW_DIR, points=len(points), **lists,
+        raw_dir=RAW_DIR, points=len(points), saved=" ".join(saved), **lists,
     )
     label = arc.id + "".join(f" {name}={value * 1e3:g}mV" for name, value in sorted(shifts.items()) if value)
     finals = {edge: corner.vdd if output_edge(arc, edge) == "rise" else 0.0 for edge in EDGES}
     return Job(kind, cell.name, label, deck, netlist, raw_files=len(points),
-               checks={"ends": ends, "stops": {edge: [scale.stops[edge] for scale in scales] for edge in EDGES},
+               checks={"ends": ends, "stops": {edge: [schedule.stops[edge] for schedule in schedules] for edge in EDGES},
                        "input": f"v({arc.related_pin.lower()})", "output": f"v({arc.pin.lower()})",
                        "finals": finals, "vdd": corner.vdd, "arrival": ARRIVAL})
 
 
 # Step marks spread evenly in time over the input edge, in the deck's parameter slew
 MARKS = 24
+
+
+# Every segment of every edge and point in three flat lists, and per point and edge
+# where its segments start in them, how many there are, the window's start and its
+# number of marks
+def _window_lists(schedules: list[Schedule]) -> dict[str, str]:
+    spacings, counts, offsets = [], [], []
+    lists = {}
+    for edge in EDGES:
+        firsts, segments, starts, marks = [], [], [], []
+        for schedule in schedules:
+            window = schedule.windows[edge]
+            firsts.append(len(spacings))
+            segments.append(len(window.spacings))
+            starts.append(window.start)
+            marks.append(window.marks)
+            before = 0
+            for spacing, count in zip(window.spacings, window.counts):
+                spacings.append(spacing)
+                counts.append(count)
+                offsets.append(before)
+                before += count
+        lists[f"{edge}_firsts"] = " ".join(str(value) for value in firsts)
+        lists[f"{edge}_segments"] = " ".join(str(value) for value in segments)
+        lists[f"{edge}_window_starts"] = " ".join(spice_number(value) for value in starts)
+        lists[f"{edge}_marks"] = " ".join(str(value) for value in marks)
+    lists["spacings"] = " ".join(spice_number(value) for value in spacings)
+    lists["counts"] = " ".join(str(value) for value in counts)
+    lists["offsets"] = " ".join(str(value) for value in offsets)
+    return lists
 
 
 def _marks(length: float) -> str:
@@ -194,41 +213,51 @@ class ArcRun:
         return (self.cell.name, self.arc.id, self.corner.name, tuple(self.index_1), tuple(self.index_2))
 
 
-# Probes first, one per arc and grid, then every requested run with the steps and
-# backstops that its probe gives. A run whose probe failed fails with the probe's error.
+# The probes first, two of each kind per arc and grid, then every requested run with
+# the schedule that its second probes give. A run whose probe failed fails with the
+# probe's error.
 def run_arcs(runs: list[ArcRun], kit, run_root, workers: int, thresholds: Thresholds, progress: bool = True,
              rule: StepRule = StepRule(), driver: Driver | None = None):
     driver = driver or read_driver()
-    probes = {}
+    grids = {}
     for run in runs:
-        if run.grid_key not in probes:
-            scales = probe_scales(driver, thresholds, run.index_1, run.index_2)
-            probes[run.grid_key] = (run, arc_job(run.cell, run.netlist, run.arc, run.corner, run.corner.models,
-                                                 run.index_1, run.index_2, {}, scales, thresholds, driver, "probe"))
-    keys = list(probes)
-    entries, errors = run_jobs([probes[key][1] for key in keys], kit, run_root, workers, progress, "probe decks")
+        grids.setdefault(run.grid_key, run)
+    keys = list(grids)
+
+    first = {key: probe_schedules(driver, thresholds, grids[key].index_1, grids[key].index_2) for key in keys}
+    probed = {key: [first[key]] * len(PROBE_SHIFTS) for key in keys}
     learned = {}
-    for key, entry, error in zip(keys, entries, errors):
-        run = probes[key][0]
-        if error:
-            learned[key] = error
-            continue
-        try:
-            learned[key] = scales_from_probe(entry, run.arc, run.index_1, run.index_2, run.corner.vdd, thresholds,
-                                             driver, rule)
-        except (measure.MeasureError, RawError, TimingError) as failure:
-            learned[key] = f"{run.cell.name} probe {run.arc.id}: {failure}"
+    for kind, stage_rule, padded in (("probe", REFINE, True), ("refine", rule, False)):
+        waiting = [key for key in keys if key not in learned]
+        jobs = [probe_job(grids[key], probed[key][number], thresholds, driver, kind, shift)
+                for key in waiting for number, shift in enumerate(PROBE_SHIFTS)]
+        entries, errors = run_jobs(jobs, kit, run_root, workers, progress, f"{kind} decks")
+        for position, key in enumerate(waiting):
+            found = slice(position * len(PROBE_SHIFTS), (position + 1) * len(PROBE_SHIFTS))
+            failed = [error for error in errors[found] if error]
+            if failed:
+                learned[key] = failed[0]
+                continue
+            run = grids[key]
+            try:
+                if padded:
+                    probed[key] = [schedules_from_probes([entry], run, thresholds, driver, stage_rule, [schedules])
+                                   for entry, schedules in zip(entries[found], probed[key])]
+                else:
+                    learned[key] = schedules_from_probes(entries[found], run, thresholds, driver, stage_rule)
+            except (measure.MeasureError, RawError, ScheduleError, TimingError) as failure:
+                learned[key] = f"{run.cell.name} {kind} {run.arc.id}: {failure}"
 
     jobs, where = [], []
     results = [None] * len(runs)
     failures = [None] * len(runs)
     for number, run in enumerate(runs):
-        scales = learned[run.grid_key]
-        if isinstance(scales, str):
-            failures[number] = scales
+        schedules = learned[run.grid_key]
+        if isinstance(schedules, str):
+            failures[number] = schedules
             continue
         jobs.append(arc_job(run.cell, run.netlist, run.arc, run.corner, run.corner.models, run.index_1,
-                            run.index_2, run.shifts, scales, thresholds, driver))
+                            run.index_2, run.shifts, schedules, thresholds, driver))
         where.append(number)
     entries, errors = run_jobs(jobs, kit, run_root, workers, progress)
     for number, entry, error in zip(where, entries, errors):
@@ -236,16 +265,63 @@ def run_arcs(runs: list[ArcRun], kit, run_root, workers: int, thresholds: Thresh
     return results, failures
 
 
-def scales_from_probe(entry, arc: Arc, index_1, index_2, vdd: float, thresholds: Thresholds, driver: Driver,
-                      rule: StepRule) -> list[Scale]:
-    ends = edge_ends(driver, thresholds, index_1)
-    scales = []
-    for number, (i, _, slew, load) in enumerate(grid_points(index_1, index_2)):
-        values = measure_point(entry / f"point_{number}.raw", arc, vdd, thresholds, ends[i], slew, load)
-        steps = {edge: rule.step(values[f"{output_edge(arc, edge)}_transition"]) for edge in EDGES}
-        stops = {edge: rule.stop(values[f"arrival_{edge}"]) for edge in EDGES}
-        scales.append(Scale(steps, stops))
-    return scales
+def probe_job(run: ArcRun, schedules: list[Schedule], thresholds: Thresholds, driver: Driver, kind: str,
+              shift: float) -> Job:
+    shifts = {device.name: shift for device in run.cell.pmos} if shift else {}
+    return arc_job(run.cell, run.netlist, run.arc, run.corner, run.corner.models, run.index_1, run.index_2, shifts,
+                   schedules, thresholds, driver, kind)
+
+
+# The cache entries of the second probes of a run, at each probe shift, or None for
+# one that has not run. Both probes are found again from the first ones.
+def refine_entries(run: ArcRun, kit, thresholds: Thresholds, driver: Driver) -> list:
+    first = probe_schedules(driver, thresholds, run.index_1, run.index_2)
+    found = []
+    for shift in PROBE_SHIFTS:
+        entry = cached(probe_job(run, first, thresholds, driver, "probe", shift), kit)
+        if entry is not None:
+            refined = schedules_from_probes([entry], run, thresholds, driver, REFINE, [first])
+            entry = cached(probe_job(run, refined, thresholds, driver, "refine", shift), kit)
+        found.append(entry)
+    return found
+
+
+# The schedule of each point and edge from probes of the same grid. Where the probes
+# ran with schedules of their own, as the first probes do, their picture is coarse:
+# each node's fine region is padded by that probe's own step on both sides, and the
+# coarse step never grows past it.
+def schedules_from_probes(entries, run: ArcRun, thresholds: Thresholds, driver: Driver, rule: StepRule,
+                          probed: list[list[Schedule]] | None = None) -> list[Schedule]:
+    arc, vdd = run.arc, run.corner.vdd
+    ends = edge_ends(driver, thresholds, run.index_1)
+    span = thresholds.driver_span()
+    nodes = cell_nodes(run.cell, arc)
+    schedules = []
+    for number, (i, _, slew, load) in enumerate(grid_points(run.index_1, run.index_2)):
+        where = f"slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF"
+        length = driver.length(slew, *span)
+        seen = []
+        for entry in entries:
+            path = entry / f"point_{number}.raw"
+            seen.append((measure_point(path, arc, vdd, thresholds, ends[i], slew, load), read_plots(path)))
+        steps, stops, windows = {}, {}, {}
+        for position, edge in enumerate(EDGES):
+            pads = [schedules[number].steps[edge] for schedules in probed] if probed else [0.0] * len(entries)
+            coarse = min(rule.coarse(values[f"{output_edge(arc, edge)}_transition"], length)
+                         for values, _ in seen)
+            if probed:
+                coarse = min(coarse, *pads)
+            stops[edge] = max(rule.stop(values[f"arrival_{edge}"]) for values, _ in seen)
+            try:
+                segments = [probe_segments(plots[position].time, {node: plots[position].vector(node)
+                                                                  for node in nodes}, vdd, rule, coarse, pad)
+                            for (_, plots), pad in zip(seen, pads)]
+            except (RawError, ScheduleError) as error:
+                raise ScheduleError(f"{edge} edge at {where}: {error}") from error
+            steps[edge] = coarse
+            windows[edge] = window_of(finest(segments, coarse), stops[edge])
+        schedules.append(Schedule(steps, stops, windows))
+    return schedules
 
 
 # MEASUREMENT

@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ from stave import check as checkmod
 from stave import exponent
 from stave import paths as pathsmod
 from stave import study
-from stave.characterize import StepRule, TimingError
+from stave.characterize import TimingError
 from stave.driver import DriverError
 from stave import kit as kitmod
 from stave.fit import FitError, fit_cells, simulated_cells
@@ -19,7 +18,8 @@ from stave.kit_liberty import KitLibertyError, kit_liberty_path, read_kit_libert
 from stave.decks import DeckError
 from stave.netlist import NetlistError
 from stave.path_sim import PathSimError
-from stave.runner import RunError
+from stave.runner import RunError, core_count
+from stave.schedule import ScheduleError, StepRule
 from stave.sensitise import FunctionError, LibraryError, SensitisationError
 from stave.sensitise import NetlistError as GateNetlistError
 from stave.sta import MappingError, StaError
@@ -125,7 +125,7 @@ def parser() -> argparse.ArgumentParser:
     sim.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
     sim.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
     sim.add_argument("--dvt", type=_shifts, default=[0.0], help="uniform pMOS shifts in mV, e.g. 0,5,20")
-    sim.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    sim.add_argument("--jobs", type=_count, default=core_count(), help="parallel ngspice runs")
     sim.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
     sim.add_argument("--quiet", action="store_true", help="no progress bar")
     sim.add_argument("--grids", type=Path, help="folder of <cell>.toml index lists (default the project's grids/)")
@@ -136,7 +136,7 @@ def parser() -> argparse.ArgumentParser:
     fit.add_argument("--dvt", type=_shifts, help="fit on these simulated shifts only, e.g. 0,5,20")
     fit.add_argument("--out", type=Path, help="write <corner>/<cell>.json and plots here, for a study "
                      "(default BUILD/fit)")
-    fit.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="tables fitted side by side")
+    fit.add_argument("--jobs", type=_count, default=core_count(), help="tables fitted side by side")
     fit.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
     fit.add_argument("--quiet", action="store_true", help="no progress bar")
 
@@ -164,7 +164,7 @@ def parser() -> argparse.ArgumentParser:
 
         if name == "paths":
             command.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
-            command.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
+            command.add_argument("--jobs", type=_count, default=core_count(), help="parallel ngspice runs")
             command.add_argument("--build", type=Path, default=Path("build"),
                                  help="folder holding the libraries; the report goes to BUILD/paths (default build)")
             command.add_argument("--quiet", action="store_true", help="no progress bar")
@@ -181,7 +181,7 @@ def parser() -> argparse.ArgumentParser:
                        help="judged sets, any of unseen,off_grid,aged (default all)")
     judge.add_argument("--fit", type=Path, help="folder holding <corner>/<cell>.json fits (default BUILD/fit)")
     judge.add_argument("--out", type=Path, help="folder for reports and verdicts (default BUILD/check)")
-    judge.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    judge.add_argument("--jobs", type=_count, default=core_count(), help="parallel ngspice runs")
     judge.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
     judge.add_argument("--quiet", action="store_true", help="no progress bar")
 
@@ -194,7 +194,7 @@ def parser() -> argparse.ArgumentParser:
         kind.add_argument("--cells", type=Path, required=True, help="file with one cell name a line")
         kind.add_argument("--corner", default="tt", help="tt, ss or ff (default tt)")
         kind.add_argument("--kit", default=KIT_NAME, help=f"process kit (default {KIT_NAME})")
-        kind.add_argument("--jobs", type=_count, default=os.cpu_count() or 1, help="parallel ngspice runs")
+        kind.add_argument("--jobs", type=_count, default=core_count(), help="parallel ngspice runs")
         kind.add_argument("--build", type=Path, default=Path("build"), help="output folder (default build)")
         kind.add_argument("--quiet", action="store_true", help="no progress bar")
     torino = kinds.add_parser("exponent", help="fit the NBTI time exponent n to a table of frequency against years")
@@ -243,7 +243,7 @@ def main(argv=None) -> int:
             return _paths(arguments)
     except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError,
             FitError, StressError, agemod.AgeError, checkmod.CheckError, exponent.ExponentError, RunError,
-            TimingError, DriverError, pathsmod.PathsError, PathSimError, StaError, MappingError,
+            TimingError, ScheduleError, DriverError, pathsmod.PathsError, PathSimError, StaError, MappingError,
             SensitisationError, GateNetlistError, FunctionError, LibraryError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
         return 1
@@ -380,10 +380,10 @@ def _study(arguments) -> int:
 
     if arguments.study == "timestep":
         fixed, tried = study.fix_step(setup, cells, arguments.fraction, arguments.attempts, arguments.jobs, progress)
-        for fraction, rows in tried:
-            print(study.step_report(fraction, rows) + "\n")
+        for result in tried:
+            print(study.step_report(result) + "\n")
         if fixed is None:
-            print(f"no step fraction down to 1/{1 / tried[-1][0]:g} holds the rule")
+            print(f"no step fraction down to 1/{1 / tried[-1].fraction:g} holds the rule")
             return 1
         print(f"step fraction 1/{1 / fixed:g} holds the rule")
         return 0

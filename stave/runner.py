@@ -1,3 +1,4 @@
+import contextlib
 import fcntl
 import hashlib
 import multiprocessing
@@ -15,6 +16,7 @@ from stave.raw import RawError, read_plots
 # through a link in the run folder rather than to the cache's own path
 RAW_DIR = "raw"
 LOG = "ngspice.log"
+CORES_FOLDER = ".cores"
 
 
 class RunError(Exception):
@@ -156,20 +158,57 @@ def _failure(log: str) -> str:
     return f"{where}; {errors[0] if errors else 'no error line'}"
 
 
+# CORES
+
+# The cores that this process may run on. nproc is not used, since it honours
+# OMP_NUM_THREADS, which signoff sets to 1 for every fault command.
+def core_count() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+# Runs that share a cache also share the cores. Each deck first takes one of
+# core_count() lock files in the cache, so that stave runs started side by side,
+# as signoff starts its fault copies, never run more decks at once than cores.
+# A worker that finds every lock taken waits on the one of its own slot number.
+@contextlib.contextmanager
+def core_lock(slot: int):
+    folder = cache_root() / CORES_FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    count = core_count()
+    order = [(slot + k) % count for k in range(count)]
+    for number in order:
+        handle = open(folder / f"core{number}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            break
+        except BlockingIOError:
+            handle.close()
+    else:
+        handle = open(folder / f"core{order[0]}", "w")
+        fcntl.flock(handle, fcntl.LOCK_EX)
+    try:
+        yield
+    finally:
+        handle.close()
+
+
 # POOL
 
 _worker_folder: Path | None = None
+_worker_slot = 0
 
 
 def _start_worker(slots, run_root: str) -> None:
-    global _worker_folder
-    _worker_folder = Path(run_root) / f"worker{slots.get()}"
+    global _worker_folder, _worker_slot
+    _worker_slot = slots.get()
+    _worker_folder = Path(run_root) / f"worker{_worker_slot}"
 
 
 def _work(item):
     index, job, kit = item
     try:
-        return index, run_job(job, kit, _worker_folder), None
+        with core_lock(_worker_slot):
+            return index, run_job(job, kit, _worker_folder), None
     except RunError as error:
         return index, None, str(error)
 

@@ -5,7 +5,9 @@ import numpy as np
 
 import stave.kit
 from stave import runner
-from stave.characterize import ArcRun, StepRule, Thresholds, arc_job, probe_scales, scales_from_probe
+from stave.characterize import (PROBE_SHIFTS, ArcRun, StepRule, Thresholds, arc_job, probe_job, probe_schedules,
+                                schedules_from_probes)
+from stave.schedule import REFINE
 from stave.driver import Driver
 from stave.kit_liberty import HEADER_FOLDER, kit_liberty_path, read_kit_liberty
 from stave.netlist import parse_subcircuit, shifted_netlist
@@ -27,20 +29,31 @@ def arc_run(kit: stave.kit.Kit, cell: str, arc: Arc, index_1, index_2, shifts=No
                   tuple(index_2), shifts or {})
 
 
-def probe_job(run: ArcRun, limits: Thresholds, driver: Driver) -> runner.Job:
-    scales = probe_scales(driver, limits, run.index_1, run.index_2)
-    return arc_job(run.cell, run.netlist, run.arc, run.corner, run.corner.models, run.index_1, run.index_2, {},
-                   scales, limits, driver, "probe")
+def first_probe_jobs(run: ArcRun, limits: Thresholds, driver: Driver) -> list[runner.Job]:
+    schedules = probe_schedules(driver, limits, run.index_1, run.index_2)
+    return [probe_job(run, schedules, limits, driver, "probe", shift) for shift in PROBE_SHIFTS]
 
 
-# The deck that run_arcs ran after the probe, rebuilt from the probe's cache entry
+def cached_entries(kit: stave.kit.Kit, jobs: list[runner.Job]) -> list[Path]:
+    entries = [runner.cached(job, kit) for job in jobs]
+    assert all(entries), "a probe of this run is not in the cache"
+    return entries
+
+
+# The schedules that run_arcs took from its probes, rebuilt from the probes' cache entries
+def real_schedules(kit: stave.kit.Kit, run: ArcRun, limits: Thresholds, driver: Driver) -> list:
+    first = probe_schedules(driver, limits, run.index_1, run.index_2)
+    refined = [schedules_from_probes([entry], run, limits, driver, REFINE, [first])
+               for entry in cached_entries(kit, first_probe_jobs(run, limits, driver))]
+    second = [probe_job(run, schedules, limits, driver, "refine", shift)
+              for schedules, shift in zip(refined, PROBE_SHIFTS)]
+    return schedules_from_probes(cached_entries(kit, second), run, limits, driver, StepRule())
+
+
+# The deck that run_arcs ran after the probes
 def real_job(kit: stave.kit.Kit, run: ArcRun, limits: Thresholds, driver: Driver) -> runner.Job:
-    probe = runner.cached(probe_job(run, limits, driver), kit)
-    assert probe is not None, "the probe of this run is not in the cache"
-    scales = scales_from_probe(probe, run.arc, run.index_1, run.index_2, run.corner.vdd, limits, driver,
-                               StepRule())
     return arc_job(run.cell, run.netlist, run.arc, run.corner, run.corner.models, run.index_1, run.index_2,
-                   run.shifts, scales, limits, driver)
+                   run.shifts, real_schedules(kit, run, limits, driver), limits, driver)
 
 
 # Per-point values of one list of a rendered arc deck, such as rise_steps
@@ -84,7 +97,8 @@ def synthetic_plot(input_rises: bool, output_rises: bool, output_end: float, end
             "i(vin)": np.full(time.shape, -1e-6 if input_rises else 1e-6)}
 
 
-# The kit header entry is not a deck's, and the first reader of the kit in a process writes it
+# The kit header entry is not a deck's, and the first reader of the kit in a process
+# writes it. Nor are the core locks, which every run takes.
 def deck_files(cache: Path) -> list[Path]:
     return [path for path in cache.rglob("*") if (path.is_file() or path.name.startswith("."))
-            and path.relative_to(cache).parts[0] != HEADER_FOLDER]
+            and path.relative_to(cache).parts[0] not in (HEADER_FOLDER, runner.CORES_FOLDER)]

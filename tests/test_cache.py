@@ -2,6 +2,7 @@ import dataclasses
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,7 @@ import pytest
 import stave
 import stave.kit
 from stave import runner
-from stave.characterize import arc_job, edge_ends, probe_scales, six_digits
+from stave.characterize import arc_job, edge_ends, probe_schedules, six_digits
 from stave.driver import read_driver
 from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.states import Arc
@@ -48,7 +49,7 @@ def inverter_job(kit, index_1, index_2, shift=0.0) -> runner.Job:
     corner = stave.kit.corner("tt")
     driver, limits = read_driver(), thresholds(kit)
     return arc_job(parse_subcircuit(text), shifted_netlist(text), INVERTER_ARC, corner, corner.models,
-                   index_1, index_2, {"XP0": shift}, probe_scales(driver, limits, index_1, index_2), limits, driver)
+                   index_1, index_2, {"XP0": shift}, probe_schedules(driver, limits, index_1, index_2), limits, driver)
 
 
 # CACHE KEY
@@ -316,3 +317,36 @@ def test_garbled_point_fails(tmp_path):
     (folder / "point_0.raw").unlink()
     with pytest.raises(runner.RawError, match="not found"):
         runner._validate(point_job(), folder)
+
+
+# CORES
+
+def test_core_count_follows_the_affinity_not_omp(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0, 3, 5})
+    assert runner.core_count() == 3
+
+
+# Each lock is taken through its own open file, so two locks of one process
+# exclude each other as those of two processes do
+def test_deck_waits_while_every_core_is_taken(cache, monkeypatch):
+    monkeypatch.setattr(runner, "core_count", lambda: 2)
+    first, second = runner.core_lock(0), runner.core_lock(0)
+    first.__enter__()
+    second.__enter__()
+    started, finished = threading.Event(), threading.Event()
+
+    def third():
+        started.set()
+        with runner.core_lock(1):
+            finished.set()
+
+    waiting = threading.Thread(target=third)
+    waiting.start()
+    started.wait()
+    assert not finished.wait(0.5), "a third deck ran while both cores were taken"
+    second.__exit__(None, None, None)
+    assert finished.wait(30), "the third deck never took the core that was given back"
+    waiting.join()
+    first.__exit__(None, None, None)
+    assert sorted(path.name for path in (cache / runner.CORES_FOLDER).iterdir()) == ["core0", "core1"]

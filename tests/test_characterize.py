@@ -5,15 +5,16 @@ import numpy as np
 import pytest
 
 from stave import measure, runner
-from stave.characterize import (StepRule, TimingError, arc_job, edge_ends, grid_points, measure_point, probe_scales,
-                                run_arcs, scales_from_probe, six_digits_up)
+from stave.characterize import (StepRule, TimingError, arc_job, edge_ends, grid_points, measure_point, probe_schedules,
+                                run_arcs, schedules_from_probes, six_digits_up)
 from stave.decks import spice_number
 from stave.driver import read_driver
 from stave.netlist import shift_parameter
 from stave.raw import read_plots, read_raw
+from stave.schedule import ScheduleError
 from stave.states import Arc
-from arc_runs import (NAND, NAND_ARC, VDD, arc_run, deck_files, deck_list, probe_job, real_job, synthetic_plot,
-                      thresholds, write_plots)
+from arc_runs import (NAND, NAND_ARC, VDD, arc_run, deck_files, deck_list, first_probe_jobs, real_job,
+                      synthetic_plot, thresholds, write_plots)
 
 PS = 1e-12
 FASTEST = 18.6e-12
@@ -25,23 +26,13 @@ SMALLEST = 1e-15
 
 @pytest.mark.parametrize("transition, step", [
     (5e-12, 0.05e-12), (4.99e-12, 0.05e-12), (5.01e-12, 0.0501e-12), (20e-12, 0.2e-12),
-    (123.456789e-12, 1.23457e-12),
 ])
-def test_step_is_a_share_of_the_transition_above_its_floor(transition, step):
-    assert StepRule(fraction=1 / 100, floor=0.05e-12).step(transition) == pytest.approx(step, rel=1e-12, abs=0)
+def test_fine_step_is_a_share_of_the_transition_above_its_floor(transition, step):
+    assert StepRule(fraction=1 / 100, floor=0.05e-12).fine(transition) == pytest.approx(step, rel=1e-12, abs=0)
 
 
 def test_backstop_is_ten_times_the_arrival_in_six_digits():
     assert StepRule(backstop=10.0).stop(1.23456789e-9) == pytest.approx(1.23457e-8, rel=1e-12, abs=0)
-
-
-def test_halved_rule_halves_the_step_and_its_floor():
-    rule = StepRule(fraction=1 / 100, floor=0.05e-12, backstop=10.0)
-    half = rule.halved()
-    assert (half.fraction, half.floor, half.backstop) == (1 / 200, 0.025e-12, 10.0)
-    assert half.step(20e-12) == pytest.approx(0.1e-12, rel=1e-12, abs=0)
-    assert half.step(5e-12) == pytest.approx(0.025e-12, rel=1e-12, abs=0)
-    assert half.stop(1e-9) == rule.stop(1e-9)
 
 
 # The deck must never stop before the input edge is over, so its end is rounded up
@@ -56,30 +47,66 @@ def test_edge_end_is_rounded_up_to_six_digits(value, rounded):
 
 # STEPS FROM A PROBE
 
+# The nand2_2's inner net follows its output in these synthetic probes
+def probe_plot(input_rises: bool, output_rises: bool, output_end: float, end: float) -> dict:
+    plot = synthetic_plot(input_rises, output_rises, output_end, end)
+    plot["v(x1.net1)"] = plot["v(y)"] / 2
+    return plot
+
+
 @pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
 def test_steps_follow_the_output_edge_that_each_input_edge_causes(tmp_path, kit, sense):
     # The rising input's output edge takes 0.6 x 40 = 24 ps from 20% to 80% and its
-    # plot ends at 200 ps; the falling input's takes 0.6 x 100 = 60 ps and ends at 300 ps
+    # plot ends at 200 ps; the falling input's takes 0.6 x 100 = 60 ps and ends at 300 ps.
+    # The fastest input edge lasts 82 ps, so the coarse step is the output fine step.
     negative = sense == "negative_unate"
-    write_plots(tmp_path / "point_0.raw", [synthetic_plot(True, not negative, 90, 200),
-                                           synthetic_plot(False, negative, 150, 300)])
-    arc = Arc("Y", "A", {"B": 1}, sense)
+    write_plots(tmp_path / "point_0.raw", [probe_plot(True, not negative, 90, 200),
+                                           probe_plot(False, negative, 150, 300)])
+    run = arc_run(kit, NAND, Arc("Y", "A", {"B": 1}, sense), (FASTEST,), (SMALLEST,))
     rule = StepRule(fraction=1 / 100, floor=0.05e-12, backstop=10.0)
 
-    [scale] = scales_from_probe(tmp_path, arc, (FASTEST,), (SMALLEST,), VDD, thresholds(kit), read_driver(), rule)
+    [schedule] = schedules_from_probes([tmp_path], run, thresholds(kit), read_driver(), rule)
 
-    assert scale.steps["rise"] == pytest.approx(0.24 * PS, rel=1e-9, abs=0)
-    assert scale.steps["fall"] == pytest.approx(0.6 * PS, rel=1e-9, abs=0)
-    assert scale.stops["rise"] == pytest.approx(2e-9, rel=1e-9, abs=0)
-    assert scale.stops["fall"] == pytest.approx(3e-9, rel=1e-9, abs=0)
+    assert schedule.steps["rise"] == pytest.approx(0.24 * PS, rel=1e-9, abs=0)
+    assert schedule.steps["fall"] == pytest.approx(0.6 * PS, rel=1e-9, abs=0)
+    assert schedule.stops["rise"] == pytest.approx(2e-9, rel=1e-9, abs=0)
+    assert schedule.stops["fall"] == pytest.approx(3e-9, rel=1e-9, abs=0)
+
+
+# Of two probes, the shorter output transition sets the step and the later arrival the backstop
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_two_probes_take_the_finer_step_and_the_later_backstop(tmp_path, kit, order):
+    folders = [tmp_path / "first", tmp_path / "second"]
+    plots = [[probe_plot(True, False, 90, 200), probe_plot(False, True, 150, 300)],
+             [probe_plot(True, False, 110, 250), probe_plot(False, True, 130, 280)]]
+    for folder, number in zip(folders, order):
+        folder.mkdir()
+        write_plots(folder / "point_0.raw", plots[number])
+    run = arc_run(kit, NAND, NAND_ARC, (FASTEST,), (SMALLEST,))
+    rule = StepRule(fraction=1 / 100, floor=0.05e-12, backstop=10.0)
+
+    [schedule] = schedules_from_probes(folders, run, thresholds(kit), read_driver(), rule)
+
+    assert schedule.steps["rise"] == pytest.approx(0.24 * PS, rel=1e-9, abs=0)
+    assert schedule.steps["fall"] == pytest.approx(0.48 * PS, rel=1e-9, abs=0)
+    assert schedule.stops["rise"] == pytest.approx(2.5e-9, rel=1e-9, abs=0)
+    assert schedule.stops["fall"] == pytest.approx(3e-9, rel=1e-9, abs=0)
 
 
 def test_probe_point_of_the_wrong_sense_fails(tmp_path, kit):
-    write_plots(tmp_path / "point_0.raw", [synthetic_plot(True, True, 90, 200),
-                                           synthetic_plot(False, False, 150, 300)])
+    write_plots(tmp_path / "point_0.raw", [probe_plot(True, True, 90, 200),
+                                           probe_plot(False, False, 150, 300)])
+    run = arc_run(kit, NAND, NAND_ARC, (FASTEST,), (SMALLEST,))
     with pytest.raises(measure.MeasureError, match="rise edge at slew"):
-        scales_from_probe(tmp_path, NAND_ARC, (FASTEST,), (SMALLEST,), VDD, thresholds(kit), read_driver(),
-                          StepRule())
+        schedules_from_probes([tmp_path], run, thresholds(kit), read_driver(), StepRule())
+
+
+def test_probe_without_an_inner_node_fails(tmp_path, kit):
+    write_plots(tmp_path / "point_0.raw", [synthetic_plot(True, False, 90, 200),
+                                           synthetic_plot(False, True, 150, 300)])
+    run = arc_run(kit, NAND, NAND_ARC, (FASTEST,), (SMALLEST,))
+    with pytest.raises(ScheduleError, match=r"rise edge at slew 0.0186 ns.*no vector 'v\(x1.net1\)'"):
+        schedules_from_probes([tmp_path], run, thresholds(kit), read_driver(), StepRule())
 
 
 def test_measured_point_by_hand(tmp_path, kit):
@@ -113,24 +140,25 @@ def test_point_stopped_before_its_input_edge_is_over_fails(tmp_path, kit):
         measure_point(tmp_path / "point_0.raw", NAND_ARC, VDD, thresholds(kit), 250 * PS, FASTEST, SMALLEST)
 
 
-def test_probe_scales_follow_the_grid(kit):
-    scales = probe_scales(read_driver(), thresholds(kit), (FASTEST, SLOWEST), (SMALLEST, 0.3e-12))
+def test_probe_schedules_follow_the_grid(kit):
+    schedules = probe_schedules(read_driver(), thresholds(kit), (FASTEST, SLOWEST), (SMALLEST, 0.3e-12))
     points = grid_points((FASTEST, SLOWEST), (SMALLEST, 0.3e-12))
-    assert len(scales) == len(points) == 4
+    assert len(schedules) == len(points) == 4
     # The step grows with the slew and with the load, and both edges share it
-    steps = [scale.steps["rise"] for scale in scales]
+    steps = [schedule.steps["rise"] for schedule in schedules]
     assert steps[0] < steps[1] < steps[3] and steps[0] < steps[2] < steps[3]
-    assert all(scale.steps["rise"] == scale.steps["fall"] for scale in scales)
-    assert all(scale.stops["rise"] > 10 * read_driver().length(slew) for scale, (_, _, slew, _) in zip(scales, points))
+    assert all(schedule.steps["rise"] == schedule.steps["fall"] for schedule in schedules)
+    assert all(schedule.stops["rise"] > 10 * read_driver().length(slew)
+               for schedule, (_, _, slew, _) in zip(schedules, points))
 
 
-def test_scales_of_another_grid_are_refused(kit):
+def test_schedules_of_another_grid_are_refused(kit):
     limits, driver = thresholds(kit), read_driver()
     run = arc_run(kit, NAND, NAND_ARC, [FASTEST, SLOWEST], [SMALLEST])
-    scales = probe_scales(driver, limits, [FASTEST], [SMALLEST])
-    with pytest.raises(TimingError, match="1 step scales for 2 points"):
+    schedules = probe_schedules(driver, limits, [FASTEST], [SMALLEST])
+    with pytest.raises(TimingError, match="1 step schedules for 2 points"):
         arc_job(run.cell, run.netlist, run.arc, run.corner, run.corner.models, run.index_1, run.index_2, {},
-                scales, limits, driver)
+                schedules, limits, driver)
 
 
 # SLOW EDGE INTO THE SMALLEST LOAD
@@ -183,13 +211,13 @@ def test_edge_that_never_arrives_fails_its_point_and_leaves_nothing(kit, cache, 
     entries, errors = run_arcs([run], kit, tmp_path / "run", 2, limits, progress=False)
 
     assert entries == [None]
-    [backstop] = [scale.stops["rise"] for scale in probe_scales(driver, limits, [FASTEST], [SMALLEST])]
+    [backstop] = [schedule.stops["rise"] for schedule in probe_schedules(driver, limits, [FASTEST], [SMALLEST])]
     found = re.search(r"probe Y_A_B0: ngspice exited 1; failed at point 0: rise edge at slew (\S+) s, "
                       r"load (\S+) F, output not at its rail by (\S+) s", errors[0])
     assert found, errors[0]
     assert [float(value) for value in found.groups()] == pytest.approx([FASTEST, SMALLEST, backstop], rel=1e-6)
 
-    assert runner.cached(probe_job(run, limits, driver), kit) is None
+    assert [runner.cached(job, kit) for job in first_probe_jobs(run, limits, driver)] == [None, None]
     assert not deck_files(cache)
 
 
