@@ -13,14 +13,10 @@ Vss VSS 0 0
 Bdrive drive 0 V = {vfrom} + ({vto} - {vfrom}) * pwl(${edge})
 Vin ${pin} drive 0
 
-* Corners spread over the input edge on a source that drives nothing. ngspice
-* steps onto each corner and shortens its step after it, which resolves the edge.
-Vmark mark 0 PWL(${marks})
-Rmark mark 0 1meg
-
-* Marks of each edge's fine region, on a second source that drives nothing. The
-* control block sets its corners for every edge after the reset, which would
-* clear them.
+* Marks on a source that drives nothing, spread over the input edge and set close
+* wherever a node of the cell moves. ngspice steps onto each corner and shortens its
+* step after it, which resolves the edge. The control block sets the corners of
+* every edge after the reset, which would clear them.
 Vwindow window 0 PWL(0 0 1 1)
 Rwindow window 0 1meg
 ${side_sources}

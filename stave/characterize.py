@@ -8,7 +8,7 @@ from stave.driver import Driver, read_driver
 from stave.netlist import Subcircuit, shift_parameter
 from stave.raw import RawError, read_plots
 from stave.runner import RAW_DIR, Job, cached, run_jobs
-from stave.schedule import (REFINE, ScheduleError, StepRule, cell_nodes, empty_window, finest, probe_segments,
+from stave.schedule import (REFINE, ScheduleError, StepRule, cell_nodes, edge_marks, finest, probe_segments,
                             six_digits, window_of)
 from stave.states import Arc
 
@@ -108,7 +108,7 @@ def probe_schedules(driver: Driver, thresholds: Thresholds, index_1, index_2) ->
         step = six_digits(PROBE_FRACTION * (length + PROBE_OHMS * load))
         stop = six_digits(PROBE_BACKSTOP_SHARE * (length + PROBE_BACKSTOP_OHMS * load) + PROBE_BACKSTOP_FLOOR)
         schedules.append(Schedule({edge: step for edge in EDGES}, {edge: stop for edge in EDGES},
-                                  {edge: empty_window(stop) for edge in EDGES}))
+                                  {edge: window_of([], stop, edge_marks(length)) for edge in EDGES}))
     return schedules
 
 
@@ -136,7 +136,7 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
         "arc", arc=arc.id, cell=cell.name, corner=corner.name, models=models, netlist="netlist.sp",
         temperature=spice_number(corner.temperature), vdd=spice_number(corner.vdd),
         first_slew=spice_number(six_digits(points[0][2])), first_load=spice_number(six_digits(points[0][3])),
-        edge=driver.pwl(*thresholds.driver_span()), marks=_marks(driver.length(1.0, *thresholds.driver_span())),
+        edge=driver.pwl(*thresholds.driver_span()),
         pin=arc.related_pin, output=arc.pin, side_sources=side, ports=" ".join(cell.ports),
         shifts=shift_text, rise_arrives=arrives["rise"], fall_arrives=arrives["fall"],
         slews=" ".join(spice_number(six_digits(p[2])) for p in points),
@@ -150,10 +150,6 @@ def arc_job(cell: Subcircuit, netlist: str, arc: Arc, corner, models: str, index
                checks={"ends": ends, "stops": {edge: [schedule.stops[edge] for schedule in schedules] for edge in EDGES},
                        "input": f"v({arc.related_pin.lower()})", "output": f"v({arc.pin.lower()})",
                        "finals": finals, "vdd": corner.vdd, "arrival": ARRIVAL})
-
-
-# Step marks spread evenly in time over the input edge, in the deck's parameter slew
-MARKS = 24
 
 
 # Every segment of every edge and point in three flat lists, and per point and edge
@@ -184,10 +180,6 @@ def _window_lists(schedules: list[Schedule]) -> dict[str, str]:
     lists["counts"] = " ".join(str(value) for value in counts)
     lists["offsets"] = " ".join(str(value) for value in offsets)
     return lists
-
-
-def _marks(length: float) -> str:
-    return " ".join(f"{{slew*{length * k / MARKS:.9g}}} {k % 2}" for k in range(MARKS + 1))
 
 
 def _arrives(direction: str, vdd: float) -> str:
@@ -319,7 +311,7 @@ def schedules_from_probes(entries, run: ArcRun, thresholds: Thresholds, driver: 
             except (RawError, ScheduleError) as error:
                 raise ScheduleError(f"{edge} edge at {where}: {error}") from error
             steps[edge] = coarse
-            windows[edge] = window_of(finest(segments, coarse), stops[edge])
+            windows[edge] = window_of(finest(segments, coarse), stops[edge], edge_marks(length))
         schedules.append(Schedule(steps, stops, windows))
     return schedules
 

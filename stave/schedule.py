@@ -1,3 +1,4 @@
+import bisect
 import math
 from dataclasses import dataclass, replace
 
@@ -235,41 +236,99 @@ def finest(segment_lists, coarse: float) -> list:
     return merged(pieces, coarse)
 
 
+# No two marks may lie closer than this share of the spacing around them. ngspice cuts
+# its step after a mark to a tenth of the distance to the next one, and two marks
+# that nearly coincide stop it with a time step too small.
+SHORTEST = 0.25
+
 # Marks run from the first segment's start at the spacing of the segment that holds
-# them. They may run past a segment's end into coarser ones, never into a finer one:
-# they stop short of it, and one interval of the rest brings them to its start. A gap
-# between segments is one interval.
-def window_of(segments, stop: float) -> Window:
-    if not segments:
-        return empty_window(stop)
-    start = six_digits(segments[0][0])
-    spacings, counts = [], []
-    reached = start
-
-    def add(spacing: float, count: int) -> None:
-        nonlocal reached
-        spacings.append(spacing)
-        counts.append(count)
-        reached += spacing * count
-
-    while True:
-        number = next((number for number, (_, end, spacing) in enumerate(segments)
-                       if end - reached > 1e-6 * spacing), None)
-        if number is None:
-            break
+# them. They may run past a segment's end into coarser ones, never into a finer one,
+# and stop at its start instead. Where the last interval before it would be short, it
+# and the whole one before share the distance, and where nothing is left the finer
+# segment starts early. A gap between segments is one interval, or none where it is
+# short and the segment after it starts early.
+def segment_marks(segments) -> list[float]:
+    times = [segments[0][0]]
+    number = 0
+    while number < len(segments):
+        reached = times[-1]
         first, end, spacing = segments[number]
-        if first - reached > 1e-6 * spacing:
-            add(six_digits(first - reached), 1)
+        if end - reached <= 1e-6 * spacing:
+            number += 1
             continue
-        spacing = six_digits(spacing)
-        limit = min((later for later, _, finer in segments[number + 1:] if finer < spacing), default=math.inf)
+        if first - reached >= SHORTEST * spacing:
+            times.append(first)
+            continue
+        finer = next((later for later in range(number + 1, len(segments)) if segments[later][2] < spacing), None)
+        limit = segments[finer][0] if finer is not None else math.inf
         count = math.ceil((end - reached) / spacing - 1e-9)
-        if reached + count * spacing > limit:
-            count = math.floor((limit - reached) / spacing)
-            if count:
-                add(spacing, count)
-            if limit - reached > 1e-6 * spacing:
-                add(six_digits(limit - reached), 1)
+        if reached + count * spacing <= limit + 1e-6 * spacing:
+            times.extend(reached + spacing * k for k in range(1, count + 1))
+            number += 1
+            continue
+        whole = math.floor((limit - reached) / spacing + 1e-9)
+        rest = limit - reached - whole * spacing
+        if rest >= SHORTEST * spacing or (not whole and rest >= SHORTEST * segments[finer][2]):
+            times.extend(reached + spacing * k for k in range(1, whole + 1))
+            if rest > 1e-6 * spacing:
+                times.append(limit)
+        elif whole:
+            times.extend(reached + spacing * k for k in range(1, whole))
+            times.extend([(times[-1] + limit) / 2, limit])
+        number = finer
+    return times
+
+
+# The input edge's own marks join the window's, except where a window mark lies
+# closer than SHORTEST of the spacing there
+def with_edge_marks(times, edge_marks) -> list[float]:
+    times = sorted(times)
+    kept = []
+    for mark in edge_marks:
+        at = bisect.bisect_left(times, mark)
+        before = times[at - 1] if at else None
+        after = times[at] if at < len(times) else None
+        if before is None and after is None:
+            kept.append(mark)
+            continue
+        if before is not None and after is not None:
+            local = after - before
+        elif len(times) > 1:
+            local = times[1] - times[0] if before is None else times[-1] - times[-2]
         else:
-            add(spacing, count)
-    return Window(start, tuple(spacings), tuple(counts))
+            local = abs(mark - times[0])
+        nearest = min(abs(mark - other) for other in (before, after) if other is not None)
+        if nearest > 0 and nearest >= SHORTEST * local:
+            kept.append(mark)
+    return sorted(times + kept)
+
+
+# The window of marks at these times, each interval rounded to six digits as the deck
+# takes it, runs of equal intervals as one segment
+def window_from_times(times, stop: float) -> Window:
+    if len(times) < 2:
+        return empty_window(stop)
+    spacings, counts = [], []
+    for interval in np.diff(np.asarray(times, dtype=float)):
+        interval = six_digits(float(interval))
+        if not interval > 0:
+            raise ScheduleError("two marks of a window coincide")
+        if spacings and spacings[-1] == interval:
+            counts[-1] += 1
+        else:
+            spacings.append(interval)
+            counts.append(1)
+    return Window(six_digits(times[0]), tuple(spacings), tuple(counts))
+
+
+# Marks of the input edge, evenly over it, as the deck spread them before it had windows
+EDGE_MARKS = 24
+
+
+def edge_marks(length: float) -> list[float]:
+    return [length * k / EDGE_MARKS for k in range(EDGE_MARKS + 1)]
+
+
+def window_of(segments, stop: float, edge: list[float] = ()) -> Window:
+    times = segment_marks(segments) if segments else []
+    return window_from_times(with_edge_marks(times, edge), stop)

@@ -10,8 +10,8 @@ from stave.characterize import Schedule, arc_job
 from stave.driver import read_driver
 from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.raw import read_plots
-from stave.schedule import (ScheduleError, StepRule, Window, cell_nodes, empty_window, finest, merged,
-                            probe_segments, range_minimum, wanted_spacing, window_of)
+from stave.schedule import (SHORTEST, ScheduleError, StepRule, Window, cell_nodes, edge_marks, empty_window, finest,
+                            merged, probe_segments, range_minimum, wanted_spacing, window_from_times, window_of)
 from stave.states import Arc
 from arc_runs import thresholds
 
@@ -247,7 +247,11 @@ def test_finest_takes_the_finer_spacing_in_either_order(order):
     ([(10, 32, 4.0), (32, 40, 1.0)], Window(10.0, (4.0, 2.0, 1.0), (5, 1, 8))),
     ([(10, 12.5, 1.0), (20, 30, 4.0)], Window(10.0, (1.0, 7.0, 4.0), (3, 1, 3))),
     ([(10, 20, 1.0), (20.000003, 30, 4.0)], Window(10.0, (1.0, 4.0), (10, 3))),
-    ([(10, 20, 1.0), (20.000005, 30, 4.0)], Window(10.0, (1.0, 5e-6, 4.0), (10, 1, 3))),
+    ([(10, 20, 1.0), (20.000005, 30, 4.0)], Window(10.0, (1.0, 4.0), (10, 3))),
+    ([(10, 20, 1.0), (20.999, 30, 4.0)], Window(10.0, (1.0, 4.0), (10, 3))),
+    ([(10, 20, 1.0), (21.001, 30, 4.0)], Window(10.0, (1.0, 1.001, 4.0), (10, 1, 3))),
+    ([(10, 32.5, 4.0), (32.5, 40, 1.0)], Window(10.0, (4.0, 2.5, 1.0), (5, 1, 8))),
+    ([(10, 30.5, 4.0), (30.5, 40, 1.0)], Window(10.0, (4.0, 2.25, 1.0), (4, 2, 10))),
 ])
 def test_window_overruns_into_coarser_segments_only(segments, window):
     assert window_of(segments, 1000.0) == window
@@ -357,3 +361,42 @@ def test_arc_whose_output_drives_no_device_is_refused(kit, pin):
     cell = parse_subcircuit(stave.kit.subcircuit(kit, "sg13g2_nand2_2"))
     with pytest.raises(ScheduleError, match=f"arc output {pin} drives no device terminal"):
         cell_nodes(cell, Arc(pin, "B", {}, "negative_unate"))
+
+
+# MARKS OF THE INPUT EDGE
+
+def test_edge_marks_spread_evenly_over_the_input_edge():
+    assert edge_marks(24.0) == pytest.approx([float(k) for k in range(25)], rel=1e-12)
+
+
+# Marks at 0 to 24 ps join a window of 0.5 ps marks from 10 to 12 ps, except the three
+# that a window mark sits on or beside
+def test_edge_marks_join_the_window_except_beside_its_marks():
+    window = window_of([(10.1, 12.1, 0.5)], 1000.0, edge_marks(24.0))
+    times = window.times()
+    assert list(np.round(times[:10], 6)) == [0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+    assert list(np.round(times[10:16], 6)) == [10.1, 10.6, 11.1, 11.6, 12.1, 13]
+    assert times[-1] == pytest.approx(24.0, rel=1e-12)
+
+
+# The probe that stopped a mux2_1 run had a segment start on a sample of its own at an
+# input mark, and the mark that the window then put 1e-21 s beside it cut ngspice's
+# step below its least
+@pytest.mark.parametrize("offset", [0.0, 1e-21, -1e-21, 1e-15])
+def test_window_beside_an_input_mark_leaves_no_short_interval(offset):
+    length = 11.0424e-9
+    marks = edge_marks(length)
+    start = marks[3] + offset
+    segments = [(start, start + 200 * PS, 1.27 * PS), (start + 200 * PS, start + 1000 * PS, 5.9 * PS)]
+    window = window_of(segments, 1e-7, marks)
+    intervals = np.diff(window.times())
+    assert intervals.min() >= SHORTEST * 1.27 * PS * (1 - 1e-5)
+
+
+def test_coinciding_marks_are_refused():
+    with pytest.raises(ScheduleError, match="coincide"):
+        window_from_times([0.0, 1.0, 1.0, 2.0], 100.0)
+
+
+def test_one_mark_is_an_empty_window():
+    assert window_from_times([5.0], 100.0) == empty_window(100.0)
