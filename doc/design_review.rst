@@ -848,3 +848,78 @@ The reviewer also found nothing to change in the deck's fixed 1 ps step
 inputs and loads against STA's, and in the flipped-sign fault, which
 ``make path-shift`` catches with STA's shift at -33.73 ps against
 +40.75 ps while the aged delay alone stays inside its 10% bound.
+
+Repairs after the fourth review's CI run
+----------------------------------------
+
+The fourth review ran ``.ci/run`` on a clean clone of bfc9474 and drew its
+own mutants. Its findings were repaired without a change to the method.
+Each row gives the case, its cause, the fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 28
+
+   * - #
+     - Case and cause
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Yosys stalls in ``tests/test_sta.py``, the built tests and
+       ``make paths``. ABC echoes ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script``
+       back to Yosys, and where TERM is unset its readline wraps an echo
+       past 80 columns, so the word ``source`` never arrives and Yosys waits
+       for it forever. ``stave.sta.map_design`` gave Yosys
+       ``TMPDIR=<work folder>/tmp``, so the echo grew with the work folder.
+       With TERM unset, a TMPDIR of 35 characters passed here and one of 40
+       hung, and every work folder from 40 to 200 characters hung.
+     - high
+     - Every Yosys run, in ``stave.sta`` and in the tests that run Yosys
+       themselves, takes a fresh folder of at most 30 characters under the
+       system's temporary folder (``/tmp`` where that one is longer) and
+       removes it afterwards. A folder per run still keeps ABC's library
+       cache from reading a library rebuilt in place. No short folder
+       available is an error that says to set TMPDIR.
+     - ``tests/test_sta.py::test_no_work_folder_length_stalls_yosys`` maps
+       the adder from work folders of every length from 40 to 200
+       characters, each in a child process without TERM that is ended after
+       two minutes. The unchanged code stalled at all 161 lengths and the
+       repaired code at none. Two more tests give the folder's length, its
+       removal and the error.
+   * - 2
+     - Two rows starting with ``tool:`` held the aged capacitance of inv_1
+       A and buf_8 A open, although signoff can serve a definition of our
+       own through ``[models] differs``.
+     - medium
+     - Both signoff configurations state the definition and its reason in
+       ``differs``, and ``stave study driver --write`` refuses a rewrite
+       that would change any key of ``[models]`` but the waveform. The two
+       rows are gone.
+     - ``stave.capacitance`` compares every input pin of the CI sample
+       with the kit's Liberty within 10%, and its misses stand in
+       ``signoff/pending`` as ``project:capacitance`` rows, which the check
+       holds to. ``tests/test_capacitance.py`` compares the aged inv_1 A
+       and buf_8 A with a receiver deck of its own within 1%.
+   * - 3
+     - Every planted fault ran on one worker. signoff runs its fault
+       commands side by side, each holding one of its cores, with
+       OMP_NUM_THREADS=1, and GNU nproc honours that variable, so
+       ``JOBS ?= $(shell nproc)`` gave each fault ``--jobs 1``.
+     - high
+     - The Makefile and the command's default take the cores of the CPU
+       affinity. Each deck takes one of as many lock files in
+       ``$STAVE_CACHE/.cores`` as there are cores, so the fault copies,
+       which share the cache, never run more decks at once than cores.
+     - ``tests/test_cache.py`` tests the count against a one-core
+       OMP_NUM_THREADS and a third deck that waits while both of two cores
+       are taken.
+   * - 4
+     - Seven mutants of the review's draw survived the unit tests.
+     - medium
+     - Five change a result, a refusal or an error, and each now has a
+       test that fails on it. Two change only a plot's sampling or size.
+     - The tests in ``tests/test_check.py``, ``tests/test_fit.py`` and
+       ``tests/test_measure.py`` were each run on a copy with its mutant
+       applied, and failed. The two plot mutants stand in
+       ``signoff/pending`` as ``project:mutants`` rows.
