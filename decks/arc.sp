@@ -43,9 +43,13 @@ compose fall_firsts values ${fall_firsts} 0
 compose fall_segments values ${fall_segments} 0
 compose fall_window_starts values ${fall_window_starts} 0
 compose fall_marks values ${fall_marks} 0
-compose spacings values ${spacings} 0
-compose counts values ${counts} 0
-compose offsets values ${offsets} 0
+compose rise_window_ends values ${rise_window_ends} 0
+compose fall_window_ends values ${fall_window_ends} 0
+${window_lists}
+if length(spacings) <> ${segments} + 1
+  echo "STAVE failed point 0: the deck holds $$&length(spacings) spacings of marks, not ${segments} and a spare"
+  quit 1
+end
 let k = 0
 while k < ${points}
   let slew_k = slews[k]
@@ -81,6 +85,13 @@ while k < ${points}
   end
   let odd_k = entry_k - 2 * mark_k
   let corners_k = (1 - odd_k) * at_k + odd_k * (mark_k - 2 * floor(mark_k / 2))
+* A garbled list gives marks that end elsewhere, which fails the point
+  let mark_end_k = at_k[length(at_k) - 1]
+  let window_end_k = rise_window_ends[k]
+  if abs(mark_end_k - window_end_k) > 1e-6 * window_end_k
+    echo "STAVE failed point $$&k: rise edge at slew $$&slew_k s, load $$&load_k F, marks end at $$&mark_end_k s, not $$&window_end_k s"
+    quit 1
+  end
   alter @vwindow[pwl] = corners_k
   save ${saved}
   stop when time > $$&end_k when v(${output}) ${rise_arrives}
@@ -122,6 +133,13 @@ while k < ${points}
   end
   let odd_k = entry_k - 2 * mark_k
   let corners_k = (1 - odd_k) * at_k + odd_k * (mark_k - 2 * floor(mark_k / 2))
+* A garbled list gives marks that end elsewhere, which fails the point
+  let mark_end_k = at_k[length(at_k) - 1]
+  let window_end_k = fall_window_ends[k]
+  if abs(mark_end_k - window_end_k) > 1e-6 * window_end_k
+    echo "STAVE failed point $$&k: fall edge at slew $$&slew_k s, load $$&load_k F, marks end at $$&mark_end_k s, not $$&window_end_k s"
+    quit 1
+  end
   alter @vwindow[pwl] = corners_k
   save ${saved}
   stop when time > $$&end_k when v(${output}) ${fall_arrives}

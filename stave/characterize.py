@@ -176,10 +176,28 @@ def _window_lists(schedules: list[Schedule]) -> dict[str, str]:
         lists[f"{edge}_segments"] = " ".join(str(value) for value in segments)
         lists[f"{edge}_window_starts"] = " ".join(spice_number(value) for value in starts)
         lists[f"{edge}_marks"] = " ".join(str(value) for value in marks)
-    lists["spacings"] = " ".join(spice_number(value) for value in spacings)
-    lists["counts"] = " ".join(str(value) for value in counts)
-    lists["offsets"] = " ".join(str(value) for value in offsets)
+        lists[f"{edge}_window_ends"] = " ".join(spice_number(schedule.windows[edge].end) for schedule in schedules)
+    lists["window_lists"] = "\n".join([long_list("spacings", [spice_number(value) for value in spacings]),
+                                       long_list("counts", [str(value) for value in counts]),
+                                       long_list("offsets", [str(value) for value in offsets])])
+    lists["segments"] = str(len(spacings))
     return lists
+
+
+# ngspice's control block reads a line of at most about 8,000 characters and drops a
+# longer compose with no more than a warning, so a long list is built in parts of
+# LIST_PART values. The list ends in a spare value, as the composed ones do.
+LIST_PART = 400
+
+
+def long_list(name: str, values: list[str]) -> str:
+    lines = [f"let {name} = vector({len(values) + 1})"]
+    for start in range(0, len(values), LIST_PART):
+        part = values[start:start + LIST_PART]
+        lines += [f"compose part values {' '.join(part)} 0", f"let part_start = {start}", "let part_k = 0",
+                  f"while part_k < {len(part)}", f"  let {name}[part_start + part_k] = part[part_k]",
+                  "  let part_k = part_k + 1", "end"]
+    return "\n".join(lines)
 
 
 def _arrives(direction: str, vdd: float) -> str:

@@ -7,6 +7,7 @@ import pytest
 import stave.kit
 from stave import runner
 from stave.characterize import Schedule, arc_job
+from stave.decks import spice_number
 from stave.driver import read_driver
 from stave.netlist import parse_subcircuit, shifted_netlist
 from stave.raw import read_plots
@@ -341,6 +342,51 @@ def test_deck_steps_onto_the_marks_of_its_own_edge_only(kit, cache, tmp_path):
     assert rising.time[-1] > marks[-1] and falling.time[-1] > marks[-1]
     assert [float(np.min(np.abs(rising.time - mark))) < 1e-18 for mark in marks] == [True] * marks.size
     assert [float(np.min(np.abs(falling.time - mark))) < 1e-18 for mark in marks] == [False] * marks.size
+
+
+# 1,200 marks in three windows of 400 intervals, each a value of its own, give a list
+# of spacings past the 8,000 characters that one line of the control block holds
+@pytest.mark.ngspice
+def test_deck_builds_a_long_list_of_spacings_whole(kit, cache, tmp_path):
+    text = stave.kit.subcircuit(kit, INVERTER)
+    corner = stave.kit.corner("tt")
+    stop = 2e-9
+    windows = [Window(5 * PS, tuple((0.05 + 2e-5 * (k + 400 * number)) * PS for k in range(400)), (1,) * 400)
+               for number in range(3)]
+    schedules = [Schedule({"rise": 10 * PS, "fall": 10 * PS}, {"rise": stop, "fall": stop},
+                          {"rise": window, "fall": empty_window(stop)}) for window in windows]
+    job = arc_job(parse_subcircuit(text), shifted_netlist(text), INVERTER_ARC, corner, corner.models,
+                  (18.6 * PS,), (1e-15, 2e-15, 3e-15), {}, schedules, thresholds(kit), read_driver())
+    assert len(" ".join(spice_number(spacing) for window in windows for spacing in window.spacings)) > 8000
+
+    [entry], [error] = runner.run_jobs([job], kit, tmp_path / "run", 1, progress=False)
+
+    assert error is None, error
+    for number, window in enumerate(windows):
+        rising = read_plots(entry / f"point_{number}.raw")[0]
+        marks = window.times()
+        assert all(float(np.min(np.abs(rising.time - mark))) < 1e-18 for mark in marks), number
+
+
+# A window whose stated end disagrees with its marks stands for a list that ngspice
+# dropped or garbled, and the deck fails the point
+@pytest.mark.ngspice
+def test_marks_that_end_elsewhere_fail_the_point(kit, cache, tmp_path, monkeypatch):
+    text = stave.kit.subcircuit(kit, INVERTER)
+    corner = stave.kit.corner("tt")
+    stop = 2e-9
+    rise = Window(40 * PS, (2 * PS,), (5,))
+    schedule = Schedule({"rise": 10 * PS, "fall": 10 * PS}, {"rise": stop, "fall": stop},
+                        {"rise": rise, "fall": empty_window(stop)})
+    monkeypatch.setattr(Window, "end", property(lambda window: window.start + 1.01 * sum(
+        spacing * count for spacing, count in zip(window.spacings, window.counts))))
+    job = arc_job(parse_subcircuit(text), shifted_netlist(text), INVERTER_ARC, corner, corner.models, (18.6 * PS,),
+                  (1e-15,), {}, [schedule], thresholds(kit), read_driver())
+
+    [entry], [error] = runner.run_jobs([job], kit, tmp_path / "run", 1, progress=False)
+
+    assert entry is None
+    assert "failed at point 0: rise edge at slew 1.86E-11 s, load 1E-15 F, marks end at 5E-11 s" in error
 
 
 # CELL NODES
