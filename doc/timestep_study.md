@@ -1,72 +1,139 @@
 # Time-step study
 
-Every edge of an arc deck runs with a fixed largest step and `reltol=1e-4`. The step follows the edge's own time scale, the input edge and the output transition together, in two parts.
+Every edge of an arc deck runs with a step schedule that follows the cell's activity, and `reltol=1e-4`. The schedule fine-steps only where some node of the cell moves, and takes a coarse step elsewhere. Every shift of a point runs with the same schedule, so a shift is the difference of two runs with the same steps.
 
-- The output transition sets the largest step. A coarse probe run of each arc and grid at 0 mV first measures the 20% to 80% time of the output edge that each input edge causes at each point. The largest step of that edge is a share of it, the step fraction, and never less than 0.05 ps. Every shift of a point runs with the same step, since the probe is always at 0 mV.
-- The input edge sets its own steps. The deck spreads 24 marks evenly in time over the input edge on a PWL source that drives nothing. ngspice steps onto each mark and shortens its step after it, so a fast input edge into a large load is resolved without a fine step over the nanoseconds that its output takes.
+## The schedule
 
-The input itself is a behavioural source that evaluates the driver waveform at every time step. A PWL source with the waveform's 340 corners would cut the step at each of them and cost about 1,500 steps an edge whatever the output did.
+- **Probes.** Before its runs, each arc and grid is probed four times, saving every node of the cell: twice at 0 mV and twice with every pMOS at 50 mV, the top of the simulated range. The first probe of each shift takes a step of a fortieth of the input edge plus 12 kohm times the load. Its coarse picture places the fine region of the second probe, which takes twenty steps a transition and so resolves each node's transition. The schedule is the finer of the two second probes at every time, since a shift moves an edge in time.
+- **Fine step.** A node's fine step is 1/200 of its own 20% to 80% time, or of the time that its present slope would take over that span, whichever is longer. So a node that creeps towards its rail after its edge asks for no fine step.
+- **Marks.** Wherever some node has left its starting value by 1% of Vdd, or will within two of its own transitions, marks on a PWL source that drives nothing are spaced at four fine steps of the fastest node moving at that time. ngspice steps onto each mark and shortens its step after it, so the marks set the step there. The 24 marks that spread evenly over the input edge join the same source, and no two marks lie closer than a quarter of the spacing around them.
+- **Coarse step.** Elsewhere the largest step is 1/100 of the input edge, where that is at least 40 output fine steps. At slow outputs, and at fast edges into large loads, it is the output's own fine step, as before.
 
-The accuracy rule is that, when the largest step is halved, three quantities each repeat within 0.05 ps:
+The coarse step keeps the output's fine step at slow outputs because every mark cuts ngspice's order of integration to one for a step. Where the steps between marks are not held short by the truncation error, as at a slow output, marks at four fine steps read less closely than a plain step of one.
+
+## The accuracy rule
+
+At the four corners of every arc's grid, with every side state, three quantities must each repeat within 0.05 ps:
 
 - the value at 0 mV,
 - the shift d(1 mV) - d(0),
 - the shift d(50 mV) - d(0).
 
-It is judged for all four tables of every arc at the four corners of its grid, since a rule can hold at the fastest and the slowest entries and fail where the input edge and the output transition disagree (third design review, finding 20). The study starts at a fraction and halves it until the rule holds.
+They are judged for all four tables under four variants of the schedule.
+
+| Variant | What changes |
+|---|---|
+| fine step halved | 1/400 of each node's transition, with the rule's choice of coarse step, so that a plain run halves its step |
+| margin doubled | marks from four transitions before a node moves |
+| spacing doubled | marks at eight fine steps |
+| fixed step | no marks but the input edge's, and the output's fine step throughout, the rule before this one |
+
+The second probe's output transition must also lie within 3% of the run's at 0 mV.
 
 ## Results
 
-On the committed driver edge, 1/200 holds the rule for sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_mux2_1, 19 arcs and 912 comparisons. The largest move is -0.0242 ps, 0.48 of the rule.
+`stave study timestep` holds the rule at 1/200 for all seven cells of `cells.txt`, 40 arcs and 7,680 comparisons. The largest move is +0.0416 ps, 0.83 of the rule, and the second probe reads every output transition within 0.12%.
 
-| Entry | Quantity | Largest move from 1/200 to 1/400 (ps) | Where |
+| Variant | Largest move (ps) | Where |
+|---|---|---|
+| fine step halved | -0.0310 | a221oi_1 C1 to Y (A1=1 A2=0 B1=0 B2=1) rise_transition value, slow slew and large load |
+| margin doubled | +0.0119 | a221oi_1 C1 to Y (A1=1 A2=0 B1=1 B2=0) rise_transition shift at 1 mV, slow slew and small load |
+| spacing doubled | +0.0416 | a221oi_1 B2 to Y (A1=0 A2=1 B1=1 C1=0) rise_transition value, slow slew and small load |
+| fixed step | +0.0344 | xnor2_1 A to Y (B=1) cell_fall value, slow slew and large load |
+
+| Entry | Quantity | Largest move (ps) | Where |
 |---|---|---|---|
-| fast slew, small load | value | -0.0005 | o21ai_1 A2 to Y (A1=0 B1=1) rise_transition, 18.6 ps, 1 fF |
-| fast slew, small load | shift at 1 mV | +0.0003 | o21ai_1 A2 to Y (A1=0 B1=1) rise_transition |
-| fast slew, small load | shift at 50 mV | +0.0004 | o21ai_1 A2 to Y (A1=0 B1=1) rise_transition |
-| fast slew, large load | value | -0.0225 | mux2_1 S to X (A0=0 A1=1) cell_rise, 18.6 ps, 300 fF |
-| fast slew, large load | shift at 1 mV | -0.0063 | o21ai_1 A2 to Y (A1=0 B1=1) rise_transition |
-| fast slew, large load | shift at 50 mV | -0.0064 | xnor2_1 A to Y (B=1) cell_fall |
-| slow slew, small load | value | -0.0030 | o21ai_1 B1 to Y (A1=1 A2=0) rise_transition, 2507 ps, 1 fF |
-| slow slew, small load | shift at 1 mV | -0.0016 | o21ai_1 A1 to Y (A2=0 B1=1) rise_transition |
-| slow slew, small load | shift at 50 mV | -0.0015 | xnor2_1 B to Y (A=0) cell_rise |
-| slow slew, large load | value | -0.0242 | o21ai_1 A1 to Y (A2=0 B1=1) rise_transition, 2507 ps, 300 fF |
-| slow slew, large load | shift at 1 mV | -0.0094 | o21ai_1 B1 to Y (A1=1 A2=0) rise_transition |
-| slow slew, large load | shift at 50 mV | +0.0173 | o21ai_1 A1 to Y (A2=0 B1=1) rise_transition |
+| fast slew, small load | value | +0.0009 | a221oi_1 C1 to Y (A1=1 A2=0 B1=0 B2=0) rise_transition, fine step halved |
+| fast slew, small load | shift at 50 mV | -0.0013 | the same entry |
+| fast slew, large load | value | +0.0277 | mux2_1 S to X (A0=0 A1=1) cell_rise, fixed step |
+| fast slew, large load | shift at 1 mV | +0.0334 | a221oi_1 A2 to Y (A1=1 B1=1 B2=0 C1=0) rise_transition, fixed step |
+| slow slew, small load | value | +0.0416 | a221oi_1 B2 to Y (A1=0 A2=1 B1=1 C1=0) rise_transition, spacing doubled |
+| slow slew, small load | shift at 1 mV | +0.0309 | a221oi_1 B1 to Y (A1=0 A2=1 B2=1 C1=0) rise_transition, spacing doubled |
+| slow slew, small load | shift at 50 mV | -0.0285 | a221oi_1 B1 to Y (A1=1 A2=0 B2=1 C1=0) rise_transition, spacing doubled |
+| slow slew, large load | value | +0.0344 | xnor2_1 A to Y (B=1) cell_fall, spacing doubled |
+| slow slew, large load | shift at 50 mV | +0.0232 | a221oi_1 C1 to Y (A1=0 A2=1 B1=1 B2=0) rise_transition, fine step halved |
 
 | Cell | Largest move (ps) | Where |
 |---|---|---|
-| sg13g2_inv_1 | -0.0098 | A to Y rise_transition value, slow slew and large load |
-| sg13g2_nand2_2 | -0.0172 | B to Y (A=1) rise_transition value, slow slew and large load |
-| sg13g2_o21ai_1 | -0.0242 | A1 to Y (A2=0 B1=1) rise_transition value, slow slew and large load |
-| sg13g2_buf_8 | -0.0070 | A to X cell_rise value, slow slew and large load |
-| sg13g2_xnor2_1 | -0.0173 | A to Y (B=0) fall_transition value, slow slew and large load |
-| sg13g2_mux2_1 | -0.0225 | S to X (A0=0 A1=1) cell_rise value, fast slew and large load |
+| sg13g2_inv_1 | +0.0314 | A to Y rise_transition value, slow slew and small load, spacing doubled |
+| sg13g2_nand2_2 | +0.0237 | A to Y (B=1) rise_transition value, slow slew and small load, spacing doubled |
+| sg13g2_o21ai_1 | +0.0314 | B1 to Y (A1=0 A2=1) rise_transition value, slow slew and small load, spacing doubled |
+| sg13g2_buf_8 | +0.0215 | A to X cell_rise value, slow slew and large load, spacing doubled |
+| sg13g2_xnor2_1 | +0.0344 | A to Y (B=1) cell_fall value, slow slew and large load |
+| sg13g2_mux2_1 | +0.0277 | S to X (A0=0 A1=1) cell_rise value, fast slew and large load, fixed step |
+| sg13g2_a221oi_1 | +0.0416 | B2 to Y (A1=0 A2=1 B1=1 C1=0) rise_transition value, slow slew and small load, spacing doubled |
 
-- The values move most at the large loads, where the step is largest. The shifts move by less.
-- The small loads hardly move at all. Their output transitions are short, so the step there is already far below what the rule needs.
-- The marks matter. The same study on three of the cells without them, where only the output transition set the step, missed the rule at 1/200 by -0.108 ps on o21ai_1 A2 to Y cell_rise shift at 50 mV at the fast slew and large load, where the 82 ps input edge then took only a few steps.
-- A rule that let a quarter of the slew set the step where it is longer than the output transition missed by -0.138 ps on mux2_1 S to X rise_transition at the slow slew and small load, where the buffered output moves in tens of picoseconds inside an 11 ns input edge.
-- The step fraction depends on the driver shape and the marks. A change of either needs this study again.
+The fixed step of the rule before this one held it too, on six cells and one variant: halving its step moved nothing by more than -0.0242 ps over 912 comparisons (o21ai_1 A1 to Y (A2=0 B1=1) rise_transition at the slow slew and large load, on 53c48f3, 2026-12-20).
 
-## Cost
+Steps an edge at the four corners, rule against the fixed step, over all 40 arcs at 0 mV:
 
-The step sets most of a deck's cost. At the slowest slew and the smallest load the output of a buffered cell moves in tens of picoseconds while the input edge lasts 11 ns, so such a point takes tens of thousands of steps an edge at 1/200. Other points take one to three thousand. `doc/full_run.md` gives the CI sample's time.
+| Entry | Schedule, mean / most | Fixed step, mean / most |
+|---|---|---|
+| fast slew, small load | 1,057 / 1,823 | 1,057 / 1,823 |
+| fast slew, large load | 903 / 1,760 | 640 / 670 |
+| slow slew, small load | 1,684 / 3,590 | 14,648 / 93,922 |
+| slow slew, large load | 1,426 / 3,676 | 1,314 / 2,530 |
 
-`python studies/edge_cost.py --before CHECKOUT` runs one point of sg13g2_o21ai_1 A1 to Y (A2=0 B1=1) a deck, from an empty cache on one worker, on this deck and on the straight-ramp deck of an earlier checkout, each against one bare ngspice transient of its own rising edge with the same step. The straight-ramp deck ran both edges in one transient with o21ai_1's 34 kohm settling window. The new deck's time holds its probe and both edges.
+- The schedule pays where the output moves in tens of picoseconds inside an 11 ns input edge: the slow slew into the small load takes nearly a ninth of the steps on average and a 26th at the most.
+- At fast slews into large loads the inner nodes move faster than the output, and their marks cost up to 2.6 times the fixed step's steps there, a few hundred steps an edge.
+- At the fast slew and small load the coarse step is the output's fine step and no node moves faster, so the schedule is the fixed step.
 
-| Point | Straight ramp (s) | Against its bare edge | Driver edge (s) | Against its bare edge |
-|---|---|---|---|---|
-| 18.6 ps, 300 fF | 3.881 | 1.45 | 0.694 | 1.69 |
-| 2.5074 ns, 1 fF | 3.743 | 1.79 | 3.085 | 1.92 |
+## Cases that shaped the rule
 
-The largest load costs 0.22 times the smallest on the driver edge, within the architecture's three times, and 1.04 times on the straight ramp. The run was on 040d67f against a checkout of b95bf0f, 2026-12-20, on one core while CI ran on four others.
+We ran these cases while building the schedule, with scripts outside the project on the development tree of 2026-12-21. They are not committed, and the figures below are theirs.
+
+- **A window from the 0 mV probe alone.** sg13g2_mux2_1 S to X (A0=1 A1=0) at 2.5074 ns and 1 fF: its 50 mV rise_transition read 24.51 to 25.75 ps with marks placed from the 0 mV probe alone, against 24.169 ps on a fixed step of 1/400, because at 50 mV the output rises 110 ps later. Halving the fine step of such a window cannot show it, since both runs miss the same motion; the fixed-step variant does. The probes at 50 mV close it: 24.171 ps.
+- **A window beside an input mark.** The same cell's A0 to X (A1=0 S=0) at the slow slew and small load stopped with "timestep too small" at 1.38029 ns, where a window mark fell 1e-21 s from the input edge's fourth mark on another source. The marks now share one source, and none lies closer than a quarter of the spacing around it.
+- **Marks at a slow output.** On nand2_2 A to Y (B=1) at 2.5074 ns and 300 fF, marks at four fine steps with a coarse step of 1/100 of the edge read the delay 0.054 ps short of a fixed step of 1/400, and doubling their spacing moved the transition by 0.17 ps. With the output's fine step as the coarse step there, the point runs as before.
+- **A window about the output alone.** The plan's fourth review showed that a window of ten output transitions about the output's 50% crossing read mux2_1 S to X (A0=1 A1=0) at 2.507 ns and 1 fF 0.62 ps short, since the inner node Sb falls over 17 output transitions before the output moves. The schedule follows every node, and `tests/test_schedule_cases.py` holds this point and buf_8 A to X at the same point against a run at half the fine step throughout.
+
+## Cost of a deck point
+
+We timed each point of an arc deck against the physical floor, one bare ngspice transient of the same edge, with `studies/edge_cost.py`. It runs every arc of the CI sample at the four corners of its grid at 0 mV, nine arcs of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1 and sg13g2_buf_8. "Today" is the deck of bfc9474, at the output's fine step throughout with 24 marks over the input edge, and "after" is the step schedule of this tree.
+
+- Each arc's deck of the four corners first runs once, probes included, to fill the cache. Only then is anything timed, one ngspice at a time on one core.
+- A point's time is ngspice's own clock from the start of the point's pass through the deck's loop to the end of its falling edge. We run the cached main deck again with `rusage cputime` at both places and `rusage time` after each `tran`, so that model loading and the probes stay out, and the rerun must take the cached deck's steps exactly. ngspice-45 prints both as elapsed wall time, and `reset` clears the analysis time.
+- The bare transient loads the same models and netlist, drives the same behavioural driver source, puts the deck's marks on a literal PWL source that drives nothing and runs one `tran` of one edge with the deck's largest step, up to where the deck's edge stopped. Its time is the same clock around that `tran`, and a point's bare time is the sum of its two edges.
+- Every deck ran once in each of 15 rounds and each point keeps its least time. Steps and seconds are means over a cell's arcs.
+
+| Cell | Corner | Steps an edge today | after | Seconds a point today | after | In tran after | Bare transients (s) | Ratio |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 | fastest slew, smallest load | 1,402 | 1,399 | 0.169 | 0.167 | 0.150 | 0.213 | 0.78 |
+| inv_1 | fastest slew, largest load | 626 | 627 | 0.094 | 0.089 | 0.072 | 0.065 | 1.37 |
+| inv_1 | slowest slew, smallest load | 9,286 | 1,199 | 0.948 | 0.218 | 0.144 | 0.127 | 1.72 |
+| inv_1 | slowest slew, largest load | 1,462 | 1,462 | 0.154 | 0.220 | 0.196 | 0.173 | 1.27 |
+| nand2_2 | fastest slew, smallest load | 1,192 | 1,188 | 0.290 | 0.249 | 0.225 | 0.246 | 1.01 |
+| nand2_2 | fastest slew, largest load | 637 | 749 | 0.181 | 0.175 | 0.143 | 0.148 | 1.18 |
+| nand2_2 | slowest slew, smallest load | 9,466 | 1,408 | 1.760 | 0.340 | 0.266 | 0.287 | 1.18 |
+| nand2_2 | slowest slew, largest load | 1,234 | 1,234 | 0.270 | 0.265 | 0.238 | 0.220 | 1.20 |
+| o21ai_1 | fastest slew, smallest load | 928 | 931 | 0.314 | 0.333 | 0.295 | 0.287 | 1.16 |
+| o21ai_1 | fastest slew, largest load | 642 | 720 | 0.218 | 0.259 | 0.209 | 0.205 | 1.26 |
+| o21ai_1 | slowest slew, smallest load | 8,120 | 1,398 | 1.965 | 0.479 | 0.383 | 0.436 | 1.10 |
+| o21ai_1 | slowest slew, largest load | 1,105 | 1,109 | 0.325 | 0.316 | 0.284 | 0.335 | 0.94 |
+| buf_8 | fastest slew, smallest load | 1,623 | 1,621 | 0.382 | 0.504 | 0.461 | 0.438 | 1.15 |
+| buf_8 | fastest slew, largest load | 622 | 1,206 | 0.166 | 0.425 | 0.346 | 0.338 | 1.26 |
+| buf_8 | slowest slew, smallest load | 27,862 | 2,040 | 4.696 | 0.678 | 0.515 | 0.382 | 1.77 |
+| buf_8 | slowest slew, largest load | 2,206 | 2,472 | 0.394 | 0.660 | 0.610 | 0.409 | 1.61 |
+
+| Every point of every arc | Today | After | Bare transients after |
+|---|---|---|---|
+| Steps | 248,244 | 83,952 | 83,336 |
+| Seconds | 26.11 | 11.95 | 10.26 |
+| Seconds in tran | 25.10 | 10.09 | |
+
+- The schedule takes 6 to 14 times fewer steps at the slowest slew into the smallest load, and a third of today's steps over the sample. The sample's points take 11.95 s against 26.11 s.
+- At the fastest slew into the largest load it takes more steps than today, 1,206 against 622 an edge on buf_8, where the marks follow the inner nodes. That point costs 2.6 times today's.
+- Over the sample a deck point's two trans cost what the bare transients cost, 10.09 s against 10.26 s with the same steps within 1%. At a single corner they take 0.70 to 1.49 times the bare transients' time. That is the noise of this machine, where other jobs kept the load average between 3.0 and 9.6 on eight cores and ngspice's clock runs on while they share the core. The buf_8 rows above 1.5 are such noise, since an earlier run of 7 rounds on 5044627, whose decks take the same steps, put them at 1.08 and 1.14.
+- The rest of a point is the control block, 1.86 s or 16% of the sample. One run of the inv_1 deck with `rusage cputime` after every block shows that most of it is the loop that builds each edge's marks from the deck's lists, which grows with the window's segments, and the rest mostly the `reset` before each edge. At the slowest slew and the smallest load the window holds 75 segments and 251 marks, and the loop took about half as long as the edge's own `tran`. There the control block takes 0.074 s of the point's 0.218 s, half the time of its trans. So even if its trans cost no more than the bare transients, that point would cost 1.5 times them, at the limit that the architecture aims at. The table's 1.72 there, and 1.70 in the earlier run, add the noise of the bare transients.
+
+The run was `python studies/edge_cost.py --before CHECKOUT --core 5 --jobs 2 --rounds 15`, with CHECKOUT a checkout of bfc9474 and a cache of its own for each side. The tree was 29f08bc with uncommitted changes, the script itself and a new test file, and the date 2026-12-21. The earlier run was the same command with `--rounds 7` on 5044627, the same day, when the script still timed today's decks first.
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Command | `stave study timestep --cells CELLS --fraction 1/200 --attempts 2 --jobs 5`, CELLS naming the six cells above |
-| Commit | 53c48f3 with the behavioural source and the marks of the next commit in the working tree |
-| Date | 2026-12-20 |
+| Command | `stave study timestep --cells cells.txt --attempts 1 --jobs 5` |
+| Commit | 29f08bc |
+| Date | 2026-12-21 |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
+| Time | 21 minutes on three cores, beside a sample build on three others, from an empty cache |
