@@ -61,9 +61,9 @@ library (stave_sg13g2_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00284896;
-      rise_capacitance : 0.00288288;
-      fall_capacitance : 0.00281503;
+      capacitance : 0.00284895;
+      rise_capacitance : 0.00288286;
+      fall_capacitance : 0.00281504;
     }
     pin (Y) {
       direction : output;
@@ -79,64 +79,64 @@ library (stave_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0214733, 0.0315493, 0.0406377, 0.0570959, 0.088394, 0.131475, 0.202572, 0.321516, 0.519701, 0.849973", \
-            "0.0319038, 0.0457145, 0.0572618, 0.0774646, 0.113291, 0.158935, 0.231254, 0.350344, 0.548605, 0.878909", \
-            "0.0389401, 0.0560358, 0.0695847, 0.0928047, 0.132556, 0.182119, 0.257888, 0.379084, 0.577483, 0.907854", \
-            "0.0485352, 0.0713157, 0.0886879, 0.116955, 0.163595, 0.21968, 0.302486, 0.431349, 0.634583, 0.965223", \
-            "0.0607383, 0.0920153, 0.115816, 0.15341, 0.211703, 0.278611, 0.375099, 0.517229, 0.737076, 1.0793", \
-            "0.0751535, 0.117939, 0.150962, 0.203314, 0.282434, 0.368295, 0.485472, 0.654411, 0.900539, 1.27558", \
-            "0.0840906, 0.13527, 0.175054, 0.238586, 0.334934, 0.438032, 0.574477, 0.76407, 1.03751, 1.43679", \
-            "0.0903008, 0.148311, 0.193608, 0.266283, 0.377137, 0.495625, 0.650303, 0.85988, 1.15527, 1.58421", \
-            "0.0981841, 0.16719, 0.221416, 0.308903, 0.443457, 0.588155, 0.775728, 1.02357, 1.35973, 1.83765", \
-            "0.102536, 0.18037, 0.241846, 0.341393, 0.49527, 0.661715, 0.87794, 1.16113, 1.53687, 2.05646" \
+            "0.0214734, 0.0315493, 0.0406377, 0.0570959, 0.0883941, 0.131475, 0.202572, 0.321516, 0.519701, 0.849972", \
+            "0.0319038, 0.0457144, 0.0572618, 0.0774646, 0.113291, 0.158935, 0.231254, 0.350344, 0.548605, 0.878908", \
+            "0.0389401, 0.0560357, 0.0695847, 0.0928046, 0.132556, 0.182119, 0.257888, 0.379085, 0.577483, 0.907853", \
+            "0.0485352, 0.0713158, 0.0886878, 0.116955, 0.163596, 0.21968, 0.302486, 0.431349, 0.634584, 0.965223", \
+            "0.060736, 0.0920153, 0.115816, 0.15341, 0.211702, 0.278611, 0.375099, 0.517229, 0.737077, 1.0793", \
+            "0.0751504, 0.117935, 0.150962, 0.203314, 0.282434, 0.368294, 0.485471, 0.654409, 0.900539, 1.27558", \
+            "0.0840869, 0.135264, 0.175046, 0.238586, 0.334934, 0.438033, 0.574477, 0.764071, 1.03751, 1.43679", \
+            "0.0902963, 0.148305, 0.193601, 0.266272, 0.377137, 0.495624, 0.650302, 0.859882, 1.15527, 1.5842", \
+            "0.0981791, 0.167183, 0.221405, 0.308891, 0.443457, 0.588155, 0.775729, 1.02357, 1.35973, 1.83765", \
+            "0.102531, 0.180362, 0.241835, 0.341379, 0.495253, 0.661715, 0.87794, 1.16113, 1.53687, 2.05646" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0141002, 0.0251621, 0.035889, 0.0573271, 0.100854, 0.162618, 0.265678, 0.438316, 0.726048, 1.2056", \
-            "0.0214162, 0.033562, 0.0450394, 0.0672412, 0.110079, 0.169433, 0.268931, 0.439227, 0.72605, 1.2056", \
-            "0.0282176, 0.0410827, 0.0531198, 0.0761204, 0.12039, 0.179746, 0.277791, 0.444219, 0.727742, 1.2056", \
-            "0.0396015, 0.0550605, 0.0680172, 0.0922151, 0.138196, 0.199679, 0.298486, 0.462431, 0.7391, 1.20973", \
-            "0.0576743, 0.07862, 0.0947362, 0.121871, 0.170593, 0.235289, 0.337023, 0.504684, 0.777776, 1.23649", \
-            "0.0863207, 0.115683, 0.13798, 0.173305, 0.229535, 0.298467, 0.407143, 0.579847, 0.862244, 1.31771", \
-            "0.110737, 0.146396, 0.173647, 0.216589, 0.28224, 0.357308, 0.469887, 0.650079, 0.934864, 1.40226", \
-            "0.133069, 0.173856, 0.205229, 0.254778, 0.329677, 0.412209, 0.530196, 0.714729, 1.00797, 1.48017", \
-            "0.174335, 0.223282, 0.261378, 0.321927, 0.413373, 0.511409, 0.643658, 0.837553, 1.14252, 1.62549", \
-            "0.213057, 0.26838, 0.311924, 0.381544, 0.48712, 0.599724, 0.747741, 0.954826, 1.26779, 1.76595" \
+            "0.0141002, 0.0251621, 0.035889, 0.0573269, 0.100854, 0.162618, 0.265678, 0.438317, 0.72605, 1.2056", \
+            "0.0214162, 0.033562, 0.0450394, 0.0672412, 0.110079, 0.169433, 0.268932, 0.439226, 0.72605, 1.2056", \
+            "0.0282176, 0.0410828, 0.0531197, 0.0761204, 0.12039, 0.179746, 0.277791, 0.444218, 0.727742, 1.2056", \
+            "0.0396015, 0.0550608, 0.0680171, 0.0922152, 0.138196, 0.199678, 0.298486, 0.462431, 0.739099, 1.20973", \
+            "0.0576753, 0.0786198, 0.0947361, 0.121871, 0.170593, 0.235289, 0.337023, 0.504684, 0.777774, 1.23648", \
+            "0.0863215, 0.115686, 0.137981, 0.173304, 0.229534, 0.298466, 0.407143, 0.579846, 0.862244, 1.31771", \
+            "0.110738, 0.146399, 0.173651, 0.216589, 0.28224, 0.357307, 0.469888, 0.650079, 0.934864, 1.40226", \
+            "0.133071, 0.173858, 0.205233, 0.254783, 0.329678, 0.412209, 0.5302, 0.714729, 1.00797, 1.48017", \
+            "0.174338, 0.223283, 0.261381, 0.32193, 0.413374, 0.511409, 0.643658, 0.837554, 1.14252, 1.6255", \
+            "0.21306, 0.268383, 0.311928, 0.381548, 0.48713, 0.599725, 0.747738, 0.954828, 1.2678, 1.76595" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0199358, 0.0284511, 0.0358272, 0.0492483, 0.0744389, 0.108702, 0.165275, 0.259943, 0.417682, 0.680571", \
-            "0.0307583, 0.0427926, 0.052657, 0.0697561, 0.0991696, 0.136854, 0.195337, 0.290082, 0.447845, 0.710731", \
-            "0.0383594, 0.0534681, 0.0652718, 0.0851458, 0.118761, 0.159458, 0.222121, 0.320135, 0.478046, 0.740936", \
-            "0.0492551, 0.0697019, 0.0851136, 0.109853, 0.149826, 0.19736, 0.266128, 0.372652, 0.537041, 0.800941", \
-            "0.064109, 0.0927677, 0.114267, 0.14783, 0.19902, 0.256614, 0.338545, 0.457856, 0.638807, 0.916224", \
-            "0.0836843, 0.123746, 0.154221, 0.201893, 0.272841, 0.348628, 0.450225, 0.594068, 0.801916, 1.10925", \
-            "0.0976619, 0.146129, 0.183303, 0.24189, 0.329309, 0.421452, 0.541541, 0.705286, 0.937672, 1.27366", \
-            "0.108855, 0.164188, 0.206865, 0.274478, 0.375941, 0.482729, 0.620154, 0.803186, 1.0561, 1.41978", \
-            "0.126609, 0.193021, 0.24465, 0.327009, 0.451716, 0.583709, 0.752395, 0.971962, 1.26439, 1.67213", \
-            "0.140758, 0.216086, 0.275004, 0.369435, 0.513282, 0.666462, 0.862571, 1.11571, 1.44614, 1.8942" \
+            "0.0199358, 0.0284511, 0.0358272, 0.0492484, 0.074439, 0.108702, 0.165275, 0.259944, 0.417683, 0.680571", \
+            "0.0307583, 0.0427926, 0.052657, 0.0697561, 0.0991695, 0.136854, 0.195336, 0.290082, 0.447845, 0.710731", \
+            "0.0383593, 0.0534681, 0.0652718, 0.0851457, 0.118761, 0.159458, 0.222121, 0.320135, 0.478049, 0.740936", \
+            "0.0492536, 0.0697021, 0.0851136, 0.109853, 0.149826, 0.19736, 0.266128, 0.372652, 0.537041, 0.800942", \
+            "0.0641071, 0.0927648, 0.114267, 0.14783, 0.19902, 0.256615, 0.338544, 0.457856, 0.638807, 0.916224", \
+            "0.0836813, 0.123742, 0.154215, 0.201893, 0.272841, 0.348628, 0.450224, 0.594067, 0.801915, 1.10925", \
+            "0.0976586, 0.146124, 0.183297, 0.241882, 0.329309, 0.421453, 0.541542, 0.705285, 0.937673, 1.27366", \
+            "0.108851, 0.164183, 0.206857, 0.274468, 0.375941, 0.48273, 0.620155, 0.803185, 1.0561, 1.41978", \
+            "0.126605, 0.193014, 0.244642, 0.326998, 0.451698, 0.583709, 0.752396, 0.971961, 1.26439, 1.67213", \
+            "0.140753, 0.216076, 0.274993, 0.36942, 0.513265, 0.666463, 0.862571, 1.11571, 1.44614, 1.8942" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0110062, 0.0194565, 0.0274294, 0.0433762, 0.0752901, 0.120945, 0.197219, 0.325439, 0.539139, 0.895306", \
-            "0.0177042, 0.0272304, 0.036183, 0.0528698, 0.0852434, 0.129238, 0.202201, 0.327171, 0.53914, 0.895308", \
-            "0.0240182, 0.0343129, 0.0436974, 0.0615801, 0.0947833, 0.139813, 0.21237, 0.334303, 0.542207, 0.895319", \
-            "0.0349069, 0.0474934, 0.0578091, 0.0766912, 0.112339, 0.158559, 0.233749, 0.354915, 0.557372, 0.902003", \
-            "0.0526854, 0.0701629, 0.083262, 0.104919, 0.142928, 0.193026, 0.270757, 0.397431, 0.599265, 0.935752", \
-            "0.0813081, 0.106716, 0.125368, 0.154241, 0.199197, 0.253146, 0.337066, 0.470059, 0.680897, 1.02151", \
-            "0.105864, 0.137408, 0.160704, 0.196445, 0.249707, 0.309355, 0.39708, 0.536261, 0.754508, 1.10616", \
-            "0.128365, 0.165003, 0.192249, 0.234113, 0.29559, 0.361869, 0.454808, 0.597509, 0.824139, 1.17778", \
-            "0.169966, 0.214864, 0.248678, 0.300979, 0.377518, 0.457476, 0.563283, 0.71536, 0.950679, 1.32312", \
-            "0.208984, 0.260456, 0.29969, 0.360765, 0.450503, 0.543522, 0.663226, 0.82751, 1.07086, 1.45556" \
+            "0.0110062, 0.0194565, 0.0274294, 0.0433764, 0.0752901, 0.120945, 0.197219, 0.325439, 0.53914, 0.895306", \
+            "0.0177042, 0.0272303, 0.0361829, 0.0528698, 0.0852434, 0.129237, 0.202201, 0.327172, 0.539139, 0.895305", \
+            "0.0240182, 0.0343129, 0.0436973, 0.0615802, 0.0947833, 0.139813, 0.21237, 0.334303, 0.542207, 0.895318", \
+            "0.0349076, 0.0474934, 0.0578092, 0.0766912, 0.112339, 0.158559, 0.233749, 0.354915, 0.557373, 0.902003", \
+            "0.0526863, 0.0701637, 0.0832617, 0.104918, 0.142928, 0.193027, 0.270757, 0.397431, 0.599265, 0.93575", \
+            "0.0813094, 0.106717, 0.12537, 0.154241, 0.199198, 0.253146, 0.337066, 0.470058, 0.680895, 1.02151", \
+            "0.105865, 0.137409, 0.160705, 0.19645, 0.249707, 0.309355, 0.397081, 0.536261, 0.754508, 1.10616", \
+            "0.128366, 0.165006, 0.192253, 0.234115, 0.29559, 0.361869, 0.454809, 0.597508, 0.824139, 1.17778", \
+            "0.169968, 0.214866, 0.24868, 0.300982, 0.37753, 0.457475, 0.563283, 0.715361, 0.950681, 1.32312", \
+            "0.208986, 0.260459, 0.299694, 0.360769, 0.450505, 0.543522, 0.663226, 0.827508, 1.07086, 1.45556" \
           );
         }
       }

@@ -62,8 +62,8 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00278886;
-      rise_capacitance : 0.00284357;
+      capacitance : 0.00278885;
+      rise_capacitance : 0.00284355;
       fall_capacitance : 0.00273415;
     }
     pin (Y) {
@@ -80,64 +80,64 @@ library (stave_sg13g2_tt_1p20V_25C_10y_p058_k30) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0232715, 0.0340781, 0.0438184, 0.0615951, 0.0954187, 0.142173, 0.219335, 0.348429, 0.563524, 0.921977", \
-            "0.0352718, 0.0499483, 0.0623211, 0.0838485, 0.122432, 0.171551, 0.249532, 0.378758, 0.593925, 0.95241", \
-            "0.0438849, 0.0618331, 0.0762235, 0.101079, 0.143458, 0.196976, 0.278338, 0.409042, 0.624318, 0.982859", \
-            "0.0564157, 0.080235, 0.0984538, 0.128376, 0.178263, 0.238025, 0.327486, 0.465365, 0.684515, 1.04325", \
-            "0.073828, 0.106844, 0.131755, 0.17112, 0.232706, 0.304196, 0.407113, 0.559539, 0.795009, 1.16414", \
-            "0.097554, 0.143285, 0.178244, 0.233206, 0.316033, 0.406485, 0.531234, 0.711865, 0.974425, 1.37809", \
-            "0.115201, 0.170212, 0.212637, 0.279816, 0.380809, 0.488825, 0.632832, 0.835092, 1.12703, 1.55399", \
-            "0.129831, 0.192393, 0.24091, 0.318165, 0.43482, 0.558844, 0.72128, 0.943504, 1.25957, 1.71677", \
-            "0.154069, 0.228794, 0.287171, 0.380783, 0.523423, 0.67539, 0.87175, 1.13241, 1.48965, 2.00098", \
-            "0.174384, 0.258901, 0.325285, 0.432211, 0.596161, 0.771812, 0.998396, 1.29518, 1.692, 2.2467" \
+            "0.0232716, 0.0340781, 0.0438184, 0.0615951, 0.0954187, 0.142173, 0.219335, 0.34843, 0.563525, 0.921977", \
+            "0.0352718, 0.0499483, 0.0623211, 0.0838485, 0.122432, 0.171551, 0.249532, 0.378758, 0.593925, 0.952408", \
+            "0.043885, 0.0618331, 0.0762235, 0.101079, 0.143458, 0.196976, 0.278338, 0.409042, 0.624318, 0.982859", \
+            "0.0564157, 0.0802351, 0.0984537, 0.128376, 0.178263, 0.238025, 0.327486, 0.465365, 0.684514, 1.04325", \
+            "0.0738255, 0.106844, 0.131755, 0.17112, 0.232705, 0.304196, 0.407113, 0.559539, 0.79501, 1.16414", \
+            "0.097551, 0.14328, 0.178244, 0.233207, 0.316034, 0.406484, 0.531233, 0.711863, 0.974425, 1.37809", \
+            "0.115197, 0.170206, 0.21263, 0.279816, 0.38081, 0.488826, 0.632832, 0.835093, 1.12703, 1.55399", \
+            "0.129827, 0.192386, 0.240902, 0.318153, 0.434819, 0.558843, 0.721278, 0.943506, 1.25957, 1.71677", \
+            "0.154063, 0.228786, 0.287162, 0.38077, 0.523423, 0.67539, 0.871751, 1.13241, 1.48965, 2.00098", \
+            "0.174379, 0.258892, 0.325274, 0.432196, 0.596143, 0.771813, 0.998395, 1.29518, 1.69201, 2.2467" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0148094, 0.0266549, 0.0382819, 0.0612756, 0.108296, 0.174813, 0.285702, 0.471373, 0.780825, 1.29658", \
-            "0.0222002, 0.0353964, 0.0476668, 0.0716056, 0.117463, 0.181228, 0.28838, 0.471858, 0.780827, 1.29658", \
-            "0.029022, 0.0428822, 0.0559836, 0.0806074, 0.128155, 0.191797, 0.297074, 0.476235, 0.781829, 1.29658", \
-            "0.0408013, 0.0569079, 0.0708044, 0.0971119, 0.146405, 0.212803, 0.318157, 0.494199, 0.791727, 1.29964", \
-            "0.0597239, 0.0812311, 0.0979348, 0.126721, 0.179562, 0.249034, 0.358715, 0.537167, 0.830295, 1.32415", \
-            "0.0894925, 0.119983, 0.142906, 0.179318, 0.238581, 0.313062, 0.43041, 0.615235, 0.917748, 1.40635", \
-            "0.114639, 0.151981, 0.180199, 0.22435, 0.292348, 0.372, 0.493924, 0.687847, 0.993986, 1.4922", \
-            "0.137495, 0.180446, 0.213128, 0.264266, 0.341365, 0.427669, 0.554127, 0.754236, 1.06836, 1.57754", \
-            "0.179454, 0.231377, 0.271384, 0.334385, 0.428578, 0.529688, 0.66855, 0.877178, 1.20717, 1.72405", \
-            "0.218574, 0.277567, 0.323536, 0.396394, 0.505658, 0.621454, 0.774982, 0.994808, 1.33384, 1.86933" \
+            "0.0148094, 0.0266549, 0.0382819, 0.0612757, 0.108296, 0.174813, 0.285702, 0.471373, 0.780825, 1.29658", \
+            "0.0222002, 0.0353963, 0.0476668, 0.0716056, 0.117463, 0.181229, 0.28838, 0.471856, 0.780827, 1.29658", \
+            "0.0290221, 0.0428821, 0.0559836, 0.0806074, 0.128155, 0.191797, 0.297074, 0.476236, 0.781829, 1.29658", \
+            "0.040801, 0.056908, 0.0708044, 0.097112, 0.146405, 0.212803, 0.318157, 0.4942, 0.791726, 1.29964", \
+            "0.0597247, 0.0812309, 0.0979346, 0.126721, 0.179563, 0.249033, 0.358715, 0.537167, 0.830293, 1.32415", \
+            "0.0894936, 0.119986, 0.142906, 0.179318, 0.238581, 0.313061, 0.43041, 0.615234, 0.917748, 1.40635", \
+            "0.11464, 0.151983, 0.180202, 0.22435, 0.292348, 0.371999, 0.493925, 0.687847, 0.993986, 1.4922", \
+            "0.137497, 0.180448, 0.21313, 0.264271, 0.341364, 0.427669, 0.554128, 0.754237, 1.06836, 1.57754", \
+            "0.179456, 0.231381, 0.271389, 0.33439, 0.428578, 0.529685, 0.668553, 0.877182, 1.20717, 1.72405", \
+            "0.218579, 0.27757, 0.323539, 0.396403, 0.505666, 0.621455, 0.774979, 0.994806, 1.33384, 1.86933" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0200189, 0.0285016, 0.0358537, 0.0492462, 0.074415, 0.108666, 0.165231, 0.259895, 0.417631, 0.680517", \
+            "0.0200189, 0.0285016, 0.0358537, 0.0492463, 0.0744151, 0.108666, 0.165231, 0.259895, 0.417631, 0.680517", \
             "0.0307807, 0.0428556, 0.0527197, 0.0697987, 0.0991822, 0.136845, 0.195312, 0.290046, 0.447802, 0.710682", \
-            "0.0381815, 0.0534385, 0.0652848, 0.0851773, 0.118781, 0.159461, 0.222105, 0.320107, 0.478008, 0.740891", \
-            "0.0483776, 0.0692903, 0.0848774, 0.109751, 0.149794, 0.197344, 0.266109, 0.372624, 0.537004, 0.800898", \
-            "0.0611446, 0.0909657, 0.113038, 0.147127, 0.198673, 0.256422, 0.338434, 0.457783, 0.638746, 0.916169", \
-            "0.0754828, 0.117784, 0.149621, 0.198867, 0.271153, 0.347623, 0.449634, 0.593716, 0.801703, 1.10911", \
-            "0.0836603, 0.135179, 0.174341, 0.235471, 0.325441, 0.419065, 0.540113, 0.704437, 0.93716, 1.27335", \
-            "0.0887685, 0.14783, 0.193015, 0.264002, 0.369205, 0.478429, 0.617541, 0.801627, 1.05516, 1.41922", \
-            "0.093866, 0.16513, 0.22013, 0.307242, 0.437777, 0.574211, 0.746414, 0.968353, 1.26223, 1.67082", \
-            "0.0949617, 0.176087, 0.239094, 0.339427, 0.490865, 0.650343, 0.852007, 1.10923, 1.44225, 1.89185" \
+            "0.0381815, 0.0534385, 0.0652848, 0.0851772, 0.118781, 0.159461, 0.222105, 0.320107, 0.478011, 0.74089", \
+            "0.0483761, 0.0692904, 0.0848775, 0.109751, 0.149794, 0.197344, 0.266109, 0.372624, 0.537005, 0.800899", \
+            "0.0611423, 0.0909627, 0.113038, 0.147127, 0.198674, 0.256422, 0.338433, 0.457783, 0.638746, 0.916169", \
+            "0.0754798, 0.117779, 0.149615, 0.198867, 0.271153, 0.347623, 0.449633, 0.593715, 0.801701, 1.10911", \
+            "0.0836571, 0.135174, 0.174333, 0.235463, 0.325442, 0.419065, 0.540114, 0.704436, 0.937161, 1.27335", \
+            "0.0887636, 0.147823, 0.193007, 0.263991, 0.369204, 0.47843, 0.617542, 0.801627, 1.05516, 1.41922", \
+            "0.0938613, 0.165122, 0.22012, 0.30723, 0.437758, 0.574211, 0.746414, 0.968353, 1.26223, 1.67082", \
+            "0.0949572, 0.176077, 0.239083, 0.339412, 0.490845, 0.650342, 0.852007, 1.10923, 1.44225, 1.89185" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010961, 0.0194275, 0.0274098, 0.0433643, 0.0752809, 0.120936, 0.197208, 0.325428, 0.539129, 0.895295", \
-            "0.0176477, 0.0271702, 0.0361326, 0.0528363, 0.0852248, 0.129227, 0.202193, 0.327162, 0.539129, 0.895297", \
-            "0.0240738, 0.0342947, 0.0436599, 0.0615422, 0.0947582, 0.139797, 0.21236, 0.334294, 0.542197, 0.895308", \
-            "0.0352973, 0.0477394, 0.0579468, 0.0767304, 0.112334, 0.158548, 0.23374, 0.354908, 0.557365, 0.901994", \
-            "0.0536246, 0.0711437, 0.0840854, 0.105443, 0.143154, 0.193118, 0.270791, 0.397441, 0.599267, 0.935748", \
-            "0.0828268, 0.108844, 0.127629, 0.156276, 0.200556, 0.253921, 0.337437, 0.470224, 0.680963, 1.02154", \
-            "0.107644, 0.140254, 0.164026, 0.199945, 0.2526, 0.311336, 0.398182, 0.536783, 0.754744, 1.10626", \
-            "0.130242, 0.168334, 0.196345, 0.238831, 0.300061, 0.365332, 0.456984, 0.598629, 0.824661, 1.17801", \
-            "0.171743, 0.218759, 0.253821, 0.307513, 0.384804, 0.46412, 0.568253, 0.718356, 0.952186, 1.32382", \
-            "0.210407, 0.264586, 0.305478, 0.368584, 0.460045, 0.553175, 0.67136, 0.833052, 1.07393, 1.45704" \
+            "0.010961, 0.0194275, 0.0274098, 0.0433644, 0.0752809, 0.120936, 0.197208, 0.325429, 0.53913, 0.895295", \
+            "0.0176477, 0.0271703, 0.0361327, 0.0528363, 0.0852248, 0.129226, 0.202193, 0.327163, 0.539129, 0.895295", \
+            "0.0240737, 0.0342947, 0.0436599, 0.0615422, 0.0947582, 0.139797, 0.21236, 0.334295, 0.542198, 0.895307", \
+            "0.035298, 0.0477394, 0.0579468, 0.0767305, 0.112334, 0.158548, 0.23374, 0.354908, 0.557365, 0.901994", \
+            "0.0536255, 0.0711451, 0.0840853, 0.105443, 0.143154, 0.193118, 0.270791, 0.397441, 0.599267, 0.935747", \
+            "0.082828, 0.108846, 0.127631, 0.156276, 0.200556, 0.253921, 0.337437, 0.470224, 0.680961, 1.02154", \
+            "0.107645, 0.140257, 0.164027, 0.199948, 0.2526, 0.311337, 0.398182, 0.536783, 0.754744, 1.10626", \
+            "0.130245, 0.168336, 0.196348, 0.238835, 0.300061, 0.365333, 0.456985, 0.598631, 0.824662, 1.17801", \
+            "0.171746, 0.218763, 0.253824, 0.307517, 0.384809, 0.46412, 0.568253, 0.718356, 0.952184, 1.32382", \
+            "0.21041, 0.264589, 0.305482, 0.368587, 0.460051, 0.553176, 0.671361, 0.833052, 1.07393, 1.45704" \
           );
         }
       }
