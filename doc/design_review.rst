@@ -908,12 +908,12 @@ Each row gives the case, its cause, the fix and the test that covers it.
        ``JOBS ?= $(shell nproc)`` gave each fault ``--jobs 1``.
      - high
      - The Makefile and the command's default take the cores of the CPU
-       affinity. Each deck takes one of as many lock files in
-       ``$STAVE_CACHE/.cores`` as there are cores, so the fault copies,
-       which share the cache, never run more decks at once than cores.
+       affinity. Each deck takes the lock file of one core of its affinity
+       under the system's temporary folder, so the fault copies never run
+       more decks at once than the cores they share.
      - ``tests/test_cache.py`` tests the count against a one-core
-       OMP_NUM_THREADS and a third deck that waits while both of two cores
-       are taken.
+       OMP_NUM_THREADS, a third deck that waits while both of two cores are
+       taken, and a run on another core that does not wait.
    * - 4
      - Seven mutants of the review's draw survived the unit tests.
      - medium

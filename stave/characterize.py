@@ -317,8 +317,8 @@ def schedules_from_probes(entries, run: ArcRun, thresholds: Thresholds, driver: 
         steps, stops, windows = {}, {}, {}
         for position, edge in enumerate(EDGES):
             pads = [schedules[number].steps[edge] for schedules in probed] if probed else [0.0] * len(entries)
-            coarse = min(rule.coarse(values[f"{output_edge(arc, edge)}_transition"], length)
-                         for values, _ in seen)
+            transition = min(values[f"{output_edge(arc, edge)}_transition"] for values, _ in seen)
+            coarse = rule.coarse(transition, length)
             if probed:
                 coarse = min(coarse, *pads)
             stops[edge] = max(rule.stop(values[f"arrival_{edge}"]) for values, _ in seen)
@@ -329,7 +329,8 @@ def schedules_from_probes(entries, run: ArcRun, thresholds: Thresholds, driver: 
             except (RawError, ScheduleError) as error:
                 raise ScheduleError(f"{edge} edge at {where}: {error}") from error
             steps[edge] = coarse
-            windows[edge] = window_of(finest(segments, coarse), stops[edge], edge_marks(length))
+            fine_region = finest(segments, coarse) if rule.windowed(transition, length) else []
+            windows[edge] = window_of(fine_region, stops[edge], edge_marks(length))
         schedules.append(Schedule(steps, stops, windows))
     return schedules
 

@@ -6,6 +6,9 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +19,7 @@ from stave.raw import RawError, read_plots
 # through a link in the run folder rather than to the cache's own path
 RAW_DIR = "raw"
 LOG = "ngspice.log"
-CORES_FOLDER = ".cores"
+FLAGGED = re.compile(r"error|warning", re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -130,6 +133,11 @@ def run_job(job: Job, kit: kitmod.Kit, workdir: Path) -> Path:
         if done.returncode != 0:
             raise RunError(f"{job.title}: ngspice exited {done.returncode}; {_failure(done.stdout)}"
                            f" (log in {workdir / LOG})")
+        # ngspice goes on past an error of its control block, such as a list that it
+        # refused, and may still exit 0 with wrong results
+        flagged = [line.strip() for line in done.stdout.splitlines() if FLAGGED.search(line)]
+        if flagged:
+            raise RunError(f"{job.title}: ngspice reported {flagged[0]!r} (log in {workdir / LOG})")
         (staging / LOG).write_text(done.stdout)
         (staging / "deck.sp").write_text(job.deck)
         _validate(job, staging)
@@ -166,18 +174,23 @@ def core_count() -> int:
     return len(os.sched_getaffinity(0))
 
 
-# Runs that share a cache also share the cores. Each deck first takes one of
-# core_count() lock files in the cache, so that stave runs started side by side,
-# as signoff starts its fault copies, never run more decks at once than cores.
-# A worker that finds every lock taken waits on the one of its own slot number.
+# Runs on one machine share its cores. Each deck first takes the lock file of one
+# core of its affinity, in a folder of the machine's temporary folder, so that stave
+# runs started side by side, as signoff starts its fault copies, never run more decks
+# at once than the cores they share. A worker that finds every lock taken waits on
+# the one of its own slot.
+def cores_folder() -> Path:
+    return Path(tempfile.gettempdir()) / f"stave-cores-{os.getuid()}"
+
+
 @contextlib.contextmanager
 def core_lock(slot: int):
-    folder = cache_root() / CORES_FOLDER
+    folder = cores_folder()
     folder.mkdir(parents=True, exist_ok=True)
-    count = core_count()
-    order = [(slot + k) % count for k in range(count)]
-    for number in order:
-        handle = open(folder / f"core{number}", "w")
+    cores = sorted(os.sched_getaffinity(0))
+    order = [cores[(slot + k) % len(cores)] for k in range(len(cores))]
+    for core in order:
+        handle = open(folder / f"core{core}", "w")
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             break
@@ -278,8 +291,18 @@ def _run_pool(todo, entries, errors, run_root: Path, workers: int, progress: boo
     slots = context.Queue()
     for slot in range(workers):
         slots.put(slot)
-    with context.Pool(workers, initializer=_start_worker, initargs=(slots, str(run_root))) as pool:
-        for index, entry, error in pool.imap_unordered(_work, todo):
+
+    # A worker that dies, killed or out of memory, breaks the pool, and every deck
+    # that had not finished fails with a message rather than waiting forever
+    with ProcessPoolExecutor(workers, mp_context=context, initializer=_start_worker,
+                             initargs=(slots, str(run_root))) as pool:
+        waiting = {pool.submit(_work, item): item for item in todo}
+        for future in as_completed(waiting):
+            try:
+                index, entry, error = future.result()
+            except BrokenProcessPool:
+                index, job = waiting[future][0], waiting[future][1]
+                entry, error = None, f"{job.title}: a worker of the pool ended before the deck was done"
             entries[index], errors[index] = entry, error
             bar.update()
             if error:

@@ -35,7 +35,8 @@ class ScheduleError(Exception):
 # The coarse step is a share of the input edge where that is at least coarse_ratio
 # output fine steps. Elsewhere, at slow outputs and at fast edges into large loads,
 # marks would save little and ngspice's order cut at each mark would cost accuracy,
-# so the coarse step is the output's own fine step, as on a plain fixed-step run.
+# so the edge takes no window and runs at the output's own fine step, as a plain
+# fixed-step run does.
 @dataclass(frozen=True)
 class StepRule:
     fraction: float = 1 / 200
@@ -49,10 +50,13 @@ class StepRule:
     def fine(self, transition: float) -> float:
         return max(self.floor, self.fraction * transition)
 
+    def windowed(self, output_transition: float, edge_length: float) -> bool:
+        return self.coarse_share * edge_length >= self.coarse_ratio * self.fine(output_transition)
+
     def coarse(self, output_transition: float, edge_length: float) -> float:
-        fine = self.fine(output_transition)
-        share = self.coarse_share * edge_length
-        return six_digits(share if share >= self.coarse_ratio * fine else fine)
+        if self.windowed(output_transition, edge_length):
+            return six_digits(self.coarse_share * edge_length)
+        return six_digits(self.fine(output_transition))
 
     def stop(self, arrival: float) -> float:
         return six_digits(self.backstop * arrival)
@@ -321,12 +325,14 @@ def window_from_times(times, stop: float) -> Window:
     return Window(six_digits(times[0]), tuple(spacings), tuple(counts))
 
 
-# Marks of the input edge, evenly over it, as the deck spread them before it had windows
+# Marks of the input edge, evenly over it, as the deck spread them before it had
+# windows. The edge's end takes none, since the deck's stop condition puts a time
+# point there already, and a mark beside it would force a run of tiny steps.
 EDGE_MARKS = 24
 
 
 def edge_marks(length: float) -> list[float]:
-    return [length * k / EDGE_MARKS for k in range(EDGE_MARKS + 1)]
+    return [length * k / EDGE_MARKS for k in range(EDGE_MARKS)]
 
 
 def window_of(segments, stop: float, edge: list[float] = ()) -> Window:

@@ -97,8 +97,7 @@ def synthetic_plot(input_rises: bool, output_rises: bool, output_end: float, end
             "i(vin)": np.full(time.shape, -1e-6 if input_rises else 1e-6)}
 
 
-# The kit header entry is not a deck's, and the first reader of the kit in a process
-# writes it. Nor are the core locks, which every run takes.
+# The kit header entry is not a deck's, and the first reader of the kit in a process writes it
 def deck_files(cache: Path) -> list[Path]:
     return [path for path in cache.rglob("*") if (path.is_file() or path.name.startswith("."))
-            and path.relative_to(cache).parts[0] not in (HEADER_FOLDER, runner.CORES_FOLDER)]
+            and path.relative_to(cache).parts[0] != HEADER_FOLDER]

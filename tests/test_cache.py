@@ -1,6 +1,8 @@
 import dataclasses
+import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
 from pathlib import Path
@@ -329,8 +331,9 @@ def test_core_count_follows_the_affinity_not_omp(monkeypatch):
 
 # Each lock is taken through its own open file, so two locks of one process
 # exclude each other as those of two processes do
-def test_deck_waits_while_every_core_is_taken(cache, monkeypatch):
-    monkeypatch.setattr(runner, "core_count", lambda: 2)
+def test_deck_waits_while_every_core_is_taken(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {2, 5})
     first, second = runner.core_lock(0), runner.core_lock(0)
     first.__enter__()
     second.__enter__()
@@ -349,4 +352,52 @@ def test_deck_waits_while_every_core_is_taken(cache, monkeypatch):
     assert finished.wait(30), "the third deck never took the core that was given back"
     waiting.join()
     first.__exit__(None, None, None)
-    assert sorted(path.name for path in (cache / runner.CORES_FOLDER).iterdir()) == ["core0", "core1"]
+    assert sorted(path.name for path in runner.cores_folder().iterdir()) == ["core2", "core5"]
+
+
+# Runs on other cores take other locks, whatever cache they share
+def test_runs_on_other_cores_do_not_wait(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0})
+    held = runner.core_lock(0)
+    held.__enter__()
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {5})
+    finished = threading.Event()
+
+    def other():
+        with runner.core_lock(0):
+            finished.set()
+
+    threading.Thread(target=other).start()
+    assert finished.wait(30), "a run on core 5 waited for the lock of core 0"
+    held.__exit__(None, None, None)
+
+
+# A worker that dies fails the decks that had not finished instead of leaving the
+# run to wait for them
+def test_killed_worker_fails_its_deck(kit, cache, tmp_path, monkeypatch):
+    def dying(job, kit, workdir):
+        os.kill(os.getpid(), signal.SIGKILL)
+
+    monkeypatch.setattr(runner, "run_job", dying)
+    entries, errors = runner.run_jobs([JOB], kit, tmp_path / "run", 1, progress=False)
+    assert entries == [None]
+    assert errors[0] == f"{JOB.title}: a worker of the pool ended before the deck was done"
+
+
+# An error or a warning in ngspice's log fails the deck, even where ngspice exits 0
+@pytest.mark.parametrize("line", ["Error: RHS \"length(spacings)\" invalid",
+                                  "Warning from checkvalid: vector spacings is not available or has zero length."])
+def test_deck_whose_log_flags_a_line_fails(kit, cache, tmp_path, monkeypatch, line):
+    real_run = subprocess.run
+
+    def flagged(*arguments, **options):
+        done = real_run(*arguments, **options)
+        return subprocess.CompletedProcess(done.args, 0, done.stdout + line + "\n")
+
+    monkeypatch.setattr(runner.subprocess, "run", flagged)
+    job = runner.Job("states", "sg13g2_inv_1", "states", "* deck\n.control\nquit 0\n.endc\n.end\n", "* netlist\n")
+    entries, errors = runner.run_jobs([job], kit, tmp_path / "run", 1, progress=False)
+    assert entries == [None]
+    assert f"ngspice reported {line!r}" in errors[0]
+    assert not deck_files(cache)

@@ -11,7 +11,7 @@ from stave.decks import spice_number
 from stave.driver import read_driver
 from stave.netlist import shift_parameter
 from stave.raw import read_plots, read_raw
-from stave.schedule import ScheduleError
+from stave.schedule import ScheduleError, edge_marks, window_of
 from stave.states import Arc
 from arc_runs import (NAND, NAND_ARC, VDD, arc_run, deck_files, deck_list, first_probe_jobs, real_job,
                       synthetic_plot, thresholds, write_plots)
@@ -71,6 +71,11 @@ def test_steps_follow_the_output_edge_that_each_input_edge_causes(tmp_path, kit,
     assert schedule.steps["fall"] == pytest.approx(0.6 * PS, rel=1e-9, abs=0)
     assert schedule.stops["rise"] == pytest.approx(2e-9, rel=1e-9, abs=0)
     assert schedule.stops["fall"] == pytest.approx(3e-9, rel=1e-9, abs=0)
+
+    # At the output's fine step throughout the edge keeps only the input edge's marks
+    length = read_driver().length(FASTEST, *thresholds(kit).driver_span())
+    for edge in ("rise", "fall"):
+        assert schedule.windows[edge] == window_of([], schedule.stops[edge], edge_marks(length))
 
 
 # Of two probes, the shorter output transition sets the step and the later arrival the backstop

@@ -63,6 +63,13 @@ def test_coarse_step_is_the_edge_hundredth_from_forty_output_fine_steps(output, 
     assert StepRule().coarse(output * PS, edge * PS) == pytest.approx(step * PS, rel=1e-12, abs=0)
 
 
+# An edge takes a window of marks exactly where its coarse step is the edge's hundredth
+@pytest.mark.parametrize("output, edge, windowed", [(100, 2001, True), (100, 1999, False), (100, 2000, True)])
+def test_edge_takes_a_window_only_where_the_coarse_step_is_the_edge_hundredth(output, edge, windowed):
+    assert StepRule().windowed(output * PS, edge * PS) is windowed
+    assert StepRule().fixed().windowed(output * PS, edge * PS) is False
+
+
 def test_backstop_is_ten_times_the_arrival_in_six_digits():
     assert StepRule().stop(1.23456789e-9) == pytest.approx(1.23457e-8, rel=1e-12, abs=0)
 
@@ -411,18 +418,19 @@ def test_arc_whose_output_drives_no_device_is_refused(kit, pin):
 
 # MARKS OF THE INPUT EDGE
 
+# The edge's end takes no mark, since the deck's stop condition puts a time point there
 def test_edge_marks_spread_evenly_over_the_input_edge():
-    assert edge_marks(24.0) == pytest.approx([float(k) for k in range(25)], rel=1e-12)
+    assert edge_marks(24.0) == pytest.approx([float(k) for k in range(24)], rel=1e-12)
 
 
-# Marks at 0 to 24 ps join a window of 0.5 ps marks from 10 to 12 ps, except the three
+# Marks at 0 to 23 ps join a window of 0.5 ps marks from 10 to 12 ps, except the three
 # that a window mark sits on or beside
 def test_edge_marks_join_the_window_except_beside_its_marks():
     window = window_of([(10.1, 12.1, 0.5)], 1000.0, edge_marks(24.0))
     times = window.times()
     assert list(np.round(times[:10], 6)) == [0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
     assert list(np.round(times[10:16], 6)) == [10.1, 10.6, 11.1, 11.6, 12.1, 13]
-    assert times[-1] == pytest.approx(24.0, rel=1e-12)
+    assert times[-1] == pytest.approx(23.0, rel=1e-12)
 
 
 # The probe that stopped a mux2_1 run had a segment start on a sample of its own at an
