@@ -923,3 +923,89 @@ Each row gives the case, its cause, the fix and the test that covers it.
        ``tests/test_measure.py`` were each run on a copy with its mutant
        applied, and failed. The two plot mutants stand in
        ``signoff/pending`` as ``project:mutants`` rows.
+
+Review of the step schedule
+---------------------------
+
+The step schedule replaced the fixed step of every edge. A reviewer with no
+part in the change worked cases through it on a frozen copy of 5044627, with
+its own ngspice runs on at most two workers, 2026-12-21: all 40 arcs of the
+seven cells on a sub-grid of four slews and four loads against a plain run
+at the output's fine step, single points against a run at half that step,
+patched copies for the flipped-sign and nMOS faults, and the core locks and
+the pool under ``taskset``. It did not run ``make``, signoff or the
+time-step study. Its scripts and logs were kept outside the project and are
+not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 28
+
+   * - #
+     - Finding and case
+     - Severity
+     - What we found
+     - What the design does
+   * - 1
+     - ngspice refuses a ``compose`` of more than 998 values with a
+       message and goes on. The lists of mark spacings of a whole grid held
+       1,054 to 4,623 values, so every mark was lost, the deck still exited
+       0 and its tables were cached. On the sub-grid 59 of 640 points
+       differed from the plain run by more than 0.05 ps, all in such decks,
+       the worst mux2_1 A1 to X (A0=1 S=1) fall_transition at 2.5074 ns and
+       1 fF by +62.49 ps. inv_1's full grid read 24 of 100 points wrong.
+     - high
+     - The case holds. We had met it from the other side: a sample build
+       on dd2611a, whose deck is that of 5044627, read buf_8's transitions
+       at the slowest slew 2.4 ps off,
+       where a control line of about 37,000 characters was dropped.
+     - The deck builds each long list in parts of 400 values and fails a
+       point whose marks do not end where its window ends (29f08bc), and a
+       deck whose log holds an error or a warning fails (7101a8c).
+       ``tests/test_schedule.py`` runs a deck whose spacings take more than
+       8,000 characters and one whose marks end elsewhere, and
+       ``tests/test_cache.py`` a log with each kind of line.
+   * - 2
+     - Where the coarse step falls back to the output's fine step, marks
+       were still laid for inner nodes that move faster than the output.
+       mux2_1 S to X (A0=1 A1=0) at 0.6408 ns and 300 fF took 2,139 and
+       2,432 steps an edge against 749 and 740 on the plain run, and 138 of
+       1,024 edges of the sub-grid cost more than the plain run.
+     - low
+     - Both forms agree with the run at half the step within 0.032 ps.
+     - Such an edge takes no window, as the architecture says: only the 24
+       marks of the input edge at the output's fine step throughout.
+       ``tests/test_characterize.py`` checks it on a synthetic probe, and
+       the time-step study's plain variant judges it at every corner.
+   * - 3
+     - The core locks were named by count inside the cache. Two runs with
+       disjoint affinities and one cache never ran a deck at the same time
+       (0 of 552 samples), and clearing the cache under a running deck let a
+       second run take its lock at once.
+     - medium
+     - The case holds. On one CI runner with one affinity it did no harm.
+     - Each lock is named after a core of the affinity, in a folder of the
+       machine's temporary folder that no cache holds. A test runs a deck
+       on another core past a held lock.
+   * - 4
+     - A pool worker killed during a deck left the run waiting forever,
+       since ``multiprocessing.Pool`` drops the lost task and its new worker
+       waits for a slot that never comes back.
+     - medium
+     - The case holds, as a wait of over 93 s after ngspice had ended.
+     - The pool is a ``ProcessPoolExecutor``, and a worker that dies fails
+       every deck that had not finished, with a message. A test kills its
+       own worker.
+   * - 5
+     - The last mark of the input edge lay 1e-18 to 6e-18 s from the time
+       point that the deck's stop condition sets at the edge's end, and 494
+       of 2,048 edges took steps under 1e-17 s there.
+     - low
+     - No run failed of it.
+     - The edge's end takes no mark.
+
+The reviewer found the rule within 0.015 ps of the run at half the step
+in every deck that kept its marks, at ss and ff too, at an off-grid point
+under uniform, single-group and aged shifts, and in the fault copies with a
+flipped sign and with the shift on the nMOS. The named-arc test's own
+ngspice runs take no core lock, which it read in the code and did not run.

@@ -7,9 +7,10 @@ Every edge of an arc deck runs with a step schedule that follows the cell's acti
 - **Probes.** Before its runs, each arc and grid is probed four times, saving every node of the cell: twice at 0 mV and twice with every pMOS at 50 mV, the top of the simulated range. The first probe of each shift takes a step of a fortieth of the input edge plus 12 kohm times the load. Its coarse picture places the fine region of the second probe, which takes twenty steps a transition and so resolves each node's transition. The schedule is the finer of the two second probes at every time, since a shift moves an edge in time.
 - **Fine step.** A node's fine step is 1/200 of its own 20% to 80% time, or of the time that its present slope would take over that span, whichever is longer. So a node that creeps towards its rail after its edge asks for no fine step.
 - **Marks.** Wherever some node has left its starting value by 1% of Vdd, or will within two of its own transitions, marks on a PWL source that drives nothing are spaced at four fine steps of the fastest node moving at that time. ngspice steps onto each mark and shortens its step after it, so the marks set the step there. The 24 marks that spread evenly over the input edge join the same source, and no two marks lie closer than a quarter of the spacing around them.
-- **Coarse step.** Elsewhere the largest step is 1/100 of the input edge, where that is at least 40 output fine steps. At slow outputs, and at fast edges into large loads, it is the output's own fine step, as before.
+- **Coarse step.** Elsewhere the largest step is 1/100 of the input edge, where that is at least 40 output fine steps. At slow outputs, and at fast edges into large loads, the edge takes no marks but the input edge's and runs at the output's own fine step throughout, as before.
+- **Checks.** A deck fails a point whose marks do not end where its window ends, and a deck whose ngspice log holds an error or a warning fails whatever ngspice returned. ngspice refuses a list of more than 998 values with a warning and goes on, so the deck builds each long list of marks in parts of 400.
 
-The coarse step keeps the output's fine step at slow outputs because every mark cuts ngspice's order of integration to one for a step. Where the steps between marks are not held short by the truncation error, as at a slow output, marks at four fine steps read less closely than a plain step of one.
+The edge keeps the output's fine step at slow outputs because every mark cuts ngspice's order of integration to one for a step. Where the steps between marks are not held short by the truncation error, as at a slow output, marks at four fine steps read less closely than a plain step of one.
 
 ## The accuracy rule
 
@@ -26,57 +27,56 @@ They are judged for all four tables under four variants of the schedule.
 | fine step halved | 1/400 of each node's transition, with the rule's choice of coarse step, so that a plain run halves its step |
 | margin doubled | marks from four transitions before a node moves |
 | spacing doubled | marks at eight fine steps |
-| fixed step | no marks but the input edge's, and the output's fine step throughout, the rule before this one |
+| fixed step | no marks but the input edge's, and the output's fine step throughout, the rule before this one, which the schedule itself takes where its coarse step is the output's fine step |
 
 The second probe's output transition must also lie within 3% of the run's at 0 mV.
 
 ## Results
 
-`stave study timestep` holds the rule at 1/200 for all seven cells of `cells.txt`, 40 arcs and 7,680 comparisons. The largest move is +0.0416 ps, 0.83 of the rule, and the second probe reads every output transition within 0.12%.
+`stave study timestep` holds the rule at 1/200 for all seven cells of `cells.txt`, 40 arcs and 7,680 comparisons. The largest move is +0.0346 ps, 0.69 of the rule, and the second probe reads every output transition within 0.12%.
 
 | Variant | Largest move (ps) | Where |
 |---|---|---|
 | fine step halved | -0.0310 | a221oi_1 C1 to Y (A1=1 A2=0 B1=0 B2=1) rise_transition value, slow slew and large load |
 | margin doubled | +0.0119 | a221oi_1 C1 to Y (A1=1 A2=0 B1=1 B2=0) rise_transition shift at 1 mV, slow slew and small load |
-| spacing doubled | +0.0416 | a221oi_1 B2 to Y (A1=0 A2=1 B1=1 C1=0) rise_transition value, slow slew and small load |
-| fixed step | +0.0344 | xnor2_1 A to Y (B=1) cell_fall value, slow slew and large load |
+| spacing doubled | +0.0346 | a221oi_1 B1 to Y (A1=1 A2=0 B2=1 C1=0) rise_transition value, slow slew and small load |
+| fixed step | +0.0158 | a221oi_1 A1 to Y (A2=1 B1=0 B2=1 C1=0) cell_fall value, slow slew and small load |
 
 | Entry | Quantity | Largest move (ps) | Where |
 |---|---|---|---|
-| fast slew, small load | value | +0.0009 | a221oi_1 C1 to Y (A1=1 A2=0 B1=0 B2=0) rise_transition, fine step halved |
-| fast slew, small load | shift at 50 mV | -0.0013 | the same entry |
-| fast slew, large load | value | +0.0277 | mux2_1 S to X (A0=0 A1=1) cell_rise, fixed step |
-| fast slew, large load | shift at 1 mV | +0.0334 | a221oi_1 A2 to Y (A1=1 B1=1 B2=0 C1=0) rise_transition, fixed step |
-| slow slew, small load | value | +0.0416 | a221oi_1 B2 to Y (A1=0 A2=1 B1=1 C1=0) rise_transition, spacing doubled |
+| fast slew, small load | value | +0.0008 | a221oi_1 C1 to Y (A1=1 A2=0 B1=0 B2=0) rise_transition, fine step halved |
+| fast slew, small load | shift at 50 mV | -0.0012 | the same entry |
+| fast slew, large load | value | -0.0272 | mux2_1 S to X (A0=0 A1=1) cell_rise, fine step halved |
+| fast slew, large load | shift at 1 mV | +0.0165 | a221oi_1 B1 to Y (A1=1 A2=0 B2=1 C1=0) rise_transition, fine step halved |
+| slow slew, small load | value | +0.0346 | a221oi_1 B1 to Y (A1=1 A2=0 B2=1 C1=0) rise_transition, spacing doubled |
 | slow slew, small load | shift at 1 mV | +0.0309 | a221oi_1 B1 to Y (A1=0 A2=1 B2=1 C1=0) rise_transition, spacing doubled |
-| slow slew, small load | shift at 50 mV | -0.0285 | a221oi_1 B1 to Y (A1=1 A2=0 B2=1 C1=0) rise_transition, spacing doubled |
-| slow slew, large load | value | +0.0344 | xnor2_1 A to Y (B=1) cell_fall, spacing doubled |
-| slow slew, large load | shift at 50 mV | +0.0232 | a221oi_1 C1 to Y (A1=0 A2=1 B1=1 B2=0) rise_transition, fine step halved |
+| slow slew, small load | shift at 50 mV | -0.0274 | a221oi_1 A1 to Y (A2=1 B1=0 B2=0 C1=0) rise_transition, spacing doubled |
+| slow slew, large load | value | -0.0310 | a221oi_1 C1 to Y (A1=0 A2=1 B1=1 B2=0) rise_transition, fine step halved |
+| slow slew, large load | shift at 50 mV | +0.0231 | the same entry |
 
 | Cell | Largest move (ps) | Where |
 |---|---|---|
 | sg13g2_inv_1 | +0.0314 | A to Y rise_transition value, slow slew and small load, spacing doubled |
 | sg13g2_nand2_2 | +0.0237 | A to Y (B=1) rise_transition value, slow slew and small load, spacing doubled |
 | sg13g2_o21ai_1 | +0.0314 | B1 to Y (A1=0 A2=1) rise_transition value, slow slew and small load, spacing doubled |
-| sg13g2_buf_8 | +0.0215 | A to X cell_rise value, slow slew and large load, spacing doubled |
-| sg13g2_xnor2_1 | +0.0344 | A to Y (B=1) cell_fall value, slow slew and large load |
-| sg13g2_mux2_1 | +0.0277 | S to X (A0=0 A1=1) cell_rise value, fast slew and large load, fixed step |
-| sg13g2_a221oi_1 | +0.0416 | B2 to Y (A1=0 A2=1 B1=1 C1=0) rise_transition value, slow slew and small load, spacing doubled |
+| sg13g2_buf_8 | -0.0089 | A to X cell_rise value, slow slew and small load, spacing doubled |
+| sg13g2_xnor2_1 | -0.0183 | B to Y (A=0) rise_transition value, slow slew and large load, fine step halved |
+| sg13g2_mux2_1 | -0.0272 | S to X (A0=0 A1=1) cell_rise value, fast slew and large load, fine step halved |
+| sg13g2_a221oi_1 | +0.0346 | B1 to Y (A1=1 A2=0 B2=1 C1=0) rise_transition value, slow slew and small load, spacing doubled |
 
-The fixed step of the rule before this one held it too, on six cells and one variant: halving its step moved nothing by more than -0.0242 ps over 912 comparisons (o21ai_1 A1 to Y (A2=0 B1=1) rise_transition at the slow slew and large load, on 53c48f3, 2026-12-20).
+The fixed step of the rule before this one held the old rule on six cells and one variant: halving it moved nothing by more than -0.0242 ps over 912 comparisons (o21ai_1 A1 to Y (A2=0 B1=1) rise_transition at the slow slew and large load, on 53c48f3, 2026-12-20).
 
 Steps an edge at the four corners, rule against the fixed step, over all 40 arcs at 0 mV:
 
 | Entry | Schedule, mean / most | Fixed step, mean / most |
 |---|---|---|
-| fast slew, small load | 1,057 / 1,823 | 1,057 / 1,823 |
-| fast slew, large load | 903 / 1,760 | 640 / 670 |
-| slow slew, small load | 1,684 / 3,590 | 14,648 / 93,922 |
-| slow slew, large load | 1,426 / 3,676 | 1,314 / 2,530 |
+| fast slew, small load | 1,043 / 1,807 | 1,043 / 1,807 |
+| fast slew, large load | 619 / 650 | 619 / 650 |
+| slow slew, small load | 1,680 / 3,586 | 14,644 / 93,918 |
+| slow slew, large load | 1,308 / 2,526 | 1,308 / 2,526 |
 
-- The schedule pays where the output moves in tens of picoseconds inside an 11 ns input edge: the slow slew into the small load takes nearly a ninth of the steps on average and a 26th at the most.
-- At fast slews into large loads the inner nodes move faster than the output, and their marks cost up to 2.6 times the fixed step's steps there, a few hundred steps an edge.
-- At the fast slew and small load the coarse step is the output's fine step and no node moves faster, so the schedule is the fixed step.
+- The schedule pays where the output moves in tens of picoseconds inside an 11 ns input edge. The slow slew into the small load takes nearly a ninth of the fixed step's steps on average and a 26th at the most.
+- At the other three corners the coarse step is the output's fine step, and the edge runs as it did before.
 
 ## Cases that shaped the rule
 
@@ -133,7 +133,7 @@ The run was `python studies/edge_cost.py --before CHECKOUT --core 5 --jobs 2 --r
 | Item | Value |
 |---|---|
 | Command | `stave study timestep --cells cells.txt --attempts 1 --jobs 5` |
-| Commit | 29f08bc |
+| Commit | 7101a8c |
 | Date | 2026-12-21 |
 | Simulator and kit | ngspice-45, ihp-sg13g2 at `$PDK_ROOT`, corner tt |
-| Time | 21 minutes on three cores, beside a sample build on three others, from an empty cache |
+| Time | 9 min 43 s on six cores, beside the unit tests on two others, from an empty cache |
