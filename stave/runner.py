@@ -19,7 +19,11 @@ from stave.raw import RawError, read_plots
 # through a link in the run folder rather than to the cache's own path
 RAW_DIR = "raw"
 LOG = "ngspice.log"
-FLAGGED = re.compile(r"error|warning", re.IGNORECASE)
+# Any error or warning of ngspice fails a deck, and so does a refused compose, but
+# for the notes of the operating point's stepping aids, which ngspice follows with
+# another aid and turns into an error if every aid fails
+FLAGGED = re.compile(r"error|too many args|warning(?!: (dynamic |true )?gmin stepping failed|: source stepping failed)",
+                     re.IGNORECASE)
 
 
 class RunError(Exception):

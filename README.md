@@ -54,7 +54,7 @@ signoff compares a pin's capacitance as the charge over the whole swing, within 
 - `make capacitance`, a step of `make test` after the sample build, runs `python -m stave.capacitance`. It compares the rise_capacitance and fall_capacitance of every input pin of the sample's fresh library with the same attributes of the kit's tt Liberty and prints a table of every pin edge. A pin edge past the bound must stand in `signoff/pending` as `project:capacitance:<corner>/<cell>/<pin>/<edge>` with its figures. The check exits with 1 on a miss without its row and on a row whose pin edge is inside the bound. The bound is 10% of the kit's value, since the kit characterised its tables on another netlist with its own definition, and 10% still catches a factor of 2, a wrong pin or a charge taken over the wrong window.
 - `tests/test_capacitance.py`, run by `make built`, compares the aged capacitance of inv_1 A and buf_8 A with a receiver deck of its own (`tests/cases/inv_1_receiver.sp` and `tests/cases/buf_8_receiver.sp`). The deck places a shift source on every pMOS gate of the kit's subcircuit at the shift of its hand-worked stress probability, drives A with the driver edge at the library's capacitance point and measures the charge between the 20% and 80% crossings with ngspice's `.meas`. The bound is 1%, under half the smallest fresh rise-to-fall gap of the two pins, so that a swapped rise and fall misses.
 
-`python -m stave.capacitance --cells sample_cells.txt --corner tt` and `pytest -s -m built tests/test_capacitance.py` on the build of `make sample` at bfc9474 (2026-12-21) gave the figures below, as the error of our value against the kit's or the deck's.
+`python -m stave.capacitance --cells sample_cells.txt --corner tt` and `pytest -s -m built tests/test_capacitance.py` on the build of `make sample` at bfc9474 (2026-12-21) gave the figures below, as the error of our value against the kit's or the deck's. The check on the build of 29f08bc, on the step schedule, gave the same fresh figures to the third decimal.
 
 | Pin | Fresh rise against the kit | Fresh fall against the kit | Aged rise against the deck | Aged fall against the deck |
 |---|---|---|---|---|
