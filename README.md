@@ -24,7 +24,7 @@ The steps behind `make` are
     stave age --cells cells.txt --years 10 --prob 0.58 --k-mv 30
     stave check --cells cells.txt
 
-- `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. A second run in a build folder that another run is using is refused, so give each run its own `--build`. Index lists come from `grids/<cell>.toml` where the between-point study wrote one, else from the kit, and `--grids DIR` reads them from another folder. The input edge is the driver waveform of `decks/driver.toml`, scaled by the index slew, and each edge runs from its own DC operating point until the input edge is over and the output is within 1% of its rail (`doc/driver_study.md`). Before its runs, each arc and grid is probed twice at 0 mV and twice with every pMOS at 50 mV, saving every node of the cell. The second probe of each shift resolves every node's transition, and the two together give each edge its step schedule. The fine step is 1/200 of a node's own 20% to 80% time. Where any node moves, marks on a source that drives nothing are spaced at four fine steps of the fastest node moving, from two of its own transitions before it leaves its starting value. Elsewhere the largest step is 1/100 of the input edge, where that is at least 40 output fine steps. Where it is not, the edge takes no marks but 24 spread over the input edge and runs at the output's fine step throughout (`doc/timestep_study.md`). A deck whose ngspice log holds an error or a warning fails, even where ngspice exits 0. The ngspice runs share the cores of the CPU affinity, by default one worker a core. Each deck takes a lock file of one core of its affinity in `stave-cores-<uid>` under the system's temporary folder, so stave runs started side by side, as signoff starts its fault copies, never run more decks at once than the cores they share.
+- `stave sim` runs every arc at each uniform shift, and each stress group alone at 20 and 50 mV where an arc has more than one active group. It writes the measured tables to `build/sim/<corner>/<cell>.json`, the netlist that was simulated to `build/netlist/<corner>/<cell>.sp`, one fresh Liberty fragment per cell to `build/lib/<library>/cells/` and a plot of each cell's tables to `build/plots/<corner>/`. A progress bar counts the ngspice decks. A failed deck is reported with the point it stopped at and is never cached, so a rerun redoes only what is missing. A second run in a build folder that another run is using is refused, so give each run its own `--build`. Index lists come from `grids/<cell>.toml` where the between-point study wrote one, else from the kit, and `--grids DIR` reads them from another folder. The input edge is the driver waveform of `decks/driver.toml`, scaled by the index slew, and each edge runs from its own DC operating point until the input edge is over and the output is within 1% of its rail (`doc/driver_study.md`). Before its runs, each arc and grid is probed twice at 0 mV and twice with every pMOS at 50 mV, saving every node of the cell. The second probe of each shift resolves every node's transition, and the two together give each edge its step schedule. The fine step is 1/200 of a node's own 20% to 80% time. Where any node moves, marks on a source that drives nothing are spaced at four fine steps of the fastest node moving, from two of its own transitions before it leaves its starting value. Elsewhere the largest step is 1/100 of the input edge, where that is at least 40 output fine steps. Where it is not, the edge takes no marks but 24 spread over the input edge and runs at the output's fine step throughout (`doc/timestep_study.md`). A deck whose ngspice log holds an error, a warning or a refused list fails, even where ngspice exits 0, but for the notes of the operating point's gmin and source stepping, which ngspice follows with its next aid. The ngspice runs share the cores of the CPU affinity, by default one worker a core. Each deck takes a lock file of one core of its affinity in `stave-cores-<uid>` under the system's temporary folder, so stave runs started side by side, as signoff starts its fault copies, never run more decks at once than the cores they share.
 - `stave fit` fits the alpha-power law with its input-slope term at every index point of every table. Where the law misses any simulated shift of a point by more than a quarter of the shift bound (2.5% of the shift or 0.125 ps, whichever is larger), that point takes a natural cubic spline in the shift through its runs instead, since some transition shifts rise and fall back more sharply than the law can follow. It prints, per table, the law's largest residual in ps and in percent, the points that ended on a bound, any point whose solver ran out of evaluations and the points that took the spline. It writes `build/fit/<corner>/<cell>.json` and a plot of the worst point of each table.
 - `stave age` turns the condition into a shift per pMOS from the DC truth table and the pMOS graph, and writes the aged fragments, the aged netlists under `build/netlist/<aged corner>/` with those shifts in their sources, and the derate SDC `build/sdc/<aged library>.sdc`. The SDC gives each cell one late factor for arcs whose input rises and one for arcs whose input falls, since OpenSTA's `-rise` and `-fall` select a cell delay by its input edge. Each factor is the largest aged-to-fresh ratio, in a window of the first four slews and loads, of the delay table that such an input edge drives. An aged pin's capacitance is read between the two uniform runs that bracket the mean shift of the pMOS the pin gates. An arc with one active stress group takes the fitted model at that group's shift. An arc with several takes the model at their mean shift with each group's own correction for its distance from the mean, or, where a group lies more than 10 mV from the mean, the plain sum of the groups' own curves (`doc/ageing.md`). It prints the shift of every pMOS, the form each arc took and the derate factor of every cell with the whole-table largest ratio beside it. It never extrapolates past the simulated shifts. A cell that cannot be aged is named, left out and leaves no file of that condition behind, and the merge writes the other cells. `--plots` draws each cell's aged-minus-fresh shift into `build/plots/<aged corner>/`, which `make` asks for. The parsed kit Liberty is kept in `$STAVE_CACHE/kit_liberty/`, so a new condition costs seconds.
 - `stave check` runs ngspice at points the fit never saw and compares them with what the libraries give. It judges the fit at the uniform shifts 1, 10, 15, 27 and 42 mV at every grid point, bilinear interpolation of the tables at 3 x 3 points per arc between the grid points at 0 and 10 mV, and every aged library under `build/age/` at its own per-pMOS shifts at the grid and off-grid points. The total error may be 5% of the simulated value or 2 ps, whichever is larger, and the aged-minus-fresh shift 10% of the simulated shift or 0.5 ps. It prints a histogram of each error kind and the ten worst points, writes `build/check/<library>/verdict.json`, `report.txt` and `histograms.png`, and exits with 1 when any point misses.

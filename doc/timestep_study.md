@@ -8,7 +8,7 @@ Every edge of an arc deck runs with a step schedule that follows the cell's acti
 - **Fine step.** A node's fine step is 1/200 of its own 20% to 80% time, or of the time that its present slope would take over that span, whichever is longer. So a node that creeps towards its rail after its edge asks for no fine step.
 - **Marks.** Wherever some node has left its starting value by 1% of Vdd, or will within two of its own transitions, marks on a PWL source that drives nothing are spaced at four fine steps of the fastest node moving at that time. ngspice steps onto each mark and shortens its step after it, so the marks set the step there. The 24 marks that spread evenly over the input edge join the same source, and no two marks lie closer than a quarter of the spacing around them.
 - **Coarse step.** Elsewhere the largest step is 1/100 of the input edge, where that is at least 40 output fine steps. At slow outputs, and at fast edges into large loads, the edge takes no marks but the input edge's and runs at the output's own fine step throughout, as before.
-- **Checks.** A deck fails a point whose marks do not end where its window ends, and a deck whose ngspice log holds an error or a warning fails whatever ngspice returned. ngspice refuses a list of more than 998 values with a warning and goes on, so the deck builds each long list of marks in parts of 400.
+- **Checks.** A deck fails a point whose marks do not end where its window ends, and a deck whose ngspice log holds an error or a warning fails whatever ngspice returned, but for the notes of the operating point's stepping aids. ngspice refuses a list of more than 998 values with a warning and goes on, so the deck builds each long list of marks in parts of 400.
 
 The edge keeps the output's fine step at slow outputs because every mark cuts ngspice's order of integration to one for a step. Where the steps between marks are not held short by the truncation error, as at a slow output, marks at four fine steps read less closely than a plain step of one.
 
