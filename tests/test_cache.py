@@ -385,21 +385,25 @@ def test_killed_worker_fails_its_deck(kit, cache, tmp_path, monkeypatch):
     assert errors[0] == f"{JOB.title}: a worker of the pool ended before the deck was done"
 
 
+def run_with_log_line(kit, tmp_path, monkeypatch, line):
+    real_run = subprocess.run
+
+    def appended(*arguments, **options):
+        done = real_run(*arguments, **options)
+        return subprocess.CompletedProcess(done.args, 0, done.stdout + line + "\n")
+
+    monkeypatch.setattr(runner.subprocess, "run", appended)
+    job = runner.Job("states", "sg13g2_inv_1", "states", "* deck\n.control\nquit 0\n.endc\n.end\n", "* netlist\n")
+    return runner.run_jobs([job], kit, tmp_path / "run", 1, progress=False)
+
+
 # An error or a warning in ngspice's log fails the deck, even where ngspice exits 0
 @pytest.mark.parametrize("line", ["Error: RHS \"length(spacings)\" invalid",
                                   "Warning from checkvalid: vector spacings is not available or has zero length.",
                                   "compose: too many args.",
                                   "Warning: singular matrix:  check nodes x1.net1 and x1.net1"])
 def test_deck_whose_log_flags_a_line_fails(kit, cache, tmp_path, monkeypatch, line):
-    real_run = subprocess.run
-
-    def flagged(*arguments, **options):
-        done = real_run(*arguments, **options)
-        return subprocess.CompletedProcess(done.args, 0, done.stdout + line + "\n")
-
-    monkeypatch.setattr(runner.subprocess, "run", flagged)
-    job = runner.Job("states", "sg13g2_inv_1", "states", "* deck\n.control\nquit 0\n.endc\n.end\n", "* netlist\n")
-    entries, errors = runner.run_jobs([job], kit, tmp_path / "run", 1, progress=False)
+    entries, errors = run_with_log_line(kit, tmp_path, monkeypatch, line)
     assert entries == [None]
     assert f"ngspice reported {line!r}" in errors[0]
     assert not deck_files(cache)
@@ -409,13 +413,5 @@ def test_deck_whose_log_flags_a_line_fails(kit, cache, tmp_path, monkeypatch, li
 @pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
                                   "Warning: source stepping failed"])
 def test_stepping_notes_of_the_operating_point_pass(kit, cache, tmp_path, monkeypatch, line):
-    real_run = subprocess.run
-
-    def noted(*arguments, **options):
-        done = real_run(*arguments, **options)
-        return subprocess.CompletedProcess(done.args, 0, done.stdout + line + "\n")
-
-    monkeypatch.setattr(runner.subprocess, "run", noted)
-    job = runner.Job("states", "sg13g2_inv_1", "states", "* deck\n.control\nquit 0\n.endc\n.end\n", "* netlist\n")
-    entries, errors = runner.run_jobs([job], kit, tmp_path / "run", 1, progress=False)
+    entries, errors = run_with_log_line(kit, tmp_path, monkeypatch, line)
     assert errors == [None]
