@@ -75,6 +75,8 @@ The CI sample is inv_1, nand2_2, o21ai_1 and buf_8 on the driver edge. On the gr
 
 | Run | Cores | Wall time | Of which |
 |---|---|---|---|
+| `.ci/run` on a fresh clone of 2897203, on the step schedule, `taskset -c 0,1`, nothing else running | 2 | 90 min 30 s | unit tests 6 min 49 s, probes and their refinement 4 min 1 s, sample sim 65 decks 22 min 42 s, fit 4 min 47 s, sample check 81 decks 18 min 5 s, path check 16 decks 4 min 44 s, the five faults 23 min 54 s |
+| `.ci/run` on a fresh clone of f9427ed, on the step schedule, nothing else running | 8 | 37 min 35 s | unit tests 6 min 5 s, probes and their refinement 1 min 5 s, sample sim 65 decks 6 min 39 s, fit 2 min 22 s, sample check 81 decks 6 min 0 s, path check 16 decks 1 min 29 s, the five faults 10 min 49 s |
 | `.ci/run` on a fresh clone of 4c5d7f1, on the grids refined on the shift, while a check of xnor2_1 and mux2_1 ran on five workers | 8 | 44 min 43 s | unit tests 3 min 39 s |
 | `.ci/run` on a fresh clone of c4d7a72, nothing else running | 8 | 28 min 51 s | unit tests 2 min 50 s, probes 10 s, sample sim 65 decks 7 min 31 s, sample check 81 decks 7 min 16 s, the four faults 4 min 54 s |
 | `.ci/run` on a fresh clone of cc7d082, `taskset -c 6,7`, nothing else running | 2 | 83 min 18 s | unit tests 3 min 4 s, probes 31 s, sample sim 65 decks 33 min 35 s, sample check 81 decks 28 min 0 s, the four faults 7 min 11 s |
@@ -82,7 +84,7 @@ The CI sample is inv_1, nand2_2, o21ai_1 and buf_8 on the driver edge. On the gr
 | `.ci/run` on a fresh clone of b53407a, on the straight ramp with inv_1, nand2_2 and buf_8, `taskset -c 6,7` while `make` ran on all eight cores | 2 | 20 min 55 s | unit tests 1 min 54 s, sample sim 24 decks 7 min 40 s, sample check 36 decks 4 min 38 s, the four faults 3 min 9 s |
 | `.ci/run` on a fresh clone of 600e0b2, on the straight ramp with the same three cells, nothing else running | 8 | 10 min 25 s | unit tests 1 min 37 s, sample sim 24 decks 1 min 24 s, sample check 36 decks 1 min 41 s, the four faults 3 min 2 s |
 
-Every run on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. The eight-core run used 135 core-minutes, against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores, and the two-core run took 83 minutes against the 60-minute limit. That miss stands in `signoff/pending` as `project:budget:ci_two_cores`.
+Every run on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. The two runs on the step schedule were made with an empty HOME, CI=true and TERM unset. Against cc7d082 on two cores the schedule cuts the sample sim's decks from 33 min 35 s to 22 min 42 s and the check's from 28 min 0 s to 18 min 5 s, but its probes add 4 min 1 s. The five faults took 4430 s on bfc9474 under `taskset -c 6,7`, with other work on the machine's other cores, and 1434 s in the two-core run above. The path check, the flipped-sign fault's second entry on `make path-shift` and further tests have joined CI since cc7d082. Before the schedule, the eight-core run on c4d7a72 used 135 core-minutes against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores, and the two-core run on cc7d082 took 83 minutes. The two-core run on the step schedule still misses the 60-minute limit, and `project:budget:ci_two_cores` in `signoff/pending` gives its steps.
 
 | Cell | Kit median error, straight ramp (full run above) | Kit median error, driver edge (CI sample) |
 |---|---|---|

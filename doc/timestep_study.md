@@ -89,44 +89,46 @@ We ran these cases while building the schedule, with scripts outside the project
 
 ## Cost of a deck point
 
-We timed each point of an arc deck against the physical floor, one bare ngspice transient of the same edge, with `studies/edge_cost.py`. It runs every arc of the CI sample at the four corners of its grid at 0 mV, nine arcs of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1 and sg13g2_buf_8. "Today" is the deck of bfc9474, at the output's fine step throughout with 24 marks over the input edge, and "after" is the step schedule of this tree.
+We timed each point of an arc deck against the physical floor, one bare ngspice transient of the same edge, with `studies/edge_cost.py`. It runs every arc of the CI sample at the four corners of its grid at 0 mV, nine arcs of sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1 and sg13g2_buf_8. "Today" is the deck of bfc9474, at the output's fine step throughout with 24 marks over the input edge, and "after" is the step schedule.
 
 - Each arc's deck of the four corners first runs once, probes included, to fill the cache. Only then is anything timed, one ngspice at a time on one core.
 - A point's time is ngspice's own clock from the start of the point's pass through the deck's loop to the end of its falling edge. We run the cached main deck again with `rusage cputime` at both places and `rusage time` after each `tran`, so that model loading and the probes stay out, and the rerun must take the cached deck's steps exactly. ngspice-45 prints both as elapsed wall time, and `reset` clears the analysis time.
 - The bare transient loads the same models and netlist, drives the same behavioural driver source, puts the deck's marks on a literal PWL source that drives nothing and runs one `tran` of one edge with the deck's largest step, up to where the deck's edge stopped. Its time is the same clock around that `tran`, and a point's bare time is the sum of its two edges.
-- Every deck ran once in each of 15 rounds and each point keeps its least time. Steps and seconds are means over a cell's arcs.
+- Every deck ran once in each of 7 rounds and each point keeps its least time. Steps and seconds are means over a cell's arcs.
 
 | Cell | Corner | Steps an edge today | after | Seconds a point today | after | In tran after | Bare transients (s) | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | fastest slew, smallest load | 1,402 | 1,399 | 0.169 | 0.167 | 0.150 | 0.213 | 0.78 |
-| inv_1 | fastest slew, largest load | 626 | 627 | 0.094 | 0.089 | 0.072 | 0.065 | 1.37 |
-| inv_1 | slowest slew, smallest load | 9,286 | 1,199 | 0.948 | 0.218 | 0.144 | 0.127 | 1.72 |
-| inv_1 | slowest slew, largest load | 1,462 | 1,462 | 0.154 | 0.220 | 0.196 | 0.173 | 1.27 |
-| nand2_2 | fastest slew, smallest load | 1,192 | 1,188 | 0.290 | 0.249 | 0.225 | 0.246 | 1.01 |
-| nand2_2 | fastest slew, largest load | 637 | 749 | 0.181 | 0.175 | 0.143 | 0.148 | 1.18 |
-| nand2_2 | slowest slew, smallest load | 9,466 | 1,408 | 1.760 | 0.340 | 0.266 | 0.287 | 1.18 |
-| nand2_2 | slowest slew, largest load | 1,234 | 1,234 | 0.270 | 0.265 | 0.238 | 0.220 | 1.20 |
-| o21ai_1 | fastest slew, smallest load | 928 | 931 | 0.314 | 0.333 | 0.295 | 0.287 | 1.16 |
-| o21ai_1 | fastest slew, largest load | 642 | 720 | 0.218 | 0.259 | 0.209 | 0.205 | 1.26 |
-| o21ai_1 | slowest slew, smallest load | 8,120 | 1,398 | 1.965 | 0.479 | 0.383 | 0.436 | 1.10 |
-| o21ai_1 | slowest slew, largest load | 1,105 | 1,109 | 0.325 | 0.316 | 0.284 | 0.335 | 0.94 |
-| buf_8 | fastest slew, smallest load | 1,623 | 1,621 | 0.382 | 0.504 | 0.461 | 0.438 | 1.15 |
-| buf_8 | fastest slew, largest load | 622 | 1,206 | 0.166 | 0.425 | 0.346 | 0.338 | 1.26 |
-| buf_8 | slowest slew, smallest load | 27,862 | 2,040 | 4.696 | 0.678 | 0.515 | 0.382 | 1.77 |
-| buf_8 | slowest slew, largest load | 2,206 | 2,472 | 0.394 | 0.660 | 0.610 | 0.409 | 1.61 |
+| inv_1 | fastest slew, smallest load | 1,402 | 1,399 | 0.220 | 0.166 | 0.150 | 0.148 | 1.12 |
+| inv_1 | fastest slew, largest load | 626 | 606 | 0.105 | 0.091 | 0.075 | 0.065 | 1.40 |
+| inv_1 | slowest slew, smallest load | 9,286 | 1,195 | 1.255 | 0.208 | 0.138 | 0.127 | 1.64 |
+| inv_1 | slowest slew, largest load | 1,462 | 1,458 | 0.174 | 0.169 | 0.152 | 0.146 | 1.16 |
+| nand2_2 | fastest slew, smallest load | 1,192 | 1,188 | 0.320 | 0.250 | 0.226 | 0.262 | 0.95 |
+| nand2_2 | fastest slew, largest load | 637 | 618 | 0.189 | 0.165 | 0.139 | 0.139 | 1.19 |
+| nand2_2 | slowest slew, smallest load | 9,466 | 1,404 | 1.887 | 0.367 | 0.282 | 0.307 | 1.20 |
+| nand2_2 | slowest slew, largest load | 1,234 | 1,230 | 0.316 | 0.312 | 0.273 | 0.228 | 1.37 |
+| o21ai_1 | fastest slew, smallest load | 928 | 916 | 0.380 | 0.348 | 0.305 | 0.303 | 1.15 |
+| o21ai_1 | fastest slew, largest load | 642 | 622 | 0.251 | 0.248 | 0.210 | 0.223 | 1.11 |
+| o21ai_1 | slowest slew, smallest load | 8,120 | 1,393 | 2.278 | 0.577 | 0.466 | 0.414 | 1.39 |
+| o21ai_1 | slowest slew, largest load | 1,105 | 1,104 | 0.384 | 0.398 | 0.351 | 0.353 | 1.13 |
+| buf_8 | fastest slew, smallest load | 1,623 | 1,606 | 0.388 | 0.400 | 0.374 | 0.412 | 0.97 |
+| buf_8 | fastest slew, largest load | 622 | 612 | 0.193 | 0.166 | 0.144 | 0.161 | 1.03 |
+| buf_8 | slowest slew, smallest load | 27,862 | 2,036 | 5.256 | 0.575 | 0.439 | 0.544 | 1.06 |
+| buf_8 | slowest slew, largest load | 2,206 | 2,214 | 0.594 | 0.429 | 0.401 | 0.443 | 0.97 |
 
 | Every point of every arc | Today | After | Bare transients after |
 |---|---|---|---|
-| Steps | 248,244 | 83,952 | 83,336 |
-| Seconds | 26.11 | 11.95 | 10.26 |
-| Seconds in tran | 25.10 | 10.09 | |
+| Steps | 248,244 | 80,376 | 80,228 |
+| Seconds | 30.07 | 12.25 | 10.38 |
+| Seconds in tran | 28.76 | 10.38 | |
 
-- The schedule takes 6 to 14 times fewer steps at the slowest slew into the smallest load, and a third of today's steps over the sample. The sample's points take 11.95 s against 26.11 s.
-- At the fastest slew into the largest load it takes more steps than today, 1,206 against 622 an edge on buf_8, where the marks follow the inner nodes. That point costs 2.6 times today's.
-- Over the sample a deck point's two trans cost what the bare transients cost, 10.09 s against 10.26 s with the same steps within 1%. At a single corner they take 0.70 to 1.49 times the bare transients' time. That is the noise of this machine, where other jobs kept the load average between 3.0 and 9.6 on eight cores and ngspice's clock runs on while they share the core. The buf_8 rows above 1.5 are such noise, since an earlier run of 7 rounds on 5044627, whose decks take the same steps, put them at 1.08 and 1.14.
-- The rest of a point is the control block, 1.86 s or 16% of the sample. One run of the inv_1 deck with `rusage cputime` after every block shows that most of it is the loop that builds each edge's marks from the deck's lists, which grows with the window's segments, and the rest mostly the `reset` before each edge. At the slowest slew and the smallest load the window holds 75 segments and 251 marks, and the loop took about half as long as the edge's own `tran`. There the control block takes 0.074 s of the point's 0.218 s, half the time of its trans. So even if its trans cost no more than the bare transients, that point would cost 1.5 times them, at the limit that the architecture aims at. The table's 1.72 there, and 1.70 in the earlier run, add the noise of the bare transients.
+- The schedule takes 6 to 14 times fewer steps at the slowest slew into the smallest load, and a third of today's steps over these points, which take 12.25 s against 30.07 s. Every corner stays within 2,214 steps an edge.
+- At the other three corners the steps are today's within 3%, since the input edge's hundredth is shorter than 40 output fine steps there and the edge runs at the output's fine step as before.
+- Over these points a deck point's two trans cost what the bare transients cost, 10.38 s for each with the same steps within 0.2%. At a single corner the whole point takes 0.95 to 1.64 times the bare transients' time. Both sides were timed while other work ran on other cores, and ngspice's clock runs on while a job shares the core, so single corners carry that noise. Today's decks took 30.07 s here and 26.11 s in an earlier run of the same script.
+- The rest of a point is the control block, 1.87 s or 15% of these points. One run of the inv_1 deck on 29f08bc with `rusage cputime` after every block showed that most of it is the loop that builds each edge's marks from the deck's lists, which grows with the window's segments, and the rest mostly the `reset` before each edge. At the slowest slew and the smallest load its window held 75 segments and 251 marks. Here the control block takes 0.070 s of that point's 0.208 s, half the time of its trans. That point, at 1.64, is the one corner past the 1.5 times the bare transient that the architecture aims at.
 
-The run was `python studies/edge_cost.py --before CHECKOUT --core 5 --jobs 2 --rounds 15`, with CHECKOUT a checkout of bfc9474 and a cache of its own for each side. The tree was 29f08bc with uncommitted changes, the script itself and a new test file, and the date 2026-12-21. The earlier run was the same command with `--rounds 7` on 5044627, the same day, when the script still timed today's decks first.
+The four corners are not where the CI sample's points lie. By the rule's test on the sample's own 0 mV transition tables, 331 of its 1660 edges have an input edge whose hundredth reaches 40 output fine steps. The other 80% run at the output's fine step throughout, as before, so the sample's decks gain far less than its slowest corners (`doc/full_run.md`).
+
+The run was `python studies/edge_cost.py --before CHECKOUT --before-cache CACHE --core 5 --jobs 2 --rounds 7` under `taskset -c 4,5`, with CHECKOUT a checkout of bfc9474 and a cache of its own for each side, on 19d0014, 2026-12-21, beside a grid study round of xnor2_1 on cores 1 to 3. The earlier run of today's decks was the same command with `--rounds 15` on 29f08bc, the same day.
 
 ## Run
 
