@@ -130,6 +130,29 @@ The four corners are not where the CI sample's points lie. By the rule's test on
 
 The run was `python studies/edge_cost.py --before CHECKOUT --before-cache CACHE --core 5 --jobs 2 --rounds 7` under `taskset -c 4,5`, with CHECKOUT a checkout of bfc9474 and a cache of its own for each side, on 19d0014, 2026-12-21, beside a grid study round of xnor2_1 on cores 1 to 3. The earlier run of today's decks was the same command with `--rounds 15` on 29f08bc, the same day.
 
+## Cost of a study round and of the seven cells
+
+The schedule saves steps only at edges whose input edge's hundredth reaches 40 output fine steps. By that test on each cell's 0 mV transition tables from the seven cells' sim below, 1038 of the 5764 edges qualify, and the others run at the output's fine step throughout as before.
+
+| Cell | Edges | With a coarse step |
+|---|---|---|
+| sg13g2_inv_1 | 200 | 46 (23%) |
+| sg13g2_nand2_2 | 400 | 83 (21%) |
+| sg13g2_o21ai_1 | 900 | 132 (15%) |
+| sg13g2_buf_8 | 160 | 70 (44%) |
+| sg13g2_xnor2_1 | 576 | 110 (19%) |
+| sg13g2_mux2_1 | 840 | 315 (38%) |
+| sg13g2_a221oi_1 | 2688 | 282 (10%) |
+
+So the whole runs gain much less than the slowest corners above.
+
+| Run | Before | After |
+|---|---|---|
+| One round of the grid study on the shift for sg13g2_xnor2_1, `stave study grid --cells <xnor2_1> --rounds 1 --jobs 3 --quiet` under `taskset -c 1-3`, each from an empty cache | 724 s on bfc9474 | 724 s on 19d0014 |
+| `make sim CELLS=cells.txt JOBS=8` for the seven cells from an empty cache, 432 decks | no such run; a221oi_1 alone took 66 min for 251 decks on five workers beside other runs (`doc/full_run.md`) | 65 min 45 s on eight workers, 8.8 core-hours: probes 2 min 4 s, their refinement 4 min 45 s, decks 55 min 9 s |
+
+Both grid study rounds judged the same 7 x 7 grid, asked for the same three splits and found the same worst midpoints within 0.01 ps. The round before ran beside the edge cost timing on cores 4 and 5, and the round after with the machine otherwise idle. The seven cells' sim ran on 19d0014 with nothing else on the machine, all on 2026-12-21. Against the architecture's goal of under 2 core-hours for all of a corner's decks, the sim alone takes 8.8, which `project:budget:seven_cells` in `signoff/pending` keeps.
+
 ## Run
 
 | Item | Value |
