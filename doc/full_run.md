@@ -84,7 +84,7 @@ The CI sample is inv_1, nand2_2, o21ai_1 and buf_8 on the driver edge. On the gr
 | `.ci/run` on a fresh clone of b53407a, on the straight ramp with inv_1, nand2_2 and buf_8, `taskset -c 6,7` while `make` ran on all eight cores | 2 | 20 min 55 s | unit tests 1 min 54 s, sample sim 24 decks 7 min 40 s, sample check 36 decks 4 min 38 s, the four faults 3 min 9 s |
 | `.ci/run` on a fresh clone of 600e0b2, on the straight ramp with the same three cells, nothing else running | 8 | 10 min 25 s | unit tests 1 min 37 s, sample sim 24 decks 1 min 24 s, sample check 36 decks 1 min 41 s, the four faults 3 min 2 s |
 
-Every run on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. The two runs on the step schedule were made with an empty HOME, CI=true and TERM unset. Against cc7d082 on two cores the schedule cuts the sample sim's decks from 33 min 35 s to 22 min 42 s and the check's from 28 min 0 s to 18 min 5 s, but its probes add 4 min 1 s. The five faults took 4430 s on bfc9474 under `taskset -c 6,7`, with other work on the machine's other cores, and 1434 s in the two-core run above. The path check, the flipped-sign fault's second entry on `make path-shift` and further tests have joined CI since cc7d082. Before the schedule, the eight-core run on c4d7a72 used 135 core-minutes against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores, and the two-core run on cc7d082 took 83 minutes. The two-core run on the step schedule still misses the 60-minute limit, and `project:budget:ci_two_cores` in `signoff/pending` gives its steps.
+Every run on the driver edge ended in SIGNOFF OPEN with o21ai_1's aged library as the one open item, and exit status 0. The two runs on the step schedule were made on 2026-12-21 with an empty HOME, CI=true and TERM unset. Against cc7d082 on two cores the schedule cuts the sample sim's decks from 33 min 35 s to 22 min 42 s and the check's from 28 min 0 s to 18 min 5 s, but its probes add 4 min 1 s. The five faults took 4430 s on bfc9474 (`signoff run signoff/sample.toml --only faults` under `taskset -c 6,7`, 2026-12-21, with other work on the machine's other cores) and 1434 s in the two-core run above. The path check, the flipped-sign fault's second entry on `make path-shift` and further tests have joined CI since cc7d082. Before the schedule, the eight-core run on c4d7a72 used 135 core-minutes against the architecture's budget of about 60 for the sample flow and 100 for CI as a whole on two cores, and the two-core run on cc7d082 took 83 minutes. The two-core run on the step schedule still misses the 60-minute limit, and `project:budget:ci_two_cores` in `signoff/pending` gives its steps.
 
 | Cell | Kit median error, straight ramp (full run above) | Kit median error, driver edge (CI sample) |
 |---|---|---|

@@ -126,13 +126,13 @@ We timed each point of an arc deck against the physical floor, one bare ngspice 
 - Over these points a deck point's two trans cost what the bare transients cost, 10.38 s for each with the same steps within 0.2%. At a single corner the whole point takes 0.95 to 1.64 times the bare transients' time. Both sides were timed while other work ran on other cores, and ngspice's clock runs on while a job shares the core, so single corners carry that noise. Today's decks took 30.07 s here and 26.11 s in an earlier run of the same script.
 - The rest of a point is the control block, 1.87 s or 15% of these points. One run of the inv_1 deck on 29f08bc with `rusage cputime` after every block showed that most of it is the loop that builds each edge's marks from the deck's lists, which grows with the window's segments, and the rest mostly the `reset` before each edge. At the slowest slew and the smallest load its window held 75 segments and 251 marks. Here the control block takes 0.070 s of that point's 0.208 s, half the time of its trans. That point, at 1.64, is the one corner past the 1.5 times the bare transient that the architecture aims at.
 
-The four corners are not where the CI sample's points lie. By the rule's test on the sample's own 0 mV transition tables, 331 of its 1660 edges have an input edge whose hundredth reaches 40 output fine steps. The other 80% run at the output's fine step throughout, as before, so the sample's decks gain far less than its slowest corners (`doc/full_run.md`).
+The four corners are not where the CI sample's points lie. By the rule's test on the sample's own 0 mV transition tables, from the sample build of the two-core `.ci/run` on 2897203, 331 of its 1660 edges have an input edge whose hundredth reaches 40 output fine steps. The other 80% run at the output's fine step throughout, as before, so the sample's decks gain far less than its slowest corners (`doc/full_run.md`).
 
 The run was `python studies/edge_cost.py --before CHECKOUT --before-cache CACHE --core 5 --jobs 2 --rounds 7` under `taskset -c 4,5`, with CHECKOUT a checkout of bfc9474 and a cache of its own for each side, on 19d0014, 2026-12-21, beside a grid study round of xnor2_1 on cores 1 to 3. The earlier run of today's decks was the same command with `--rounds 15` on 29f08bc, the same day.
 
 ## Cost of a study round and of the seven cells
 
-The schedule saves steps only at edges whose input edge's hundredth reaches 40 output fine steps. By that test on each cell's 0 mV transition tables from the seven cells' sim below, 1038 of the 5764 edges qualify, and the others run at the output's fine step throughout as before.
+The schedule saves steps only at edges whose input edge's hundredth reaches 40 output fine steps. By that test on each cell's 0 mV transition tables from the seven cells' sim below, 1038 of the 5764 edges qualify, and the others run at the output's fine step throughout as before. `python studies/coarse_edges.py build/sim/tt/*.json` counts them. It applies the rule to the sim record's transition, since the record does not keep the probe's.
 
 | Cell | Edges | With a coarse step |
 |---|---|---|
