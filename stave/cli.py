@@ -255,14 +255,15 @@ def _paths(arguments) -> int:
     corner = kitmod.corner(arguments.corner)
     condition = agemod.Condition(arguments.years, arguments.prob, arguments.k_mv)
     summary = pathsmod.run(kit, corner, condition, arguments.build, arguments.jobs, progress=not arguments.quiet)
-    for item in summary["comparisons"]:
+    judged = summary["comparisons"] + summary["chain"]["comparisons"]
+    for item in judged:
         verdict = "pass" if item["passed"] else "outside the bound"
         print(f"{item['name']}: STA {item['sta_ps']:.2f} ps, ngspice {item['spice_ps']:.2f} ps, "
               f"error {item['error_ps']:+.2f} ps against {item['bound_ps']:.2f} ps, {verdict}")
     print(f"derate SDC against the aged library's tables: {summary['derate_gap_ps']:+.2f} ps")
     print(f"worst comparison: {summary['worst']['name']}, {summary['worst']['share_of_bound']:.2f} of its bound")
     print(f"wrote {arguments.build / 'paths' / 'report.md'}")
-    failed = [item["name"] for item in summary["comparisons"] if not item["passed"]]
+    failed = [item["name"] for item in judged if not item["passed"]]
     for name in failed:
         print(f"path check: {name} outside the bound")
     return 1 if failed else 0

@@ -128,6 +128,21 @@ def node(net: str) -> str:
     return "n_" + re.sub(r"[^A-Za-z0-9]", "_", net)
 
 
+# A cell output that drives nothing has no DC path in ngspice's first operating-point
+# iteration, which then warns of a singular matrix, and 1 TOhm still left it singular.
+# Each such net is held to ground through 1 GOhm, which draws 1.2 nA at VDD.
+OPEN_NET_OHMS = 1e9
+
+
+def open_nets(design: Design) -> list[str]:
+    touched = {}
+    for _, _, pins in design.instances:
+        for net in pins.values():
+            touched[net] = touched.get(net, 0) + 1
+    ports = {*design.inputs, *design.outputs, "1'b0", "1'b1"}
+    return sorted(net for net, count in touched.items() if count == 1 and net not in ports)
+
+
 def start_edge(driver: Driver, slew: float, vdd: float, edge: str) -> str:
     times = driver.scaled(slew)
     shares = driver.shares if edge == "rise" else [1 - share for share in driver.shares]
@@ -163,6 +178,7 @@ def path_job(design: Design, stages: list[Stage], vector: dict[str, int], kind: 
         instances.append(f"X{node(name)[2:]} {' '.join(connections)} {cell}")
 
     loads = [f"C_{nodes[net]} {nodes[net]} 0 {spice_number(load)}" for net in design.outputs]
+    loads += [f"R_{nodes[net]} {nodes[net]} 0 {spice_number(OPEN_NET_OHMS)}" for net in open_nets(design)]
 
     saved = " ".join(f"v({nodes[stage.net]})" for stage in stages)
     measures = []

@@ -20,6 +20,13 @@ VERILOG = ADDER / "adder.v"
 HAND_STRESS = ADDER / "stress.toml"
 TOP = "adder"
 
+# Six inv_1 whose inner nets each drive six nand2_2 besides the next stage, timed
+# from its one input to its one output at two operating points, input slew (ns)
+# and load on the output (pF)
+CHAIN = PROJECT / "tests" / "cases" / "fanout_chain" / "chain.v"
+CHAIN_TOP = "fanout_chain"
+CHAIN_POINTS = ((0.05, 0.02), (0.5, 0.2))
+
 # Operating point of the path, set alike in OpenSTA and in the deck
 INPUT_SLEW_NS = 0.1
 OUTPUT_LOAD_PF = 0.005
@@ -143,12 +150,12 @@ def hand_shifts(condition: Condition, stress: path_sim.HandStress, cells) -> dic
     return stress.shifts(condition.years, condition.k_mv)
 
 
-def design_of(netlist: sensitise.Netlist) -> path_sim.Design:
+def design_of(netlist: sensitise.Netlist, name: str = TOP) -> path_sim.Design:
     instances = tuple(
         (instance.name, instance.cell, {pin: netlist.net(net) for pin, net in instance.pins.items()})
         for instance in netlist.instances.values()
     )
-    return path_sim.Design(TOP, tuple(netlist.inputs), tuple(netlist.net(bit) for bit in netlist.outputs), instances)
+    return path_sim.Design(name, tuple(netlist.inputs), tuple(netlist.net(bit) for bit in netlist.outputs), instances)
 
 
 # The nets the start edge crosses: the start port, each cell's output and the end port
@@ -281,13 +288,7 @@ def run(kit, corner: kitmod.Corner, condition: Condition, build: Path, jobs: int
 
     # Transistor-level runs
     driver = read_driver()
-    subcircuit_text = {cell: kitmod.subcircuit(kit, cell) for cell in cells}
-    shifts = hand_shifts(condition, path_sim.read_hand_stress(HAND_STRESS), cells)
-    subcircuits = {
-        "fresh": {cell: path_sim.shifted_subcircuit(subcircuit_text[cell], cell, {device: 0.0 for device in shifts[cell]})
-                  for cell in cells},
-        "aged": {cell: path_sim.shifted_subcircuit(subcircuit_text[cell], cell, shifts[cell]) for cell in cells},
-    }
+    subcircuits = deck_subcircuits(kit, condition, cells)
     wanted = [(case_of(aged), "aged"), (case_of(aged), "fresh"), (case_of(fresh), "fresh"), (case_of(derate), "aged")]
     runs_needed = []
     for case, kind in wanted:
@@ -340,12 +341,121 @@ def run(kit, corner: kitmod.Corner, condition: Condition, build: Path, jobs: int
                    "sdf_readback": readback.arrival_ps},
         "comparisons": [_comparison_fields(comparison) for comparison in comparisons],
         "derate_gap_ps": derate.arrival_ps - aged.arrival_ps,
-        "worst": {"name": worst(comparisons).name, "share_of_bound": worst(comparisons).share},
-        "passed": all(comparison.passed for comparison in comparisons),
     }
+
+    chain, chain_comparisons = run_chain(kit, corner, condition, found, out / "chain", jobs, progress)
+    summary["chain"] = chain
+    judged = comparisons + chain_comparisons
+    summary["worst"] = {"name": worst(judged).name, "share_of_bound": worst(judged).share}
+    summary["passed"] = all(comparison.passed for comparison in judged)
     write_atomic(out / "summary.json", json.dumps(summary, indent=2) + "\n")
     write_atomic(out / "report.md", report(summary, aged, runs, cases, aged_reference, fresh_same_vector))
     return summary
+
+
+def deck_subcircuits(kit, condition: Condition, cells: list[str]) -> dict[str, dict[str, str]]:
+    text = {cell: kitmod.subcircuit(kit, cell) for cell in cells}
+    shifts = hand_shifts(condition, path_sim.read_hand_stress(HAND_STRESS), cells)
+    return {
+        "fresh": {cell: path_sim.shifted_subcircuit(text[cell], cell, {device: 0.0 for device in shifts[cell]})
+                  for cell in cells},
+        "aged": {cell: path_sim.shifted_subcircuit(text[cell], cell, shifts[cell]) for cell in cells},
+    }
+
+
+# FANOUT CHAIN
+
+EDGES = ("rise", "fall")
+
+# The chain's three timings: the library, any derate SDC, and the deck it is judged on
+CHAIN_TIMINGS = {"fresh": ("fresh", False), "aged": ("aged", False), "derate": ("fresh", True)}
+
+
+# One path a start edge, from the chain's one input to its one output
+def chain_paths(name: str, paths: list[sta.TimedPath], start: str, end: str) -> dict[str, sta.TimedPath]:
+    found = {}
+    for path in sta.distinct_paths(paths):
+        first, last = path.points[0], path.points[-1]
+        if (first.pin, last.pin) != (start, end):
+            raise PathsError(f"{name}: STA reports a path from {first.pin} to {last.pin}, not from {start} to {end}")
+        if first.edge in found:
+            raise PathsError(f"{name}: STA reports two paths for a {first.edge} edge at {start}")
+        found[first.edge] = path
+    missing = [edge for edge in EDGES if edge not in found]
+    if missing:
+        raise PathsError(f"{name}: STA reports no path for a {' or '.join(missing)} edge at {start}")
+    return found
+
+
+def chain_comparisons(label: str, sta_ps: dict[str, float], spice_ps: dict[str, float]) -> list[Comparison]:
+    return [
+        delay_comparison(f"{label}: {TIMINGS['fresh']}", sta_ps["fresh"], spice_ps["fresh"]),
+        delay_comparison(f"{label}: {TIMINGS['aged']}", sta_ps["aged"], spice_ps["aged"]),
+        delay_comparison(f"{label}: {TIMINGS['derate']}", sta_ps["derate"], spice_ps["aged"]),
+        shift_comparison(f"{label}: path shift", sta_ps["aged"] - sta_ps["fresh"],
+                         spice_ps["aged"] - spice_ps["fresh"]),
+    ]
+
+
+def run_chain(kit, corner: kitmod.Corner, condition: Condition, found: Libraries, out: Path, jobs: int,
+              progress: bool = True) -> tuple[dict, list[Comparison]]:
+    netlist = sensitise.read_netlist(CHAIN.read_text())
+    if len(netlist.inputs) != 1 or len(netlist.outputs) != 1:
+        raise PathsError(f"{CHAIN.relative_to(PROJECT)} must have one input and one output")
+    start, end = netlist.inputs[0], netlist.net(netlist.outputs[0])
+    design = design_of(netlist, CHAIN_TOP)
+    cells = sorted({instance.cell for instance in netlist.instances.values()})
+    subcircuits = deck_subcircuits(kit, condition, cells)
+    driver = read_driver()
+    liberties = {"fresh": found.fresh, "aged": found.aged}
+
+    # Static timing
+    timed, jobs_list, stage_lists, keys = [], [], [], []
+    for number, (slew_ns, load_pf) in enumerate(CHAIN_POINTS):
+        paths = {}
+        for name, (library, derated) in CHAIN_TIMINGS.items():
+            reported = sta.time_paths(liberties[library], CHAIN, slew_ns, load_pf,
+                                      out / f"point_{number}" / "sta" / name, len(EDGES),
+                                      derate_sdc=found.derate_sdc if derated else None)
+            paths[name] = chain_paths(f"fanout chain, {TIMINGS[name]}", reported, start, end)
+        for edge in EDGES:
+            through = {path[edge].pins_and_edges() for path in paths.values()}
+            if len(through) != 1:
+                raise PathsError(f"fanout chain: the three timings of a {edge} edge at {start} take different paths")
+            stages = stages_of(netlist, paths["fresh"][edge])
+            longest = max(path[edge].arrival_ps for path in paths.values())
+            stop = path_sim.QUIET + driver.length(slew_ns * 1e-9) + max(STOP_FLOOR, STOP_SPAN * longest * 1e-12)
+            for kind in ("fresh", "aged"):
+                jobs_list.append(path_sim.path_job(design, stages, {}, kind, subcircuits[kind], corner, driver,
+                                                   slew_ns * 1e-9, load_pf * 1e-12, stop))
+                stage_lists.append(stages)
+                keys.append((number, edge, kind))
+            timed.append((number, edge, {name: path[edge] for name, path in paths.items()}))
+
+    # Transistor-level runs
+    crossings = path_sim.run_paths(jobs_list, stage_lists, kit, out / "run", jobs, corner.vdd, progress)
+    spice = {key: path_sim.PathRun(key[2], {}, values) for key, values in zip(keys, crossings)}
+
+    # Judgement
+    rows, comparisons = [], []
+    for number, edge, paths in timed:
+        slew_ns, load_pf = CHAIN_POINTS[number]
+        sta_ps = {name: path.arrival_ps for name, path in paths.items()}
+        spice_ps = {kind: spice[(number, edge, kind)].delay_ps for kind in ("fresh", "aged")}
+        found_comparisons = chain_comparisons(f"fanout chain, input {edge} at {slew_ns:g} ns and {load_pf:g} pF",
+                                              sta_ps, spice_ps)
+        comparisons += found_comparisons
+        rows.append({"slew_ns": slew_ns, "load_pf": load_pf, "edge": edge, "sta_ps": sta_ps, "spice_ps": spice_ps,
+                     "stages": len(stages_of(netlist, paths["fresh"])) - 1,
+                     "comparisons": [_comparison_fields(comparison) for comparison in found_comparisons]})
+    summary = {
+        "netlist": str(CHAIN.relative_to(PROJECT)),
+        "cells": {cell: sum(1 for instance in netlist.instances.values() if instance.cell == cell) for cell in cells},
+        "rows": rows,
+        "comparisons": [_comparison_fields(comparison) for comparison in comparisons],
+        "passed": all(comparison.passed for comparison in comparisons),
+    }
+    return summary, comparisons
 
 
 def _comparison_fields(comparison: Comparison) -> dict:
@@ -418,9 +528,34 @@ def report(summary, aged, runs, cases, aged_reference, fresh_same_vector) -> str
         fresh_ps = fresh_same_vector.crossings_ps[spice_index] - fresh_same_vector.crossings_ps[0]
         lines.append(f"| {point.pin} | {point.edge} | {point.cell or 'port'} | {point.arrival_ps:.2f} | "
                      f"{aged_ps:.2f} | {fresh_ps:.2f} |")
+    lines += ["", *chain_report(summary["chain"])]
     lines += ["", f"Worst comparison: {summary['worst']['name']}, {summary['worst']['share_of_bound']:.2f} of its bound.",
               "", f"Result: {'PASS' if summary['passed'] else 'FAIL'}", ""]
     return "\n".join(lines)
+
+
+def chain_report(chain) -> list[str]:
+    cells = " and ".join(f"{count} {cell}" for cell, count in chain["cells"].items())
+    lines = [
+        "## Fanout chain",
+        "",
+        f"The chain of `{chain['netlist']}`, {cells}, timed by OpenSTA from its input to its output for each input "
+        f"edge and simulated at transistor level with the same input edge and load. Each inner net carries the next "
+        f"stage and six receivers.",
+        "",
+        "| Input edge | Slew (ns) | Load (pF) | Timing | STA (ps) | ngspice (ps) | Error (ps) | Error | Bound (ps) "
+        "| Result |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in chain["rows"]:
+        for item in row["comparisons"]:
+            timing = item["name"].rsplit(": ", 1)[1]
+            spice = item["spice_ps"]
+            share = f"{100 * item['error_ps'] / abs(spice):+.2f}%" if spice else "n/a"
+            lines.append(f"| {row['edge']} | {row['slew_ns']:g} | {row['load_pf']:g} | {timing} | {item['sta_ps']:.2f} "
+                         f"| {spice:.2f} | {item['error_ps']:+.2f} | {share} | {item['bound_ps']:.2f} "
+                         f"| {'pass' if item['passed'] else 'FAIL'} |")
+    return lines
 
 
 def false_paths(summary) -> list[str]:

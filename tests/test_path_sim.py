@@ -107,6 +107,21 @@ def test_vector_must_give_every_side_input(kit):
                           1e-10, 5e-15, 1e-9)
 
 
+def test_only_a_net_that_one_pin_touches_is_held_open(kit):
+    design = Design("fanout", ("a",), ("y",), (
+        ("_1_", "sg13g2_inv_1", {"A": "a", "Y": "n1"}),
+        ("_2_", "sg13g2_inv_1", {"A": "n1", "Y": "y"}),
+        ("_3_", "sg13g2_nand2_2", {"A": "n1", "B": "1'b1", "Y": "dangling"}),
+    ))
+    assert path_sim.open_nets(design) == ["dangling"]
+    subcircuits = {cell: stave.kit.subcircuit(kit, cell) for cell in ("sg13g2_inv_1", "sg13g2_nand2_2")}
+    stages = [Stage("a", "rise"), Stage("n1", "fall"), Stage("y", "rise")]
+    job = path_sim.path_job(design, stages, {}, "fresh", subcircuits, stave.kit.corner("tt"), read_driver(),
+                            1e-10, 5e-15, 1e-9)
+    assert "R_n_dangling n_dangling 0 1e+09" in job.deck.splitlines()
+    assert not any(line.startswith(("R_n_n1", "R_n_y", "R_n_a ")) for line in job.deck.splitlines())
+
+
 # SECOND SIMULATION
 # One inverter driving the output load, run as a path deck, against the cell's own
 # characterisation runs of the sample build at one grid point, fresh and with the

@@ -3,8 +3,8 @@ import pytest
 from stave import path_sim, sensitise, sta
 from stave.age import Condition
 from stave.paths import (
-    SENSITISED_PATHS, PathsError, delay_comparison, false_paths, first_sensitised, hand_shifts, sdf_agrees,
-    shift_comparison, skipped_fields, slowest, worst,
+    SENSITISED_PATHS, PathsError, chain_comparisons, chain_paths, delay_comparison, false_paths, first_sensitised,
+    hand_shifts, sdf_agrees, shift_comparison, skipped_fields, slowest, worst,
 )
 
 
@@ -208,3 +208,48 @@ def test_skipped_path_is_listed_in_summary_and_report():
 def test_report_says_when_every_worst_path_sensitises():
     summary = {"paths": {"aged": {"rank": 1, "skipped": []}, "fresh": {"rank": 1, "skipped": []}}}
     assert false_paths(summary)[0] == "STA's own worst path sensitises in every timing."
+
+
+# FANOUT CHAIN
+
+CHAIN_RISE = (("in", "rise"), ("stage_1/A", "rise"), ("stage_1/Y", "fall"), ("out", "fall"))
+CHAIN_FALL = (("in", "fall"), ("stage_1/A", "fall"), ("stage_1/Y", "rise"), ("out", "rise"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chain_paths_are_taken_by_start_edge_in_either_order(order):
+    reported = [timed(CHAIN_RISE, 963.58), timed(CHAIN_FALL, 950.88), timed(CHAIN_RISE, 960.0)][::order]
+    found = chain_paths("fresh library", reported, "in", "out")
+    assert found["rise"].arrival_ps == 963.58 and found["fall"].arrival_ps == 950.88
+
+
+def test_chain_without_a_path_for_one_edge_fails():
+    with pytest.raises(PathsError, match="no path for a fall edge"):
+        chain_paths("fresh library", [timed(CHAIN_RISE, 963.58)], "in", "out")
+
+
+def test_chain_path_from_another_port_fails():
+    other = (("a", "rise"), ("stage_1/A", "rise"), ("stage_1/Y", "fall"), ("out", "fall"))
+    with pytest.raises(PathsError, match="from a to out, not from in to out"):
+        chain_paths("fresh library", [timed(other, 900.0), timed(CHAIN_FALL, 950.88)], "in", "out")
+
+
+def test_chain_with_two_paths_for_one_edge_fails():
+    detour = (("in", "rise"), ("stage_2/A", "rise"), ("stage_2/Y", "fall"), ("out", "fall"))
+    with pytest.raises(PathsError, match="two paths for a rise edge"):
+        chain_paths("fresh library", [timed(CHAIN_RISE, 963.58), timed(detour, 900.0)], "in", "out")
+
+
+# The derate SDC is judged on the aged run, and the shift is aged minus fresh on both
+# sides, so unlike values tell a swapped run or a swapped sense apart
+def test_chain_comparisons_pair_each_timing_with_its_run():
+    found = chain_comparisons("chain", {"fresh": 963.58, "aged": 1001.0, "derate": 1010.0},
+                              {"fresh": 1173.79, "aged": 1220.0})
+    by_name = {comparison.name: comparison for comparison in found}
+    assert by_name["chain: fresh library"].spice_ps == 1173.79
+    assert by_name["chain: aged library"].spice_ps == 1220.0
+    assert by_name["chain: fresh library with the derate SDC"].sta_ps == 1010.0
+    assert by_name["chain: fresh library with the derate SDC"].spice_ps == 1220.0
+    shift = by_name["chain: path shift"]
+    assert shift.sta_ps == pytest.approx(37.42) and shift.spice_ps == pytest.approx(46.21)
+    assert not by_name["chain: fresh library"].passed
