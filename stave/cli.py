@@ -18,6 +18,7 @@ from stave.kit_liberty import KitLibertyError, kit_liberty_path, read_kit_libert
 from stave.decks import DeckError
 from stave.netlist import NetlistError
 from stave.path_sim import PathSimError
+from stave.pending import PendingError
 from stave.runner import RunError, core_count
 from stave.schedule import ScheduleError, StepRule
 from stave.sensitise import FunctionError, LibraryError, SensitisationError
@@ -168,6 +169,9 @@ def parser() -> argparse.ArgumentParser:
             command.add_argument("--build", type=Path, default=Path("build"),
                                  help="folder holding the libraries; the report goes to BUILD/paths (default build)")
             command.add_argument("--quiet", action="store_true", help="no progress bar")
+            command.add_argument("--pending", type=Path, default=pathsmod.PENDING,
+                                 help="pending list whose project:paths rows name the known misses of the fanout "
+                                      "chain (default signoff/pending)")
 
     judge = commands.add_parser("check", help="judge the fit and the libraries at points the fit never saw")
     judge.add_argument("--cells", type=Path, help="file with one cell name a line (default every simulated cell)")
@@ -244,7 +248,7 @@ def main(argv=None) -> int:
     except (KitError, KitLibertyError, SimError, StateError, NetlistError, DeckError, study.StudyError,
             FitError, StressError, agemod.AgeError, checkmod.CheckError, exponent.ExponentError, RunError,
             TimingError, ScheduleError, DriverError, pathsmod.PathsError, PathSimError, StaError, MappingError,
-            SensitisationError, GateNetlistError, FunctionError, LibraryError) as error:
+            SensitisationError, GateNetlistError, FunctionError, LibraryError, PendingError) as error:
         print(f"stave: error: {error}", file=sys.stderr)
         return 1
     return 0
@@ -254,7 +258,8 @@ def _paths(arguments) -> int:
     kit = kitmod.open_kit(arguments.kit)
     corner = kitmod.corner(arguments.corner)
     condition = agemod.Condition(arguments.years, arguments.prob, arguments.k_mv)
-    summary = pathsmod.run(kit, corner, condition, arguments.build, arguments.jobs, progress=not arguments.quiet)
+    summary = pathsmod.run(kit, corner, condition, arguments.build, arguments.jobs, progress=not arguments.quiet,
+                           pending=arguments.pending)
     judged = summary["comparisons"] + summary["chain"]["comparisons"]
     for item in judged:
         verdict = "pass" if item["passed"] else "outside the bound"
@@ -263,10 +268,14 @@ def _paths(arguments) -> int:
     print(f"derate SDC against the aged library's tables: {summary['derate_gap_ps']:+.2f} ps")
     print(f"worst comparison: {summary['worst']['name']}, {summary['worst']['share_of_bound']:.2f} of its bound")
     print(f"wrote {arguments.build / 'paths' / 'report.md'}")
-    failed = [item["name"] for item in judged if not item["passed"]]
+    failed = [item["name"] for item in judged if not item["passed"] and not item.get("listed")]
+    for key in summary["listed"]["known"]:
+        print(f"path check: listed miss {key}")
     for name in failed:
         print(f"path check: {name} outside the bound")
-    return 1 if failed else 0
+    for line in summary["listed"]["stale"]:
+        print(f"path check: remove the stale row at {summary['listed']['pending']} {line}")
+    return 1 if failed or summary["listed"]["stale"] else 0
 
 
 def _simulated_cells(arguments, kit) -> list[str]:

@@ -11,6 +11,7 @@ from stave import sta
 from stave.age import Condition, aged_corner, aged_library
 from stave.driver import read_driver
 from stave.files import write_atomic
+from stave.pending import read_pending
 from stave.sim import library_name
 from stave.stress import parse_probabilities
 
@@ -26,6 +27,8 @@ TOP = "adder"
 CHAIN = PROJECT / "tests" / "cases" / "fanout_chain" / "chain.v"
 CHAIN_TOP = "fanout_chain"
 CHAIN_POINTS = ((0.05, 0.02), (0.5, 0.2))
+
+PENDING = PROJECT / "signoff" / "pending"
 
 # Operating point of the path, set alike in OpenSTA and in the deck
 INPUT_SLEW_NS = 0.1
@@ -229,7 +232,9 @@ class PathCase:
     found: int
 
 
-def run(kit, corner: kitmod.Corner, condition: Condition, build: Path, jobs: int, progress: bool = True) -> dict:
+def run(kit, corner: kitmod.Corner, condition: Condition, build: Path, jobs: int, progress: bool = True,
+        pending: Path = PENDING) -> dict:
+    listed = listed_misses(read_pending(pending))
     found = libraries(build, corner, condition)
     out = build / "paths"
     out.mkdir(parents=True, exist_ok=True)
@@ -344,10 +349,12 @@ def run(kit, corner: kitmod.Corner, condition: Condition, build: Path, jobs: int
     }
 
     chain, chain_comparisons = run_chain(kit, corner, condition, found, out / "chain", jobs, progress)
+    unlisted, known, stale = against_listed(chain, listed)
     summary["chain"] = chain
+    summary["listed"] = {"known": known, "stale": stale, "pending": str(pending)}
     judged = comparisons + chain_comparisons
     summary["worst"] = {"name": worst(judged).name, "share_of_bound": worst(judged).share}
-    summary["passed"] = all(comparison.passed for comparison in judged)
+    summary["passed"] = all(comparison.passed for comparison in comparisons) and not unlisted and not stale
     write_atomic(out / "summary.json", json.dumps(summary, indent=2) + "\n")
     write_atomic(out / "report.md", report(summary, aged, runs, cases, aged_reference, fresh_same_vector))
     return summary
@@ -445,17 +452,59 @@ def run_chain(kit, corner: kitmod.Corner, condition: Condition, found: Libraries
         found_comparisons = chain_comparisons(f"fanout chain, input {edge} at {slew_ns:g} ns and {load_pf:g} pF",
                                               sta_ps, spice_ps)
         comparisons += found_comparisons
+        fields = [{**_comparison_fields(comparison), "key": chain_key(edge, slew_ns, load_pf, timing)}
+                  for comparison, timing in zip(found_comparisons, CHAIN_KEYS)]
         rows.append({"slew_ns": slew_ns, "load_pf": load_pf, "edge": edge, "sta_ps": sta_ps, "spice_ps": spice_ps,
-                     "stages": len(stages_of(netlist, paths["fresh"])) - 1,
-                     "comparisons": [_comparison_fields(comparison) for comparison in found_comparisons]})
+                     "comparisons": fields})
     summary = {
         "netlist": str(CHAIN.relative_to(PROJECT)),
         "cells": {cell: sum(1 for instance in netlist.instances.values() if instance.cell == cell) for cell in cells},
         "rows": rows,
-        "comparisons": [_comparison_fields(comparison) for comparison in comparisons],
-        "passed": all(comparison.passed for comparison in comparisons),
+        "comparisons": [item for row in rows for item in row["comparisons"]],
     }
     return summary, comparisons
+
+
+# LISTED MISSES
+
+# A chain comparison outside its bound stands in the pending list under its key with
+# its figures. A listed miss is reported and passes, an unlisted one fails, and so
+# does a row whose comparison is inside the bound now or that names none. The
+# adder's comparisons can never be listed.
+LISTED_PREFIX = "project:paths:"
+CHAIN_KEYS = ("fresh", "aged", "derate", "shift")
+
+
+def chain_key(edge: str, slew_ns: float, load_pf: float, timing: str) -> str:
+    return f"{LISTED_PREFIX}{CHAIN_TOP}/{edge}/{slew_ns:g}ns/{load_pf:g}pF/{timing}"
+
+
+def listed_misses(pending) -> dict:
+    listed = {}
+    for entry in pending:
+        if not entry.key.startswith(LISTED_PREFIX):
+            continue
+        if entry.key in listed:
+            raise PathsError(f"pending row {entry.key} at line {entry.line} repeats line {listed[entry.key].line}")
+        if not entry.reason:
+            raise PathsError(f"pending row {entry.key} at line {entry.line} gives no figures")
+        listed[entry.key] = entry
+    return listed
+
+
+def against_listed(chain: dict, listed: dict) -> tuple[list[str], list[str], list[str]]:
+    found = {item["key"]: item for item in chain["comparisons"]}
+    for item in found.values():
+        item["listed"] = item["key"] in listed
+    unlisted = [key for key, item in found.items() if not item["passed"] and key not in listed]
+    known = [key for key, item in found.items() if not item["passed"] and key in listed]
+    stale = []
+    for key, entry in listed.items():
+        if key not in found:
+            stale.append(f"line {entry.line}: {key} names no comparison of the fanout chain")
+        elif found[key]["passed"]:
+            stale.append(f"line {entry.line}: {key} is inside its bound now")
+    return unlisted, known, stale
 
 
 def _comparison_fields(comparison: Comparison) -> dict:
@@ -528,13 +577,13 @@ def report(summary, aged, runs, cases, aged_reference, fresh_same_vector) -> str
         fresh_ps = fresh_same_vector.crossings_ps[spice_index] - fresh_same_vector.crossings_ps[0]
         lines.append(f"| {point.pin} | {point.edge} | {point.cell or 'port'} | {point.arrival_ps:.2f} | "
                      f"{aged_ps:.2f} | {fresh_ps:.2f} |")
-    lines += ["", *chain_report(summary["chain"])]
+    lines += ["", *chain_report(summary["chain"], summary["listed"])]
     lines += ["", f"Worst comparison: {summary['worst']['name']}, {summary['worst']['share_of_bound']:.2f} of its bound.",
               "", f"Result: {'PASS' if summary['passed'] else 'FAIL'}", ""]
     return "\n".join(lines)
 
 
-def chain_report(chain) -> list[str]:
+def chain_report(chain, listed) -> list[str]:
     cells = " and ".join(f"{count} {cell}" for cell, count in chain["cells"].items())
     lines = [
         "## Fanout chain",
@@ -552,9 +601,14 @@ def chain_report(chain) -> list[str]:
             timing = item["name"].rsplit(": ", 1)[1]
             spice = item["spice_ps"]
             share = f"{100 * item['error_ps'] / abs(spice):+.2f}%" if spice else "n/a"
+            result = "pass" if item["passed"] else "listed miss" if item.get("listed") else "FAIL"
             lines.append(f"| {row['edge']} | {row['slew_ns']:g} | {row['load_pf']:g} | {timing} | {item['sta_ps']:.2f} "
-                         f"| {spice:.2f} | {item['error_ps']:+.2f} | {share} | {item['bound_ps']:.2f} "
-                         f"| {'pass' if item['passed'] else 'FAIL'} |")
+                         f"| {spice:.2f} | {item['error_ps']:+.2f} | {share} | {item['bound_ps']:.2f} | {result} |")
+    if listed["known"]:
+        lines += ["", f"{len(listed['known'])} comparisons outside their bound stand in `signoff/pending` under "
+                      f"`{LISTED_PREFIX}`, each with its figures."]
+    for line in listed["stale"]:
+        lines += ["", f"Stale row in {listed['pending']}, {line}."]
     return lines
 
 

@@ -3,9 +3,11 @@ import pytest
 from stave import path_sim, sensitise, sta
 from stave.age import Condition
 from stave.paths import (
-    SENSITISED_PATHS, PathsError, chain_comparisons, chain_paths, delay_comparison, false_paths, first_sensitised,
-    hand_shifts, sdf_agrees, shift_comparison, skipped_fields, slowest, worst,
+    SENSITISED_PATHS, PathsError, against_listed, chain_comparisons, chain_key, chain_paths, delay_comparison,
+    false_paths, first_sensitised, hand_shifts, listed_misses, sdf_agrees, shift_comparison, skipped_fields, slowest,
+    worst,
 )
+from stave.pending import Row
 
 
 # BOUNDS
@@ -253,3 +255,59 @@ def test_chain_comparisons_pair_each_timing_with_its_run():
     shift = by_name["chain: path shift"]
     assert shift.sta_ps == pytest.approx(37.42) and shift.spice_ps == pytest.approx(46.21)
     assert not by_name["chain: fresh library"].passed
+
+
+# LISTED MISSES
+
+def chain_summary(errors_ps: dict[str, float]) -> dict:
+    items = []
+    for timing, error in errors_ps.items():
+        comparison = delay_comparison(timing, 1000.0 + error, 1000.0)
+        items.append({"key": chain_key("fall", 0.05, 0.02, timing), "passed": comparison.passed})
+    return {"comparisons": items}
+
+
+def pending_rows(*keys, reason="-18.43% against a 10% bound"):
+    return [Row(number, key, reason) for number, key in enumerate(keys, start=1)]
+
+
+def test_chain_key_names_edge_point_and_timing():
+    assert chain_key("fall", 0.05, 0.02, "aged") == "project:paths:fanout_chain/fall/0.05ns/0.02pF/aged"
+
+
+def test_listed_miss_is_known_and_passes():
+    summary = chain_summary({"aged": -184.3, "fresh": 50.0})
+    unlisted, known, stale = against_listed(summary, listed_misses(pending_rows(chain_key("fall", 0.05, 0.02, "aged"))))
+    assert (unlisted, stale) == ([], [])
+    assert known == [chain_key("fall", 0.05, 0.02, "aged")]
+
+
+# 10.1% is just past the bound and 9.9% just inside it
+def test_unlisted_miss_just_past_the_bound_fails():
+    unlisted, known, stale = against_listed(chain_summary({"aged": -101.0, "fresh": 99.0}), listed_misses([]))
+    assert unlisted == [chain_key("fall", 0.05, 0.02, "aged")] and known == [] and stale == []
+
+
+def test_row_of_a_comparison_inside_its_bound_is_stale():
+    rows = pending_rows(chain_key("fall", 0.05, 0.02, "fresh"))
+    _, _, stale = against_listed(chain_summary({"fresh": 99.0}), listed_misses(rows))
+    assert stale == [f"line 1: {chain_key('fall', 0.05, 0.02, 'fresh')} is inside its bound now"]
+
+
+def test_row_that_names_no_chain_comparison_is_stale():
+    rows = pending_rows("project:paths:adder/aged")
+    _, _, stale = against_listed(chain_summary({"aged": -184.3}), listed_misses(rows))
+    assert stale == ["line 1: project:paths:adder/aged names no comparison of the fanout chain"]
+
+
+def test_repeated_or_bare_pending_row_fails():
+    key = chain_key("fall", 0.05, 0.02, "aged")
+    with pytest.raises(PathsError, match="repeats line 1"):
+        listed_misses(pending_rows(key, key))
+    with pytest.raises(PathsError, match="gives no figures"):
+        listed_misses(pending_rows(key, reason=""))
+
+
+def test_rows_of_other_checks_are_left_alone():
+    rows = pending_rows("project:capacitance:tt/sg13g2_buf_8/A/rise", "project:check:tt/sg13g2_a221oi_1")
+    assert listed_misses(rows) == {}
