@@ -1009,3 +1009,22 @@ in every deck that kept its marks, at ss and ff too, at an off-grid point
 under uniform, single-group and aged shifts, and in the fault copies with a
 flipped sign and with the shift on the nMOS. The named-arc test's own
 ngspice runs take no core lock, which it read in the code and did not run.
+
+The fanout chain
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 40
+
+   * - #
+     - Case
+     - Severity
+     - What the design does
+   * - 1
+     - Six inv_1 whose nets each carry six nand2_2 are timed up to 18.4%
+       short, since slow edges pull receiver charge inside the capacitance
+       window.
+     - high
+     - The chain is in the path check, its misses listed in
+       ``signoff/pending``.

@@ -2,7 +2,7 @@
 
 STAVE writes Liberty timing for IHP sg13g2_stdcell cells from our own ngspice runs on the kit's transistor netlists, and grows it into NBTI-aged libraries. It is meant for sign-off engineers who will not trust an aged library that nobody simulated. Every table value comes from a deck in `decks/` that STAVE runs; no value of the kit's Liberty enters our libraries. The design is described in the architecture note that the project was started from, and the project's own table of its design review is in `doc/design_review.rst`.
 
-Today STAVE characterises the specification's seven cells at the typical corner (tt, 1.20 V, 25 C): sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_a221oi_1 (`cells.txt`). It writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts and at two shifts of each stress group alone, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. A cell that misses its bound is left out of the library it missed in and stands in `signoff/pending` with its measured error. In the last full run, on the driver edge, six cells passed into the fresh library, and inv_1, nand2_2 and buf_8 into the aged one. a221oi_1 misses between grid points in both, on a grid whose study was stopped for its cost, o21ai_1 misses its total bound at one point between grid points of the aged library, and xnor2_1 and mux2_1 their shift bound at two each (`doc/full_run.md`). An 8-bit adder mapped onto the libraries and timed by OpenSTA agrees with transistor-level ngspice within 0.8% fresh and aged, and its aged-minus-fresh path shift within 1.74 ps of 40.75 ps (`doc/paths.md`). The CI sample is inv_1, nand2_2, o21ai_1 and buf_8. The slow and fast corners are not built yet and stand in `signoff/pending` with their reason.
+Today STAVE characterises the specification's seven cells at the typical corner (tt, 1.20 V, 25 C): sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_a221oi_1 (`cells.txt`). It writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts and at two shifts of each stress group alone, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. A cell that misses its bound is left out of the library it missed in and stands in `signoff/pending` with its measured error. In the last full run, on the driver edge, six cells passed into the fresh library, and inv_1, nand2_2 and buf_8 into the aged one. a221oi_1 misses between grid points in both, on a grid whose study was stopped for its cost, o21ai_1 misses its total bound at one point between grid points of the aged library, and xnor2_1 and mux2_1 their shift bound at two each (`doc/full_run.md`). An 8-bit adder mapped onto the libraries and timed by OpenSTA agrees with transistor-level ngspice within 0.8% fresh and aged, and its aged-minus-fresh path shift within 1.74 ps of 40.75 ps (`doc/paths.md`). Paths whose nets carry several receivers on slow edges are timed short, as the section on pin capacitance below says. The CI sample is inv_1, nand2_2, o21ai_1 and buf_8. The slow and fast corners are not built yet and stand in `signoff/pending` with their reason.
 
 ## Commands
 
@@ -43,11 +43,13 @@ Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROO
 
 ## The path check
 
-`make paths` maps the 8-bit ripple adder of `tests/cases/adder/adder.v` onto the fresh library with Yosys and ABC (`synth/map.ys`), times it with OpenSTA (`sta/adder.tcl`) on the aged library, on the fresh library with the derate SDC and on the fresh library, and simulates the reported path at transistor level in ngspice over the side-input vectors that sensitise it. Each STA path delay must lie within 10% of its ngspice run, and the aged-minus-fresh path shift within 10% of the simulated one or 0.5 ps. The aged reference places its own shift sources from hand-worked stress probabilities, so it does not share a fault with STAVE's netlist writer. It writes `build/paths/report.md`, and `doc/paths.md` gives the design and the figures of the last runs. `make path-shift` builds the aged library of the adder's cells again from its runs and runs the check on it, as the flipped-sign fault's second entry. Every Yosys run, in the path check and in the tests, takes a fresh temporary folder of at most 30 characters under the system's temporary folder and removes it afterwards. Where TERM is unset, ABC wraps its echo of a longer script path, and Yosys then waits for that echo forever.
+`make paths` maps the 8-bit ripple adder of `tests/cases/adder/adder.v` onto the fresh library with Yosys and ABC (`synth/map.ys`), times it with OpenSTA (`sta/adder.tcl`) on the aged library, on the fresh library with the derate SDC and on the fresh library, and simulates the reported path at transistor level in ngspice over the side-input vectors that sensitise it. Each STA path delay must lie within 10% of its ngspice run, and the aged-minus-fresh path shift within 10% of the simulated one or 0.5 ps. The check also times the chain of `tests/cases/fanout_chain/chain.v`, six inv_1 whose five inner nets each drive the A inputs of six nand2_2 besides the next stage, from its input to its output for each input edge, at 0.05 ns with 20 fF and at 0.5 ns with 200 fF, in the same three timings and against its own transistor-level runs. A chain comparison outside its bound may stand in `signoff/pending` as `project:paths:fanout_chain/<edge>/<slew>/<load>/<timing>` with its figures. The check reports it as a listed miss, and fails on an unlisted miss and on a row whose comparison lies inside its bound. No comparison of the adder can be listed. The aged reference places its own shift sources from hand-worked stress probabilities, so it does not share a fault with STAVE's netlist writer. It writes `build/paths/report.md`, and `doc/paths.md` gives the design and the figures of the last runs. `make path-shift` builds the aged library of the adder's cells again from its runs and runs the check on it, as the flipped-sign fault's second entry. Every Yosys run, in the path check and in the tests, takes a fresh temporary folder of at most 30 characters under the system's temporary folder and removes it afterwards. Where TERM is unset, ABC wraps its echo of a longer script path, and Yosys then waits for that echo forever.
 
 ## Pin capacitance
 
 Each input's rise_capacitance and fall_capacitance is the charge that its driver delivers between the input's own 20% and 80% crossings, divided by 0.6 Vdd, at the first slew and load of its arc's grid. A pin with several arcs takes their mean, and an aged pin is read between the uniform runs that bracket the mean shift of the pMOS it gates. We take the charge over this window because the charge that the receiver's output swing pulls through the gate after the upper crossing loads only the driver's tail. With it OpenSTA times the mapped adder within 0.8% of transistor-level ngspice, where the charge over the whole input swing timed it 17.5% slow (`doc/paths.md`).
+
+On a slow edge into a lightly loaded receiver the window no longer holds. The receiver's output then swings while its input is still between the two crossings, and the charge that this swing pulls through the gate loads the driver's edge, which a value taken at the first slew leaves out. OpenSTA then times each driver's output slew short and every stage after it fast. Paths whose nets carry several receivers are therefore timed short: the fanout chain of the path check by up to 18.4% (aged library, input fall at 0.05 ns) and its path shift by up to 30%. A single value per pin and edge cannot follow the charge, which grows with the slew on the net, and none of the definitions that we measured on both cases held this chain and the adder within 10% in all three timings. The chain's misses stand in `signoff/pending` with their figures.
 
 signoff compares a pin's capacitance as the charge over the whole swing, within a factor of 1.35. Both signoff configurations state our definition and its reason in `[models] differs`, so that signoff prints capacitance as not compared and leaves it to our own bound. `stave study driver --write` rewrites only the waveform of `[models]` and refuses a rewrite that would change any other key. We check the capacitance in two ways.
 

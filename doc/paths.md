@@ -1,6 +1,6 @@
 # Path check
 
-The libraries are meant for timing whole paths, so we time one. An 8-bit ripple adder is mapped onto the fresh library, timed by OpenSTA on the fresh and aged libraries, and simulated at transistor level by ngspice along the very path that OpenSTA reports. `make paths` runs it on the libraries of `build/` and writes `build/paths/report.md` and `build/paths/summary.json`.
+The libraries are meant for timing whole paths, so we time two. An 8-bit ripple adder is mapped onto the fresh library, timed by OpenSTA on the fresh and aged libraries, and simulated at transistor level by ngspice along the very path that OpenSTA reports. A chain of inverters whose nets each carry six more receivers is timed and simulated the same way. `make paths` runs both on the libraries of `build/` and writes `build/paths/report.md` and `build/paths/summary.json`.
 
 ## Design
 
@@ -11,9 +11,13 @@ The libraries are meant for timing whole paths, so we time one. An 8-bit ripple 
 - STA's worst path can be false. OpenSTA reports up to 2000 paths of each timing, since it lists a path once for every combination of conditional arcs along it, and the check takes the worst distinct path among the first 20 that a vector sensitises. The report names every false path passed over, so that a sign-off engineer sees when STA's own worst path could never occur. On the present libraries STA's worst path is true in all three timings. With o21ai_1 and xnor2_1 in the mapping, the two worst paths run false through an o21ai_1 and the check compares on the third.
 - The slowest simulated vector is the reference. The report names the worst comparison as a share of its bound. The path shift is the aged worst path in the aged library minus the same pins and edges in the fresh library, against the aged reference minus the fresh run of the same vector.
 
-Every STA path delay must lie within 10% of its ngspice run, and the STA path shift within 10% of the simulated shift or 0.5 ps. The four delays are the aged library, the fresh library, the fresh library along the aged path, and the fresh library with the derate SDC, whose ngspice run is the aged deck on its own path.
+- `tests/cases/fanout_chain/chain.v` is six inv_1 in a chain whose five inner nets each also drive the A inputs of six nand2_2, with B tied high and Y open. OpenSTA times it from `in` to `out` for each input edge, at 0.05 ns with 20 fF on `out` and at 0.5 ns with 200 fF, in the aged library, the fresh library and the fresh library with the derate SDC. Its decks are those of the adder with the chain's cells and the same hand shifts, one run for each point, edge and kind, since the chain has no side input. Each open nand2_2 output is held to ground through 1 GOhm, because ngspice found no DC path at such a node in its first operating-point iteration and warned of a singular matrix.
+
+Every STA path delay must lie within 10% of its ngspice run, and the STA path shift within 10% of the simulated shift or 0.5 ps. The four delays are the aged library, the fresh library, the fresh library along the aged path, and the fresh library with the derate SDC, whose ngspice run is the aged deck on its own path. The chain's three delays meet the fresh and the aged run of the same edge and point, the derate SDC the aged one, and its path shift is the aged library minus the fresh library against the aged run minus the fresh run. A chain comparison outside its bound may stand in `signoff/pending` as a listed miss (README, the path check), while a miss of the adder always fails.
 
 ## Results
+
+### Adder
 
 The figures come from `stave paths --years 10 --prob 0.58 --k-mv 30 --jobs 3` on the six-cell build of `make` at 41b575b, 2026-12-21, 4 min 36 s on three workers. The same command on the seven-cell build of f39ea8c, whose libraries hold the same cells, gave the same figures from the cached decks after the derate SDC had lost its line for a221oi_1, which the fresh library does not hold and on which OpenSTA warned. The aged library there holds inv_1, nand2_2 and buf_8, so o21ai_1, xnor2_1 and mux2_1 were dont_use and the adder mapped to 40 inv_1 and 56 nand2_2. All three timings report the same worst path, b[0] rising to sum[7] rising through 4 inv_1 and 18 nand2_2. 128 of the 65,536 side vectors sensitise it, as a[0] = 0, carry_in = 1, a[i] unlike b[i] for bits 1 to 6 and a[7] = b[7] predict, and eight of them ran at transistor level.
 
@@ -26,6 +30,19 @@ The figures come from `stave paths --years 10 --prob 0.58 --k-mv 30 --jobs 3` on
 | path shift | +39.01 | +40.75 | -1.74 ps | 4.08 |
 
 The derate SDC times the path 46.17 ps (4.20%) above the aged library's full tables, which is the price of one factor per cell and input edge. The SDF read back gives 1098.65 ps.
+
+### Fanout chain
+
+The chain's figures come from `make paths JOBS=4` at f5494fe on the CI sample build of `make sample JOBS=8` at 5cf8186, 2026-12-22, whose libraries hold inv_1 and nand2_2 fresh and aged. The adder gave the five figures of the table above on the same build. Each cell gives the error of STA against ngspice, and the figures in bold lie outside their bound and stand in `signoff/pending`.
+
+| Input edge | Slew, load | Fresh library | Aged library | Derate SDC | Path shift |
+|---|---|---|---|---|---|
+| rise | 0.05 ns, 20 fF | **-15.89%** (950.88 against 1130.49 ps) | **-16.36%** | **-12.36%** | **-27.95%** (33.13 against 45.98 ps) |
+| fall | 0.05 ns, 20 fF | **-17.87%** (963.58 against 1173.24 ps) | **-18.42%** | **-14.93%** | **-30.26%** (38.24 against 54.83 ps) |
+| rise | 0.5 ns, 200 fF | -8.52% (1696.98 against 1855.11 ps) | -8.79% | -3.73% | **-14.39%** (75.12 against 87.75 ps) |
+| fall | 0.5 ns, 200 fF | **-10.83%** (1613.68 against 1809.59 ps) | **-11.32%** | -8.65% | **-22.79%** (60.38 against 78.20 ps) |
+
+Every stage is timed fast. OpenSTA's `report_checks -fields slew` on the fresh library gives the inner nets slews of 0.14 to 0.16 ns, and on such a slow edge each nand2_2 receiver's output swings while its input is still between its 20% and 80% crossings, so the receiver draws charge inside the window that its pin capacitance leaves out (README, pin capacitance). The driver's output slew then comes out short and so does the delay of the next stage. The adder's nets run at 24 to 57 ps in the same report, where the receiver's output swings after the window, and its stages agree.
 
 ## Findings on the way
 
