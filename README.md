@@ -2,7 +2,7 @@
 
 STAVE writes Liberty timing for IHP sg13g2_stdcell cells from our own ngspice runs on the kit's transistor netlists, and grows it into NBTI-aged libraries. It is meant for sign-off engineers who will not trust an aged library that nobody simulated. Every table value comes from a deck in `decks/` that STAVE runs; no value of the kit's Liberty enters our libraries. The design is described in the architecture note that the project was started from, and the project's own table of its design review is in `doc/design_review.rst`.
 
-Today STAVE characterises the specification's seven cells at the typical corner (tt, 1.20 V, 25 C): sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_a221oi_1 (`cells.txt`). It writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts and at two shifts of each stress group alone, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. A cell that misses its bound is left out of the library it missed in and stands in `signoff/pending` with its measured error. In the last full run, on the driver edge, six cells passed into the fresh library, and inv_1, nand2_2 and buf_8 into the aged one. a221oi_1 misses between grid points in both, on a grid whose study was stopped for its cost, o21ai_1 misses its total bound at one point between grid points of the aged library, and xnor2_1 and mux2_1 their shift bound at two each (`doc/full_run.md`). An 8-bit adder mapped onto the libraries and timed by OpenSTA agrees with transistor-level ngspice within 0.8% fresh and aged, and its aged-minus-fresh path shift within 1.74 ps of 40.75 ps (`doc/paths.md`). Paths whose nets carry several receivers on slow edges are timed short, as the section on pin capacitance below says. The CI sample is inv_1, nand2_2, o21ai_1 and buf_8. The slow and fast corners are not built yet and stand in `signoff/pending` with their reason.
+Today STAVE characterises the specification's seven cells at the typical corner (tt, 1.20 V, 25 C): sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_a221oi_1 (`cells.txt`). It writes a fresh library, fits the ageing model to runs at five uniform pMOS shifts and at two shifts of each stress group alone, writes an aged library for one ageing condition (by default 10 years, static probability 0.58 and K = 30 mV, the corner `tt_10y_p058_k30`), and judges both libraries with direct ngspice runs at points the fit never saw. The tables hold for input slews up to 2.507 ns, the kit's last slew index, and for loads up to each output's max_capacitance. The libraries state no max_transition, so OpenSTA neither flags a slower edge nor limits it, and extrapolates the tables past 2.507 ns. A cell that misses its bound is left out of the library it missed in and stands in `signoff/pending` with its measured error. In the last full run, on the driver edge, six cells passed into the fresh library, and inv_1, nand2_2 and buf_8 into the aged one. a221oi_1 misses between grid points in both, on a grid whose study was stopped for its cost, o21ai_1 misses its total bound at one point between grid points of the aged library, and xnor2_1 and mux2_1 their shift bound at two each (`doc/full_run.md`). An 8-bit adder mapped onto the libraries and timed by OpenSTA agrees with transistor-level ngspice within 0.8% fresh and aged, and its aged-minus-fresh path shift within 1.74 ps of 40.75 ps (`doc/paths.md`). Paths whose nets carry several receivers on slow edges are timed short, as the section on pin capacitance below says. The CI sample is inv_1, nand2_2, o21ai_1 and buf_8. The slow and fast corners are not built yet and stand in `signoff/pending` with their reason.
 
 ## Commands
 
