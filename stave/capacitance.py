@@ -8,7 +8,7 @@ from pathlib import Path
 from stave import kit as kitmod
 from stave.files import read_text
 from stave.kit_liberty import KitLibertyError, kit_liberty_path, library_units, parse_liberty, plain
-from stave.pending import PendingError, read_pending
+from stave.pending import PendingError, listed_rows, read_pending
 from stave.sim import SimError, library_name, read_cells
 
 EDGES = ("rise", "fall")
@@ -134,16 +134,7 @@ def row_key(corner: str, row: Row) -> str:
 
 
 def against_pending(rows: list[Row], pending, corner: str, cells) -> tuple[list[Row], list[Row], list[str]]:
-    listed = {}
-    for entry in pending:
-        if not entry.key.startswith(PREFIX):
-            continue
-        if entry.key in listed:
-            raise CapacitanceError(f"pending row {entry.key} at line {entry.line} repeats line "
-                                   f"{listed[entry.key].line}")
-        if not entry.reason:
-            raise CapacitanceError(f"pending row {entry.key} at line {entry.line} gives no figures")
-        listed[entry.key] = entry
+    listed = listed_rows(pending, PREFIX)
     keys = {row_key(corner, row): row for row in rows}
     unlisted = [row for key, row in keys.items() if not row.passed and key not in listed]
     known = [row for key, row in keys.items() if not row.passed and key in listed]

@@ -11,7 +11,7 @@ from stave import sta
 from stave.age import Condition, aged_corner, aged_library
 from stave.driver import read_driver
 from stave.files import write_atomic
-from stave.pending import read_pending
+from stave.pending import listed_rows, read_pending
 from stave.sim import library_name
 from stave.stress import parse_probabilities
 
@@ -234,7 +234,7 @@ class PathCase:
 
 def run(kit, corner: kitmod.Corner, condition: Condition, build: Path, jobs: int, progress: bool = True,
         pending: Path = PENDING) -> dict:
-    listed = listed_misses(read_pending(pending))
+    listed = listed_rows(read_pending(pending), LISTED_PREFIX)
     found = libraries(build, corner, condition)
     out = build / "paths"
     out.mkdir(parents=True, exist_ok=True)
@@ -477,19 +477,6 @@ CHAIN_KEYS = ("fresh", "aged", "derate", "shift")
 
 def chain_key(edge: str, slew_ns: float, load_pf: float, timing: str) -> str:
     return f"{LISTED_PREFIX}{CHAIN_TOP}/{edge}/{slew_ns:g}ns/{load_pf:g}pF/{timing}"
-
-
-def listed_misses(pending) -> dict:
-    listed = {}
-    for entry in pending:
-        if not entry.key.startswith(LISTED_PREFIX):
-            continue
-        if entry.key in listed:
-            raise PathsError(f"pending row {entry.key} at line {entry.line} repeats line {listed[entry.key].line}")
-        if not entry.reason:
-            raise PathsError(f"pending row {entry.key} at line {entry.line} gives no figures")
-        listed[entry.key] = entry
-    return listed
 
 
 def against_listed(chain: dict, listed: dict) -> tuple[list[str], list[str], list[str]]:

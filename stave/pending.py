@@ -48,6 +48,20 @@ def read_pending(path: Path) -> list[Row]:
     return rows
 
 
+# Rows under one prefix, each a listed miss of its own check with its figures
+def listed_rows(rows: list[Row], prefix: str) -> dict[str, Row]:
+    listed = {}
+    for row in rows:
+        if not row.key.startswith(prefix):
+            continue
+        if row.key in listed:
+            raise PendingError(f"pending row {row.key} at line {row.line} repeats line {listed[row.key].line}")
+        if not row.reason:
+            raise PendingError(f"pending row {row.key} at line {row.line} gives no figures")
+        listed[row.key] = row
+    return listed
+
+
 # ROWS AGAINST VERDICTS
 
 def judge(verdicts: list[Verdict], rows: list[Row], pending: Path) -> tuple[list[str], list[str], list[str]]:

@@ -3,11 +3,11 @@ import pytest
 from stave import path_sim, sensitise, sta
 from stave.age import Condition
 from stave.paths import (
-    SENSITISED_PATHS, PathsError, against_listed, chain_comparisons, chain_key, chain_paths, delay_comparison,
-    false_paths, first_sensitised, hand_shifts, listed_misses, sdf_agrees, shift_comparison, skipped_fields, slowest,
-    worst,
+    LISTED_PREFIX, SENSITISED_PATHS, PathsError, against_listed, chain_comparisons, chain_key, chain_paths,
+    delay_comparison, false_paths, first_sensitised, hand_shifts, sdf_agrees, shift_comparison, skipped_fields,
+    slowest, worst,
 )
-from stave.pending import Row
+from stave.pending import PendingError, Row, listed_rows
 
 
 # BOUNDS
@@ -277,37 +277,39 @@ def test_chain_key_names_edge_point_and_timing():
 
 def test_listed_miss_is_known_and_passes():
     summary = chain_summary({"aged": -184.3, "fresh": 50.0})
-    unlisted, known, stale = against_listed(summary, listed_misses(pending_rows(chain_key("fall", 0.05, 0.02, "aged"))))
+    rows = pending_rows(chain_key("fall", 0.05, 0.02, "aged"))
+    unlisted, known, stale = against_listed(summary, listed_rows(rows, LISTED_PREFIX))
     assert (unlisted, stale) == ([], [])
     assert known == [chain_key("fall", 0.05, 0.02, "aged")]
 
 
 # 10.1% is just past the bound and 9.9% just inside it
 def test_unlisted_miss_just_past_the_bound_fails():
-    unlisted, known, stale = against_listed(chain_summary({"aged": -101.0, "fresh": 99.0}), listed_misses([]))
+    summary = chain_summary({"aged": -101.0, "fresh": 99.0})
+    unlisted, known, stale = against_listed(summary, listed_rows([], LISTED_PREFIX))
     assert unlisted == [chain_key("fall", 0.05, 0.02, "aged")] and known == [] and stale == []
 
 
 def test_row_of_a_comparison_inside_its_bound_is_stale():
     rows = pending_rows(chain_key("fall", 0.05, 0.02, "fresh"))
-    _, _, stale = against_listed(chain_summary({"fresh": 99.0}), listed_misses(rows))
+    _, _, stale = against_listed(chain_summary({"fresh": 99.0}), listed_rows(rows, LISTED_PREFIX))
     assert stale == [f"line 1: {chain_key('fall', 0.05, 0.02, 'fresh')} is inside its bound now"]
 
 
 def test_row_that_names_no_chain_comparison_is_stale():
     rows = pending_rows("project:paths:adder/aged")
-    _, _, stale = against_listed(chain_summary({"aged": -184.3}), listed_misses(rows))
+    _, _, stale = against_listed(chain_summary({"aged": -184.3}), listed_rows(rows, LISTED_PREFIX))
     assert stale == ["line 1: project:paths:adder/aged names no comparison of the fanout chain"]
 
 
 def test_repeated_or_bare_pending_row_fails():
     key = chain_key("fall", 0.05, 0.02, "aged")
-    with pytest.raises(PathsError, match="repeats line 1"):
-        listed_misses(pending_rows(key, key))
-    with pytest.raises(PathsError, match="gives no figures"):
-        listed_misses(pending_rows(key, reason=""))
+    with pytest.raises(PendingError, match="repeats line 1"):
+        listed_rows(pending_rows(key, key), LISTED_PREFIX)
+    with pytest.raises(PendingError, match="gives no figures"):
+        listed_rows(pending_rows(key, reason=""), LISTED_PREFIX)
 
 
 def test_rows_of_other_checks_are_left_alone():
     rows = pending_rows("project:capacitance:tt/sg13g2_buf_8/A/rise", "project:check:tt/sg13g2_a221oi_1")
-    assert listed_misses(rows) == {}
+    assert listed_rows(rows, LISTED_PREFIX) == {}
