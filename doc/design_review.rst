@@ -779,8 +779,8 @@ logs were kept outside the project and are not committed.
        delay between +5.0% and +23.7%.
      - Listed in ``signoff/pending`` as
        ``project:review:capacitance_definition`` until a study over every
-       pin judged on delay and slew, and a path case whose stages do not
-       alternate, are built.
+       pin judged on delay and slew is built. The path case is the fanout
+       chain below.
    * - 3
      - signoff compares each pin with its charge over the whole swing
        within a factor of 1.35, and a delay-true value would fail it.
