@@ -42,7 +42,7 @@ The chain's figures come from `make paths JOBS=4` at f5494fe on the CI sample bu
 | rise | 0.5 ns, 200 fF | -8.52% (1696.98 against 1855.11 ps) | -8.79% | -3.73% | **-14.39%** (75.12 against 87.75 ps) |
 | fall | 0.5 ns, 200 fF | **-10.83%** (1613.68 against 1809.59 ps) | **-11.32%** | -8.65% | **-22.79%** (60.38 against 78.20 ps) |
 
-Every stage is timed fast. OpenSTA's `report_checks -fields slew` on the fresh library gives the inner nets slews of 0.14 to 0.16 ns, and on such a slow edge each nand2_2 receiver's output swings while its input is still between its 20% and 80% crossings, so the receiver draws charge inside the window that its pin capacitance leaves out (README, pin capacitance). The driver's output slew then comes out short and so does the delay of the next stage. The adder's nets run at 24 to 57 ps in the same report, where the receiver's output swings after the window, and its stages agree.
+The chain is timed short at every point. OpenSTA's `report_checks -fields slew` on the fresh library gives the inner nets slews of 0.14 to 0.16 ns, and on such a slow edge each nand2_2 receiver's output swings while its input is still between its 20% and 80% crossings, so the receiver draws charge inside the window that its pin capacitance leaves out (README, pin capacitance). OpenSTA then gives each driver too short an output slew and times the next stage with too fast an input edge. The adder's nets run at 24 to 57 ps in the same report, where the receiver's output swings mostly after the window, and the adder agrees within 0.8%.
 
 ## Findings on the way
 
