@@ -49,7 +49,7 @@ Bad input (an unknown cell, a garbled cells file, another kit, a missing PDK_ROO
 
 Each input's rise_capacitance and fall_capacitance is the charge that its driver delivers between the input's own 20% and 80% crossings, divided by 0.6 Vdd, at the first slew and load of its arc's grid. A pin with several arcs takes their mean, and an aged pin is read between the uniform runs that bracket the mean shift of the pMOS it gates. We take the charge over this window because the charge that the receiver's output swing pulls through the gate after the upper crossing loads only the driver's tail. With it OpenSTA times the mapped adder within 0.8% of transistor-level ngspice, where the charge over the whole input swing timed it 17.5% slow (`doc/paths.md`).
 
-On a slow edge into a lightly loaded receiver the window no longer holds. The receiver's output then swings while its input is still between the two crossings, and the charge that this swing pulls through the gate loads the driver's edge, which a value taken at the first slew leaves out. OpenSTA then times each driver's output slew short and every stage after it fast. Paths whose nets carry several receivers are therefore timed short. The fanout chain of the path check comes out up to 18.4% short (aged library, input fall at 0.05 ns), and its path shift up to 30% short. A single value per pin and edge cannot follow the charge, which grows with the slew on the net, and none of the definitions that we measured on both cases held this chain and the adder within 10% in all three timings. The chain's misses stand in `signoff/pending` with their figures.
+On a slow edge into a lightly loaded receiver the window no longer holds. The receiver's output then swings while its input is still between the two crossings, and the charge that this swing pulls through the gate loads the driver's edge, which a value taken at the first slew leaves out. OpenSTA then times each driver's output slew short and every stage after it fast. Paths whose nets carry several receivers are therefore timed short. The fanout chain of the path check comes out up to 18.4% short (aged library, input fall at 0.05 ns), and its path shift up to 30% short, in the run that `doc/paths.md` names. A single value per pin and edge cannot follow the charge, which grows with the slew on the net, and none of the definitions that we measured on both cases held this chain and the adder within 10% in all three timings. The chain's misses stand in `signoff/pending` with their figures.
 
 signoff compares a pin's capacitance as the charge over the whole swing, within a factor of 1.35. Both signoff configurations state our definition and its reason in `[models] differs`, so that signoff prints capacitance as not compared and leaves it to our own bound. `stave study driver --write` rewrites only the waveform of `[models]` and refuses a rewrite that would change any other key. We check the capacitance in two ways.
 
